@@ -1,0 +1,3 @@
+"""AtTempContours regression bench."""
+
+__version__ = "0.1.0"
