@@ -1,0 +1,7 @@
+"""Entry point for python -m attempcontours."""
+
+import sys
+
+from .cli import main
+
+sys.exit(main())

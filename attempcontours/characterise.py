@@ -1,0 +1,700 @@
+"""Flip-flop characterisation."""
+
+import json
+import math
+import os
+import shutil
+import time as clock
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, measure, search, tables
+from .ngspice import Evaluation, run_batch
+
+TRANSIENT = "Transient Analysis"
+
+# Rough output settling time per farad of load, used only to space edges; a waveform that has not
+# settled when the next edge comes is an error, so a low value cannot pass silently.
+SETTLE_PER_FARAD = 15e3
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class CellSpec:
+    """Pin roles of one flip-flop, from the kit description."""
+
+    name: str
+    clock: str
+    data: str
+    outputs: dict            # pin -> True when it carries the inverted state
+    inactive: dict           # other inputs -> logic level that keeps them inactive
+    ff: dict                 # Liberty ff attributes
+
+    @property
+    def inputs(self):
+        return [self.clock, self.data, *self.inactive]
+
+    @classmethod
+    def from_kit(cls, name, table):
+        try:
+            return cls(
+                name=name,
+                clock=table["clock"],
+                data=table["data"],
+                outputs={pin: bool(inverted) for pin, inverted in table["outputs"].items()},
+                inactive={pin: int(level) for pin, level in table.get("inactive", {}).items()},
+                ff=dict(table["ff"]),
+            )
+        except (KeyError, TypeError, ValueError) as problem:
+            raise CharacteriseError(f"cell {name}: incomplete pin roles in the kit description ({problem})") from None
+
+
+@dataclass
+class Settings:
+    """Bench settings with their defaults."""
+
+    liberty_pushout_pct: float = 1.0
+    pushout_pct: float = 10.0
+    resolution: float = 0.25e-12
+    max_doublings: int = 4
+    reference_tolerance: float = 0.01
+    bound_pct: float = 5.0
+    bound_abs: float = 2e-12
+    max_refinements: int = 2
+    seconds_per_evaluation: float = 3.0
+    seconds_per_load: float = 3.0
+    options: decks.SimOptions = field(default_factory=decks.SimOptions)
+
+
+class Workers:
+    """Splits the evaluations of one round evenly over one run folder per worker."""
+
+    def __init__(self, folder, jobs, circuit, spiceinit, settings, log=print):
+        self.folder = Path(folder)
+        self.jobs = max(1, int(jobs))
+        self.circuit = circuit
+        self.spiceinit = spiceinit
+        self.settings = settings
+        self.log = log
+        self.transients = 0
+        self.batches = 0
+        self.seconds = 0.0
+        self.keep = {}
+        self.pool = ProcessPoolExecutor(max_workers=self.jobs) if self.jobs > 1 else None
+
+    def close(self):
+        if self.pool:
+            self.pool.shutdown()
+
+    def run(self, evaluations, keep=()):
+        if not evaluations:
+            return {}
+        names = [evaluation.name for evaluation in evaluations]
+        if len(set(names)) != len(names):
+            raise CharacteriseError("two evaluations of one round share a name")
+        shares = [evaluations[k::self.jobs] for k in range(self.jobs)]
+        shares = [share for share in shares if share]
+        started = clock.monotonic()
+        futures = []
+        for number, share in enumerate(shares):
+            folder = self.folder / f"worker{number}"
+            folder.mkdir(parents=True, exist_ok=True)
+            expected = self.settings.seconds_per_load + len(share) * self.settings.seconds_per_evaluation
+            wanted = [name for name in keep if name in {e.name for e in share}]
+            arguments = (folder, self.circuit, share, expected, self.spiceinit, wanted)
+            futures.append(self.pool.submit(run_batch, *arguments) if self.pool else None)
+            if not self.pool:
+                futures[-1] = run_batch(*arguments)
+        results = {}
+        for future in futures:
+            results.update(future if isinstance(future, dict) else future.result())
+        self.transients += len(evaluations)
+        self.batches += len(shares)
+        self.seconds += clock.monotonic() - started
+        return results
+
+
+class CellBench:
+    """Builds the evaluations of one cell at one corner and measures their raw files."""
+
+    def __init__(self, spec, vdd, thresholds, settings, data_slew):
+        self.spec = spec
+        self.vdd = vdd
+        self.thresholds = thresholds
+        self.settings = settings
+        self.data_slew = data_slew
+        self.vectors = ["v(" + decks.node(pin) + ")" for pin in [*spec.inputs, *spec.outputs]]
+
+    def level(self, logic):
+        return self.vdd if logic else 0.0
+
+    def ramp(self, slew):
+        return max(self.thresholds.ramp_time(slew, True), self.thresholds.ramp_time(slew, False))
+
+    def evaluation(self, name, waves, loads, stop):
+        # Round the stop time as the deck prints it, so the raw check compares like with like
+        stop = float(f"{stop:.9g}")
+        setup = [decks.alter_source(pin, points) for pin, points in waves.items()]
+        setup += [decks.alter_load(pin, farads) for pin, farads in loads.items()]
+        return Evaluation(name=name, setup=setup, analysis=decks.transient(stop, self.settings.options),
+                          vectors=list(self.vectors), plot=TRANSIENT, stop_time=stop)
+
+    def quiet_inputs(self, horizon):
+        return {pin: decks.constant(self.level(level), horizon) for pin, level in self.spec.inactive.items()}
+
+    # Clock-to-Q
+
+    def clock_to_q(self, name, slew, load):
+        """Three clock edges: the first stores 0, the second captures 1, the third captures 0."""
+        ramp = self.ramp(slew)
+        settle = ramp + 1e-9 + SETTLE_PER_FARAD * load
+        first = 0.2e-9 + ramp
+        edges = [first, first + 2 * settle, first + 4 * settle]
+        stop = edges[2] + settle
+        horizon = 2 * stop
+        data_slew = self.data_slew
+        waves = {
+            self.spec.clock: decks.clock_wave(edges, settle, slew, self.vdd, self.thresholds, horizon),
+            self.spec.data: decks.waveform(False, [decks.Edge(edges[0] + 1.5 * settle, True, data_slew),
+                                                   decks.Edge(edges[1] + 1.5 * settle, False, data_slew)],
+                                           self.vdd, self.thresholds, horizon),
+            **self.quiet_inputs(horizon),
+        }
+        loads = {pin: load for pin in self.spec.outputs}
+        timing = {"edges": edges, "settle": settle, "slew": slew, "load": load}
+        return self.evaluation(name, waves, loads, stop), timing
+
+    def measure_clock_to_q(self, raw, timing):
+        """Delay and transition of every output at the capturing edges."""
+        time = raw["time"]
+        clock_wave = raw["v(" + decks.node(self.spec.clock) + ")"]
+        edges = timing["edges"]
+        result = {}
+        for pin, inverted in self.spec.outputs.items():
+            wave = raw["v(" + decks.node(pin) + ")"]
+            for number, stored in ((1, 1), (2, 0)):
+                rising = bool(stored) != inverted
+                start = edges[number] - self.ramp(timing["slew"])
+                t_clock, delay = measure.delay(time, clock_wave, wave, self.vdd, self.thresholds, True, rising, start)
+                slew = measure.transition(time, wave, self.vdd, self.thresholds, rising, t_clock)
+                if delay is None or slew is None:
+                    raise CharacteriseError(f"{pin} shows no complete edge after clock edge {number + 1}")
+                before_next = edges[number] + timing["settle"] * 1.9
+                settled = np.interp(before_next, time, wave)
+                target = self.vdd if rising else 0.0
+                if abs(settled - target) > 0.02 * self.vdd:
+                    raise CharacteriseError(
+                        f"{pin} is at {settled:.3f} V, not settled to {target:.3f} V before the next edge "
+                        f"(slew {timing['slew']:.3g} s, load {timing['load']:.3g} F)")
+                edge = "rise" if rising else "fall"
+                result[(pin, "cell_" + edge)] = delay
+                result[(pin, edge + "_transition")] = slew
+        return result
+
+    # Constraints
+
+    def captured_high(self, kind, edge):
+        """Level that the test edge captures: setup of a rising D and hold of a falling D capture 1."""
+        return (kind == "setup") == (edge == "rise")
+
+    def constraint(self, name, kind, edge, clock_slew, data_slew, load, setup, hold, estimate):
+        """One evaluation of a setup or hold skew; None when no data pulse exists (a fail)."""
+        captured = self.captured_high(kind, edge)
+        clock_ramp = self.ramp(clock_slew)
+        data_ramp = self.ramp(data_slew)
+        first = 0.2e-9 + clock_ramp
+        high = clock_ramp + max(1e-9, 3 * estimate)
+        margin = 2 * estimate + 0.3e-9
+        lead = setup if setup is not None else 0.0
+        second = max(first + high + clock_ramp + 0.2e-9, first + margin + lead + data_ramp)
+        stop = second + 4 * estimate + 0.5e-9
+        if hold is not None and hold > 0:
+            stop = max(stop, second + hold + data_ramp + 2 * estimate + 0.5e-9)
+        horizon = 2 * stop
+        pulse = decks.data_pulse(captured, second, setup, hold, data_slew, self.vdd, self.thresholds, horizon)
+        if pulse is None:
+            return None, None
+        waves = {
+            self.spec.clock: decks.clock_wave([first, second], high, clock_slew, self.vdd, self.thresholds, horizon),
+            self.spec.data: pulse,
+            **self.quiet_inputs(horizon),
+        }
+        loads = {pin: load for pin in self.spec.outputs}
+        timing = {"clock": second, "captured": captured, "clock_slew": clock_slew}
+        return self.evaluation(name, waves, loads, stop), timing
+
+    def judge(self, raw, timing, reference, pushout_pct):
+        time = raw["time"]
+        clock_wave = raw["v(" + decks.node(self.spec.clock) + ")"]
+        start = timing["clock"] - self.ramp(timing["clock_slew"])
+        t_clock = measure.first_crossing(time, clock_wave, self.vdd * self.thresholds.input_rise, True, start)
+        if t_clock is None:
+            raise CharacteriseError("the test clock edge has no threshold crossing")
+        pin, inverted = next(iter(self.spec.outputs.items()))
+        rising = timing["captured"] != inverted
+        return measure.judge_capture(time, raw["v(" + decks.node(pin) + ")"], t_clock, self.vdd,
+                                     self.thresholds, rising, reference, pushout_pct)
+
+
+def relaxed_skew(estimate, clock_ramp, data_ramp):
+    """Four reference clock-to-Q delays plus both ramps."""
+    return 4 * estimate + clock_ramp + data_ramp
+
+
+def interval_centres(index):
+    index = np.asarray(index, dtype=float)
+    return (index[:-1] + index[1:]) / 2
+
+
+def within_bound(table_value, simulated, settings):
+    allowed = max(settings.bound_pct / 100 * abs(simulated), settings.bound_abs)
+    return abs(table_value - simulated) <= allowed, allowed
+
+
+class Characteriser:
+    """Clock-to-Q, constraint and capacitance tables of one cell at one corner."""
+
+    def __init__(self, bench, workers, delay_grid, constraint_grid, log=print):
+        self.bench = bench
+        self.workers = workers
+        self.delay_grid = [np.asarray(axis, dtype=float) for axis in delay_grid]
+        self.constraint_grid = [np.asarray(axis, dtype=float) for axis in constraint_grid]
+        self.log = log
+        self.counter = 0
+        self.misses = []
+        self.checks = []
+
+    def name(self, prefix):
+        self.counter += 1
+        return f"{prefix}{self.counter}"
+
+    # Clock-to-Q tables
+
+    def simulate_delay_points(self, points):
+        evaluations, timings = [], {}
+        for slew, load in points:
+            evaluation, timing = self.bench.clock_to_q(self.name("q"), slew, load)
+            evaluations.append(evaluation)
+            timings[evaluation.name] = (slew, load, timing)
+        raws = self.workers.run(evaluations)
+        found = {}
+        for name, (slew, load, timing) in timings.items():
+            found[(slew, load)] = self.bench.measure_clock_to_q(raws[name], timing)
+        return found
+
+    def delay_tables(self):
+        slews, loads = self.delay_grid
+        points = {}
+        for refinement in range(self.bench.settings.max_refinements + 1):
+            wanted = [(s, c) for s in slews for c in loads if (s, c) not in points]
+            self.log(f"  clock-to-Q: {len(wanted)} grid points ({len(slews)} slews x {len(loads)} loads)")
+            points.update(self.simulate_delay_points(wanted))
+            built = self.assemble_delay(slews, loads, points)
+
+            centres = [(s, c) for s in interval_centres(slews) for c in interval_centres(loads)]
+            self.log(f"  clock-to-Q: {len(centres)} points between the grid points")
+            between = self.simulate_delay_points(centres)
+            failing_slews, failing_loads, worst = set(), set(), {}
+            for (s, c), measured in between.items():
+                for key, simulated in measured.items():
+                    value = tables.interpolate(built[key], s, c)
+                    ok, allowed = within_bound(value, simulated, self.bench.settings)
+                    error = abs(value - simulated)
+                    if key not in worst or error - allowed > worst[key][0] - worst[key][1]:
+                        worst[key] = (error, allowed, s, c, value, simulated)
+                    if not ok:
+                        failing_slews.add(s)
+                        failing_loads.add(c)
+            if not failing_slews:
+                break
+            if refinement == self.bench.settings.max_refinements:
+                break
+            self.log(f"  clock-to-Q: adding {len(failing_slews)} slews and {len(failing_loads)} loads")
+            slews = np.array(sorted(set(slews) | failing_slews))
+            loads = np.array(sorted(set(loads) | failing_loads))
+
+        for key, (error, allowed, s, c, value, simulated) in worst.items():
+            self.checks.append({"arc": f"{key[0]} {key[1]}", "slew": s, "load": c, "table": value,
+                                "simulated": simulated, "error": error, "allowed": allowed,
+                                "passed": error <= allowed})
+            if error > allowed:
+                self.misses.append((key, error, allowed))
+        return built
+
+    def keep_sample(self, folder, keep_folder):
+        """Run one clock-to-Q evaluation again, keep its raw file and record what it measured."""
+        slew, load = float(self.delay_grid[0][0]), float(self.delay_grid[1][0])
+        evaluation, timing = self.bench.clock_to_q("kept_clock_to_q", slew, load)
+        raws = self.workers.run([evaluation], keep=[evaluation.name])
+        measured = self.bench.measure_clock_to_q(raws[evaluation.name], timing)
+        keep_folder = Path(keep_folder)
+        keep_folder.mkdir(parents=True, exist_ok=True)
+        target = keep_folder / f"{self.bench.spec.name}.raw"
+        shutil.move(str(raws[evaluation.name].path), target)
+        record = {
+            "raw": target.name,
+            "plot": evaluation.plot,
+            "names": ["time", *evaluation.vectors],
+            "stop_time": evaluation.stop_time,
+            "timing": timing,
+            "cell": self.bench.spec.name,
+            "vdd": self.bench.vdd,
+            "thresholds": vars(self.bench.thresholds),
+            "roles": {"clock": self.bench.spec.clock, "data": self.bench.spec.data,
+                      "outputs": self.bench.spec.outputs, "inactive": self.bench.spec.inactive,
+                      "ff": self.bench.spec.ff},
+            "measured": {f"{pin} {name}": value for (pin, name), value in measured.items()},
+        }
+        (keep_folder / f"{self.bench.spec.name}.json").write_text(json.dumps(record, indent=1) + "\n")
+        return str(target)
+
+    def assemble_delay(self, slews, loads, points):
+        keys = sorted({key for measured in points.values() for key in measured})
+        built = {}
+        for key in keys:
+            values = np.array([[points[(s, c)][key] for c in loads] for s in slews])
+            built[key] = tables.Table(np.array(slews), np.array(loads), values)
+        return built
+
+    def clock_to_q_estimate(self, delays, clock_slew, load):
+        return max(tables.interpolate(table, clock_slew, load)
+                   for (pin, name), table in delays.items() if name.startswith("cell_"))
+
+    # Constraint tables
+
+    def constraint_points(self, delays, entries, pushout_pct, seeds=None):
+        """Reference and lock-step search for each (kind, edge, clock slew, data slew) entry."""
+        bench = self.bench
+        settings = bench.settings
+        load = float(self.delay_grid[1][0])
+        info = {}
+        for key in entries:
+            kind, edge, clock_slew, data_slew = key
+            estimate = self.clock_to_q_estimate(delays, clock_slew, load)
+            relaxed = relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
+            info[key] = {"estimate": estimate, "relaxed": relaxed}
+
+        def stimulus(key, skew, prefix):
+            kind, edge, clock_slew, data_slew = key
+            entry = info[key]
+            if kind == "setup":
+                setup, hold = skew, None
+            else:
+                setup, hold = entry["relaxed"], skew
+            return bench.constraint(self.name(prefix), kind, edge, clock_slew, data_slew, load,
+                                    setup, hold, entry["estimate"])
+
+        def measure_references(requests):
+            evaluations, order = [], []
+            for key, skew in requests:
+                evaluation, timing = stimulus(key, skew, "r")
+                if evaluation is None:
+                    raise CharacteriseError(f"reference of {key} at {skew:.4g} s has no data pulse")
+                evaluations.append(evaluation)
+                order.append((evaluation.name, timing, key, skew))
+            raws = self.workers.run(evaluations)
+            values = []
+            for name, timing, key, skew in order:
+                capture = bench.judge(raws[name], timing, None, None)
+                if not capture.passed:
+                    raise CharacteriseError(f"reference run of {key} at skew {skew:.4g} s: {capture.reason}")
+                values.append(capture.clock_to_q)
+            return values
+
+        items = {key: (info[key]["relaxed"], info[key]["relaxed"], 1.0) for key in entries}
+        self.log(f"  constraints: settling {len(items)} references")
+        references = search.settle_references(items, measure_references, settings.reference_tolerance,
+                                              settings.max_doublings)
+
+        def evaluate(requests):
+            evaluations, order, outcomes = [], [], {}
+            for position, (key, skew) in enumerate(requests):
+                evaluation, timing = stimulus(key, skew, "c")
+                if evaluation is None:
+                    outcomes[position] = False
+                    continue
+                evaluations.append(evaluation)
+                order.append((position, evaluation.name, timing, key))
+            raws = self.workers.run(evaluations)
+            for position, name, timing, key in order:
+                capture = bench.judge(raws[name], timing, references[key].value, pushout_pct)
+                outcomes[position] = capture.passed
+            return [outcomes[position] for position in range(len(requests))]
+
+        brackets, followers = [], {}
+        for key in entries:
+            pass_end = references[key].skew
+            if seeds and key in seeds:
+                seed, margin = seeds[key]
+                brackets.append(search.Bracket(key, seed - margin, seed + margin))
+            else:
+                neighbour = self.neighbour(key, entries)
+                if neighbour is None:
+                    brackets.append(search.Bracket(key, -pass_end, pass_end))
+                else:
+                    margin = 10e-12 + 0.3 * abs(bench.ramp(key[3]) - bench.ramp(neighbour[3]))
+                    followers[key] = search.Follower(neighbour, margin, 1.0)
+
+        def progress(round_number, open_searches, count):
+            self.log(f"  constraints: round {round_number}, {open_searches} open searches, {count} evaluations")
+
+        results = search.lockstep(brackets, evaluate, followers=followers, resolution=settings.resolution,
+                                  max_doublings=settings.max_doublings, progress=progress)
+        return {key: result.skew for key, result in results.items()}, references
+
+    def neighbour(self, key, entries):
+        """Entry at the previous data slew, whose result seeds this one."""
+        kind, edge, clock_slew, data_slew = key
+        earlier = [other for other in entries
+                   if other[:3] == key[:3] and other[3] < data_slew]
+        return max(earlier, key=lambda other: other[3]) if earlier else None
+
+    def constraint_tables(self, delays):
+        settings = self.bench.settings
+        clock_slews, data_slews = self.constraint_grid
+        found = {}
+        for refinement in range(settings.max_refinements + 1):
+            entries = [(kind, edge, c, d) for kind in ("setup", "hold") for edge in ("rise", "fall")
+                       for c in clock_slews for d in data_slews if (kind, edge, c, d) not in found]
+            self.log(f"  constraints: {len(entries)} table entries")
+            results, _ = self.constraint_points(delays, entries, settings.liberty_pushout_pct)
+            found.update(results)
+            built = self.assemble_constraints(clock_slews, data_slews, found)
+
+            centres = [(kind, edge, c, d) for kind in ("setup", "hold") for edge in ("rise", "fall")
+                       for c in interval_centres(clock_slews) for d in interval_centres(data_slews)]
+            seeds = {}
+            for key in centres:
+                value = tables.interpolate(built[key[:2]], key[2], key[3])
+                seeds[key] = (value, max(20e-12, 0.2 * abs(value)))
+            self.log(f"  constraints: own check at {len(centres)} points between the grid points")
+            simulated, _ = self.constraint_points(delays, centres, settings.liberty_pushout_pct, seeds)
+            failing_clock, failing_data, worst = set(), set(), {}
+            for key, value in simulated.items():
+                table_value = tables.interpolate(built[key[:2]], key[2], key[3])
+                ok, allowed = within_bound(table_value, value, settings)
+                error = abs(table_value - value)
+                arc = key[:2]
+                if arc not in worst or error - allowed > worst[arc][0] - worst[arc][1]:
+                    worst[arc] = (error, allowed, key[2], key[3], table_value, value)
+                if not ok:
+                    failing_clock.add(key[2])
+                    failing_data.add(key[3])
+            if not failing_clock or refinement == settings.max_refinements:
+                break
+            self.log(f"  constraints: adding {len(failing_clock)} clock and {len(failing_data)} data slews")
+            clock_slews = np.array(sorted(set(clock_slews) | failing_clock))
+            data_slews = np.array(sorted(set(data_slews) | failing_data))
+
+        for arc, (error, allowed, c, d, table_value, value) in worst.items():
+            self.checks.append({"arc": f"{arc[0]} {arc[1]}", "clock_slew": c, "data_slew": d,
+                                "table": table_value, "simulated": value, "error": error,
+                                "allowed": allowed, "passed": error <= allowed})
+            if error > allowed:
+                self.misses.append((arc, error, allowed))
+        return built
+
+    def assemble_constraints(self, clock_slews, data_slews, found):
+        built = {}
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                values = np.array([[found[(kind, edge, c, d)] for d in data_slews] for c in clock_slews])
+                built[(kind, edge)] = tables.Table(np.array(clock_slews), np.array(data_slews), values)
+        return built
+
+    # Pin capacitance
+
+    def capacitances(self, slew):
+        """Charge over swing of each input, averaged over the states of the other inputs."""
+        bench = self.bench
+        spec = bench.spec
+        ramp = bench.ramp(slew)
+        pins = spec.inputs
+        evaluations, order = [], []
+        for pin in pins:
+            others = [other for other in pins if other != pin]
+            for state in range(2 ** len(others)):
+                levels = {other: (state >> bit) & 1 for bit, other in enumerate(others)}
+                # Hold asynchronous pins inactive so that the pin under test sees a working cell
+                for other, level in spec.inactive.items():
+                    if other != pin:
+                        levels[other] = level
+                rise_at = 1e-9 + ramp
+                fall_at = rise_at + ramp + 2e-9
+                stop = fall_at + ramp + 2e-9
+                horizon = 2 * stop
+                waves = {other: decks.constant(bench.level(level), horizon) for other, level in levels.items()}
+                waves[pin] = decks.waveform(False, [decks.Edge(rise_at, True, slew),
+                                                    decks.Edge(fall_at, False, slew)],
+                                            bench.vdd, bench.thresholds, horizon)
+                loads = {out: float(self.delay_grid[1][0]) for out in spec.outputs}
+                evaluation = bench.evaluation(self.name("p"), waves, loads, stop)
+                evaluation.vectors.append(f"i(v{decks.node(pin)})")
+                evaluations.append(evaluation)
+                order.append((evaluation.name, pin, rise_at, fall_at, ramp))
+        raws = self.workers.run(evaluations)
+        found = {pin: {"rise": [], "fall": []} for pin in pins}
+        for name, pin, rise_at, fall_at, ramp_time in order:
+            raw = raws[name]
+            current = -raw[f"i(v{decks.node(pin)})"]
+            window = ramp_time + 1e-9
+            rising = measure.charge(raw["time"], current, rise_at - ramp_time, rise_at + window)
+            falling = measure.charge(raw["time"], current, fall_at - ramp_time, fall_at + window)
+            found[pin]["rise"].append(rising / bench.vdd)
+            found[pin]["fall"].append(-falling / bench.vdd)
+        result = {}
+        for pin, values in found.items():
+            rise = float(np.mean(values["rise"]))
+            fall = float(np.mean(values["fall"]))
+            result[pin] = {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
+        return result
+
+
+def cell_model(spec, area, pg_pins, related, capacitances, delays, constraints, liberty):
+    """Liberty view of one characterised cell."""
+    delay_variables = ("input_net_transition", "total_output_net_capacitance")
+    constraint_variables = ("related_pin_transition", "constrained_pin_transition")
+
+    def table(source, variables):
+        return liberty.Table(source.index_1, source.index_2, source.values, *variables)
+
+    pins = []
+    for pin in spec.inputs:
+        cap = capacitances[pin]
+        arcs = []
+        if pin == spec.data:
+            for kind in ("setup", "hold"):
+                found = {f"{edge}_constraint": table(constraints[(kind, edge)], constraint_variables)
+                         for edge in ("rise", "fall") if (kind, edge) in constraints}
+                if found:
+                    arcs.append(liberty.Arc(spec.clock, f"{kind}_rising", None, found))
+        pins.append(liberty.Pin(name=pin, direction="input", capacitance=cap["mean"],
+                                rise_capacitance=cap["rise"], fall_capacitance=cap["fall"],
+                                clock=pin == spec.clock, arcs=arcs, **related))
+    for pin, inverted in spec.outputs.items():
+        found = {name: table(delays[(pin, name)], delay_variables)
+                 for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+                 if (pin, name) in delays}
+        arcs = [liberty.Arc(spec.clock, "rising_edge", None, found)] if found else []
+        function = spec.ff["state_inverted"] if inverted else spec.ff["state"]
+        pins.append(liberty.Pin(name=pin, direction="output", function=function, arcs=arcs, **related))
+    ff = liberty.FlipFlop(**spec.ff)
+    return liberty.CellModel(name=spec.name, area=area, pg_pins=pg_pins, pins=pins, ff=ff)
+
+
+def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw=False, log=print):
+    """Characterise cells of one kit at one corner and write their Liberty."""
+    from . import kits, liberty
+
+    out = Path(out)
+    library_path = out / "liberty" / kit.name / f"{corner.name}.lib"
+    report_path = out / "reports" / kit.name / f"{corner.name}.json"
+    # Remove an older library first, so that a failed run leaves none behind
+    library_path.unlink(missing_ok=True)
+    report_path.unlink(missing_ok=True)
+
+    header = kits.read_liberty_header(corner.liberty)
+    specs, netlists = [], {}
+    for cell in cells:
+        if cell not in kit.cells:
+            raise CharacteriseError(f"{kit.path}: kit {kit.name} has no bench cell {cell!r}")
+        specs.append(CellSpec.from_kit(cell, kit.cell_roles(cell)))
+        netlists[cell] = out / "extracted" / f"{cell}.spice"
+        if not netlists[cell].is_file():
+            raise CharacteriseError(f"extracted netlist {netlists[cell]} is missing; "
+                                    f"run `signoff extract signoff/{kit.signoff_kit}.toml {cell}` first")
+
+    started = clock.monotonic()
+    models, reports = [], []
+    for spec in specs:
+        log(f"{kit.name} {corner.name} {spec.name}")
+        folder = (out / "runs" / kit.name / corner.name / spec.name).resolve()
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        grids = kits.read_kit_grids(corner.liberty, spec.name)
+        if grids["constraint_variables"][0] == "constrained_pin_transition":
+            grids["constraint"] = grids["constraint"][::-1]
+        thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
+        bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]))
+        circuit = decks.circuit(kit, corner, spec.name, netlists[spec.name], folder, spec.inputs,
+                                list(spec.outputs), settings.options,
+                                f"AtTempContours {spec.name} at {corner.name}")
+        workers = Workers(folder, jobs, circuit, kit.spiceinit(), settings, log)
+        try:
+            characteriser = Characteriser(bench, workers, grids["delay"], grids["constraint"], log)
+            cell_started = clock.monotonic()
+            capacitances = characteriser.capacitances(float(grids["delay"][0][1]))
+            delays = characteriser.delay_tables()
+            keep_name = characteriser.keep_sample(folder, out / "keep" / kit.name / corner.name) if keep_raw else None
+            constraints = characteriser.constraint_tables(delays)
+        finally:
+            workers.close()
+
+        missed = {key for key, _, _ in characteriser.misses}
+        # Drop a missed table together with its partner, since Liberty needs both of a pair
+        partners = {"cell_rise": "rise_transition", "rise_transition": "cell_rise",
+                    "cell_fall": "fall_transition", "fall_transition": "cell_fall"}
+        missed |= {(pin, partners[name]) for pin, name in list(missed) if name in partners}
+        written_delays = {key: table for key, table in delays.items() if key not in missed}
+        written_constraints = {key: table for key, table in constraints.items() if key not in missed}
+        pg_pins = [liberty.PgPin(port, role, port) for port, role in kit.pg_pins().items()] if header.voltage_maps else []
+        related = kit.related_pins() if header.voltage_maps else {}
+        models.append(cell_model(spec, kits.cell_area(kit, spec.name), pg_pins, related, capacitances,
+                                 written_delays, written_constraints, liberty))
+        reports.append({
+            "cell": spec.name,
+            "capacitance_f": capacitances,
+            "own_checks": characteriser.checks,
+            "misses": [{"arc": " ".join(key), "error_s": error, "allowed_s": allowed}
+                       for key, error, allowed in characteriser.misses],
+            "transients": workers.transients,
+            "batches": workers.batches,
+            "simulation_seconds": round(workers.seconds, 1),
+            "wall_seconds": round(clock.monotonic() - cell_started, 1),
+            "kept_raw": keep_name,
+            "delay_grid": [list(map(float, axis)) for axis in
+                           (delays[next(iter(delays))].index_1, delays[next(iter(delays))].index_2)],
+            "constraint_grid": [list(map(float, axis)) for axis in
+                                (constraints[("setup", "rise")].index_1, constraints[("setup", "rise")].index_2)],
+        })
+        log(f"  {spec.name}: {workers.transients} transients in {workers.batches} batches, "
+            f"{clock.monotonic() - cell_started:.0f} s")
+
+    corner_info = liberty.CornerInfo(corner.name, float(header.nominal.get("nom_process", 1.0)),
+                                     corner.vdd, corner.temperature, corner.extrapolated)
+    comment = (f"Generated by AtTempContours from its own ngspice runs: run {run_name}, kit {kit.name}, "
+               f"corner {corner.name}, Liberty push-out {settings.liberty_pushout_pct:g}%")
+    liberty.write_library(library_path, header, corner_info, models,
+                          f"attempcontours_{kit.name.replace('-', '_')}_{corner.name}", comment)
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report = {"run": run_name, "kit": kit.name, "corner": corner.name, "extrapolated": corner.extrapolated,
+              "liberty": str(library_path), "liberty_pushout_pct": settings.liberty_pushout_pct,
+              "pushout_pct": settings.pushout_pct, "wall_seconds": round(clock.monotonic() - started, 1),
+              "jobs": jobs, "cells": reports}
+    report_path.write_text(json.dumps(report, indent=1, default=float) + "\n")
+    log(f"wrote {library_path}")
+    return report
+
+
+def remeasure(record_path):
+    """Read a kept raw file again and measure it as the run did; any difference is an error."""
+    from .raw import read_raw
+
+    record_path = Path(record_path)
+    try:
+        record = json.loads(record_path.read_text())
+    except (OSError, json.JSONDecodeError) as problem:
+        raise CharacteriseError(f"kept record {record_path} cannot be read: {problem}") from None
+    raw = read_raw(record_path.parent / record["raw"], record["plot"], record["names"], record["stop_time"])
+    spec = CellSpec.from_kit(record["cell"], record["roles"])
+    bench = CellBench(spec, record["vdd"], measure.Thresholds(**record["thresholds"]), Settings(), 0.0)
+    measured = {f"{pin} {name}": value for (pin, name), value in bench.measure_clock_to_q(raw, record["timing"]).items()}
+    if measured != record["measured"]:
+        raise CharacteriseError(f"{record_path}: measured {measured}, the run recorded {record['measured']}")
+    return measured

@@ -1,0 +1,113 @@
+"""Command line."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import bench as benches
+from . import characterise, kits, mapping
+from .ngspice import SimulationError
+from .raw import RawError
+from .search import SearchError
+
+DEFAULT_BENCH = "benches/ci_sample.toml"
+
+EXPECTED = (benches.BenchError, kits.KitError, characterise.CharacteriseError, SimulationError, RawError,
+            SearchError, mapping.MappingError, OSError, ValueError)
+
+
+def extract(bench, out):
+    """Write the extracted netlist of every bench cell with `signoff extract`."""
+    for job in bench.jobs:
+        kit = kits.load_kit(job.kit)
+        for cell in job.cells:
+            if cell not in kit.cells:
+                raise characterise.CharacteriseError(f"{kit.path}: kit {kit.name} has no bench cell {cell!r}")
+        config = Path("signoff") / f"{kit.signoff_kit}.toml"
+        if not config.is_file():
+            raise characterise.CharacteriseError(f"signoff configuration {config} is missing")
+        command = ["signoff", "extract", str(config), *job.cells]
+        print("running", " ".join(command), flush=True)
+        done = subprocess.run(command, capture_output=True, text=True)
+        print(done.stdout, end="", flush=True)
+        if done.returncode != 0:
+            raise characterise.CharacteriseError(f"`{' '.join(command)}` failed:\n{done.stderr}{done.stdout}")
+        for cell in job.cells:
+            if not (Path(out) / "extracted" / f"{cell}.spice").is_file():
+                raise characterise.CharacteriseError(f"`signoff extract` wrote no {out}/extracted/{cell}.spice")
+
+
+def run_characterise(bench, out, jobs, keep_raw):
+    reports = []
+    for job in bench.jobs:
+        kit = kits.load_kit(job.kit)
+        corner = kit.corner(job.corner)
+        reports.append(characterise.characterise_job(kit, corner, job.cells, bench.settings, out, jobs,
+                                                     bench.name, keep_raw=keep_raw,
+                                                     log=lambda text: print(text, flush=True)))
+    return reports
+
+
+def run_mapping(reports, out):
+    for report in reports:
+        counts = mapping.check_mapping(report["liberty"], Path(out) / "mapping" / report["kit"] / report["corner"])
+        print(f"mapped with {report['liberty']}: {counts}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="atc", description="AtTempContours regression bench")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def bench_arguments(command):
+        command.add_argument("bench", nargs="?", default=DEFAULT_BENCH, help="bench file")
+        command.add_argument("--out", default="build", help="build folder")
+        command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+
+    run = commands.add_parser("run", help="extract, characterise, write and map the bench's Liberty")
+    bench_arguments(run)
+    run_characterise_command = commands.add_parser("characterise", help="characterise the bench's cells")
+    bench_arguments(run_characterise_command)
+    run_characterise_command.add_argument("--keep-raw", action="store_true", help="keep one raw file per cell")
+    extract_command = commands.add_parser("extract", help="write extracted netlists with signoff extract")
+    bench_arguments(extract_command)
+    remeasure_command = commands.add_parser("remeasure", help="measure a kept raw file again")
+    remeasure_command.add_argument("records", nargs="+")
+    map_command = commands.add_parser("map", help="map a register design with a written library")
+    map_command.add_argument("libraries", nargs="+")
+    map_command.add_argument("--out", default="build")
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command in ("run", "characterise", "extract"):
+            bench = benches.load_bench(arguments.bench)
+            if arguments.command in ("run", "extract"):
+                extract(bench, arguments.out)
+            if arguments.command == "extract":
+                return 0
+            keep_raw = arguments.command == "run" or arguments.keep_raw
+            reports = run_characterise(bench, arguments.out, arguments.jobs, keep_raw)
+            if arguments.command == "run":
+                run_mapping(reports, arguments.out)
+            missed = [(report["kit"], report["corner"], cell["cell"], miss)
+                      for report in reports for cell in report["cells"] for miss in cell["misses"]]
+            for kit, corner, cell, miss in missed:
+                print(f"MISS {cell}/{corner}/{miss['arc']}: {miss['error_s'] * 1e12:.2f} ps against "
+                      f"{miss['allowed_s'] * 1e12:.2f} ps; left out of the library", flush=True)
+        elif arguments.command == "remeasure":
+            for record in arguments.records:
+                measured = characterise.remeasure(record)
+                print(f"{record}: {len(measured)} figures measured again, equal to the run's")
+        elif arguments.command == "map":
+            for library in arguments.libraries:
+                counts = mapping.check_mapping(library, Path(arguments.out) / "mapping" / Path(library).stem)
+                print(f"mapped with {library}: {counts}")
+    except EXPECTED as problem:
+        print(f"atc: error: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

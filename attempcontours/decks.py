@@ -1,0 +1,213 @@
+"""Deck templates and stimuli."""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class SimOptions:
+    """Simulator settings a bench may change; the defaults are those the sign-off decks use."""
+
+    method: str = "gear"
+    reltol: float = 1e-3
+    step: float = 5e-12
+
+
+def fill(template_name, **values):
+    text = (TEMPLATES / template_name).read_text()
+    try:
+        return Template(text).substitute(values)
+    except KeyError as missing:
+        raise DeckError(f"template {template_name} needs a value for {missing.args[0]}") from None
+
+
+def subckt_ports(netlist, cell):
+    """Port order of `cell` in an extracted netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise DeckError(f"extracted netlist {path} is missing; run `signoff extract` for {cell}")
+    lines = path.read_text().splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            # Follow continuation lines
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise DeckError(f"{path} holds no subcircuit {cell}")
+
+
+def node(port):
+    return port.lower()
+
+
+def pwl_points(points):
+    """ngspice vector text of (time, volts) pairs, checked for rising time."""
+    for (t0, _), (t1, _) in zip(points, points[1:]):
+        if not t1 > t0:
+            raise DeckError(f"PWL times do not rise: {t0:.6g} then {t1:.6g}")
+    return "[ " + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + " ]"
+
+
+def constant(level, stop=1.0):
+    return [(0.0, level), (stop, level)]
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One input transition, placed by its crossing of the input threshold."""
+
+    time: float
+    rising: bool
+    slew: float
+
+
+def ramp_span(edge, thresholds):
+    """Start and end of the full-swing straight ramp of an edge."""
+    duration = thresholds.ramp_time(edge.slew, edge.rising)
+    fraction = thresholds.input_rise if edge.rising else 1 - thresholds.input_fall
+    start = edge.time - fraction * duration
+    return start, start + duration
+
+
+def waveform(initial_high, edges, vdd, thresholds, horizon=1.0):
+    """PWL points of a signal that starts at a rail and makes the given edges.
+
+    Edges must alternate in sense. Ramps that overlap are the two full ramps clipped where they
+    intersect, which keeps each edge's slew and threshold crossing; edges whose crossings coincide
+    or come in the wrong order cannot be drawn and raise DeckError."""
+    level = vdd if initial_high else 0.0
+    high = initial_high
+    points = [(0.0, level)]
+    spans = []
+    for edge in edges:
+        if edge.rising == high:
+            raise DeckError(f"edge at {edge.time:.6g} s does not change the level")
+        spans.append((edge, *ramp_span(edge, thresholds)))
+        high = edge.rising
+    for (first, _, _), (second, _, _) in zip(spans, spans[1:]):
+        if not second.time > first.time:
+            raise DeckError(f"edges at {first.time:.6g} and {second.time:.6g} s leave no pulse")
+
+    corners = []
+    for edge, start, end in spans:
+        low_to_high = edge.rising
+        corners.append([(start, 0.0 if low_to_high else vdd), (end, vdd if low_to_high else 0.0)])
+
+    # Clip overlapping ramps at their intersection
+    index = 0
+    while index < len(corners) - 1:
+        (a0, va0), (a1, va1) = corners[index][0], corners[index][-1]
+        (b0, vb0), (b1, vb1) = corners[index + 1][0], corners[index + 1][-1]
+        if b0 < a1:
+            slope_a = (va1 - va0) / (a1 - a0)
+            slope_b = (vb1 - vb0) / (b1 - b0)
+            t_meet = (vb0 - va0 + slope_a * a0 - slope_b * b0) / (slope_a - slope_b)
+            v_meet = va0 + slope_a * (t_meet - a0)
+            corners[index] = [(a0, va0), (t_meet, v_meet)]
+            corners[index + 1] = [(t_meet, v_meet), (b1, vb1)]
+        index += 1
+
+    for ramp in corners:
+        for t, v in ramp:
+            last_time, last_level = points[-1]
+            if math.isclose(t, last_time, rel_tol=0, abs_tol=1e-18):
+                if math.isclose(v, last_level, rel_tol=0, abs_tol=vdd * 1e-9):
+                    continue
+                raise DeckError(f"two levels at {t:.6g} s")
+            if t < last_time:
+                raise DeckError(f"edge ramp at {t:.6g} s starts before {last_time:.6g} s")
+            points.append((t, v))
+    end = max(horizon, points[-1][0] * 2)
+    points.append((end, points[-1][1]))
+    return points
+
+
+def data_pulse(test_high, clock_time, setup, hold, slew, vdd, thresholds, horizon=1.0):
+    """Data that takes the tested level `setup` before the clock and leaves it `hold` after.
+
+    None for setup or hold means that side is relaxed away (the data sits at the tested level
+    from the start, or never leaves it). Returns None when setup plus hold is zero or less, since
+    no pulse exists there and the evaluation counts as a fail without simulation."""
+    if setup is not None and hold is not None and setup + hold <= 0:
+        return None
+    edges = []
+    initial_high = test_high if setup is None else not test_high
+    if setup is not None:
+        edges.append(Edge(clock_time - setup, test_high, slew))
+    if hold is not None:
+        edges.append(Edge(clock_time + hold, not test_high, slew))
+    return waveform(initial_high, edges, vdd, thresholds, horizon)
+
+
+def clock_wave(rising_times, high_time, slew, vdd, thresholds, horizon=1.0, initial_high=False):
+    edges = []
+    for time in rising_times:
+        edges.append(Edge(time, True, slew))
+        edges.append(Edge(time + high_time, False, slew))
+    return waveform(initial_high, edges, vdd, thresholds, horizon)
+
+
+def options_line_values(options, vdd):
+    return {
+        "method": options.method,
+        "reltol": f"{options.reltol:g}",
+        "abstol": f"{vdd * 1e-9:.6g}",
+    }
+
+
+def circuit(kit, corner, cell, netlist, workdir, inputs, outputs, options, title):
+    """Deck text of one cell with a source on every input and a load on every output."""
+    ports = subckt_ports(netlist, cell)
+    supplies = kit.port_voltages(corner)
+    known = set(supplies) | set(inputs) | set(outputs)
+    unknown = [port for port in ports if port not in known]
+    if unknown:
+        raise DeckError(f"{cell} in {netlist} has ports the bench does not drive: {' '.join(unknown)}")
+
+    supply_lines = [f"v{node(port)} {node(port)} 0 {level:.9g}" for port, level in supplies.items()
+                    if port in ports]
+    source_lines = [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
+    load_lines = [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in outputs]
+    return fill(
+        "cell.sp",
+        title=title,
+        model_lines="\n".join(kit.model_lines(corner, workdir)),
+        temperature=f"{corner.temperature:g}",
+        vdd=f"{corner.vdd:g}",
+        netlist=str(Path(netlist).resolve()),
+        ports=" ".join(node(port) for port in ports),
+        cell=cell,
+        supplies="\n".join(supply_lines),
+        sources="\n".join(source_lines),
+        loads="\n".join(load_lines),
+        **options_line_values(options, corner.vdd),
+    )
+
+
+def alter_source(pin, points):
+    return f"alter @v{node(pin)}[pwl] = {pwl_points(points)}"
+
+
+def alter_load(pin, farads):
+    return f"alter cload_{node(pin)} = {farads:.9g}"
+
+
+def transient(stop, options):
+    return f"tran {options.step:.6g} {stop:.9g} 0 {options.step:.6g}"
+
+
+def safe_name(text):
+    return re.sub(r"[^A-Za-z0-9_]+", "_", text)

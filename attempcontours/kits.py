@@ -1,0 +1,711 @@
+"""Process kit descriptions."""
+
+from __future__ import annotations
+
+import fnmatch
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+
+EXTRAPOLATION_LIMITS = (-40.0, 125.0)
+
+
+class KitError(Exception):
+    """A kit description, kit file or kit item is missing or malformed."""
+
+
+# Paths and environment
+
+def pdk_root() -> Path:
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise KitError("PDK_ROOT is not set, so no kit file can be located")
+    return Path(value)
+
+
+def expand(text: str) -> str:
+    if "$PDK_ROOT" in text or "${PDK_ROOT}" in text:
+        root = str(pdk_root())
+        text = text.replace("${PDK_ROOT}", root).replace("$PDK_ROOT", root)
+    return text
+
+
+# Kit description
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temperature: float
+    liberty: Path
+
+    @property
+    def extrapolated(self) -> bool:
+        low, high = EXTRAPOLATION_LIMITS
+        return self.temperature < low or self.temperature > high
+
+
+@dataclass
+class ModelSubset:
+    deck: Path
+    kept: list[Path]
+    dropped: list[Path]
+    written: list[Path]
+
+
+@dataclass
+class Kit:
+    name: str
+    signoff_kit: str
+    path: Path
+    corners: dict[str, Corner]
+    cells: list[str]
+    devices: list[str]
+    ports: dict[str, str | int]
+    lef: Path
+    netlist: Path
+    spiceinit_lines: list[str]
+    models: dict = field(default_factory=dict)
+    pg_types: dict = field(default_factory=dict)
+    roles: dict = field(default_factory=dict)
+
+    def corner(self, name: str | Corner) -> Corner:
+        if isinstance(name, Corner):
+            name = name.name
+        if name not in self.corners:
+            shipped = ", ".join(self.corners)
+            raise KitError(f"{self.path}: kit {self.name} ships no corner {name!r} (shipped: {shipped})")
+        return self.corners[name]
+
+    def port_voltages(self, corner: str | Corner) -> dict[str, float]:
+        supply = self.corner(corner).vdd
+        return {port: supply if level == "vdd" else 0.0 for port, level in self.ports.items()}
+
+    def cell_roles(self, cell: str) -> dict:
+        if cell not in self.cells:
+            raise KitError(f"{self.path}: kit {self.name} has no bench cell {cell!r}")
+        if cell not in self.roles:
+            raise KitError(f"{self.path}: [cell_roles.{cell}] is not written yet, so {cell} cannot be characterised")
+        return self.roles[cell]
+
+    def pg_pins(self) -> dict[str, str]:
+        return dict(self.pg_types)
+
+    def related_pins(self) -> dict[str, str]:
+        by_type = {kind: port for port, kind in self.pg_types.items()}
+        return {"related_power_pin": by_type["primary_power"], "related_ground_pin": by_type["primary_ground"]}
+
+    def spiceinit(self) -> str:
+        return "".join(expand(line) + "\n" for line in self.spiceinit_lines)
+
+    def model_lines(self, corner: str | Corner, workdir, subset: bool = True) -> list[str]:
+        corner = self.corner(corner)
+        extra = [expand(line) for line in self.models.get("lines", [])]
+        if "library" not in self.models:
+            return [line.replace("{process}", corner.process) for line in extra]
+        library = Path(expand(self.models["library"]))
+        if not subset:
+            return [f'.lib "{library}" {corner.process}'] + extra
+        deck = self.model_subset(corner, workdir).deck
+        return [f'.include "{deck}"'] + extra
+
+    def model_subset(self, corner: str | Corner, workdir) -> ModelSubset:
+        corner = self.corner(corner)
+        if "library" not in self.models:
+            raise KitError(f"{self.path}: kit {self.name} loads its models by .lib lines, not by a subset")
+        library = Path(expand(self.models["library"]))
+        keep = [expand(pattern) for pattern in self.models.get("keep", [])]
+        return write_model_subset(library, corner.process, keep, Path(workdir))
+
+    def cell_ports(self, cell: str) -> list[str]:
+        text = read_text(self.netlist, "netlist")
+        header = re.search(rf"^\.subckt\s+{re.escape(cell)}[ \t]+([^\n]*(?:\n\+[^\n]*)*)",
+                           text, re.MULTILINE | re.IGNORECASE)
+        if header is None:
+            raise KitError(f"{self.netlist}: no subcircuit {cell!r} in the kit netlist")
+        words = header.group(1).replace("\n+", " ").split()
+        return [word for word in words if "=" not in word]
+
+
+def read_text(path: Path, what: str) -> str:
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise KitError(f"{path}: cannot read the {what} ({error.strerror})") from None
+
+
+def _field(table: dict, key: str, kind, where: str):
+    if key not in table:
+        raise KitError(f"{where}: missing key {key!r}")
+    value = table[key]
+    kinds = kind if isinstance(kind, tuple) else (kind,)
+    if isinstance(value, bool) or not isinstance(value, kinds):
+        raise KitError(f"{where}: key {key!r} has {value!r}, expected {' or '.join(k.__name__ for k in kinds)}")
+    return value
+
+
+def _string_list(table: dict, key: str, where: str) -> list[str]:
+    values = _field(table, key, list, where)
+    if not values or not all(isinstance(value, str) and value for value in values):
+        raise KitError(f"{where}: key {key!r} must be a non-empty list of strings")
+    return list(values)
+
+
+def _shown(path: Path) -> Path:
+    return path.relative_to(REPOSITORY) if path.is_relative_to(REPOSITORY) else path
+
+
+KIT_KEYS = {"name", "signoff_kit", "cells", "devices", "netlist", "lef", "spiceinit", "ports", "pg_types", "models",
+            "corners", "cell_roles"}
+PG_TYPES = {"primary_power", "primary_ground", "nwell", "pwell"}
+CORNER_KEYS = {"process", "vdd", "temperature", "liberty"}
+MODEL_KEYS = {"library", "keep", "lines"}
+
+
+def load_kit(name: str, kits_dir="kits") -> Kit:
+    kits_dir = Path(kits_dir)
+    if not kits_dir.is_absolute():
+        kits_dir = Path.cwd() / kits_dir if (Path.cwd() / kits_dir).is_dir() else REPOSITORY / kits_dir
+    path = kits_dir.resolve() / f"{name}.toml"
+    where = str(_shown(path))
+    if not re.fullmatch(r"[A-Za-z0-9_.+-]+", name):
+        raise KitError(f"{where}: {name!r} is not a kit name")
+    if not path.is_file():
+        known = ", ".join(sorted(item.stem for item in kits_dir.glob("*.toml"))) or "none"
+        raise KitError(f"{where}: no such kit description (known kits: {known})")
+
+    # Parse the description
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise KitError(f"{where}: garbled kit description ({error})") from None
+    unknown = sorted(set(data) - KIT_KEYS)
+    if unknown:
+        raise KitError(f"{where}: unknown keys {', '.join(unknown)}")
+    if _field(data, "name", str, where) != name:
+        raise KitError(f"{where}: name {data['name']!r} differs from the file name {name!r}")
+
+    # Read the corners
+    corners = {}
+    for corner_name, entry in _field(data, "corners", dict, where).items():
+        inside = f"{where} [corners.{corner_name}]"
+        if not isinstance(entry, dict):
+            raise KitError(f"{inside}: expected a table")
+        unknown = sorted(set(entry) - CORNER_KEYS)
+        if unknown:
+            raise KitError(f"{inside}: unknown keys {', '.join(unknown)}")
+        corners[corner_name] = Corner(
+            name=corner_name,
+            process=_field(entry, "process", str, inside),
+            vdd=float(_field(entry, "vdd", (int, float), inside)),
+            temperature=float(_field(entry, "temperature", (int, float), inside)),
+            liberty=Path(expand(_field(entry, "liberty", str, inside))),
+        )
+        if corners[corner_name].vdd <= 0:
+            raise KitError(f"{inside}: supply {corners[corner_name].vdd} V is not positive")
+    if not corners:
+        raise KitError(f"{where}: no corners")
+
+    # Check the supply and well ports
+    ports = {}
+    for port, level in _field(data, "ports", dict, where).items():
+        if isinstance(level, bool) or level not in ("vdd", 0):
+            raise KitError(f"{where} [ports]: port {port} has level {level!r}, expected \"vdd\" or 0")
+        ports[port] = level
+    if "vdd" not in ports.values() or 0 not in ports.values():
+        raise KitError(f"{where} [ports]: needs at least one port at vdd and one at 0")
+
+    # Check the supply pin kinds
+    pg_types = _field(data, "pg_types", dict, where)
+    if set(pg_types) != set(ports) or not set(pg_types.values()) <= PG_TYPES:
+        raise KitError(f"{where} [pg_types]: give one of {', '.join(sorted(PG_TYPES))} for each port of [ports]")
+    for needed in ("primary_power", "primary_ground"):
+        if list(pg_types.values()).count(needed) != 1:
+            raise KitError(f"{where} [pg_types]: needs exactly one {needed} port")
+
+    # Check the pin roles of the bench cells
+    roles = data.get("cell_roles", {})
+    if not isinstance(roles, dict) or not all(isinstance(table, dict) for table in roles.values()):
+        raise KitError(f"{where} [cell_roles]: expected one table per cell")
+    strays = sorted(set(roles) - set(_string_list(data, "cells", where)))
+    if strays:
+        raise KitError(f"{where} [cell_roles]: {', '.join(strays)} not among the kit's cells")
+
+    # Check how the models load
+    models = _field(data, "models", dict, where)
+    unknown = sorted(set(models) - MODEL_KEYS)
+    if unknown:
+        raise KitError(f"{where} [models]: unknown keys {', '.join(unknown)}")
+    if "library" in models:
+        _field(models, "library", str, f"{where} [models]")
+        _string_list(models, "keep", f"{where} [models]")
+    else:
+        _string_list(models, "lines", f"{where} [models]")
+
+    return Kit(
+        name=name,
+        signoff_kit=_field(data, "signoff_kit", str, where),
+        path=path,
+        corners=corners,
+        cells=_string_list(data, "cells", where),
+        devices=_string_list(data, "devices", where),
+        ports=ports,
+        pg_types=pg_types,
+        roles=roles,
+        lef=Path(expand(_field(data, "lef", str, where))),
+        netlist=Path(expand(_field(data, "netlist", str, where))),
+        spiceinit_lines=_string_list(data, "spiceinit", where),
+        models=models,
+    )
+
+
+# Model subset
+
+INCLUDE = re.compile(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+LIBRARY_CALL = re.compile(r"^\s*\.lib\s+\S+\s+\S+", re.IGNORECASE)
+DEFINITION = re.compile(r"^\s*\.(?:model|subckt)\s", re.IGNORECASE | re.MULTILINE)
+
+
+def write_model_subset(library: Path, section: str, keep: list[str], workdir: Path) -> ModelSubset:
+    lines = read_text(library, "model library").splitlines()
+    start = end = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib" and words[1] == section and start is None:
+            start = number
+        elif start is not None and len(words) == 2 and words[0].lower() == ".endl" and words[1] == section:
+            end = number
+            break
+    if start is None or end is None:
+        raise KitError(f"{library}: no .lib {section} ... .endl {section} section")
+
+    folder = workdir / f"models_{section}"
+    folder.mkdir(parents=True, exist_ok=True)
+    subset = ModelSubset(deck=folder / f"{section}.spice", kept=[], dropped=[], written=[])
+    decided: dict[Path, Path | None] = {}
+    root = pdk_root().resolve()
+
+    def matches(path: Path) -> bool:
+        return any(fnmatch.fnmatchcase(str(path), str(Path(pattern).resolve())) or
+                   fnmatch.fnmatchcase(str(path), pattern) for pattern in keep)
+
+    def rewrite(source_lines: list[str], base: Path, owner: Path) -> tuple[list[str], bool]:
+        result, changed = [], False
+        for line in source_lines:
+            found = INCLUDE.match(line)
+            if found:
+                child = (base / found.group(1)).resolve()
+                target = decide(child)
+                if target is None:
+                    result.append(f"* dropped {child}")
+                    changed = True
+                else:
+                    result.append(f'.include "{target}"')
+                    changed = changed or target != child
+            elif LIBRARY_CALL.match(line):
+                raise KitError(f"{owner}: a .lib call inside a filtered file is not supported: {line.strip()}")
+            else:
+                result.append(line)
+        return result, changed
+
+    def decide(path: Path) -> Path | None:
+        if path in decided:
+            return decided[path]
+        text = read_text(path, "model file")
+        if DEFINITION.search(text):
+            target = path if matches(path) else None
+            (subset.kept if target else subset.dropped).append(path)
+        else:
+            # Parameter files stay with their model includes filtered. corners/all.spice is one of
+            # them and sets .option scale=1.0u, which the cell netlists need for their micron sizes.
+            filtered, changed = rewrite(text.splitlines(), path.parent, path)
+            if changed:
+                name = str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+                target = folder / name.replace("/", "__")
+                _write_atomic(target, "\n".join(filtered) + "\n")
+                subset.written.append(target)
+            else:
+                target = path
+                subset.kept.append(path)
+        decided[path] = target
+        return target
+
+    body, _ = rewrite(lines[start + 1:end], library.parent.resolve(), library)
+    title = f"* {library.name} section {section} without legacy discrete devices"
+    _write_atomic(subset.deck, "\n".join([title] + body) + "\n")
+    return subset
+
+
+def _write_atomic(path: Path, text: str) -> None:
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+# Liberty tokenizer
+
+PUNCTUATION = "(){}:;,"
+TOKEN = re.compile(r'\s+|\\\s*\n|/\*.*?\*/|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.DOTALL)
+
+
+def _tokens(text: str, path: Path):
+    position = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match is None:
+            raise KitError(f"{path}: cannot read Liberty text near {text[position:position + 40]!r}")
+        token = match.group()
+        position = match.end()
+        if token[0].isspace() or token.startswith("/*") or token.startswith("\\"):
+            continue
+        yield token
+
+
+@dataclass
+class Group:
+    kind: str
+    arguments: list[str]
+    attributes: list[tuple[str, str]] = field(default_factory=list)
+    calls: list[tuple[str, list[str]]] = field(default_factory=list)
+    groups: list["Group"] = field(default_factory=list)
+    statements: list[tuple[str, str | list[str]]] = field(default_factory=list)
+
+    def attribute(self, name: str) -> str | None:
+        for key, value in self.attributes:
+            if key == name:
+                return value
+        return None
+
+    def call(self, name: str) -> list[str] | None:
+        for key, arguments in self.calls:
+            if key == name:
+                return arguments
+        return None
+
+
+class _Parser:
+    def __init__(self, text: str, path: Path):
+        self.path = path
+        self.stream = _tokens(text, path)
+        self.pending: list[str] = []
+
+    def next(self) -> str | None:
+        if self.pending:
+            return self.pending.pop()
+        return next(self.stream, None)
+
+    def push(self, token: str) -> None:
+        self.pending.append(token)
+
+    def expect(self, wanted: str, context: str) -> None:
+        token = self.next()
+        if token != wanted:
+            raise KitError(f"{self.path}: expected {wanted!r} in {context}, found {token!r}")
+
+    def arguments(self, context: str) -> list[str]:
+        values, current = [], []
+        while True:
+            token = self.next()
+            if token is None:
+                raise KitError(f"{self.path}: file ends inside {context}")
+            if token == ")":
+                if current or values:
+                    values.append(" ".join(current))
+                return values
+            if token == ",":
+                values.append(" ".join(current))
+                current = []
+            elif token in "{}:;":
+                raise KitError(f"{self.path}: unexpected {token!r} in the arguments of {context}")
+            else:
+                current.append(token)
+
+    def group(self, kind: str, arguments: list[str], stop_at_cell: bool = False) -> Group:
+        group = Group(kind, arguments)
+        context = f"{kind} ({', '.join(arguments)})"
+        while True:
+            token = self.next()
+            if token is None:
+                if stop_at_cell:
+                    return group
+                raise KitError(f"{self.path}: file ends inside {context}")
+            if token == "}":
+                return group
+            if token == ";":
+                continue
+            if token in PUNCTUATION:
+                raise KitError(f"{self.path}: unexpected {token!r} in {context}")
+            name = token
+            token = self.next()
+            if token == ":":
+                value = self.next()
+                if value is None or value in PUNCTUATION:
+                    raise KitError(f"{self.path}: attribute {name} in {context} has no value")
+                group.attributes.append((name, value))
+                group.statements.append((name, value))
+                following = self.next()
+                if following not in (";", None):
+                    self.push(following)
+            elif token == "(":
+                if stop_at_cell and name == "cell":
+                    return group
+                raw = self.arguments(f"{name} in {context}")
+                inner = [_unquote(value) for value in raw]
+                token = self.next()
+                if token == "{":
+                    if name == "values":
+                        raise KitError(f"{self.path}: values group in {context}")
+                    group.groups.append(self.group(name, inner))
+                else:
+                    if token not in (";", None):
+                        self.push(token)
+                    # Skip table values
+                    if name != "values":
+                        group.calls.append((name, inner))
+                        group.statements.append((name, raw))
+            else:
+                raise KitError(f"{self.path}: expected ':' or '(' after {name} in {context}, found {token!r}")
+
+
+def _unquote(token: str) -> str:
+    if len(token) >= 2 and token[0] == token[-1] == '"':
+        return token[1:-1]
+    return token
+
+
+# Liberty header
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "K": 1e3, "M": 1e6}
+THRESHOLDS = tuple(f"{kind}_pct_{edge}" for kind in
+                   ("input_threshold", "output_threshold", "slew_lower_threshold", "slew_upper_threshold")
+                   for edge in ("rise", "fall"))
+NOMINAL = ("nom_process", "nom_voltage", "nom_temperature")
+COPIED = ("delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+          "leakage_power_unit", "capacitive_load_unit", "slew_derate_from_library",
+          "default_max_transition") + THRESHOLDS + NOMINAL
+
+
+@dataclass
+class LibertyHeader:
+    library_attributes: list[tuple[str, str]]
+    time_unit: float
+    capacitance_unit: float
+    voltage_unit: float
+    thresholds: dict[str, float]
+    slew_derate: float
+    nominal: dict
+    voltage_maps: list[tuple[str, float]]
+    current_unit: float | None = None
+    resistance_unit: float | None = None
+    power_unit: float | None = None
+    library_name: str = ""
+    operating_conditions: dict[str, dict[str, float]] = field(default_factory=dict)
+    templates: dict[str, Group] = field(default_factory=dict, repr=False)
+
+
+def _unit(text: str, base: str, name: str, path: Path) -> float:
+    match = re.fullmatch(r"\s*([0-9]+(?:\.[0-9]*)?)\s*([fpnumkKM]?)(" + base + r")\s*", _unquote(text))
+    if match is None or float(match.group(1)) <= 0:
+        raise KitError(f"{path}: garbled {name} {text!r} (expected a positive number and a unit in {base})")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def _number(text: str, name: str, path: Path) -> float:
+    try:
+        return float(_unquote(text))
+    except ValueError:
+        raise KitError(f"{path}: {name} is {text!r}, not a number") from None
+
+
+def _header_text(path: Path) -> str:
+    lines = []
+    try:
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                if re.match(r"\s*cell\s*\(", line):
+                    break
+                lines.append(line)
+    except OSError as error:
+        raise KitError(f"{path}: cannot read the Liberty file ({error.strerror})") from None
+    return "".join(lines)
+
+
+def _parse_library(text: str, path: Path) -> Group:
+    parser = _Parser(text, path)
+    token = parser.next()
+    if token is None:
+        raise KitError(f"{path}: no library header before the first cell")
+    if token != "library":
+        raise KitError(f"{path}: no library header (the file starts with {token!r})")
+    parser.expect("(", "library")
+    arguments = [_unquote(value) for value in parser.arguments("library")]
+    parser.expect("{", "library")
+    return parser.group("library", arguments, stop_at_cell=True)
+
+
+def read_liberty_header(path) -> LibertyHeader:
+    path = Path(path)
+    library = _parse_library(_header_text(path), path)
+
+    def required(name: str) -> str:
+        value = library.attribute(name)
+        if value is None:
+            raise KitError(f"{path}: library header has no {name}")
+        return value
+
+    # Convert the units
+    load = library.call("capacitive_load_unit")
+    if load is None:
+        raise KitError(f"{path}: library header has no capacitive_load_unit")
+    if len(load) != 2 or load[1].lower() not in ("ff", "pf"):
+        raise KitError(f"{path}: garbled capacitive_load_unit {load!r} (expected a number and ff or pf)")
+    capacitance_unit = _number(load[0], "capacitive_load_unit", path) * (1e-15 if load[1].lower() == "ff" else 1e-12)
+    if capacitance_unit <= 0:
+        raise KitError(f"{path}: garbled capacitive_load_unit {load!r} (not positive)")
+    optional_units = {}
+    for name, base in (("current_unit", "A"), ("pulling_resistance_unit", "ohm"), ("leakage_power_unit", "W")):
+        value = library.attribute(name)
+        optional_units[name] = None if value is None else _unit(value, base, name, path)
+
+    # Keep copied attributes in file order
+    copied = [(name, value if isinstance(value, str) else ", ".join(value))
+              for name, value in library.statements if name in COPIED]
+
+    # Read the voltage maps
+    voltage_maps = []
+    for name, arguments in library.calls:
+        if name == "voltage_map":
+            if len(arguments) != 2:
+                raise KitError(f"{path}: garbled voltage_map {arguments!r}")
+            voltage_maps.append((arguments[0], _number(arguments[1], f"voltage_map {arguments[0]}", path)))
+
+    # Read the operating conditions
+    conditions = {}
+    for group in library.groups:
+        if group.kind == "operating_conditions" and group.arguments:
+            conditions[group.arguments[0]] = {
+                key: _number(group.attribute(key), f"{key} of {group.arguments[0]}", path)
+                for key in ("process", "voltage", "temperature") if group.attribute(key) is not None}
+
+    return LibertyHeader(
+        library_attributes=copied,
+        time_unit=_unit(required("time_unit"), "s", "time_unit", path),
+        capacitance_unit=capacitance_unit,
+        voltage_unit=_unit(required("voltage_unit"), "V", "voltage_unit", path),
+        thresholds={name: _number(required(name), name, path) for name in THRESHOLDS},
+        slew_derate=_number(required("slew_derate_from_library"), "slew_derate_from_library", path),
+        nominal={name: _number(required(name), name, path) for name in NOMINAL},
+        voltage_maps=voltage_maps,
+        current_unit=optional_units["current_unit"],
+        resistance_unit=optional_units["pulling_resistance_unit"],
+        power_unit=optional_units["leakage_power_unit"],
+        library_name=library.arguments[0] if library.arguments else "",
+        operating_conditions=conditions,
+        templates={group.arguments[0]: group for group in library.groups
+                   if group.kind == "lu_table_template" and group.arguments},
+    )
+
+
+
+# Kit index grids
+
+TIME_VARIABLES = ("input_net_transition", "related_pin_transition", "constrained_pin_transition",
+                  "input_transition_time")
+CAPACITANCE_VARIABLES = ("total_output_net_capacitance",)
+
+
+def _find_cell(path: Path, cell: str) -> Group:
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise KitError(f"{path}: cannot read the Liberty file ({error.strerror})") from None
+    found = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.MULTILINE)
+    if found is None:
+        raise KitError(f"{path}: no cell {cell!r} in the Liberty file")
+    parser = _Parser(text[found.end():], path)
+    return parser.group("cell", [cell])
+
+
+def _pin(cell: Group, name: str, path: Path) -> Group:
+    for group in cell.groups:
+        if group.kind == "pin" and name in group.arguments:
+            return group
+    raise KitError(f"{path}: cell {cell.arguments[0]} has no pin {name}")
+
+
+def _timing(pin: Group, timing_type: str, cell: str, path: Path) -> Group:
+    for group in pin.groups:
+        if group.kind == "timing" and _unquote(group.attribute("timing_type") or "") == timing_type:
+            return group
+    raise KitError(f"{path}: cell {cell} pin {pin.arguments[0]} has no {timing_type} timing group")
+
+
+def _grid(timing: Group, tables: tuple[str, ...], header: LibertyHeader, context: str, path: Path):
+    table = next((group for name in tables for group in timing.groups if group.kind == name), None)
+    if table is None:
+        raise KitError(f"{path}: {context} has none of the tables {', '.join(tables)}")
+    template_name = table.arguments[0] if table.arguments else ""
+    template = header.templates.get(template_name)
+    if template is None:
+        raise KitError(f"{path}: {context} table {table.kind} uses unknown template {template_name!r}")
+    variables, indices = [], []
+    for number in (1, 2):
+        variable = template.attribute(f"variable_{number}")
+        index = table.call(f"index_{number}") or template.call(f"index_{number}")
+        if variable is None or index is None:
+            raise KitError(f"{path}: {context} table {table.kind} has no variable_{number} or index_{number}")
+        variable = _unquote(variable)
+        if variable in TIME_VARIABLES:
+            scale = header.time_unit
+        elif variable in CAPACITANCE_VARIABLES:
+            scale = header.capacitance_unit
+        else:
+            raise KitError(f"{path}: {context} template {template_name} has unknown variable {variable}")
+        words = [word for text in index for word in text.replace(",", " ").split()]
+        values = np.array([_number(word, f"index_{number} of {context}", path) for word in words]) * scale
+        if values.size == 0 or np.any(np.diff(values) <= 0):
+            raise KitError(f"{path}: index_{number} of {context} is empty or not increasing")
+        variables.append(variable)
+        indices.append(values)
+    return tuple(indices), tuple(variables)
+
+
+def read_kit_grids(path, cell: str, output: str = "Q", data: str = "D") -> dict:
+    path = Path(path)
+    header = read_liberty_header(path)
+    group = _find_cell(path, cell)
+    clocked = _timing(_pin(group, output, path), "rising_edge", cell, path)
+    setup = _timing(_pin(group, data, path), "setup_rising", cell, path)
+    delay, delay_variables = _grid(clocked, ("cell_rise", "cell_fall"), header,
+                                   f"cell {cell} {output} rising_edge", path)
+    constraint, constraint_variables = _grid(setup, ("rise_constraint", "fall_constraint"), header,
+                                             f"cell {cell} {data} setup_rising", path)
+    return {"delay": delay, "constraint": constraint,
+            "delay_variables": delay_variables, "constraint_variables": constraint_variables}
+
+
+# Cell area
+
+def cell_area(kit: Kit, cell: str) -> float:
+    text = read_text(kit.lef, "LEF")
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
+                      text, re.MULTILINE | re.DOTALL)
+    if macro is None:
+        raise KitError(f"{kit.lef}: no MACRO {cell} in the LEF")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.MULTILINE)
+    if size is None:
+        raise KitError(f"{kit.lef}: MACRO {cell} has no SIZE")
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise KitError(f"{kit.lef}: MACRO {cell} has a garbled SIZE {size.group(0).strip()!r}") from None
+    if width <= 0 or height <= 0:
+        raise KitError(f"{kit.lef}: MACRO {cell} has a non-positive SIZE")
+    return round(width * height, 6)

@@ -1,0 +1,18 @@
+/* Test input for the mapping check: one made-up flip-flop with an active-low clear */
+library (mapping_clear) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  capacitive_load_unit (1,pf);
+  cell (test_dffr) {
+    area : 12.5;
+    ff (IQ, IQN) {
+      clocked_on : "C";
+      next_state : "D";
+      clear : "!RN";
+    }
+    pin (C) {
+      direction : input;
+      clock : true;
+      capac    pin (RN {
+      direction : : input;

@@ -1,0 +1,15 @@
+# Kit reader cases
+
+These inputs are written for the project's kit tests and hold made-up numbers.
+None of them describes a real kit or cell.
+
+| File | Expected outcome |
+| --- | --- |
+| units.lib | Header in ps, fF and mV; cell `case_dff` has its clocked table on the template's indices |
+| no_index.lib | Cell `case_dff` has a clocked table with no index anywhere, which is refused |
+| no_header.lib | A cell with no library header, which is refused |
+| garbled_unit.lib | A time unit of `1nq`, which is refused |
+| no_macro.lef | A LEF without the requested macro, which is refused |
+| garbled.toml | Broken TOML syntax, which is refused |
+| incomplete.toml | A kit description without its LEF path, which is refused |
+| bad_port.toml | A supply port at an unknown level, which is refused |
