@@ -25,6 +25,14 @@ class CharacteriseError(Exception):
     pass
 
 
+class SettleError(CharacteriseError):
+    """An output had not settled before the next clock edge."""
+
+
+# Times the settling part of the clock-to-Q edge spacing may double after a settle error
+SETTLE_RETRIES = 2
+
+
 @dataclass
 class CellSpec:
     """Pin roles of one flip-flop, from the kit description."""
@@ -63,7 +71,7 @@ class Settings:
     pushout_pct: float = 10.0
     resolution: float = 0.25e-12
     max_doublings: int = 4
-    reference_tolerance: float = 0.01
+    reference_tolerance: float = 0.0025
     bound_pct: float = 5.0
     bound_abs: float = 2e-12
     max_refinements: int = 2
@@ -150,10 +158,13 @@ class CellBench:
 
     # Clock-to-Q
 
-    def clock_to_q(self, name, slew, load):
-        """Three clock edges: the first stores 0, the second captures 1, the third captures 0."""
+    def clock_to_q(self, name, slew, load, stretch=1):
+        """Three clock edges: the first stores 0, the second captures 1, the third captures 0.
+
+        The clock stays high and low for the settle time each, which holds a full ramp plus the
+        output's settling; `stretch` multiplies the settling part after an output failed to settle."""
         ramp = self.ramp(slew)
-        settle = ramp + 1e-9 + SETTLE_PER_FARAD * load
+        settle = ramp + stretch * (1e-9 + SETTLE_PER_FARAD * load)
         first = 0.2e-9 + ramp
         edges = [first, first + 2 * settle, first + 4 * settle]
         stop = edges[2] + settle
@@ -161,13 +172,13 @@ class CellBench:
         data_slew = self.data_slew
         waves = {
             self.spec.clock: decks.clock_wave(edges, settle, slew, self.vdd, self.thresholds, horizon),
-            self.spec.data: decks.waveform(False, [decks.Edge(edges[0] + 1.5 * settle, True, data_slew),
-                                                   decks.Edge(edges[1] + 1.5 * settle, False, data_slew)],
+            self.spec.data: decks.waveform(False, [decks.Edge(edges[0] + 0.5 * settle, True, data_slew),
+                                                   decks.Edge(edges[1] + 0.5 * settle, False, data_slew)],
                                            self.vdd, self.thresholds, horizon),
             **self.quiet_inputs(horizon),
         }
         loads = {pin: load for pin in self.spec.outputs}
-        timing = {"edges": edges, "settle": settle, "slew": slew, "load": load}
+        timing = {"edges": edges, "settle": settle, "slew": slew, "load": load, "ramp": ramp}
         return self.evaluation(name, waves, loads, stop), timing
 
     def measure_clock_to_q(self, raw, timing):
@@ -185,11 +196,11 @@ class CellBench:
                 slew = measure.transition(time, wave, self.vdd, self.thresholds, rising, t_clock)
                 if delay is None or slew is None:
                     raise CharacteriseError(f"{pin} shows no complete edge after clock edge {number + 1}")
-                before_next = edges[number] + timing["settle"] * 1.9
+                before_next = edges[number] + 2 * timing["settle"] - timing["ramp"]
                 settled = np.interp(before_next, time, wave)
                 target = self.vdd if rising else 0.0
                 if abs(settled - target) > 0.02 * self.vdd:
-                    raise CharacteriseError(
+                    raise SettleError(
                         f"{pin} is at {settled:.3f} V, not settled to {target:.3f} V before the next edge "
                         f"(slew {timing['slew']:.3g} s, load {timing['load']:.3g} F)")
                 edge = "rise" if rising else "fall"
@@ -204,15 +215,20 @@ class CellBench:
         return (kind == "setup") == (edge == "rise")
 
     def constraint(self, name, kind, edge, clock_slew, data_slew, load, setup, hold, estimate):
-        """One evaluation of a setup or hold skew; None when no data pulse exists (a fail)."""
+        """One evaluation of a setup or hold skew; None when no data pulse exists (a fail).
+
+        The clock is low for a fixed time before the test edge whatever the skew, because the
+        clock-to-Q of a short low phase differs by up to 3% and would move the reference. The
+        conditioning pulse stays high as long as a relaxed setup needs."""
         captured = self.captured_high(kind, edge)
         clock_ramp = self.ramp(clock_slew)
         data_ramp = self.ramp(data_slew)
-        first = 0.2e-9 + clock_ramp
-        high = clock_ramp + max(1e-9, 3 * estimate)
+        settle = clock_ramp + max(1e-9, 3 * estimate)
         margin = 2 * estimate + 0.3e-9
-        lead = setup if setup is not None else 0.0
-        second = max(first + high + clock_ramp + 0.2e-9, first + margin + lead + data_ramp)
+        lead = max(setup, 0.0) if setup is not None else 0.0
+        first = 0.2e-9 + clock_ramp
+        high = max(settle, margin + lead + data_ramp - settle)
+        second = first + high + settle
         stop = second + 4 * estimate + 0.5e-9
         if hold is not None and hold > 0:
             stop = max(stop, second + hold + data_ramp + 2 * estimate + 0.5e-9)
@@ -220,8 +236,10 @@ class CellBench:
         pulse = decks.data_pulse(captured, second, setup, hold, data_slew, self.vdd, self.thresholds, horizon)
         if pulse is None:
             return None, None
+        clock_edges = [decks.Edge(first, True, clock_slew), decks.Edge(first + high, False, clock_slew),
+                       decks.Edge(second, True, clock_slew)]
         waves = {
-            self.spec.clock: decks.clock_wave([first, second], high, clock_slew, self.vdd, self.thresholds, horizon),
+            self.spec.clock: decks.waveform(False, clock_edges, self.vdd, self.thresholds, horizon),
             self.spec.data: pulse,
             **self.quiet_inputs(horizon),
         }
@@ -257,6 +275,13 @@ def within_bound(table_value, simulated, settings):
     return abs(table_value - simulated) <= allowed, allowed
 
 
+def worst_row(rows):
+    """The check row that misses its bound by most, or comes closest to it."""
+    if not rows:
+        raise CharacteriseError("an own check has no rows to judge")
+    return max(rows, key=lambda row: row["error"] - row["allowed"])
+
+
 class Characteriser:
     """Clock-to-Q, constraint and capacitance tables of one cell at one corner."""
 
@@ -267,6 +292,7 @@ class Characteriser:
         self.constraint_grid = [np.asarray(axis, dtype=float) for axis in constraint_grid]
         self.log = log
         self.counter = 0
+        self.references = {}
         self.misses = []
         self.checks = []
 
@@ -277,15 +303,29 @@ class Characteriser:
     # Clock-to-Q tables
 
     def simulate_delay_points(self, points):
-        evaluations, timings = [], {}
-        for slew, load in points:
-            evaluation, timing = self.bench.clock_to_q(self.name("q"), slew, load)
-            evaluations.append(evaluation)
-            timings[evaluation.name] = (slew, load, timing)
-        raws = self.workers.run(evaluations)
         found = {}
-        for name, (slew, load, timing) in timings.items():
-            found[(slew, load)] = self.bench.measure_clock_to_q(raws[name], timing)
+        stretch = {point: 1 for point in points}
+        remaining = list(points)
+        for attempt in range(SETTLE_RETRIES + 1):
+            evaluations, timings = [], {}
+            for slew, load in remaining:
+                evaluation, timing = self.bench.clock_to_q(self.name("q"), slew, load, stretch[(slew, load)])
+                evaluations.append(evaluation)
+                timings[evaluation.name] = (slew, load, timing)
+            raws = self.workers.run(evaluations)
+            unsettled = []
+            for name, (slew, load, timing) in timings.items():
+                try:
+                    found[(slew, load)] = self.bench.measure_clock_to_q(raws[name], timing)
+                except SettleError:
+                    if attempt == SETTLE_RETRIES:
+                        raise
+                    stretch[(slew, load)] *= 2
+                    unsettled.append((slew, load))
+            if not unsettled:
+                break
+            self.log(f"  clock-to-Q: {len(unsettled)} points did not settle; spacing their edges wider")
+            remaining = unsettled
         return found
 
     def delay_tables(self):
@@ -319,12 +359,11 @@ class Characteriser:
             slews = np.array(sorted(set(slews) | failing_slews))
             loads = np.array(sorted(set(loads) | failing_loads))
 
+        # Delay and slew are judged by the sign-off tool; this check only places grid points
         for key, (error, allowed, s, c, value, simulated) in worst.items():
             self.checks.append({"arc": f"{key[0]} {key[1]}", "slew": s, "load": c, "table": value,
                                 "simulated": simulated, "error": error, "allowed": allowed,
-                                "passed": error <= allowed})
-            if error > allowed:
-                self.misses.append((key, error, allowed))
+                                "passed": error <= allowed, "gates": False})
         return built
 
     def keep_sample(self, folder, keep_folder):
@@ -390,27 +429,39 @@ class Characteriser:
             return bench.constraint(self.name(prefix), kind, edge, clock_slew, data_slew, load,
                                     setup, hold, entry["estimate"])
 
+        # Setup and hold entries that capture the same level share a reference: setup relaxed,
+        # data never returning
+        def reference_key(key):
+            kind, edge, clock_slew, data_slew = key
+            return (bench.captured_high(kind, edge), clock_slew, data_slew)
+
         def measure_references(requests):
             evaluations, order = [], []
-            for key, skew in requests:
-                evaluation, timing = stimulus(key, skew, "r")
-                if evaluation is None:
-                    raise CharacteriseError(f"reference of {key} at {skew:.4g} s has no data pulse")
+            for ref_key, skew in requests:
+                captured, clock_slew, data_slew = ref_key
+                estimate = self.clock_to_q_estimate(delays, clock_slew, load)
+                evaluation, timing = bench.constraint(self.name("r"), "setup", "rise" if captured else "fall",
+                                                      clock_slew, data_slew, load, skew, None, estimate)
                 evaluations.append(evaluation)
-                order.append((evaluation.name, timing, key, skew))
+                order.append((evaluation.name, timing, ref_key, skew))
             raws = self.workers.run(evaluations)
             values = []
-            for name, timing, key, skew in order:
+            for name, timing, ref_key, skew in order:
                 capture = bench.judge(raws[name], timing, None, None)
                 if not capture.passed:
-                    raise CharacteriseError(f"reference run of {key} at skew {skew:.4g} s: {capture.reason}")
+                    raise CharacteriseError(f"reference run of {ref_key} at setup {skew:.4g} s: {capture.reason}")
                 values.append(capture.clock_to_q)
             return values
 
-        items = {key: (info[key]["relaxed"], info[key]["relaxed"], 1.0) for key in entries}
+        items = {}
+        for key in entries:
+            ref_key = reference_key(key)
+            if ref_key not in self.references and ref_key not in items:
+                items[ref_key] = (info[key]["relaxed"], info[key]["relaxed"], 1.0)
         self.log(f"  constraints: settling {len(items)} references")
-        references = search.settle_references(items, measure_references, settings.reference_tolerance,
-                                              settings.max_doublings)
+        self.references.update(search.settle_references(items, measure_references, settings.reference_tolerance,
+                                                        settings.max_doublings))
+        references = {key: self.references[reference_key(key)] for key in entries}
 
         def evaluate(requests):
             evaluations, order, outcomes = [], [], {}
@@ -429,7 +480,7 @@ class Characteriser:
 
         brackets, followers = [], {}
         for key in entries:
-            pass_end = references[key].skew
+            pass_end = info[key]["relaxed"]
             if seeds and key in seeds:
                 seed, margin = seeds[key]
                 brackets.append(search.Bracket(key, seed - margin, seed + margin))
@@ -456,57 +507,87 @@ class Characteriser:
         return max(earlier, key=lambda other: other[3]) if earlier else None
 
     def constraint_tables(self, delays):
+        """Setup and hold tables; each arc keeps its own grid and gains points where it misses."""
         settings = self.bench.settings
-        clock_slews, data_slews = self.constraint_grid
-        found = {}
+        arcs = [(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
+        grids = {arc: tuple(np.array(axis) for axis in self.constraint_grid) for arc in arcs}
+        found, checked, seeds = {}, {}, {}
+        open_arcs = list(arcs)
+        built = {}
         for refinement in range(settings.max_refinements + 1):
-            entries = [(kind, edge, c, d) for kind in ("setup", "hold") for edge in ("rise", "fall")
-                       for c in clock_slews for d in data_slews if (kind, edge, c, d) not in found]
+            entries = [(*arc, c, d) for arc in open_arcs for c in grids[arc][0] for d in grids[arc][1]
+                       if (*arc, c, d) not in found]
             self.log(f"  constraints: {len(entries)} table entries")
-            results, _ = self.constraint_points(delays, entries, settings.liberty_pushout_pct)
+            results, _ = self.constraint_points(delays, entries, settings.liberty_pushout_pct, seeds)
             found.update(results)
-            built = self.assemble_constraints(clock_slews, data_slews, found)
+            for arc in open_arcs:
+                built[arc] = self.assemble_constraint(arc, grids[arc], found)
 
-            centres = [(kind, edge, c, d) for kind in ("setup", "hold") for edge in ("rise", "fall")
-                       for c in interval_centres(clock_slews) for d in interval_centres(data_slews)]
-            seeds = {}
+            centres = [(*arc, c, d) for arc in open_arcs for c in interval_centres(grids[arc][0])
+                       for d in interval_centres(grids[arc][1]) if (*arc, c, d) not in checked]
+            centre_seeds = {}
             for key in centres:
                 value = tables.interpolate(built[key[:2]], key[2], key[3])
-                seeds[key] = (value, max(20e-12, 0.2 * abs(value)))
+                centre_seeds[key] = (value, max(20e-12, 0.2 * abs(value)))
             self.log(f"  constraints: own check at {len(centres)} points between the grid points")
-            simulated, _ = self.constraint_points(delays, centres, settings.liberty_pushout_pct, seeds)
-            failing_clock, failing_data, worst = set(), set(), {}
-            for key, value in simulated.items():
-                table_value = tables.interpolate(built[key[:2]], key[2], key[3])
-                ok, allowed = within_bound(table_value, value, settings)
-                error = abs(table_value - value)
-                arc = key[:2]
-                if arc not in worst or error - allowed > worst[arc][0] - worst[arc][1]:
-                    worst[arc] = (error, allowed, key[2], key[3], table_value, value)
-                if not ok:
-                    failing_clock.add(key[2])
-                    failing_data.add(key[3])
-            if not failing_clock or refinement == settings.max_refinements:
+            simulated, _ = self.constraint_points(delays, centres, settings.liberty_pushout_pct, centre_seeds)
+            checked.update(simulated)
+
+            still_open, seeds = [], {}
+            for arc in open_arcs:
+                failing_clock, failing_data = set(), set()
+                for c in interval_centres(grids[arc][0]):
+                    for d in interval_centres(grids[arc][1]):
+                        value = checked[(*arc, c, d)]
+                        table_value = tables.interpolate(built[arc], c, d)
+                        ok, allowed = within_bound(table_value, value, settings)
+                        if not ok:
+                            self.log(f"  constraints: {arc[0]} {arc[1]} at clock {c * 1e12:.1f} ps, data "
+                                     f"{d * 1e12:.1f} ps: table {table_value * 1e12:.2f} ps, simulated "
+                                     f"{value * 1e12:.2f} ps, allowed {allowed * 1e12:.2f} ps")
+                            failing_clock.add(c)
+                            failing_data.add(d)
+                if not failing_clock or refinement == settings.max_refinements:
+                    continue
+                self.log(f"  constraints: {arc[0]} {arc[1]} gains {len(failing_clock)} clock and "
+                         f"{len(failing_data)} data slews")
+                clock_slews = np.array(sorted(set(grids[arc][0]) | failing_clock))
+                data_slews = np.array(sorted(set(grids[arc][1]) | failing_data))
+                grids[arc] = (clock_slews, data_slews)
+                # A checked centre that lands on the new grid is already a searched entry
+                for c in clock_slews:
+                    for d in data_slews:
+                        key = (*arc, c, d)
+                        if key in checked and key not in found:
+                            found[key] = checked[key]
+                        elif key not in found:
+                            value = tables.interpolate(built[arc], c, d)
+                            seeds[key] = (value, max(20e-12, 0.2 * abs(value)))
+                still_open.append(arc)
+            open_arcs = still_open
+            if not open_arcs:
                 break
-            self.log(f"  constraints: adding {len(failing_clock)} clock and {len(failing_data)} data slews")
-            clock_slews = np.array(sorted(set(clock_slews) | failing_clock))
-            data_slews = np.array(sorted(set(data_slews) | failing_data))
 
-        for arc, (error, allowed, c, d, table_value, value) in worst.items():
-            self.checks.append({"arc": f"{arc[0]} {arc[1]}", "clock_slew": c, "data_slew": d,
-                                "table": table_value, "simulated": value, "error": error,
-                                "allowed": allowed, "passed": error <= allowed})
-            if error > allowed:
-                self.misses.append((arc, error, allowed))
+        for arc in arcs:
+            rows = []
+            for c in interval_centres(grids[arc][0]):
+                for d in interval_centres(grids[arc][1]):
+                    value = checked[(*arc, c, d)]
+                    table_value = tables.interpolate(built[arc], c, d)
+                    ok, allowed = within_bound(table_value, value, settings)
+                    rows.append({"arc": f"{arc[0]} {arc[1]}", "clock_slew": c, "data_slew": d,
+                                 "table": table_value, "simulated": value, "error": abs(table_value - value),
+                                 "allowed": allowed, "passed": ok})
+            worst = worst_row(rows)
+            self.checks.extend(rows)
+            if not worst["passed"]:
+                self.misses.append((arc, worst["error"], worst["allowed"]))
         return built
 
-    def assemble_constraints(self, clock_slews, data_slews, found):
-        built = {}
-        for kind in ("setup", "hold"):
-            for edge in ("rise", "fall"):
-                values = np.array([[found[(kind, edge, c, d)] for d in data_slews] for c in clock_slews])
-                built[(kind, edge)] = tables.Table(np.array(clock_slews), np.array(data_slews), values)
-        return built
+    def assemble_constraint(self, arc, grid, found):
+        clock_slews, data_slews = grid
+        values = np.array([[found[(*arc, c, d)] for d in data_slews] for c in clock_slews])
+        return tables.Table(np.array(clock_slews), np.array(data_slews), values)
 
     # Pin capacitance
 

@@ -1,6 +1,7 @@
 """Command line."""
 
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -56,6 +57,44 @@ def run_mapping(reports, out):
         print(f"mapped with {report['liberty']}: {counts}", flush=True)
 
 
+# Checks of the pending list's keys that are accuracy gates, which may never stand open
+GATE_CHECKS = {"reference", "paths", "unseen", "own_check"}
+
+
+def read_pending(path):
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        key, _, reason = text.partition(" ")
+        if not reason.strip():
+            raise characterise.CharacteriseError(f"{path}:{number}: row {key!r} gives no reason")
+        rows.append((key, reason.strip()))
+    return rows
+
+
+def check_pending(path, reports):
+    """Print the open items; fail on an accuracy gate among them or a miss not among them."""
+    rows = read_pending(path)
+    for key, reason in rows:
+        print(f"{key}  {reason}")
+    gates = [key for key, _ in rows if len(key.split(":")) > 1 and key.split(":")[1] in GATE_CHECKS]
+    if gates:
+        raise characterise.CharacteriseError(f"accuracy gates may not stand on {path}: {', '.join(gates)}")
+    keys = {key for key, _ in rows}
+    for report in reports:
+        for cell in report["cells"]:
+            for miss in cell["misses"]:
+                key = f"attempcontours:miss:{cell['cell']}/{report['corner']}/{miss['arc'].replace(' ', '_')}"
+                if key not in keys:
+                    raise characterise.CharacteriseError(
+                        f"{cell['cell']} at {report['corner']} misses {miss['arc']} by "
+                        f"{miss['error_s'] * 1e12:.2f} ps (allowed {miss['allowed_s'] * 1e12:.2f} ps); "
+                        f"it is left out of the library and needs the row {key} on {path}")
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="atc", description="AtTempContours regression bench")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -77,6 +116,9 @@ def main(argv=None):
     map_command = commands.add_parser("map", help="map a register design with a written library")
     map_command.add_argument("libraries", nargs="+")
     map_command.add_argument("--out", default="build")
+    pending_command = commands.add_parser("pending", help="print the open items and check them against the runs")
+    pending_command.add_argument("--list", default="signoff/pending")
+    pending_command.add_argument("--out", default="build")
 
     arguments = parser.parse_args(argv)
     try:
@@ -99,6 +141,9 @@ def main(argv=None):
             for record in arguments.records:
                 measured = characterise.remeasure(record)
                 print(f"{record}: {len(measured)} figures measured again, equal to the run's")
+        elif arguments.command == "pending":
+            reports = [json.loads(path.read_text()) for path in sorted(Path(arguments.out).glob("reports/*/*.json"))]
+            check_pending(arguments.list, reports)
         elif arguments.command == "map":
             for library in arguments.libraries:
                 counts = mapping.check_mapping(library, Path(arguments.out) / "mapping" / Path(library).stem)

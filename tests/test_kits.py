@@ -284,3 +284,14 @@ def test_lef_without_cell_fails(kits):
     with pytest.raises(KitError, match=r"no_macro\.lef: no MACRO case_dff"):
         cell_area(kit, "case_dff")
     assert cell_area(kit, "case_other") == pytest.approx(3.75, rel=1e-12)
+
+
+def test_pin_roles_and_supply_kinds():
+    kit = load_kit("sky130A")
+    assert kit.pg_pins() == {"VPWR": "primary_power", "VPB": "nwell", "VGND": "primary_ground", "VNB": "pwell"}
+    assert kit.related_pins() == {"related_power_pin": "VPWR", "related_ground_pin": "VGND"}
+    assert kit.cell_roles("sky130_fd_sc_hd__dfrtp_4")["clock"] == "CLK"
+    with pytest.raises(KitError, match="not written yet"):
+        kit.cell_roles("sky130_fd_sc_hd__sdfxtp_1")
+    with pytest.raises(KitError, match="no bench cell"):
+        kit.cell_roles("nocell")

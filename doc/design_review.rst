@@ -1,0 +1,223 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and again after the first
+changes (``plan_changes.rst``). Each review worked concrete cases through the
+plan and reported only faults it could show. The tables below keep the result:
+the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. A finding whose part is not built yet names the pending row
+that holds it.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``sdfxtp_1`` setup search at a slow corner: a failing end with no Q
+       crossing, or a metastable Q that crosses twice, stopped the run in its
+       first round. Cells without reset started from an unknown state.
+     - high
+     - Three outcomes (pass, fail, error). A missing or reversed crossing
+       inside a search is a fail. Every constraint evaluation starts with a
+       conditioning clock edge that stores the opposite value.
+     - ``tests/test_measure.py::test_capture_fails_without_crossing_moving_back_or_unsettled``;
+       the CI sample run, whose searches pass through failing ends.
+       Removal is not built (pending row ``attempcontours:arc:removal``).
+   * - R2
+     - ``dfrtp_4`` setup at 10% push-out: the sign-off tool found the cell
+       still failing at the written value.
+     - high
+     - Liberty constraints use ``liberty_pushout_pct = 1``, contours keep 10%.
+     - ``signoff run`` on both configurations in CI: its ``arcs`` check
+       simulates one setup and one hold entry of each data edge at the written
+       value.
+   * - R3
+     - Contour points of a slower candidate fell outside the baseline's
+       brackets.
+     - high
+     - Rays from a common anchor at fixed angles.
+     - Not built: pending row ``attempcontours:study:contours``.
+   * - R4
+     - A three-parameter S-EKV fit of ``nfet_01v8`` missed the thesis's 5%
+       strong-inversion figure by about 20%.
+     - high
+     - Fit with the velocity-saturation parameter and the drain term.
+     - Not built: pending rows ``attempcontours:study:fingerprint`` and
+       ``attempcontours:study:thesis_figures``.
+   * - R5
+     - ngspice chose its own steps, so a transient's point count could not be
+       predicted.
+     - medium
+     - The point count is checked against the bytes present and the last time
+       point against the stop time; only DC sweeps are counted against the
+       deck.
+     - ``tests/test_raw.py`` (truncated file, early end, DC count).
+   * - R6
+     - A transient aborted with "Timestep too small" exited 0 with a short raw
+       file; another hung for 50 s.
+     - high
+     - Log scan for aborts, stop-time check, and a watchdog at twenty times
+       the expected batch cost that only turns a hang into an error.
+     - ``tests/test_ngspice.py`` (non-converging evaluation in the middle of a
+       batch, watchdog, missing ngspice).
+   * - R7
+     - At -40 C the gmin floor covered a third of the ``nfet_01v8`` sweep and
+       moved the fitted VT0 by 0.18 V.
+     - high
+     - Fit the source current with the bulk driven separately and drop points
+       below 100 times the floor.
+     - Not built: pending row ``attempcontours:study:fingerprint``.
+   * - R8
+     - ``dfrtp_4`` at ``ss_n40C_1v28``: a pushed-out relaxed end defined the
+       reference, so the search wrote a setup that was too short.
+     - high
+     - The reference is accepted only when one bracket width more relaxation
+       moves it by less than the reference tolerance (0.25%, see P3).
+     - ``tests/test_search.py`` reference tests (just under and just over the
+       tolerance).
+   * - R9
+     - The CI sample at a 1 ps step and with full model loads came to 64
+       minutes on 2 cores.
+     - high
+     - 5 ps step, the sky130 model subset, neighbour-seeded brackets, and a
+       budget table from measured costs.
+     - ``tests/test_characterise.py::test_five_ps_step_agrees_with_one_ps_step``;
+       ``doc/benchmark.rst`` gives the measured sample cost.
+   * - R10
+     - The raised-threshold fault and its test traced full contours twice and
+       took CI to about 93 minutes.
+     - high
+     - A small comparison bench (one cell, one data edge, 5 rays,
+       fingerprints) with its own budget line.
+     - Not built: pending row ``attempcontours:fault:raised_nmos_threshold``.
+   * - R11
+     - Twelve halvings of an 11 ns bracket left 2.7 ps, past the 2 ps bound.
+     - high
+     - Halve until the bracket is 0.25 ps wide; the count follows the width.
+     - ``tests/test_search.py::test_halving_count_follows_width``.
+   * - R12
+     - A full run came to 44 hours on 2 cores, and the corner count was 21.
+     - medium
+     - Full-run budget line, raw files deleted once measured, bench files that
+       choose their corners, 22 corners.
+     - ``tests/test_kits.py`` (16 sky130 and 6 IHP corners against the kits'
+       files); the full run is pending (``attempcontours:study:full_run``).
+   * - R13
+     - Model loads of 10 s in every round took 540 s of the CI sample.
+     - medium
+     - A run-time subset of the sky130 corner section.
+     - ``tests/test_model_subset.py`` (identical measurements with the subset
+       and the full section).
+
+Second review of the plan
+-------------------------
+
+These cases came from reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The contour flag limit grew with the ray length, so a 20 ps setup
+       shift on a 1.5 ns ray (limit 30 ps) went unflagged.
+     - high
+     - The limit is 2% of the smaller magnitude of the baseline point's setup
+       and hold times, or 2 ps (``plan_changes.rst``).
+     - Not built: pending row ``attempcontours:study:comparison``.
+   * - 2
+     - ``edfxtp_1`` with ``DE`` inactive must leave Q unchanged, which the
+       capture criterion counted as a fail at every skew.
+     - high
+     - For such arcs a pass is Q staying within 10% of its stored rail.
+     - Not built: pending row ``attempcontours:arc:edfxtp_1/enable``.
+   * - 3
+     - Equally spaced rays from a distant anchor met the asymptotes far from
+       their corner and missed the trade-off.
+     - high
+     - Find the asymptotes first and aim most rays at points close to their
+       corner.
+     - Not built: pending row ``attempcontours:study:contours``.
+   * - 4
+     - One off-grid point per arc kind could pass while another interval
+       interpolated 10% optimistic.
+     - high
+     - The own check searches the centre of every grid cell of every written
+       constraint arc and data edge, gates on the worst, and adds grid points
+       where a centre misses.
+     - The CI sample run (``own_checks`` in each run's report);
+       ``tests/test_characterise.py::test_worst_row_in_both_orders_and_just_past_the_bound``.
+   * - 5
+     - The data pulse near the knee had overlapping ramps, which two designers
+       would draw differently; setup plus hold at or below zero had no pulse.
+     - medium
+     - Two full ramps clipped at their intersection; no pulse counts as a fail
+       without simulation.
+     - ``tests/test_decks.py::test_overlapping_pulse_is_clipped_at_the_intersection``
+       and ``test_no_pulse_when_setup_plus_hold_is_not_positive``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - As written, active clock edges were spaced by one settle time, which
+       cannot hold a falling and a rising ramp at a 2.5 ns clock slew.
+     - high
+     - The clock stays high and low for one settle time each, and the settle
+       time holds a full ramp plus the output's settling, so active edges are
+       two settle times apart. The text of ``plan_changes.rst`` was wrong, the
+       deck already did this.
+     - ``tests/test_characterise.py::test_clock_edges_fit_at_the_grid_corner``.
+   * - P2
+     - At ``ss_n40C_1v28`` the settle time of 15 ns/pF is shorter than
+       clock-to-Q and Q's settling (about 34 ns/pF).
+     - high
+     - An output that has not settled doubles the settling part of the
+       spacing and runs again, at most twice, before it is an error.
+     - The settle check in every clock-to-Q run. The slow corners are not
+       run yet (pending rows ``attempcontours:corner:*``).
+   * - P3
+     - A reference 0.9% pushed out passed the 1% acceptance, and the search
+       then wrote a setup 5.1% short.
+     - medium
+     - References are taken at the far relaxed skew (four clock-to-Q
+       estimates plus both ramps), not at a seeded bracket end, and accepted
+       only when one more such step moves them by less than 0.25%, a quarter
+       of the Liberty push-out.
+     - ``tests/test_search.py`` reference tests; the bench default
+       ``reference_tolerance = 0.0025``.
+   * - P4
+     - The centre check of delay and slew tables seemed to duplicate the
+       sign-off tool's off-grid comparison.
+     - medium
+     - Kept as the rule that decides where a delay grid gains points, which
+       the specification requires of the bench. It neither gates nor drops a
+       delay or slew table; those are judged only by ``signoff``.
+     - The CI sample run (clock-to-Q rows of ``own_checks``).
+   * - P5
+     - The budget line did not count the own check's centre searches.
+     - low
+     - The sample's cost is measured, not estimated.
+     - ``doc/benchmark.rst``.

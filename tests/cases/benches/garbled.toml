@@ -1,0 +1,4 @@
+# Bench case: not TOML
+name = "garbled-case
+[[run]
+kit = sky130A

@@ -1,0 +1,97 @@
+"""Characterisation stimuli and measurements on small circuits."""
+
+import numpy as np
+import pytest
+
+from attempcontours import characterise, decks, kits, measure
+from attempcontours.characterise import CellBench, CellSpec, Characteriser, Settings, Workers
+
+CAPCELL = "tests/cases/cells/capcell.spice"
+ROLES = {"clock": "CLK", "data": "D", "outputs": {"Q": False}, "inactive": {"RESET_B": 1},
+         "ff": {"state": "IQ", "state_inverted": "IQ_N", "clocked_on": "CLK", "next_state": "D",
+                "clear": "!RESET_B"}}
+
+
+def sky130():
+    kit = kits.load_kit("sky130A")
+    corner = kit.corner("tt_025C_1v80")
+    header = kits.read_liberty_header(corner.liberty)
+    thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
+    return kit, corner, thresholds
+
+
+def test_capacitance_equals_the_known_capacitor(tmp_path):
+    # Charge over swing of an ideal capacitor is its capacitance; a factor of 2 or a sign slip shows
+    print("measuring a cell of three known capacitors")
+    kit, corner, thresholds = sky130()
+    spec = CellSpec.from_kit("capcell", ROLES)
+    settings = Settings()
+    circuit = decks.circuit(kit, corner, "capcell", CAPCELL, tmp_path, spec.inputs, list(spec.outputs),
+                            settings.options, "capacitance test")
+    workers = Workers(tmp_path, 1, circuit, kit.spiceinit(), settings)
+    bench = CellBench(spec, corner.vdd, thresholds, settings, 20e-12)
+    characteriser = Characteriser(bench, workers, ([20e-12, 50e-12], [1e-15, 2e-15]), ([1e-11], [1e-11]), print)
+    found = characteriser.capacitances(50e-12)
+    for pin, farads in (("CLK", 2e-15), ("D", 3e-15), ("RESET_B", 1.5e-15)):
+        assert found[pin]["rise"] == pytest.approx(farads, rel=1e-3)
+        assert found[pin]["fall"] == pytest.approx(farads, rel=1e-3)
+
+
+def clock_to_q_at_step(tmp_path, step):
+    kit, corner, thresholds = sky130()
+    cell = "sky130_fd_sc_hd__dfrtp_4"
+    spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
+    settings = Settings(options=decks.SimOptions(step=step))
+    folder = tmp_path / f"step{step:g}"
+    folder.mkdir()
+    circuit = decks.circuit(kit, corner, cell, kit.netlist, folder, spec.inputs, list(spec.outputs),
+                            settings.options, "step test")
+    workers = Workers(folder, 1, circuit, kit.spiceinit(), settings)
+    bench = CellBench(spec, corner.vdd, thresholds, settings, 10e-12)
+    evaluation, timing = bench.clock_to_q("step", 122.474e-12, 16.6e-15)
+    raws = workers.run([evaluation])
+    return bench.measure_clock_to_q(raws["step"], timing)
+
+
+def test_five_ps_step_agrees_with_one_ps_step(tmp_path):
+    print("clock-to-Q of dfrtp_4 at 5 ps and 1 ps maximum step")
+    coarse = clock_to_q_at_step(tmp_path, 5e-12)
+    fine = clock_to_q_at_step(tmp_path, 1e-12)
+    for key in (("Q", "cell_rise"), ("Q", "cell_fall")):
+        print(key, coarse[key], fine[key])
+        assert abs(coarse[key] - fine[key]) < 0.1e-12
+
+
+def test_clock_edges_fit_at_the_grid_corner():
+    # Largest slew with the smallest load: high and low time must each hold a full ramp
+    kit, corner, thresholds = sky130()
+    spec = CellSpec.from_kit("sky130_fd_sc_hd__dfrtp_4", kit.cell_roles("sky130_fd_sc_hd__dfrtp_4"))
+    bench = CellBench(spec, corner.vdd, thresholds, Settings(), 10e-12)
+    evaluation, timing = bench.clock_to_q("corner", 1.5e-9, 0.5e-15)
+    ramp = thresholds.ramp_time(1.5e-9, True)
+    edges = timing["edges"]
+    assert timing["settle"] >= ramp + 1e-9
+    assert all(later - earlier >= 2 * ramp + 2e-9 for earlier, later in zip(edges, edges[1:]))
+
+
+def test_worst_row_in_both_orders_and_just_past_the_bound():
+    settings = Settings()
+    assert characteriser_bound(100e-12, 105e-12, settings)
+    assert not characteriser_bound(100e-12, 105.3e-12, settings)
+    assert characteriser_bound(10e-12, 11.999e-12, settings)
+    assert not characteriser_bound(10e-12, 12.01e-12, settings)
+    first = {"error": 3e-12, "allowed": 2e-12}
+    second = {"error": 4e-12, "allowed": 5e-12}
+    assert characterise.worst_row([first, second]) is first
+    assert characterise.worst_row([second, first]) is first
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.worst_row([])
+
+
+def characteriser_bound(table_value, simulated, settings):
+    return characterise.within_bound(table_value, simulated, settings)[0]
+
+
+def test_cell_roles_must_be_complete():
+    with pytest.raises(characterise.CharacteriseError, match="incomplete pin roles"):
+        CellSpec.from_kit("broken", {"clock": "CLK"})

@@ -1,0 +1,72 @@
+"""Command line and bad input."""
+
+import json
+
+import pytest
+
+from attempcontours import cli
+
+CASES = "tests/cases/benches"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("nokit.toml", "kits/nokit.toml"),
+    ("unknown_cell.toml", "sky130_fd_sc_hd__nocell_1"),
+    ("unknown_corner.toml", "tt_050C_1v80"),
+    ("garbled.toml", "garbled.toml"),
+    ("unknown_setting.toml", "pushout"),
+    ("absent.toml", "absent.toml"),
+])
+def test_bad_bench_stops_with_a_clear_message(case, words, tmp_path, capsys):
+    print(f"characterising bad bench {case}")
+    status = cli.main(["characterise", f"{CASES}/{case}", "--out", str(tmp_path), "--jobs", "1"])
+    message = capsys.readouterr().err
+    assert status == 1
+    assert words in message, message
+    assert not list(tmp_path.glob("liberty/**/*.lib"))
+
+
+def test_missing_netlist_stops_and_leaves_no_liberty(tmp_path, capsys):
+    bench = tmp_path / "bench.toml"
+    bench.write_text('[[run]]\nkit = "sky130A"\ncorner = "tt_025C_1v80"\ncells = ["sky130_fd_sc_hd__dfrtp_4"]\n')
+    stale = tmp_path / "liberty" / "sky130A" / "tt_025C_1v80.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("library (old) { }\n")
+    status = cli.main(["characterise", str(bench), "--out", str(tmp_path), "--jobs", "1"])
+    message = capsys.readouterr().err
+    assert status == 1
+    assert "sky130_fd_sc_hd__dfrtp_4.spice" in message and "signoff extract" in message
+    assert not stale.exists()
+
+
+def report(misses):
+    return {"corner": "tt_025C_1v80", "cells": [{"cell": "flop", "misses": misses}]}
+
+
+def test_pending_list_refuses_an_accuracy_gate(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("attempcontours:cell:flop  not built yet\n")
+    assert cli.check_pending(pending, [report([])])
+    pending.write_text("attempcontours:paths:flop  the path is 11% off\n")
+    with pytest.raises(cli.characterise.CharacteriseError, match="accuracy gates"):
+        cli.check_pending(pending, [report([])])
+    pending.write_text("sky130hd:reference  median 12%\n")
+    with pytest.raises(cli.characterise.CharacteriseError, match="accuracy gates"):
+        cli.check_pending(pending, [report([])])
+
+
+def test_a_miss_must_stand_on_the_pending_list(tmp_path):
+    miss = {"arc": "hold rise", "error_s": 3e-12, "allowed_s": 2e-12}
+    pending = tmp_path / "pending"
+    pending.write_text("attempcontours:cell:other  not built yet\n")
+    with pytest.raises(cli.characterise.CharacteriseError, match="attempcontours:miss:flop/tt_025C_1v80/hold_rise"):
+        cli.check_pending(pending, [report([miss])])
+    pending.write_text("attempcontours:miss:flop/tt_025C_1v80/hold_rise  3.0 ps against 2.0 ps\n")
+    assert cli.check_pending(pending, [report([miss])])
+
+
+def test_garbled_pending_row_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("attempcontours:cell:flop\n")
+    with pytest.raises(cli.characterise.CharacteriseError, match="gives no reason"):
+        cli.check_pending(pending, [])

@@ -1,0 +1,62 @@
+# AtTempContours
+
+AtTempContours is a regression bench for sequential cells. It simulates flip-flops of
+sky130A (`sky130_fd_sc_hd`) and ihp-sg13g2 (`sg13g2_stdcell`) with ngspice in batch mode,
+reads the binary raw files with NumPy, and writes Liberty whose clock-to-Q, setup, hold and
+capacitance figures come from its own runs. The device fingerprints, the setup-hold contours
+and the baseline and candidate comparisons follow in later releases; `signoff/pending` lists
+every part that is not built yet.
+
+## Quick start
+
+Two commands do all set-up. The first runs the main job on the built-in default bench
+(`benches/ci_sample.toml`: `sky130_fd_sc_hd__dfrtp_4` at `tt_025C_1v80` and `sg13g2_dfrbp_2` at
+`typ_1p20V_25C`) and writes the Liberty under `build/liberty/`:
+
+    bash scripts/run
+
+The second characterises the sample afresh, runs the tests, signs off both kits and prints the
+open items. CI runs exactly this:
+
+    bash scripts/test
+
+Both install the Python packages the bench imports (NumPy, SciPy, Matplotlib, liberty-parser and
+pytest, from PyPI) and need ngspice, Yosys, OpenSTA and `signoff` on the PATH, with the kits in
+`$PDK_ROOT`.
+
+## Sign-off
+
+The project needs the machine's sign-off command, `signoff`. Its configurations are
+`signoff/sky130hd.toml` and `signoff/ihp-sg13g2.toml`, and CI runs `signoff run` on both, whole.
+The last line of its output decides: only `SIGNOFF PASS` is signed off. It reads the written
+Liberty with OpenSTA and Yosys, simulates delays and slews again on and between grid points,
+compares them with the kits' tables, checks setup and hold at one grid point each, and plants the
+faults listed in the configurations. The bench's own checks cover what `signoff` does not judge:
+the constraint tables between grid points, a Yosys mapping of a register design, and whole timed
+paths against ngspice.
+
+## Commands
+
+| Command | Does |
+| --- | --- |
+| `python3 -m attempcontours run [BENCH]` | extracts the bench's cells with `signoff extract`, characterises them, writes Liberty and maps a register design with it |
+| `python3 -m attempcontours characterise [BENCH]` | characterises from netlists already extracted under `build/extracted/` |
+| `python3 -m attempcontours remeasure RECORD.json` | reads a kept raw file again and measures it as the run did |
+| `python3 -m attempcontours map LIB` | maps the register design with a Liberty file |
+| `python3 -m attempcontours pending` | prints `signoff/pending` and checks it against the last run |
+
+`--jobs N` sets the number of ngspice workers (default: one per core). Each worker has its own
+run folder under `build/runs/`, and every ngspice process runs on one thread.
+
+## Layout
+
+| Path | Contents |
+| --- | --- |
+| `attempcontours/` | the package, one module per stage |
+| `attempcontours/templates/` | SPICE deck templates and the OpenSTA script |
+| `kits/` | kit descriptions: corners, model loading, ports, pin roles |
+| `benches/` | bench files |
+| `liberty/` | committed Liberty samples, compared with a fresh build by `signoff` |
+| `signoff/` | `signoff` configurations and the pending list |
+| `tests/` | tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
+| `doc/` | method changes, design review, benchmark report |
