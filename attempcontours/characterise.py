@@ -67,17 +67,24 @@ class CellSpec:
 class Settings:
     """Bench settings with their defaults."""
 
-    liberty_pushout_pct: float = 1.0
+    liberty_pushout_pct: float = 2.0
     pushout_pct: float = 10.0
     resolution: float = 0.25e-12
     max_doublings: int = 4
     reference_tolerance: float = 0.0025
     bound_pct: float = 5.0
     bound_abs: float = 2e-12
-    max_refinements: int = 2
+    max_refinements: int = 3
     seconds_per_evaluation: float = 3.0
     seconds_per_load: float = 3.0
     options: decks.SimOptions = field(default_factory=decks.SimOptions)
+
+
+def timed_batch(*arguments):
+    """One batch in a worker, with its own wall time."""
+    started = clock.monotonic()
+    results = run_batch(*arguments)
+    return results, clock.monotonic() - started
 
 
 class Workers:
@@ -93,7 +100,7 @@ class Workers:
         self.transients = 0
         self.batches = 0
         self.seconds = 0.0
-        self.keep = {}
+        self.worker_seconds = 0.0
         self.pool = ProcessPoolExecutor(max_workers=self.jobs) if self.jobs > 1 else None
 
     def close(self):
@@ -116,12 +123,12 @@ class Workers:
             expected = self.settings.seconds_per_load + len(share) * self.settings.seconds_per_evaluation
             wanted = [name for name in keep if name in {e.name for e in share}]
             arguments = (folder, self.circuit, share, expected, self.spiceinit, wanted)
-            futures.append(self.pool.submit(run_batch, *arguments) if self.pool else None)
-            if not self.pool:
-                futures[-1] = run_batch(*arguments)
+            futures.append(self.pool.submit(timed_batch, *arguments) if self.pool else timed_batch(*arguments))
         results = {}
         for future in futures:
-            results.update(future if isinstance(future, dict) else future.result())
+            found, seconds = future if isinstance(future, tuple) else future.result()
+            results.update(found)
+            self.worker_seconds += seconds
         self.transients += len(evaluations)
         self.batches += len(shares)
         self.seconds += clock.monotonic() - started
@@ -265,6 +272,29 @@ def relaxed_skew(estimate, clock_ramp, data_ramp):
     return 4 * estimate + clock_ramp + data_ramp
 
 
+def split_points(failing):
+    """Index points to add for failing cells given as (first-axis centre, second-axis centre).
+
+    A row or column of cells that fails in two or more places is split along that axis only;
+    a cell that stands alone is split in both."""
+    rows, columns = {}, {}
+    for first, second in failing:
+        rows[first] = rows.get(first, 0) + 1
+        columns[second] = columns.get(second, 0) + 1
+    first_axis, second_axis = set(), set()
+    for first, second in failing:
+        along_first = rows[first] >= 2
+        along_second = columns[second] >= 2
+        if along_first and not along_second:
+            first_axis.add(first)
+        elif along_second and not along_first:
+            second_axis.add(second)
+        else:
+            first_axis.add(first)
+            second_axis.add(second)
+    return first_axis, second_axis
+
+
 def interval_centres(index):
     index = np.asarray(index, dtype=float)
     return (index[:-1] + index[1:]) / 2
@@ -293,6 +323,7 @@ class Characteriser:
         self.log = log
         self.counter = 0
         self.references = {}
+        self.entries = {}
         self.misses = []
         self.checks = []
 
@@ -329,41 +360,44 @@ class Characteriser:
         return found
 
     def delay_tables(self):
+        """Clock-to-Q delay and transition tables on the kit's grid, with points added where a
+        cell centre misses the interpolated table. Only grid placement: signoff judges the values."""
+        settings = self.bench.settings
         slews, loads = self.delay_grid
-        points = {}
-        for refinement in range(self.bench.settings.max_refinements + 1):
+        points, centres = {}, {}
+        for refinement in range(settings.max_refinements + 1):
             wanted = [(s, c) for s in slews for c in loads if (s, c) not in points]
-            self.log(f"  clock-to-Q: {len(wanted)} grid points ({len(slews)} slews x {len(loads)} loads)")
+            reused = {point: centres[point] for point in wanted if point in centres}
+            points.update(reused)
+            wanted = [point for point in wanted if point not in reused]
+            self.log(f"  clock-to-Q: {len(wanted)} new grid points ({len(slews)} slews x {len(loads)} loads)")
             points.update(self.simulate_delay_points(wanted))
             built = self.assemble_delay(slews, loads, points)
 
-            centres = [(s, c) for s in interval_centres(slews) for c in interval_centres(loads)]
-            self.log(f"  clock-to-Q: {len(centres)} points between the grid points")
-            between = self.simulate_delay_points(centres)
-            failing_slews, failing_loads, worst = set(), set(), {}
-            for (s, c), measured in between.items():
-                for key, simulated in measured.items():
+            cells = [(s, c) for s in interval_centres(slews) for c in interval_centres(loads)]
+            fresh = [point for point in cells if point not in centres]
+            self.log(f"  clock-to-Q: {len(fresh)} new points between the grid points")
+            centres.update(self.simulate_delay_points(fresh))
+            failing, rows = set(), {}
+            for s, c in cells:
+                for key, simulated in centres[(s, c)].items():
                     value = tables.interpolate(built[key], s, c)
-                    ok, allowed = within_bound(value, simulated, self.bench.settings)
-                    error = abs(value - simulated)
-                    if key not in worst or error - allowed > worst[key][0] - worst[key][1]:
-                        worst[key] = (error, allowed, s, c, value, simulated)
+                    ok, allowed = within_bound(value, simulated, settings)
+                    rows.setdefault(key, []).append({
+                        "arc": f"{key[0]} {key[1]}", "slew": s, "load": c, "table": value,
+                        "simulated": simulated, "error": abs(value - simulated), "allowed": allowed,
+                        "passed": ok, "gates": False})
                     if not ok:
-                        failing_slews.add(s)
-                        failing_loads.add(c)
-            if not failing_slews:
+                        failing.add((s, c))
+            if not failing or refinement == settings.max_refinements:
                 break
-            if refinement == self.bench.settings.max_refinements:
-                break
+            failing_slews, failing_loads = split_points(failing)
             self.log(f"  clock-to-Q: adding {len(failing_slews)} slews and {len(failing_loads)} loads")
             slews = np.array(sorted(set(slews) | failing_slews))
             loads = np.array(sorted(set(loads) | failing_loads))
 
-        # Delay and slew are judged by the sign-off tool; this check only places grid points
-        for key, (error, allowed, s, c, value, simulated) in worst.items():
-            self.checks.append({"arc": f"{key[0]} {key[1]}", "slew": s, "load": c, "table": value,
-                                "simulated": simulated, "error": error, "allowed": allowed,
-                                "passed": error <= allowed, "gates": False})
+        for key in rows:
+            self.checks.append(worst_row(rows[key]))
         return built
 
     def keep_sample(self, folder, keep_folder):
@@ -407,33 +441,28 @@ class Characteriser:
 
     # Constraint tables
 
-    def constraint_points(self, delays, entries, pushout_pct, seeds=None):
-        """Reference and lock-step search for each (kind, edge, clock slew, data slew) entry."""
+    def constraint_load(self):
+        return float(self.delay_grid[1][0])
+
+    def entry_info(self, delays, key):
+        """Clock-to-Q estimate and relaxed skew of one (kind, edge, clock slew, data slew) entry."""
+        if key not in self.entries:
+            kind, edge, clock_slew, data_slew = key
+            estimate = self.clock_to_q_estimate(delays, clock_slew, self.constraint_load())
+            relaxed = relaxed_skew(estimate, self.bench.ramp(clock_slew), self.bench.ramp(data_slew))
+            self.entries[key] = {"estimate": estimate, "relaxed": relaxed}
+        return self.entries[key]
+
+    def reference_key(self, key):
+        """Setup and hold entries that capture the same level share a reference: setup relaxed,
+        data never returning."""
+        kind, edge, clock_slew, data_slew = key
+        return (self.bench.captured_high(kind, edge), clock_slew, data_slew)
+
+    def settle(self, delays, keys):
+        """Accepted clock-to-Q references for the given entries, measured where missing."""
         bench = self.bench
-        settings = bench.settings
-        load = float(self.delay_grid[1][0])
-        info = {}
-        for key in entries:
-            kind, edge, clock_slew, data_slew = key
-            estimate = self.clock_to_q_estimate(delays, clock_slew, load)
-            relaxed = relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
-            info[key] = {"estimate": estimate, "relaxed": relaxed}
-
-        def stimulus(key, skew, prefix):
-            kind, edge, clock_slew, data_slew = key
-            entry = info[key]
-            if kind == "setup":
-                setup, hold = skew, None
-            else:
-                setup, hold = entry["relaxed"], skew
-            return bench.constraint(self.name(prefix), kind, edge, clock_slew, data_slew, load,
-                                    setup, hold, entry["estimate"])
-
-        # Setup and hold entries that capture the same level share a reference: setup relaxed,
-        # data never returning
-        def reference_key(key):
-            kind, edge, clock_slew, data_slew = key
-            return (bench.captured_high(kind, edge), clock_slew, data_slew)
+        load = self.constraint_load()
 
         def measure_references(requests):
             evaluations, order = [], []
@@ -454,33 +483,46 @@ class Characteriser:
             return values
 
         items = {}
-        for key in entries:
-            ref_key = reference_key(key)
+        for key in keys:
+            ref_key = self.reference_key(key)
             if ref_key not in self.references and ref_key not in items:
-                items[ref_key] = (info[key]["relaxed"], info[key]["relaxed"], 1.0)
-        self.log(f"  constraints: settling {len(items)} references")
-        self.references.update(search.settle_references(items, measure_references, settings.reference_tolerance,
-                                                        settings.max_doublings))
-        references = {key: self.references[reference_key(key)] for key in entries}
+                relaxed = self.entry_info(delays, key)["relaxed"]
+                items[ref_key] = (relaxed, relaxed, 1.0)
+        if items:
+            self.log(f"  constraints: settling {len(items)} references")
+            self.references.update(search.settle_references(items, measure_references,
+                                                            bench.settings.reference_tolerance,
+                                                            bench.settings.max_doublings))
 
-        def evaluate(requests):
-            evaluations, order, outcomes = [], [], {}
-            for position, (key, skew) in enumerate(requests):
-                evaluation, timing = stimulus(key, skew, "c")
-                if evaluation is None:
-                    outcomes[position] = False
-                    continue
-                evaluations.append(evaluation)
-                order.append((position, evaluation.name, timing, key))
-            raws = self.workers.run(evaluations)
-            for position, name, timing, key in order:
-                capture = bench.judge(raws[name], timing, references[key].value, pushout_pct)
-                outcomes[position] = capture.passed
-            return [outcomes[position] for position in range(len(requests))]
+    def constraint_outcomes(self, delays, requests, pushout_pct):
+        """Pass or fail of each (entry, skew), all run in one round."""
+        bench = self.bench
+        self.settle(delays, [key for key, _ in requests])
+        evaluations, order, outcomes = [], [], {}
+        for position, (key, skew) in enumerate(requests):
+            kind, edge, clock_slew, data_slew = key
+            entry = self.entry_info(delays, key)
+            setup, hold = (skew, None) if kind == "setup" else (entry["relaxed"], skew)
+            evaluation, timing = bench.constraint(self.name("c"), kind, edge, clock_slew, data_slew,
+                                                  self.constraint_load(), setup, hold, entry["estimate"])
+            if evaluation is None:
+                outcomes[position] = False
+                continue
+            evaluations.append(evaluation)
+            order.append((position, evaluation.name, timing, key))
+        raws = self.workers.run(evaluations)
+        for position, name, timing, key in order:
+            reference = self.references[self.reference_key(key)].value
+            outcomes[position] = bench.judge(raws[name], timing, reference, pushout_pct).passed
+        return [outcomes[position] for position in range(len(requests))]
 
+    def constraint_points(self, delays, entries, pushout_pct, seeds=None):
+        """Lock-step search for each (kind, edge, clock slew, data slew) entry."""
+        settings = self.bench.settings
+        self.settle(delays, entries)
         brackets, followers = [], {}
         for key in entries:
-            pass_end = info[key]["relaxed"]
+            pass_end = self.entry_info(delays, key)["relaxed"]
             if seeds and key in seeds:
                 seed, margin = seeds[key]
                 brackets.append(search.Bracket(key, seed - margin, seed + margin))
@@ -489,15 +531,20 @@ class Characteriser:
                 if neighbour is None:
                     brackets.append(search.Bracket(key, -pass_end, pass_end))
                 else:
-                    margin = 10e-12 + 0.3 * abs(bench.ramp(key[3]) - bench.ramp(neighbour[3]))
+                    margin = 10e-12 + 0.3 * abs(self.bench.ramp(key[3]) - self.bench.ramp(neighbour[3]))
                     followers[key] = search.Follower(neighbour, margin, 1.0)
+
+        def evaluate(requests):
+            return self.constraint_outcomes(delays, requests, pushout_pct)
 
         def progress(round_number, open_searches, count):
             self.log(f"  constraints: round {round_number}, {open_searches} open searches, {count} evaluations")
 
+        if not brackets and not followers:
+            return {}, self.references
         results = search.lockstep(brackets, evaluate, followers=followers, resolution=settings.resolution,
                                   max_doublings=settings.max_doublings, progress=progress)
-        return {key: result.skew for key, result in results.items()}, references
+        return {key: result.skew for key, result in results.items()}, self.references
 
     def neighbour(self, key, entries):
         """Entry at the previous data slew, whose result seeds this one."""
@@ -506,12 +553,40 @@ class Characteriser:
                    if other[:3] == key[:3] and other[3] < data_slew]
         return max(earlier, key=lambda other: other[3]) if earlier else None
 
+    def bound_checks(self, delays, centres, pushout_pct):
+        """Judge each (key, interpolated value) by two runs just inside the bound on either side.
+
+        A pass at value + bound and a fail at value - bound put the boundary within the bound.
+        The bound is taken from the interpolated value as max(2 ps, 5% of it / 1.05), which is
+        never wider than the bound measured from the simulated value."""
+        settings = self.bench.settings
+        probes = []
+        for key, value in centres.items():
+            bound = max(settings.bound_abs, settings.bound_pct / 100 * abs(value) / (1 + settings.bound_pct / 100))
+            probes += [(key, value + bound, "upper"), (key, value - bound, "lower")]
+        outcomes = self.constraint_outcomes(delays, [(key, skew) for key, skew, _ in probes], pushout_pct)
+        found = {}
+        for (key, skew, side), passed in zip(probes, outcomes):
+            found.setdefault(key, {})[side] = passed
+        verdicts = {}
+        for key, sides in found.items():
+            if sides["upper"] and not sides["lower"]:
+                verdicts[key] = "inside"
+            elif not sides["upper"] and not sides["lower"]:
+                verdicts[key] = "table optimistic"
+            elif sides["upper"] and sides["lower"]:
+                verdicts[key] = "table pessimistic"
+            else:
+                verdicts[key] = "not monotonic"
+        return verdicts
+
     def constraint_tables(self, delays):
-        """Setup and hold tables; each arc keeps its own grid and gains points where it misses."""
+        """Setup and hold tables; each arc keeps its own grid and gains points where a cell
+        centre falls outside the bound of the interpolated table."""
         settings = self.bench.settings
         arcs = [(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
         grids = {arc: tuple(np.array(axis) for axis in self.constraint_grid) for arc in arcs}
-        found, checked, seeds = {}, {}, {}
+        found, verdicts, seeds = {}, {}, {}
         open_arcs = list(arcs)
         built = {}
         for refinement in range(settings.max_refinements + 1):
@@ -523,61 +598,69 @@ class Characteriser:
             for arc in open_arcs:
                 built[arc] = self.assemble_constraint(arc, grids[arc], found)
 
-            centres = [(*arc, c, d) for arc in open_arcs for c in interval_centres(grids[arc][0])
-                       for d in interval_centres(grids[arc][1]) if (*arc, c, d) not in checked]
-            centre_seeds = {}
-            for key in centres:
-                value = tables.interpolate(built[key[:2]], key[2], key[3])
-                centre_seeds[key] = (value, max(20e-12, 0.2 * abs(value)))
+            # Cells whose corners did not change keep their verdict
+            centres = {(*arc, c, d): tables.interpolate(built[arc], c, d) for arc in open_arcs
+                       for c in interval_centres(grids[arc][0]) for d in interval_centres(grids[arc][1])
+                       if (*arc, c, d) not in verdicts}
             self.log(f"  constraints: own check at {len(centres)} points between the grid points")
-            simulated, _ = self.constraint_points(delays, centres, settings.liberty_pushout_pct, centre_seeds)
-            checked.update(simulated)
+            verdicts.update(self.bound_checks(delays, centres, settings.liberty_pushout_pct))
 
             still_open, seeds = [], {}
             for arc in open_arcs:
-                failing_clock, failing_data = set(), set()
+                failing = set()
                 for c in interval_centres(grids[arc][0]):
                     for d in interval_centres(grids[arc][1]):
-                        value = checked[(*arc, c, d)]
-                        table_value = tables.interpolate(built[arc], c, d)
-                        ok, allowed = within_bound(table_value, value, settings)
-                        if not ok:
+                        verdict = verdicts[(*arc, c, d)]
+                        if verdict != "inside":
                             self.log(f"  constraints: {arc[0]} {arc[1]} at clock {c * 1e12:.1f} ps, data "
-                                     f"{d * 1e12:.1f} ps: table {table_value * 1e12:.2f} ps, simulated "
-                                     f"{value * 1e12:.2f} ps, allowed {allowed * 1e12:.2f} ps")
-                            failing_clock.add(c)
-                            failing_data.add(d)
-                if not failing_clock or refinement == settings.max_refinements:
+                                     f"{d * 1e12:.1f} ps: {verdict}")
+                            failing.add((c, d))
+                if not failing or refinement == settings.max_refinements:
                     continue
+                failing_clock, failing_data = split_points(failing)
                 self.log(f"  constraints: {arc[0]} {arc[1]} gains {len(failing_clock)} clock and "
                          f"{len(failing_data)} data slews")
                 clock_slews = np.array(sorted(set(grids[arc][0]) | failing_clock))
                 data_slews = np.array(sorted(set(grids[arc][1]) | failing_data))
                 grids[arc] = (clock_slews, data_slews)
-                # A checked centre that lands on the new grid is already a searched entry
                 for c in clock_slews:
                     for d in data_slews:
-                        key = (*arc, c, d)
-                        if key in checked and key not in found:
-                            found[key] = checked[key]
-                        elif key not in found:
+                        if (*arc, c, d) not in found:
                             value = tables.interpolate(built[arc], c, d)
-                            seeds[key] = (value, max(20e-12, 0.2 * abs(value)))
+                            seeds[(*arc, c, d)] = (value, max(20e-12, 0.2 * abs(value)))
                 still_open.append(arc)
             open_arcs = still_open
             if not open_arcs:
                 break
 
+        # Measure the error of every centre still outside the bound
+        outside = {(*arc, c, d): tables.interpolate(built[arc], c, d) for arc in arcs
+                   for c in interval_centres(grids[arc][0]) for d in interval_centres(grids[arc][1])
+                   if verdicts[(*arc, c, d)] != "inside"}
+        measured = {}
+        if outside:
+            self.log(f"  constraints: measuring {len(outside)} centres outside the bound")
+            measured, _ = self.constraint_points(
+                delays, list(outside), settings.liberty_pushout_pct,
+                {key: (value, max(20e-12, 0.2 * abs(value))) for key, value in outside.items()})
+
         for arc in arcs:
             rows = []
             for c in interval_centres(grids[arc][0]):
                 for d in interval_centres(grids[arc][1]):
-                    value = checked[(*arc, c, d)]
+                    key = (*arc, c, d)
                     table_value = tables.interpolate(built[arc], c, d)
-                    ok, allowed = within_bound(table_value, value, settings)
-                    rows.append({"arc": f"{arc[0]} {arc[1]}", "clock_slew": c, "data_slew": d,
-                                 "table": table_value, "simulated": value, "error": abs(table_value - value),
-                                 "allowed": allowed, "passed": ok})
+                    row = {"arc": f"{arc[0]} {arc[1]}", "clock_slew": c, "data_slew": d, "table": table_value,
+                           "verdict": verdicts[key], "gates": True}
+                    if key in measured:
+                        ok, allowed = within_bound(table_value, measured[key], settings)
+                        row.update(simulated=measured[key], error=abs(table_value - measured[key]),
+                                   allowed=allowed, passed=ok)
+                    else:
+                        allowed = max(settings.bound_abs, settings.bound_pct / 100 * abs(table_value)
+                                      / (1 + settings.bound_pct / 100))
+                        row.update(error=0.0, allowed=allowed, passed=True)
+                    rows.append(row)
             worst = worst_row(rows)
             self.checks.extend(rows)
             if not worst["passed"]:
@@ -737,12 +820,13 @@ def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw
             "transients": workers.transients,
             "batches": workers.batches,
             "simulation_seconds": round(workers.seconds, 1),
+            "worker_seconds": round(workers.worker_seconds, 1),
             "wall_seconds": round(clock.monotonic() - cell_started, 1),
             "kept_raw": keep_name,
             "delay_grid": [list(map(float, axis)) for axis in
                            (delays[next(iter(delays))].index_1, delays[next(iter(delays))].index_2)],
-            "constraint_grid": [list(map(float, axis)) for axis in
-                                (constraints[("setup", "rise")].index_1, constraints[("setup", "rise")].index_2)],
+            "constraint_grids": {" ".join(arc): [list(map(float, table.index_1)), list(map(float, table.index_2))]
+                                 for arc, table in constraints.items()},
         })
         log(f"  {spec.name}: {workers.transients} transients in {workers.batches} batches, "
             f"{clock.monotonic() - cell_started:.0f} s")
@@ -779,3 +863,45 @@ def remeasure(record_path):
     if measured != record["measured"]:
         raise CharacteriseError(f"{record_path}: measured {measured}, the run recorded {record['measured']}")
     return measured
+
+
+def scan(kit, corner, cell, kind, edge, clock_slew, data_slew, skews, out, jobs, settings, estimate):
+    """Clock-to-Q against one skew at fixed slews, with the other skew relaxed."""
+    from . import kits
+
+    header = kits.read_liberty_header(corner.liberty)
+    thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
+    spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
+    netlist = Path(out) / "extracted" / f"{cell}.spice"
+    folder = (Path(out) / "scan" / kit.name / corner.name / cell).resolve()
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    circuit = decks.circuit(kit, corner, cell, netlist, folder, spec.inputs, list(spec.outputs),
+                            settings.options, f"AtTempContours scan of {cell} at {corner.name}")
+    grids = kits.read_kit_grids(corner.liberty, cell)
+    load = float(grids["delay"][1][0])
+    bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]))
+    relaxed = relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
+    evaluations, order = [], []
+    for number, skew in enumerate(skews):
+        setup, hold = (skew, None) if kind == "setup" else (relaxed, skew)
+        evaluation, timing = bench.constraint(f"s{number}", kind, edge, clock_slew, data_slew, load,
+                                              setup, hold, estimate)
+        if evaluation is None:
+            order.append((skew, None, None))
+            continue
+        evaluations.append(evaluation)
+        order.append((skew, evaluation.name, timing))
+    workers = Workers(folder, jobs, circuit, kit.spiceinit(), settings)
+    try:
+        raws = workers.run(evaluations)
+    finally:
+        workers.close()
+    rows = []
+    for skew, name, timing in order:
+        if name is None:
+            rows.append((skew, "no pulse", None))
+            continue
+        capture = bench.judge(raws[name], timing, None, None)
+        rows.append((skew, capture.reason, capture.clock_to_q))
+    return rows

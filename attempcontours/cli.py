@@ -116,6 +116,17 @@ def main(argv=None):
     map_command = commands.add_parser("map", help="map a register design with a written library")
     map_command.add_argument("libraries", nargs="+")
     map_command.add_argument("--out", default="build")
+    scan_command = commands.add_parser("scan", help="clock-to-Q against a setup or hold skew")
+    for name in ("kit", "corner", "cell"):
+        scan_command.add_argument(name)
+    scan_command.add_argument("kind", choices=["setup", "hold"])
+    scan_command.add_argument("edge", choices=["rise", "fall"])
+    scan_command.add_argument("clock_slew_ps", type=float)
+    scan_command.add_argument("data_slew_ps", type=float)
+    scan_command.add_argument("skews_ps", help="comma-separated skews in ps")
+    scan_command.add_argument("--estimate-ps", type=float, default=400.0, help="clock-to-Q estimate for timing")
+    scan_command.add_argument("--out", default="build")
+    scan_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     pending_command = commands.add_parser("pending", help="print the open items and check them against the runs")
     pending_command.add_argument("--list", default="signoff/pending")
     pending_command.add_argument("--out", default="build")
@@ -141,6 +152,18 @@ def main(argv=None):
             for record in arguments.records:
                 measured = characterise.remeasure(record)
                 print(f"{record}: {len(measured)} figures measured again, equal to the run's")
+        elif arguments.command == "scan":
+            kit = kits.load_kit(arguments.kit)
+            corner = kit.corner(arguments.corner)
+            skews = [float(text) * 1e-12 for text in arguments.skews_ps.split(",")]
+            rows = characterise.scan(kit, corner, arguments.cell, arguments.kind, arguments.edge,
+                                     arguments.clock_slew_ps * 1e-12, arguments.data_slew_ps * 1e-12, skews,
+                                     arguments.out, arguments.jobs, characterise.Settings(),
+                                     arguments.estimate_ps * 1e-12)
+            print(f"{'skew ps':>9}  {'outcome':<12} {'clock-to-Q ps':>13}")
+            for skew, reason, delay in rows:
+                shown = f"{delay * 1e12:13.2f}" if delay is not None else f"{'-':>13}"
+                print(f"{skew * 1e12:9.1f}  {reason:<12} {shown}")
         elif arguments.command == "pending":
             reports = [json.loads(path.read_text()) for path in sorted(Path(arguments.out).glob("reports/*/*.json"))]
             check_pending(arguments.list, reports)

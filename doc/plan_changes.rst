@@ -17,23 +17,53 @@ setup plus hold is zero or less no pulse exists, and the evaluation counts as a
 fail without simulation.
 
 Every constraint evaluation has two clock edges. The first one stores the value
-opposite to the one under test. The test edge follows once the clock has been
-high and low and the data ramp has room to start after the first edge's
-clock-to-Q plus margin, so the time between the edges grows with the setup skew.
-The transient runs four clock-to-Q estimates past the test edge, or longer when
-the data returns late.
+opposite to the one under test. The clock is then low for a fixed settle time
+(the clock ramp plus the larger of 1 ns and three clock-to-Q estimates) before
+the test edge, whatever the skew. A low phase that shrank with the setup skew
+moved clock-to-Q by up to 3% on ``dfrtp_4`` and put a step into the push-out
+curve. The first pulse stays high as long as a relaxed setup needs, so the data
+ramp starts at least two clock-to-Q estimates plus 0.3 ns after the first edge.
+The transient runs four clock-to-Q estimates plus 0.5 ns past the test edge,
+or longer when the data returns late.
 
 Constraint tables use one output load, the first load index of the kit's delay
-table. Liberty constraints use ``liberty_pushout_pct = 1`` and the contours use
-``pushout_pct = 10``.
+table. The contours use ``pushout_pct = 10``.
 
-Each table entry has its own clock-to-Q reference, taken with setup and hold
-relaxed at the relaxed end of its bracket, and accepted only when one bracket
-width more relaxation moves it by less than 1%. Entries at the first data slew
-start from a wide bracket (four clock-to-Q estimates plus both ramps on each
-side). Entries at later data slews follow the entry at the previous data slew
-of the same clock slew, kind and edge, with a bracket of plus and minus
-``10 ps + 0.3 * (difference of the data ramps)`` around its result.
+Liberty push-out criterion
+--------------------------
+
+Liberty constraints are taken at ``liberty_pushout_pct = 2``, not at the 1%
+that the plan starts from. At slow clock edges clock-to-Q hardly moves over a
+wide range of setup skews, so the 1% crossing lies on a plateau and jumps by
+tens of picoseconds with sub-picosecond noise. You can see it with this scan
+of ``dfrtp_4`` at ``tt_025C_1v80``, D falling, 875 ps clock slew and 71.2 ps
+data slew::
+
+    python3 -m attempcontours scan sky130A tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4 \
+        setup fall 875 71.2 0,20,40,100,200,400,2000 --estimate-ps 350
+
+It gave 693.85, 652.91, 645.72, 642.43, 642.13, 638.74 and 635.92 ps. The 1%
+limit (642.3 ps) is crossed somewhere between 100 and 200 ps, where the curve
+moves by 0.3 ps in 100 ps, while the 2% limit (648.6 ps) is crossed near 30 ps,
+where it moves by 0.36 ps per ps. At 1% the own check found the interpolated
+table up to 52 ps off at cell centres of this region, and could not be met by
+adding grid points. In a trial ``signoff`` accepted 1% setup entries (it
+simulated the cell 14 ps above the written value, where it worked, and at 70%
+of it, where it was disturbed). Every CI run checks the 2% tables the same way,
+on one setup and one hold entry of each data edge and kit.
+
+The clock-to-Q reference is taken with the setup skew relaxed to four
+clock-to-Q estimates plus both ramps and the data never returning, so a setup
+entry and a hold entry that capture the same level at the same slews share it.
+It is accepted only when one more such step of relaxation moves it by less
+than 0.25%, a quarter of the Liberty push-out, because a tolerance equal to the
+push-out accepts a reference that is already pushed out. Entries at the first
+data slew start from a wide bracket (the same relaxed skew on each side).
+Entries at later data slews follow the entry at the previous data slew of the
+same clock slew, kind and edge, with a bracket of plus and minus
+``10 ps + 0.3 * (difference of the data ramps)`` around its result. Entries
+added by the own check start from the interpolated value, plus and minus the
+larger of 20 ps and 20%.
 
 Own check of constraint tables
 ------------------------------
@@ -54,11 +84,15 @@ Clock-to-Q tables
 One transient gives both edges: three clock edges, of which the first stores 0,
 the second captures 1 and the third captures 0. Every output is loaded with the
 same capacitance, so ``Q`` and ``Q_N`` come from one run, as in most of the
-sign-off tool's own decks. Edges are spaced by the clock ramp plus 1 ns plus
-15 ns per pF of load, and an output that has not settled within 2% of its rail
-before the next edge is an error. The between-point bound is checked at the
-centre of every grid cell. Where a centre misses, the index gains the mid slew
-and mid load of that cell, at most twice.
+sign-off tool's own decks. The clock stays high and low for one settle time
+each, the clock ramp plus 1 ns plus 15 ns per pF of load, so active edges are two
+settle times apart and each phase holds a full ramp. The data changes half a
+settle time after each active edge. An output that has not settled within 2% of
+its rail before the next edge doubles the settling part and runs again, at
+most twice, and is an error after that. The centre of every grid cell is
+simulated as well, and where the interpolated table misses it by more than 5%
+or 2 ps the index gains the mid slew and mid load of that cell, at most twice.
+This only places grid points: delay and slew are judged by ``signoff``.
 
 Pin capacitance
 ---------------

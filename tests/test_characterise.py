@@ -95,3 +95,14 @@ def characteriser_bound(table_value, simulated, settings):
 def test_cell_roles_must_be_complete():
     with pytest.raises(characterise.CharacteriseError, match="incomplete pin roles"):
         CellSpec.from_kit("broken", {"clock": "CLK"})
+
+
+def test_split_points_follow_the_failing_axis():
+    # Four failures in one clock interval split the clock axis only
+    row = {(132.5, 71.2), (132.5, 193.8), (132.5, 316.2), (132.5, 438.8)}
+    assert characterise.split_points(row) == ({132.5}, set())
+    column = {(71.2, 500.0), (316.2, 500.0)}
+    assert characterise.split_points(column) == (set(), {500.0})
+    lone = {(10.0, 20.0)}
+    assert characterise.split_points(lone) == ({10.0}, {20.0})
+    assert characterise.split_points(set()) == (set(), set())
