@@ -177,10 +177,13 @@ class CellBench:
         stop = edges[2] + settle
         horizon = 2 * stop
         data_slew = self.data_slew
+        # Change the data just after the falling clock ramp, a full high phase after the capture
+        # and at least 1 ns before the next ramp starts
+        change = settle + (ramp + self.ramp(data_slew)) / 2
         waves = {
             self.spec.clock: decks.clock_wave(edges, settle, slew, self.vdd, self.thresholds, horizon),
-            self.spec.data: decks.waveform(False, [decks.Edge(edges[0] + 0.5 * settle, True, data_slew),
-                                                   decks.Edge(edges[1] + 0.5 * settle, False, data_slew)],
+            self.spec.data: decks.waveform(False, [decks.Edge(edges[0] + change, True, data_slew),
+                                                   decks.Edge(edges[1] + change, False, data_slew)],
                                            self.vdd, self.thresholds, horizon),
             **self.quiet_inputs(horizon),
         }
@@ -224,26 +227,30 @@ class CellBench:
     def constraint(self, name, kind, edge, clock_slew, data_slew, load, setup, hold, estimate):
         """One evaluation of a setup or hold skew; None when no data pulse exists (a fail).
 
-        The clock is low for a fixed time before the test edge whatever the skew, because the
-        clock-to-Q of a short low phase differs by up to 3% and would move the reference. The
-        conditioning pulse stays high as long as a relaxed setup needs."""
+        The conditioning pulse has sharp edges, and only the test edge has the clock slew under
+        test, which keeps slow-slew transients short. The clock is low for a fixed time before
+        the test edge whatever the skew, because a low phase that shrinks with the setup skew
+        moves clock-to-Q by up to 3% and with it the reference."""
         captured = self.captured_high(kind, edge)
+        sharp = self.data_slew
+        sharp_ramp = self.ramp(sharp)
         clock_ramp = self.ramp(clock_slew)
         data_ramp = self.ramp(data_slew)
-        settle = clock_ramp + max(1e-9, 3 * estimate)
+        settle = max(1e-9, 3 * estimate)
         margin = 2 * estimate + 0.3e-9
         lead = max(setup, 0.0) if setup is not None else 0.0
-        first = 0.2e-9 + clock_ramp
-        high = max(settle, margin + lead + data_ramp - settle)
-        second = first + high + settle
-        stop = second + 4 * estimate + 0.5e-9
+        first = 0.1e-9 + sharp_ramp
+        low = (sharp_ramp + clock_ramp) / 2 + settle
+        high = max(sharp_ramp + settle, margin + lead + data_ramp - low)
+        second = first + high + low
+        stop = second + 2 * estimate + 0.3e-9
         if hold is not None and hold > 0:
-            stop = max(stop, second + hold + data_ramp + 2 * estimate + 0.5e-9)
+            stop = max(stop, second + hold + data_ramp + estimate + 0.3e-9)
         horizon = 2 * stop
         pulse = decks.data_pulse(captured, second, setup, hold, data_slew, self.vdd, self.thresholds, horizon)
         if pulse is None:
             return None, None
-        clock_edges = [decks.Edge(first, True, clock_slew), decks.Edge(first + high, False, clock_slew),
+        clock_edges = [decks.Edge(first, True, sharp), decks.Edge(first + high, False, sharp),
                        decks.Edge(second, True, clock_slew)]
         waves = {
             self.spec.clock: decks.waveform(False, clock_edges, self.vdd, self.thresholds, horizon),

@@ -221,3 +221,48 @@ Review of the changed plan
      - low
      - The sample's cost is measured, not estimated.
      - ``doc/benchmark.rst``.
+
+Review of the revised changes
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The text did not say where the data change of the clock-to-Q deck is
+       timed from. Read from the start of the ramp, at ``ss_n40C_1v28`` with a
+       1.5 ns clock slew the data changed 0.5 ns after the clock crossing and
+       pushed clock-to-Q out by 7.9%.
+     - medium
+     - Edge times are threshold crossings, and the data now changes just after
+       the falling clock ramp, a full high phase after the capture.
+     - ``tests/test_characterise.py::test_wider_edge_spacing_leaves_clock_to_q_unchanged``
+       (doubled spacing agrees within 0.25%).
+   * - Q2
+     - ``sg13g2_dfrbp_2``: Q at 1 fF is 9% faster when Q_N carries 0.6 pF
+       than with Q_N at 1 fF, so equal loads differ from any check that loads
+       Q_N otherwise.
+     - medium
+     - Equal loads are kept, because the sign-off tool's delay decks load both
+       outputs equally; its delay items compare every Q and Q_N arc it
+       simulates.
+     - ``signoff run signoff/ihp-sg13g2.toml`` in CI (``arcs`` delay items of
+       ``CLK-Q`` and ``CLK-Q_N``); the timed-path check loads Q_N as the path does.
+   * - Q3
+     - Contour rays that run along an asymptote lie on the push-out limit
+       itself, so a candidate shift of 1 ps fails every point of them.
+     - low
+     - The two outer rays leave the anchor parallel to the axes.
+     - Not built: pending row ``attempcontours:study:contours``.
+   * - Q4
+     - "Charge over one rising and one falling ramp, divided by the supply"
+       gives twice the capacitance, or zero.
+     - low
+     - The text now gives the formula, which the code already used.
+     - ``tests/test_characterise.py::test_capacitance_equals_the_known_capacitor``.

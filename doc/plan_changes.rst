@@ -17,14 +17,17 @@ setup plus hold is zero or less no pulse exists, and the evaluation counts as a
 fail without simulation.
 
 Every constraint evaluation has two clock edges. The first one stores the value
-opposite to the one under test. The clock is then low for a fixed settle time
-(the clock ramp plus the larger of 1 ns and three clock-to-Q estimates) before
-the test edge, whatever the skew. A low phase that shrank with the setup skew
-moved clock-to-Q by up to 3% on ``dfrtp_4`` and put a step into the push-out
-curve. The first pulse stays high as long as a relaxed setup needs, so the data
-ramp starts at least two clock-to-Q estimates plus 0.3 ns after the first edge.
-The transient runs four clock-to-Q estimates plus 0.5 ns past the test edge,
-or longer when the data returns late.
+opposite to the one under test. Its rising and falling edges are sharp (the
+first slew of the kit's delay index), and only the test edge has the clock slew
+under test, which keeps transients at large slews short. The clock is low for a
+fixed time before the test edge, half of each of the two ramps plus the larger
+of 1 ns and three clock-to-Q estimates, whatever the skew. A low phase that
+shrank with the setup skew moved clock-to-Q by up to 3% on ``dfrtp_4`` and put
+a step into the push-out curve. The first pulse stays high as long as a relaxed
+setup needs, so the data ramp starts at least two clock-to-Q estimates plus
+0.3 ns after the first edge. The transient runs two clock-to-Q estimates plus
+0.3 ns past the test edge, and past a late data return by its ramp plus one
+estimate plus 0.3 ns.
 
 Constraint tables use one output load, the first load index of the kit's delay
 table. The contours use ``pushout_pct = 10``.
@@ -69,14 +72,20 @@ Own check of constraint tables
 ------------------------------
 
 One off-grid point per arc kind cannot bound the worst error. The bench
-therefore searches again at the centre of every grid cell of every written
-constraint arc and data edge (four cells of a 3 by 3 table, nine of a 4 by 4
-table, for setup and hold and both data edges), seeded from the interpolated
-value, and gates on the worst error against the bound of 5% or 2 ps, whichever
-is larger. Where a centre misses, the grid gains the mid clock slew and mid data
-slew of that cell and the new entries are searched, at most twice. An arc that
-still misses is left out of the written library and stands on the pending list
-with its measured error.
+therefore checks the centre of every grid cell of every written constraint arc
+and data edge (four cells of a 3 by 3 table, nine of a 4 by 4 table, for setup
+and hold and both data edges) against the bound of 5% or 2 ps, whichever is
+larger. Each centre needs two runs: one at the interpolated value plus the bound
+and one at the value minus the bound. A pass at the first and a fail at the
+second put the boundary within the bound. The bound is taken from the
+interpolated value as the larger of 2 ps and 5%/1.05 of it, which is never
+wider than the bound taken from the simulated value. Where a centre misses,
+the arc's grid gains points: a row or column of cells that misses in two or
+more places is split along that axis only, and a cell that misses alone is
+split along both. The new entries are searched from the interpolated value,
+and the check repeats, at most three times. Each arc keeps its own grid. An arc
+that still misses is searched at the missed centres to measure its error, left
+out of the written library, and stands on the pending list with that error.
 
 Clock-to-Q tables
 -----------------
@@ -86,19 +95,22 @@ the second captures 1 and the third captures 0. Every output is loaded with the
 same capacitance, so ``Q`` and ``Q_N`` come from one run, as in most of the
 sign-off tool's own decks. The clock stays high and low for one settle time
 each, the clock ramp plus 1 ns plus 15 ns per pF of load, so active edges are two
-settle times apart and each phase holds a full ramp. The data changes half a
-settle time after each active edge. An output that has not settled within 2% of
+settle times apart and each phase holds a full ramp. Edge times are threshold
+crossings. The data changes just after the falling clock ramp, which leaves a
+full high phase after the capturing edge and at least 1 ns before the next ramp
+starts. An output that has not settled within 2% of
 its rail before the next edge doubles the settling part and runs again, at
 most twice, and is an error after that. The centre of every grid cell is
 simulated as well, and where the interpolated table misses it by more than 5%
-or 2 ps the index gains the mid slew and mid load of that cell, at most twice.
-This only places grid points: delay and slew are judged by ``signoff``.
+or 2 ps the index gains points by the same rule as the constraint grids, at most
+three times. This only places grid points: delay and slew are judged by ``signoff``.
 
 Pin capacitance
 ---------------
 
-Each input's capacitance is the charge that its source delivers over one rising
-and one falling ramp, divided by the supply, averaged over the states of the
+Each input's capacitance is ``(|Q_rise| + |Q_fall|) / (2 * VDD)``, where
+``Q_rise`` and ``Q_fall`` are the charges its source delivers over one rising and
+one falling ramp, averaged over the states of the
 clock and data inputs with asynchronous pins held inactive. The ramp uses the
 second slew of the kit's delay index and the charge is counted from the start of
 the ramp to 1 ns after its end.
@@ -115,7 +127,8 @@ Enable arcs
 
 Contour rays
   The baseline's setup and hold asymptotes are found first, with the other skew
-  relaxed. Of the 13 rays, two run along the asymptotes, one aims at their
+  relaxed. Of the 13 rays, two leave the anchor parallel to the axes (their
+  crossings with the contour are the asymptotes), one aims at their
   corner, and five aim at points on each asymptote at 0.05, 0.1, 0.2, 0.4 and
   0.8 reference clock-to-Q delays from the corner. The candidate uses the same
   anchor and rays.

@@ -106,3 +106,25 @@ def test_split_points_follow_the_failing_axis():
     lone = {(10.0, 20.0)}
     assert characterise.split_points(lone) == ({10.0}, {20.0})
     assert characterise.split_points(set()) == (set(), set())
+
+
+def test_wider_edge_spacing_leaves_clock_to_q_unchanged(tmp_path):
+    # Doubling the settling part moves the data change and the edges; a delay that depended on
+    # them would show a pushed-out table
+    print("clock-to-Q of dfrtp_4 with normal and doubled edge spacing")
+    kit, corner, thresholds = sky130()
+    cell = "sky130_fd_sc_hd__dfrtp_4"
+    spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
+    settings = Settings()
+    circuit = decks.circuit(kit, corner, cell, kit.netlist, tmp_path, spec.inputs, list(spec.outputs),
+                            settings.options, "spacing test")
+    workers = Workers(tmp_path, 1, circuit, kit.spiceinit(), settings)
+    bench = CellBench(spec, corner.vdd, thresholds, settings, 10e-12)
+    normal, normal_timing = bench.clock_to_q("normal", 1.5e-9, 0.5e-15)
+    wide, wide_timing = bench.clock_to_q("wide", 1.5e-9, 0.5e-15, stretch=2)
+    raws = workers.run([normal, wide])
+    first = bench.measure_clock_to_q(raws["normal"], normal_timing)
+    second = bench.measure_clock_to_q(raws["wide"], wide_timing)
+    for key in (("Q", "cell_rise"), ("Q", "cell_fall")):
+        print(key, first[key], second[key])
+        assert first[key] == pytest.approx(second[key], rel=0.0025)

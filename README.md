@@ -43,6 +43,7 @@ paths against ngspice.
 | `python3 -m attempcontours characterise [BENCH]` | characterises from netlists already extracted under `build/extracted/` |
 | `python3 -m attempcontours remeasure RECORD.json` | reads a kept raw file again and measures it as the run did |
 | `python3 -m attempcontours map LIB` | maps the register design with a Liberty file |
+| `python3 -m attempcontours scan KIT CORNER CELL KIND EDGE CLOCK_PS DATA_PS SKEWS_PS` | prints clock-to-Q against a setup or hold skew, for studying the push-out criterion |
 | `python3 -m attempcontours pending` | prints `signoff/pending` and checks it against the last run |
 
 `--jobs N` sets the number of ngspice workers (default: one per core). Each worker has its own
