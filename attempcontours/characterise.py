@@ -74,7 +74,7 @@ class Settings:
     reference_tolerance: float = 0.0025
     bound_pct: float = 5.0
     bound_abs: float = 2e-12
-    max_refinements: int = 3
+    max_refinements: int = 4
     seconds_per_evaluation: float = 3.0
     seconds_per_load: float = 3.0
     options: decks.SimOptions = field(default_factory=decks.SimOptions)
@@ -302,6 +302,19 @@ def split_points(failing):
     return first_axis, second_axis
 
 
+def split_value(index, centre):
+    """Point that splits the interval around `centre`: the geometric mean where the interval
+    spans a ratio of four or more, since slew dependence bends most at the small end."""
+    index = np.asarray(index, dtype=float)
+    upper = int(np.searchsorted(index, centre))
+    if upper == 0 or upper == len(index):
+        raise CharacteriseError(f"{centre:g} lies outside the index it should split")
+    low, high = index[upper - 1], index[upper]
+    if low > 0 and high / low >= 4:
+        return float(np.sqrt(low * high))
+    return float(centre)
+
+
 def interval_centres(index):
     index = np.asarray(index, dtype=float)
     return (index[:-1] + index[1:]) / 2
@@ -400,8 +413,8 @@ class Characteriser:
                 break
             failing_slews, failing_loads = split_points(failing)
             self.log(f"  clock-to-Q: adding {len(failing_slews)} slews and {len(failing_loads)} loads")
-            slews = np.array(sorted(set(slews) | failing_slews))
-            loads = np.array(sorted(set(loads) | failing_loads))
+            slews = np.array(sorted(set(slews) | {split_value(slews, s) for s in failing_slews}))
+            loads = np.array(sorted(set(loads) | {split_value(loads, c) for c in failing_loads}))
 
         for key in rows:
             self.checks.append(worst_row(rows[key]))
@@ -627,14 +640,16 @@ class Characteriser:
                 failing_clock, failing_data = split_points(failing)
                 self.log(f"  constraints: {arc[0]} {arc[1]} gains {len(failing_clock)} clock and "
                          f"{len(failing_data)} data slews")
-                clock_slews = np.array(sorted(set(grids[arc][0]) | failing_clock))
-                data_slews = np.array(sorted(set(grids[arc][1]) | failing_data))
+                clock_slews = np.array(sorted(set(grids[arc][0]) |
+                                              {split_value(grids[arc][0], c) for c in failing_clock}))
+                data_slews = np.array(sorted(set(grids[arc][1]) |
+                                             {split_value(grids[arc][1], d) for d in failing_data}))
                 grids[arc] = (clock_slews, data_slews)
                 for c in clock_slews:
                     for d in data_slews:
                         if (*arc, c, d) not in found:
                             value = tables.interpolate(built[arc], c, d)
-                            seeds[(*arc, c, d)] = (value, max(20e-12, 0.2 * abs(value)))
+                            seeds[(*arc, c, d)] = (value, max(10e-12, 0.1 * abs(value)))
                 still_open.append(arc)
             open_arcs = still_open
             if not open_arcs:

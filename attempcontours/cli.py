@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import bench as benches
-from . import characterise, kits, mapping
+from . import characterise, kits, mapping, paths
 from .ngspice import SimulationError
 from .raw import RawError
 from .search import SearchError
@@ -16,7 +16,7 @@ from .search import SearchError
 DEFAULT_BENCH = "benches/ci_sample.toml"
 
 EXPECTED = (benches.BenchError, kits.KitError, characterise.CharacteriseError, SimulationError, RawError,
-            SearchError, mapping.MappingError, OSError, ValueError)
+            SearchError, mapping.MappingError, paths.PathError, OSError, ValueError)
 
 
 def extract(bench, out):
@@ -53,7 +53,7 @@ def run_characterise(bench, out, jobs, keep_raw):
 
 def run_mapping(reports, out):
     for report in reports:
-        counts = mapping.check_mapping(report["liberty"], Path(out) / "mapping" / report["kit"] / report["corner"])
+        counts = mapping.check_mapping(report["liberty"], (Path(out) / "mapping" / report["kit"] / report["corner"]).resolve())
         print(f"mapped with {report['liberty']}: {counts}", flush=True)
 
 
@@ -93,6 +93,20 @@ def check_pending(path, reports):
                         f"{miss['error_s'] * 1e12:.2f} ps (allowed {miss['allowed_s'] * 1e12:.2f} ps); "
                         f"it is left out of the library and needs the row {key} on {path}")
     return rows
+
+
+def run_paths(reports, out):
+    """Time a launch-capture path through every written cell with OpenSTA and ngspice."""
+    for report in reports:
+        kit = kits.load_kit(report["kit"])
+        corner = kit.corner(report["corner"])
+        for cell in report["cells"]:
+            name = cell["cell"]
+            workdir = (Path(out) / "paths" / kit.name / corner.name / name).resolve()
+            result = paths.check_paths(kit, corner, report["liberty"], name,
+                                       Path(out) / "extracted" / f"{name}.spice", workdir)
+            for line in result.lines():
+                print(line, flush=True)
 
 
 def main(argv=None):
@@ -143,6 +157,7 @@ def main(argv=None):
             reports = run_characterise(bench, arguments.out, arguments.jobs, keep_raw)
             if arguments.command == "run":
                 run_mapping(reports, arguments.out)
+                run_paths(reports, arguments.out)
             missed = [(report["kit"], report["corner"], cell["cell"], miss)
                       for report in reports for cell in report["cells"] for miss in cell["misses"]]
             for kit, corner, cell, miss in missed:

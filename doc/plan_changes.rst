@@ -64,9 +64,7 @@ push-out accepts a reference that is already pushed out. Entries at the first
 data slew start from a wide bracket (the same relaxed skew on each side).
 Entries at later data slews follow the entry at the previous data slew of the
 same clock slew, kind and edge, with a bracket of plus and minus
-``10 ps + 0.3 * (difference of the data ramps)`` around its result. Entries
-added by the own check start from the interpolated value, plus and minus the
-larger of 20 ps and 20%.
+``10 ps + 0.3 * (difference of the data ramps)`` around its result.
 
 Own check of constraint tables
 ------------------------------
@@ -82,8 +80,11 @@ interpolated value as the larger of 2 ps and 5%/1.05 of it, which is never
 wider than the bound taken from the simulated value. Where a centre misses,
 the arc's grid gains points: a row or column of cells that misses in two or
 more places is split along that axis only, and a cell that misses alone is
-split along both. The new entries are searched from the interpolated value,
-and the check repeats, at most three times. Each arc keeps its own grid. An arc
+split along both. An interval is split at its geometric mean where its ends
+differ by a factor of four or more, since the slew dependence bends most at the
+small end, and at its middle otherwise. The new entries are searched from the
+interpolated value, plus and minus the larger of 10 ps and 10%, and the check
+repeats, at most four times. Each arc keeps its own grid. An arc
 that still misses is searched at the missed centres to measure its error, left
 out of the written library, and stands on the pending list with that error.
 
@@ -103,7 +104,7 @@ its rail before the next edge doubles the settling part and runs again, at
 most twice, and is an error after that. The centre of every grid cell is
 simulated as well, and where the interpolated table misses it by more than 5%
 or 2 ps the index gains points by the same rule as the constraint grids, at most
-three times. This only places grid points: delay and slew are judged by ``signoff``.
+four times. This only places grid points: delay and slew are judged by ``signoff``.
 
 Pin capacitance
 ---------------

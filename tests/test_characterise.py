@@ -128,3 +128,14 @@ def test_wider_edge_spacing_leaves_clock_to_q_unchanged(tmp_path):
     for key in (("Q", "cell_rise"), ("Q", "cell_fall")):
         print(key, first[key], second[key])
         assert first[key] == pytest.approx(second[key], rel=0.0025)
+
+
+def test_split_value_is_geometric_over_wide_intervals():
+    index = [10e-12, 500e-12, 1500e-12]
+    assert characterise.split_value(index, 255e-12) == pytest.approx(np.sqrt(10e-12 * 500e-12))
+    assert characterise.split_value(index, 1000e-12) == pytest.approx(1000e-12)
+    # Just under a ratio of four keeps the centre
+    assert characterise.split_value([1.0, 3.99], 2.495) == pytest.approx(2.495)
+    assert characterise.split_value([1.0, 4.0], 2.5) == pytest.approx(2.0)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.split_value(index, 2000e-12)
