@@ -45,12 +45,12 @@ data slew::
     python3 -m attempcontours scan sky130A tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4 \
         setup fall 875 71.2 0,20,40,100,200,400,2000 --estimate-ps 350
 
-It gave 693.85, 652.91, 645.72, 642.43, 642.13, 638.74 and 635.92 ps. The 1%
+It gave 692.87, 652.76, 645.68, 642.43, 642.11, 638.73 and 635.92 ps. The 1%
 limit (642.3 ps) is crossed somewhere between 100 and 200 ps, where the curve
 moves by 0.3 ps in 100 ps, while the 2% limit (648.6 ps) is crossed near 30 ps,
-where it moves by 0.36 ps per ps. At 1% the own check found the interpolated
-table up to 52 ps off at cell centres of this region, and could not be met by
-adding grid points. In a trial ``signoff`` accepted 1% setup entries (it
+where it moves by 0.35 ps per ps. At 1% the own check of ``dfrtp_4`` setup (D falling)
+still missed by 51.7 ps after two rounds of added grid points, in a run of
+``dfrtp_4`` at ``tt_025C_1v80`` alone at commit 7773f4a, whose default was 1%. In a trial ``signoff`` accepted 1% setup entries (it
 simulated the cell 14 ps above the written value, where it worked, and at 70%
 of it, where it was disturbed). Every CI run checks the 2% tables the same way,
 on one setup and one hold entry of each data edge and kit.
