@@ -1,8 +1,6 @@
 """Flip-flop characterisation."""
 
 import json
-import math
-import os
 import shutil
 import time as clock
 from concurrent.futures import ProcessPoolExecutor

@@ -1,6 +1,5 @@
 """Command line and bad input."""
 
-import json
 
 import pytest
 
