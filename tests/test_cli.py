@@ -1,6 +1,5 @@
 """Command line and bad input."""
 
-
 import pytest
 
 from attempcontours import cli
