@@ -324,10 +324,14 @@ def within_bound(table_value, simulated, settings):
 
 
 def worst_row(rows):
-    """The check row that misses its bound by most, or comes closest to it."""
+    """The check row that misses its bound by most, or comes closest to it. Rows without a
+    measured error were bracketed inside their bound and are never the worst of measured ones."""
     if not rows:
         raise CharacteriseError("an own check has no rows to judge")
-    return max(rows, key=lambda row: row["error"] - row["allowed"])
+    measured = [row for row in rows if row["error"] is not None]
+    if not measured:
+        return rows[0]
+    return max(measured, key=lambda row: row["error"] - row["allowed"])
 
 
 class Characteriser:
@@ -679,7 +683,8 @@ class Characteriser:
                     else:
                         allowed = max(settings.bound_abs, settings.bound_pct / 100 * abs(table_value)
                                       / (1 + settings.bound_pct / 100))
-                        row.update(error=0.0, allowed=allowed, passed=True)
+                        # Bracketed inside the bound by two runs; the error itself was not measured
+                        row.update(error=None, allowed=allowed, passed=True)
                     rows.append(row)
             worst = worst_row(rows)
             self.checks.extend(rows)

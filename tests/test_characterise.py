@@ -139,3 +139,11 @@ def test_split_value_is_geometric_over_wide_intervals():
     assert characterise.split_value([1.0, 4.0], 2.5) == pytest.approx(2.0)
     with pytest.raises(characterise.CharacteriseError):
         characterise.split_value(index, 2000e-12)
+
+
+def test_worst_row_skips_rows_bracketed_inside():
+    bracketed = {"error": None, "allowed": 2e-12, "passed": True}
+    measured = {"error": 1e-12, "allowed": 2e-12, "passed": True}
+    assert characterise.worst_row([bracketed, measured]) is measured
+    assert characterise.worst_row([measured, bracketed]) is measured
+    assert characterise.worst_row([bracketed]) is bracketed
