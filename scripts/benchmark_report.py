@@ -33,7 +33,8 @@ def main(argv):
     reports = [json.loads(path.read_text()) for path in paths]
     lines = [HEADER]
     runs = sorted({(report["run"], report["jobs"]) for report in reports})
-    lines.append("Run: " + ", ".join(f"``{name}`` on {jobs} workers" for name, jobs in runs) + ".\n")
+    where = f" at {argv[3]}" if len(argv) > 3 else ""
+    lines.append("Run: " + ", ".join(f"``{name}`` on {jobs} workers" for name, jobs in runs) + where + ".\n")
 
     lines.append(".. list-table::\n   :header-rows: 1\n")
     columns = ["Kit", "Corner", "Cell", "Transients", "Batches", "Wall s", "Worker s", "On 2 cores, min"]
