@@ -204,8 +204,8 @@ Review of the changed plan
      - medium
      - References are taken at the far relaxed skew (four clock-to-Q
        estimates plus both ramps), not at a seeded bracket end, and accepted
-       only when one more such step moves them by less than 0.25%, a quarter
-       of the Liberty push-out.
+       only when one more such step moves them by less than 0.25%, an eighth
+       of the Liberty push-out of 2%.
      - ``tests/test_search.py`` reference tests; the bench default
        ``reference_tolerance = 0.0025``.
    * - P4

@@ -48,18 +48,23 @@ data slew::
 It gave 692.87, 652.76, 645.68, 642.43, 642.11, 638.73 and 635.92 ps. The 1%
 limit (642.3 ps) is crossed somewhere between 100 and 200 ps, where the curve
 moves by 0.3 ps in 100 ps, while the 2% limit (648.6 ps) is crossed near 30 ps,
-where it moves by 0.35 ps per ps. At 1% the own check of ``dfrtp_4`` setup (D falling)
-still missed by 51.7 ps after two rounds of added grid points, in a run of
-``dfrtp_4`` at ``tt_025C_1v80`` alone at commit 7773f4a, whose default was 1%. In a trial ``signoff`` accepted 1% setup entries (it
-simulated the cell 14 ps above the written value, where it worked, and at 70%
-of it, where it was disturbed). Every CI run checks the 2% tables the same way,
-on one setup and one hold entry of each data edge and kit.
+where it moves by 0.35 ps per ps. At 1% the own check of ``dfrtp_4`` setup
+(D falling) still missed by 51.7 ps after two rounds of added grid points, in a
+run of ``dfrtp_4`` at ``tt_025C_1v80`` alone at commit 7773f4a, whose default
+was 1%. In a trial ``signoff`` accepted 1% setup entries (it simulated the cell
+14 ps above the written value, where it worked, and at 70% of it, where it was
+disturbed). Every ``signoff run`` checks the written tables the same way, on one
+entry of each setup and hold table. In the sign-off runs on the libraries of
+commit 0a524e9 it found the cell working at every such entry of both kits.
+
+References and brackets
+-----------------------
 
 The clock-to-Q reference is taken with the setup skew relaxed to four
 clock-to-Q estimates plus both ramps and the data never returning, so a setup
 entry and a hold entry that capture the same level at the same slews share it.
 It is accepted only when one more such step of relaxation moves it by less
-than 0.25%, a quarter of the Liberty push-out, because a tolerance equal to the
+than 0.25%, an eighth of the Liberty push-out, because a tolerance equal to the
 push-out accepts a reference that is already pushed out. Entries at the first
 data slew start from a wide bracket (the same relaxed skew on each side).
 Entries at later data slews follow the entry at the previous data slew of the
