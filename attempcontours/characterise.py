@@ -1,6 +1,7 @@
 """Flip-flop characterisation."""
 
 import json
+import math
 import shutil
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
@@ -99,6 +100,8 @@ class Workers:
         self.batches = 0
         self.seconds = 0.0
         self.worker_seconds = 0.0
+        self.part = "other"
+        self.parts = {}
         self.pool = ProcessPoolExecutor(max_workers=self.jobs) if self.jobs > 1 else None
 
     def close(self):
@@ -123,13 +126,25 @@ class Workers:
             arguments = (folder, self.circuit, share, expected, self.spiceinit, wanted)
             futures.append(self.pool.submit(timed_batch, *arguments) if self.pool else timed_batch(*arguments))
         results = {}
+        round_seconds = 0.0
         for future in futures:
             found, seconds = future if isinstance(future, tuple) else future.result()
             results.update(found)
-            self.worker_seconds += seconds
+            round_seconds += seconds
+        wall = clock.monotonic() - started
+        self.worker_seconds += round_seconds
         self.transients += len(evaluations)
         self.batches += len(shares)
-        self.seconds += clock.monotonic() - started
+        self.seconds += wall
+
+        # Book the round to the part of the work that asked for it
+        part = self.parts.setdefault(self.part, {"transients": 0, "batches": 0, "rounds": 0,
+                                                 "worker_seconds": 0.0, "wall_seconds": 0.0})
+        part["transients"] += len(evaluations)
+        part["batches"] += len(shares)
+        part["rounds"] += 1
+        part["worker_seconds"] += round_seconds
+        part["wall_seconds"] += wall
         return results
 
 
@@ -348,6 +363,9 @@ class Characteriser:
         self.entries = {}
         self.misses = []
         self.checks = []
+        self.probes = {}
+        self.evaluations = {}
+        self.refinements = {}
 
     def name(self, prefix):
         self.counter += 1
@@ -387,6 +405,7 @@ class Characteriser:
         settings = self.bench.settings
         slews, loads = self.delay_grid
         points, centres = {}, {}
+        self.workers.part = "clock_to_q"
         for refinement in range(settings.max_refinements + 1):
             wanted = [(s, c) for s in slews for c in loads if (s, c) not in points]
             reused = {point: centres[point] for point in wanted if point in centres}
@@ -426,6 +445,7 @@ class Characteriser:
         """Run one clock-to-Q evaluation again, keep its raw file and record what it measured."""
         slew, load = float(self.delay_grid[0][0]), float(self.delay_grid[1][0])
         evaluation, timing = self.bench.clock_to_q("kept_clock_to_q", slew, load)
+        self.workers.part = "kept_sample"
         raws = self.workers.run([evaluation], keep=[evaluation.name])
         measured = self.bench.measure_clock_to_q(raws[evaluation.name], timing)
         keep_folder = Path(keep_folder)
@@ -476,20 +496,26 @@ class Characteriser:
         return self.entries[key]
 
     def reference_key(self, key):
-        """Setup and hold entries that capture the same level share a reference: setup relaxed,
-        data never returning."""
+        """Entries that capture the same level at one clock slew share a reference."""
         kind, edge, clock_slew, data_slew = key
-        return (self.bench.captured_high(kind, edge), clock_slew, data_slew)
+        return (self.bench.captured_high(kind, edge), clock_slew)
+
+    def reference_data_slew(self):
+        return float(self.constraint_grid[1][0])
 
     def settle(self, delays, keys):
-        """Accepted clock-to-Q references for the given entries, measured where missing."""
+        """Accepted clock-to-Q references for the given entries, measured where missing.
+
+        A reference is run with setup relaxed and the data never returning, at the kit grid's
+        first data slew, because the data slew moves it by hundredths of a picosecond only."""
         bench = self.bench
         load = self.constraint_load()
+        data_slew = self.reference_data_slew()
 
         def measure_references(requests):
             evaluations, order = [], []
             for ref_key, skew in requests:
-                captured, clock_slew, data_slew = ref_key
+                captured, clock_slew = ref_key
                 estimate = self.clock_to_q_estimate(delays, clock_slew, load)
                 evaluation, timing = bench.constraint(self.name("r"), "setup", "rise" if captured else "fall",
                                                       clock_slew, data_slew, load, skew, None, estimate)
@@ -508,16 +534,29 @@ class Characteriser:
         for key in keys:
             ref_key = self.reference_key(key)
             if ref_key not in self.references and ref_key not in items:
-                relaxed = self.entry_info(delays, key)["relaxed"]
-                items[ref_key] = (relaxed, relaxed, 1.0)
-        if items:
-            self.log(f"  constraints: settling {len(items)} references")
+                captured, clock_slew = ref_key
+                probe = ("setup", "rise" if captured else "fall", clock_slew, data_slew)
+                relaxed = self.entry_info(delays, probe)["relaxed"]
+                items[ref_key] = (relaxed, relaxed, 1)
+        if not items:
+            return
+        self.log(f"  constraints: settling {len(items)} references")
+        part = self.workers.part
+        self.workers.part = "references"
+        try:
             self.references.update(search.settle_references(items, measure_references,
                                                             bench.settings.reference_tolerance,
                                                             bench.settings.max_doublings))
+        finally:
+            self.workers.part = part
+
+    def limit(self, key, pushout_pct):
+        """Reference clock-to-Q of an entry and the largest clock-to-Q that passes."""
+        reference = self.references[self.reference_key(key)].value
+        return reference, (1 + pushout_pct / 100) * reference
 
     def constraint_outcomes(self, delays, requests, pushout_pct):
-        """Pass or fail of each (entry, skew), all run in one round."""
+        """Outcome of each (entry, skew), all run in one round."""
         bench = self.bench
         self.settle(delays, [key for key, _ in requests])
         evaluations, order, outcomes = [], [], {}
@@ -528,79 +567,138 @@ class Characteriser:
             evaluation, timing = bench.constraint(self.name("c"), kind, edge, clock_slew, data_slew,
                                                   self.constraint_load(), setup, hold, entry["estimate"])
             if evaluation is None:
-                outcomes[position] = False
+                outcomes[position] = search.Outcome(False, None)
                 continue
             evaluations.append(evaluation)
             order.append((position, evaluation.name, timing, key))
         raws = self.workers.run(evaluations)
         for position, name, timing, key in order:
-            reference = self.references[self.reference_key(key)].value
-            outcomes[position] = bench.judge(raws[name], timing, reference, pushout_pct).passed
+            reference, _ = self.limit(key, pushout_pct)
+            capture = bench.judge(raws[name], timing, reference, pushout_pct)
+            outcomes[position] = search.Outcome(capture.passed, capture.clock_to_q)
         return [outcomes[position] for position in range(len(requests))]
 
-    def constraint_points(self, delays, entries, pushout_pct, seeds=None):
-        """Lock-step search for each (kind, edge, clock slew, data slew) entry."""
+    def run_searches(self, delays, brackets, pushout_pct, part):
+        """One lock-step search over the given brackets, with every known outcome."""
+        if not brackets:
+            return {}
         settings = self.bench.settings
-        self.settle(delays, entries)
-        brackets, followers = [], {}
-        for key in entries:
-            pass_end = self.entry_info(delays, key)["relaxed"]
-            if seeds and key in seeds:
-                seed, margin = seeds[key]
-                brackets.append(search.Bracket(key, seed - margin, seed + margin))
-            else:
-                neighbour = self.neighbour(key, entries)
-                if neighbour is None:
-                    brackets.append(search.Bracket(key, -pass_end, pass_end))
-                else:
-                    margin = 10e-12 + 0.3 * abs(self.bench.ramp(key[3]) - self.bench.ramp(neighbour[3]))
-                    followers[key] = search.Follower(neighbour, margin, 1.0)
 
         def evaluate(requests):
             return self.constraint_outcomes(delays, requests, pushout_pct)
 
         def progress(round_number, open_searches, count):
-            self.log(f"  constraints: round {round_number}, {open_searches} open searches, {count} evaluations")
+            self.log(f"  constraints: {part} round {round_number}, {open_searches} open searches, "
+                     f"{count} evaluations")
 
-        if not brackets and not followers:
-            return {}, self.references
-        results = search.lockstep(brackets, evaluate, followers=followers, resolution=settings.resolution,
-                                  max_doublings=settings.max_doublings, progress=progress)
-        return {key: result.skew for key, result in results.items()}, self.references
+        known = {bracket.key: self.probes[bracket.key] for bracket in brackets if bracket.key in self.probes}
+        self.workers.part = part
+        results = search.lockstep(brackets, evaluate, resolution=settings.resolution,
+                                  max_doublings=settings.max_doublings, slots=self.workers.jobs,
+                                  known=known, progress=progress)
+        self.evaluations.setdefault(part, []).extend(result.evaluations for result in results.values())
+        return results
 
-    def neighbour(self, key, entries):
-        """Entry at the previous data slew, whose result seeds this one."""
-        kind, edge, clock_slew, data_slew = key
-        earlier = [other for other in entries
-                   if other[:3] == key[:3] and other[3] < data_slew]
-        return max(earlier, key=lambda other: other[3]) if earlier else None
+    def constraint_points(self, delays, entries, pushout_pct, seeds=None, part="grid"):
+        """Least passing skew of each (kind, edge, clock slew, data slew) entry.
+
+        Seeded entries start from their (fail end, pass end). The others go in three stages per
+        arc and clock slew: the first data slew from a wide bracket, the last data slew from the
+        first, and those between from a line through both."""
+        seeds = seeds or {}
+        self.settle(delays, entries)
+
+        def bracket(key, fail_end, pass_end):
+            return search.Bracket(key, fail_end, pass_end, *self.limit(key, pushout_pct))
+
+        groups = {}
+        for key in entries:
+            if key not in seeds:
+                groups.setdefault(key[:3], []).append(key)
+        firsts = {group: min(keys, key=lambda key: key[3]) for group, keys in groups.items()}
+        lasts = {group: max(keys, key=lambda key: key[3]) for group, keys in groups.items() if len(keys) > 1}
+
+        # Search the seeded entries and each first data slew
+        brackets = [bracket(key, *seeds[key]) for key in entries if key in seeds]
+        for key in firsts.values():
+            pass_end = self.entry_info(delays, key)["relaxed"]
+            brackets.append(bracket(key, -pass_end, pass_end))
+        results = self.run_searches(delays, brackets, pushout_pct, part)
+
+        # Seed each last data slew from the first
+        brackets = []
+        for group, key in lasts.items():
+            first = firsts[group]
+            centre = results[first].skew
+            margin = 10e-12 + 0.3 * abs(self.bench.ramp(key[3]) - self.bench.ramp(first[3]))
+            brackets.append(bracket(key, centre - margin, centre + margin))
+        results.update(self.run_searches(delays, brackets, pushout_pct, part))
+
+        # Seed the data slews between from a line through both
+        brackets = []
+        for group, keys in groups.items():
+            if group not in lasts:
+                continue
+            first, last = firsts[group], lasts[group]
+            for key in keys:
+                if key in (first, last):
+                    continue
+                share = (key[3] - first[3]) / (last[3] - first[3])
+                low, high = results[first].skew, results[last].skew
+                centre = low + share * (high - low)
+                margin = 10e-12 + 0.2 * abs(high - low)
+                brackets.append(bracket(key, centre - margin, centre + margin))
+        results.update(self.run_searches(delays, brackets, pushout_pct, part))
+        return {key: result.skew for key, result in results.items()}
 
     def bound_checks(self, delays, centres, pushout_pct):
         """Judge each (key, interpolated value) by two runs just inside the bound on either side.
 
         A pass at value + bound and a fail at value - bound put the boundary within the bound.
         The bound is taken from the interpolated value as max(2 ps, 5% of it / 1.05), which is
-        never wider than the bound measured from the simulated value."""
+        never wider than the bound measured from the simulated value. Both runs are rounded toward
+        the value onto the search lattice, which only tightens the check and lets a later search
+        of the same point start from them."""
         settings = self.bench.settings
+        step = settings.resolution
         probes = []
         for key, value in centres.items():
             bound = max(settings.bound_abs, settings.bound_pct / 100 * abs(value) / (1 + settings.bound_pct / 100))
-            probes += [(key, value + bound, "upper"), (key, value - bound, "lower")]
+            upper = math.floor((value + bound) / step + 1e-9) * step
+            lower = math.ceil((value - bound) / step - 1e-9) * step
+            probes += [(key, upper, "upper"), (key, lower, "lower")]
+        self.workers.part = "own_check"
         outcomes = self.constraint_outcomes(delays, [(key, skew) for key, skew, _ in probes], pushout_pct)
         found = {}
-        for (key, skew, side), passed in zip(probes, outcomes):
-            found.setdefault(key, {})[side] = passed
+        for (key, skew, side), outcome in zip(probes, outcomes):
+            found.setdefault(key, {})[side] = (skew, outcome)
+            self.probes.setdefault(key, []).append((skew, outcome))
         verdicts = {}
         for key, sides in found.items():
-            if sides["upper"] and not sides["lower"]:
+            upper, lower = sides["upper"][1].passed, sides["lower"][1].passed
+            if upper and not lower:
                 verdicts[key] = "inside"
-            elif not sides["upper"] and not sides["lower"]:
+            elif not upper and not lower:
                 verdicts[key] = "table optimistic"
-            elif sides["upper"] and sides["lower"]:
+            elif upper and lower:
                 verdicts[key] = "table pessimistic"
             else:
                 verdicts[key] = "not monotonic"
         return verdicts
+
+    def seed_from_probes(self, key, value, margin):
+        """(fail end, pass end) of a new entry: its own check runs where there are any, else the
+        interpolated value plus and minus the margin."""
+        runs = self.probes.get(key, ())
+        passes = [skew for skew, outcome in runs if outcome.passed]
+        fails = [skew for skew, outcome in runs if not outcome.passed]
+        if passes and fails and max(fails) < min(passes):
+            return max(fails), min(passes)
+        if fails and not passes:
+            return max(fails), max(fails) + 2 * margin
+        if passes and not fails:
+            return min(passes) - 2 * margin, min(passes)
+        return value - margin, value + margin
 
     def constraint_tables(self, delays):
         """Setup and hold tables; each arc keeps its own grid and gains points where a cell
@@ -615,8 +713,8 @@ class Characteriser:
             entries = [(*arc, c, d) for arc in open_arcs for c in grids[arc][0] for d in grids[arc][1]
                        if (*arc, c, d) not in found]
             self.log(f"  constraints: {len(entries)} table entries")
-            results, _ = self.constraint_points(delays, entries, settings.liberty_pushout_pct, seeds)
-            found.update(results)
+            part = "grid" if refinement == 0 else "refinement"
+            found.update(self.constraint_points(delays, entries, settings.liberty_pushout_pct, seeds, part))
             for arc in open_arcs:
                 built[arc] = self.assemble_constraint(arc, grids[arc], found)
 
@@ -627,6 +725,7 @@ class Characteriser:
             self.log(f"  constraints: own check at {len(centres)} points between the grid points")
             verdicts.update(self.bound_checks(delays, centres, settings.liberty_pushout_pct))
 
+            # Plan the splits of every open arc from all its centres
             still_open, seeds = [], {}
             for arc in open_arcs:
                 failing = set()
@@ -642,6 +741,7 @@ class Characteriser:
                 failing_clock, failing_data = split_points(failing)
                 self.log(f"  constraints: {arc[0]} {arc[1]} gains {len(failing_clock)} clock and "
                          f"{len(failing_data)} data slews")
+                self.refinements[arc] = self.refinements.get(arc, 0) + 1
                 clock_slews = np.array(sorted(set(grids[arc][0]) |
                                               {split_value(grids[arc][0], c) for c in failing_clock}))
                 data_slews = np.array(sorted(set(grids[arc][1]) |
@@ -651,7 +751,8 @@ class Characteriser:
                     for d in data_slews:
                         if (*arc, c, d) not in found:
                             value = tables.interpolate(built[arc], c, d)
-                            seeds[(*arc, c, d)] = (value, max(10e-12, 0.1 * abs(value)))
+                            seeds[(*arc, c, d)] = self.seed_from_probes((*arc, c, d), value,
+                                                                        max(10e-12, 0.1 * abs(value)))
                 still_open.append(arc)
             open_arcs = still_open
             if not open_arcs:
@@ -664,9 +765,10 @@ class Characteriser:
         measured = {}
         if outside:
             self.log(f"  constraints: measuring {len(outside)} centres outside the bound")
-            measured, _ = self.constraint_points(
+            measured = self.constraint_points(
                 delays, list(outside), settings.liberty_pushout_pct,
-                {key: (value, max(20e-12, 0.2 * abs(value))) for key, value in outside.items()})
+                {key: self.seed_from_probes(key, value, max(20e-12, 0.2 * abs(value)))
+                 for key, value in outside.items()}, "missed_centres")
 
         for arc in arcs:
             rows = []
@@ -727,6 +829,7 @@ class Characteriser:
                 evaluation.vectors.append(f"i(v{decks.node(pin)})")
                 evaluations.append(evaluation)
                 order.append((evaluation.name, pin, rise_at, fall_at, ramp))
+        self.workers.part = "capacitance"
         raws = self.workers.run(evaluations)
         found = {pin: {"rise": [], "fall": []} for pin in pins}
         for name, pin, rise_at, fall_at, ramp_time in order:
@@ -743,6 +846,18 @@ class Characteriser:
             fall = float(np.mean(values["fall"]))
             result[pin] = {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
         return result
+
+
+def table_record(table):
+    return {"index_1": [float(value) for value in table.index_1], "index_2": [float(value) for value in table.index_2],
+            "values": [[float(value) for value in row] for row in table.values]}
+
+
+def entry_figures(evaluations):
+    """Mean and largest evaluations per searched entry, or None for a part without searches."""
+    if not evaluations:
+        return None
+    return {"entries": len(evaluations), "mean": round(float(np.mean(evaluations)), 2), "largest": max(evaluations)}
 
 
 def cell_model(spec, area, pg_pins, related, capacitances, delays, constraints, liberty):
@@ -826,16 +941,11 @@ def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw
             workers.close()
 
         missed = {key for key, _, _ in characteriser.misses}
-        # Drop a missed table together with its partner, since Liberty needs both of a pair
-        partners = {"cell_rise": "rise_transition", "rise_transition": "cell_rise",
-                    "cell_fall": "fall_transition", "fall_transition": "cell_fall"}
-        missed |= {(pin, partners[name]) for pin, name in list(missed) if name in partners}
-        written_delays = {key: table for key, table in delays.items() if key not in missed}
         written_constraints = {key: table for key, table in constraints.items() if key not in missed}
         pg_pins = [liberty.PgPin(port, role, port) for port, role in kit.pg_pins().items()] if header.voltage_maps else []
         related = kit.related_pins() if header.voltage_maps else {}
         models.append(cell_model(spec, kits.cell_area(kit, spec.name), pg_pins, related, capacitances,
-                                 written_delays, written_constraints, liberty))
+                                 delays, written_constraints, liberty))
         reports.append({
             "cell": spec.name,
             "capacitance_f": capacitances,
@@ -844,6 +954,10 @@ def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw
                        for key, error, allowed in characteriser.misses],
             "transients": workers.transients,
             "batches": workers.batches,
+            "parts": {part: dict(figures, evaluations_per_entry=entry_figures(characteriser.evaluations.get(part)))
+                      for part, figures in workers.parts.items()},
+            "refinements": {" ".join(arc): characteriser.refinements.get(arc, 0)
+                            for arc in [(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]},
             "simulation_seconds": round(workers.seconds, 1),
             "worker_seconds": round(workers.worker_seconds, 1),
             "wall_seconds": round(clock.monotonic() - cell_started, 1),
@@ -852,6 +966,7 @@ def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw
                            (delays[next(iter(delays))].index_1, delays[next(iter(delays))].index_2)],
             "constraint_grids": {" ".join(arc): [list(map(float, table.index_1)), list(map(float, table.index_2))]
                                  for arc, table in constraints.items()},
+            "tables": {" ".join(key): table_record(table) for key, table in [*delays.items(), *constraints.items()]},
         })
         log(f"  {spec.name}: {workers.transients} transients in {workers.batches} batches, "
             f"{clock.monotonic() - cell_started:.0f} s")

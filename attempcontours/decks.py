@@ -20,6 +20,7 @@ class SimOptions:
     method: str = "gear"
     reltol: float = 1e-3
     step: float = 5e-12
+    trtol: float = 0.15
 
 
 def fill(template_name, **values):
@@ -164,6 +165,7 @@ def options_line_values(options, vdd):
     return {
         "method": options.method,
         "reltol": f"{options.reltol:g}",
+        "trtol": f"{options.trtol:g}",
         "abstol": f"{vdd * 1e-9:.6g}",
     }
 
@@ -181,6 +183,8 @@ def circuit(kit, corner, cell, netlist, workdir, inputs, outputs, options, title
                     if port in ports]
     source_lines = [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
     load_lines = [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in outputs]
+    # Keep only the vectors a measurement reads, which saves a fifth of each transient
+    saved = [f"v({node(pin)})" for pin in [*inputs, *outputs]] + [f"i(v{node(pin)})" for pin in inputs]
     return fill(
         "cell.sp",
         title=title,
@@ -193,6 +197,7 @@ def circuit(kit, corner, cell, netlist, workdir, inputs, outputs, options, title
         supplies="\n".join(supply_lines),
         sources="\n".join(source_lines),
         loads="\n".join(load_lines),
+        saved=" ".join(saved),
         **options_line_values(options, corner.vdd),
     )
 

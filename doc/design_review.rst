@@ -35,7 +35,8 @@ First review of the plan
      - ``dfrtp_4`` setup at 10% push-out: the sign-off tool found the cell
        still failing at the written value.
      - high
-     - Liberty constraints use ``liberty_pushout_pct = 1``, contours keep 10%.
+     - Liberty constraints use their own criterion, ``liberty_pushout_pct``,
+       settled at 2% on both kits (``plan_changes.rst``); contours keep 10%.
      - ``signoff run`` on both configurations in CI: its ``arcs`` check
        simulates one setup and one hold entry of each data edge at the written
        value.
@@ -266,3 +267,39 @@ Review of the revised changes
      - low
      - The text now gives the formula, which the code already used.
      - ``tests/test_characterise.py::test_capacitance_equals_the_known_capacitor``.
+
+Review of the cost changes
+--------------------------
+
+The search by interpolation, several skews a round and the lattice result were reviewed
+before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - ``dfrtp_4`` clock-to-Q dips 6.45 ps (2.1%) below the reference at a
+       140 ps setup before it pushes out. Interpolating on ln(clock-to-Q minus
+       reference) meets a pass with a negative difference and gives NaN.
+     - medium
+     - Interpolate on ln of the larger of the difference and 1% of the
+       push-out margin, and halve whenever fewer than two points lie above
+       that floor.
+     - ``tests/test_search.py`` (a pass below and one exactly at the
+       reference, garbled clock-to-Q, curves that bend the wrong way).
+   * - R16
+     - A bracket from 0 (fail) to 16 ps (pass) with the boundary at 5.1 ps
+       ended at 5.25 ps with one skew a round and at 5.136 ps with two, so the
+       committed Liberty would depend on the machine that built it.
+     - medium
+     - The result is the least passing skew on a fixed 0.25 ps lattice,
+       confirmed by a pass there and a fail one step below.
+     - ``tests/test_search.py`` (identical results with 1, 2 and 8 slots) and
+       ``tests/test_characterise.py::test_entry_is_identical_with_one_two_and_eight_workers``
+       (one ``dfrtp_4`` entry simulated with 1, 2 and 8 workers).

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from attempcontours import characterise, decks, kits, measure
+from attempcontours import characterise, decks, kits, measure, tables
 from attempcontours.characterise import CellBench, CellSpec, Characteriser, Settings, Workers
 
 CAPCELL = "tests/cases/cells/capcell.spice"
@@ -147,3 +147,45 @@ def test_worst_row_skips_rows_bracketed_inside():
     assert characterise.worst_row([bracketed, measured]) is measured
     assert characterise.worst_row([measured, bracketed]) is measured
     assert characterise.worst_row([bracketed]) is bracketed
+
+
+def constraint_entry(folder, jobs, step, key, seeds=None):
+    """Least passing skew of one dfrtp_4 constraint entry at a fixed clock-to-Q estimate."""
+    kit, corner, thresholds = sky130()
+    cell = "sky130_fd_sc_hd__dfrtp_4"
+    spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
+    settings = Settings(options=decks.SimOptions(step=step))
+    folder.mkdir()
+    circuit = decks.circuit(kit, corner, cell, kit.netlist, folder, spec.inputs, list(spec.outputs),
+                            settings.options, "constraint entry test")
+    workers = Workers(folder, jobs, circuit, kit.spiceinit(), settings)
+    bench = CellBench(spec, corner.vdd, thresholds, settings, 10e-12)
+    estimate = tables.Table([10e-12, 1.5e-9], [1e-15, 100e-15], [[330e-12, 330e-12], [330e-12, 330e-12]])
+    delays = {("Q", "cell_rise"): estimate, ("Q", "cell_fall"): estimate}
+    characteriser = Characteriser(bench, workers, ([10e-12, 1.5e-9], [1.7e-15, 100e-15]),
+                                  ([10e-12, 500e-12], [10e-12, 500e-12]), print)
+    try:
+        found = characteriser.constraint_points(delays, [key], settings.liberty_pushout_pct, seeds)
+    finally:
+        workers.close()
+    return found[key], workers.transients
+
+
+def test_entry_is_identical_with_one_two_and_eight_workers(tmp_path):
+    # Several skews a round visit other points, but the confirmed lattice point stays
+    key = ("setup", "rise", 500e-12, 10e-12)
+    found = {}
+    for jobs in (1, 2, 8):
+        found[jobs], transients = constraint_entry(tmp_path / f"jobs{jobs}", jobs, 5e-12, key,
+                                                   {key: (0.0, 200e-12)})
+        print(f"{jobs} workers: setup {found[jobs] * 1e12:.2f} ps after {transients} transients")
+    assert found[1] == found[2] == found[8]
+
+
+def test_constraint_entry_agrees_with_one_ps_step(tmp_path):
+    key = ("hold", "fall", 500e-12, 10e-12)
+    seeds = {key: (-100e-12, 100e-12)}
+    coarse, _ = constraint_entry(tmp_path / "coarse", 1, Settings().options.step, key, seeds)
+    fine, _ = constraint_entry(tmp_path / "fine", 1, 1e-12, key, seeds)
+    print(f"hold of a falling D: {coarse * 1e12:.2f} ps at the bench step, {fine * 1e12:.2f} ps at 1 ps")
+    assert abs(coarse - fine) <= 0.25e-12 + 1e-18

@@ -1,14 +1,16 @@
 """Lock-step search tests."""
 
 import math
+from dataclasses import dataclass
+from typing import Callable
 
 import pytest
 
 from attempcontours.search import (
     Bracket,
-    Follower,
+    Outcome,
     SearchError,
-    halving_count,
+    halvings,
     lockstep,
     settle_references,
 )
@@ -16,87 +18,213 @@ from attempcontours.search import (
 PS = 1e-12
 NS = 1e-9
 RESOLUTION = 0.25 * PS
+SPARE = 2
+
+REFERENCE = 80 * PS
+LIMIT = 1.02 * REFERENCE
+MARGIN = LIMIT - REFERENCE
+LATE = 4 * REFERENCE
+TAU = 30 * PS
+
+
+def exponential(tau=TAU):
+    # Cap the exponent, since fails that far out report LATE anyway.
+    return lambda distance: math.exp(min(-distance / tau, 50.0))
+
+
+def nearly_linear(span=4 * NS):
+    return lambda distance: 1 - distance / span
+
+
+def rising(tau=TAU):
+    return lambda distance: 0.5 + 0.4 * distance / (distance + tau)
+
+
+def dipping(tau=TAU):
+    return lambda distance: 1.5 * math.exp(-distance / tau) - 0.5
+
+
+def flattening(span=200 * PS):
+    return lambda distance: max(1 - distance / span, 0.0)
+
+
+@dataclass
+class Curve:
+    """Clock-to-Q of one search: REFERENCE + MARGIN * shape(distance past the boundary into the pass side).
+
+    A skew passes at or past the boundary, where the push-out is at most the margin. A fail
+    reports the curve's clock-to-Q up to `late`, only `late` when `saturated`, or None when
+    `late` is None (no capture).
+    """
+
+    boundary: float
+    direction: int = 1
+    shape: Callable[[float], float] = exponential()
+    late: float | None = LATE
+    saturated: bool = False
+
+    def outcome(self, skew):
+        distance = self.direction * (skew - self.boundary)
+        if distance >= 0:
+            return Outcome(True, REFERENCE + MARGIN * self.shape(distance))
+        if self.late is None:
+            return Outcome(False, None)
+        if self.saturated:
+            return Outcome(False, self.late)
+        return Outcome(False, min(REFERENCE + MARGIN * self.shape(distance), self.late))
+
+    def least_passing(self):
+        return self.direction * math.ceil(self.direction * self.boundary / RESOLUTION) * RESOLUTION
 
 
 class FakeBench:
-    """Pass/fail from known boundaries, logging every evaluate() call."""
+    """Outcomes from known push-out curves, logging every evaluate() call."""
 
-    def __init__(self, boundaries):
-        # key -> (boundary, direction); a skew passes on the relaxed side of the boundary
-        self.boundaries = boundaries
+    def __init__(self, curves):
+        self.curves = curves
         self.calls = []
 
     def __call__(self, requests):
         self.calls.append(list(requests))
-        outcomes = []
-        for key, skew in requests:
-            boundary, direction = self.boundaries[key]
-            outcomes.append(direction * (skew - boundary) >= 0)
-        return outcomes
+        return [self.curves[key].outcome(skew) for key, skew in requests]
+
+    def skews(self, key):
+        return [skew for call in self.calls for name, skew in call if name == key]
+
+
+def interpolating(key, fail_end, pass_end):
+    return Bracket(key, fail_end, pass_end, reference=REFERENCE, limit=LIMIT)
+
+
+def steps(fail_end, pass_end):
+    return round(abs(pass_end - fail_end) / RESOLUTION)
 
 
 def passing(result):
-    return [skew for skew, passed in result.history if passed]
+    return [skew for skew, outcome in result.history if outcome.passed]
 
 
-def check_converged(result, boundary, direction):
-    excess = direction * (result.skew - boundary)
-    assert 0 <= excess <= RESOLUTION, (
-        f"{result.key}: result {result.skew / PS:.4f} ps is {excess / PS:.4f} ps past boundary {boundary / PS:.4f} ps"
+def check_converged(result, curve):
+    position = result.skew / RESOLUTION
+    assert position == pytest.approx(round(position), abs=1e-6), f"{result.key}: {result.skew} is off the lattice"
+    assert result.skew == pytest.approx(curve.least_passing(), abs=1e-6 * RESOLUTION), (
+        f"{result.key}: result {result.skew / PS:.4f} ps, boundary {curve.boundary / PS:.4f} ps"
     )
-    assert (result.skew, True) in result.history, f"{result.key}: result skew was never simulated as a pass"
-    least = min(passing(result)) if direction > 0 else max(passing(result))
-    assert result.skew == least, f"{result.key}: result is not the least passing skew in {result.history}"
+    assert result.skew - result.fail_skew == pytest.approx(curve.direction * RESOLUTION, abs=1e-6 * RESOLUTION)
+    outcomes = dict(result.history)
+    assert result.skew in outcomes and outcomes[result.skew].passed, f"{result.key}: result skew never passed"
+    assert result.fail_skew in outcomes and not outcomes[result.fail_skew].passed, (
+        f"{result.key}: fail skew never failed"
+    )
 
 
-def test_straddling_bracket_converges():
-    boundary = 731.37 * PS
-    bench = FakeBench({"setup": (boundary, 1)})
-    results = lockstep([Bracket("setup", 0.0, 2 * NS)], bench)
-    result = results["setup"]
-    print(f"setup boundary found at {result.skew / PS:.4f} ps in {result.rounds} rounds")
-    check_converged(result, boundary, 1)
-    assert result.evaluations == 2 + 13
-    assert result.rounds == 14
+@pytest.mark.parametrize(
+    "ends, boundary, direction, first_call",
+    [
+        ((0.1 * PS, 2000.1 * PS), 731.37 * PS, 1, [0.0, 2000.25 * PS]),
+        ((1000.1 * PS, -999.9 * PS), -312.81 * PS, -1, [1000.25 * PS, -1000.0 * PS]),
+    ],
+    ids=["pass_above", "pass_below"],
+)
+def test_straddling_bracket_converges(ends, boundary, direction, first_call):
+    curve = Curve(boundary, direction)
+    bench = FakeBench({"edge": curve})
+    result = lockstep([interpolating("edge", *ends)], bench)["edge"]
+    print(f"boundary {boundary / PS:.2f} ps found at {result.skew / PS:.2f} ps, fail at "
+          f"{result.fail_skew / PS:.2f} ps, {result.evaluations} evaluations")
+    check_converged(result, curve)
+
+    # Check ends rounded outward
+    assert [skew for _, skew in bench.calls[0]] == pytest.approx(first_call, abs=1e-6 * RESOLUTION)
 
 
-def test_pass_end_below_fail_end():
-    boundary = -312.81 * PS
-    bench = FakeBench({"hold": (boundary, -1)})
-    result = lockstep([Bracket("hold", 1 * NS, -1 * NS)], bench)["hold"]
-    print(f"hold boundary found at {result.skew / PS:.4f} ps")
-    check_converged(result, boundary, -1)
+def test_halvings_follow_width():
+    assert [halvings(width) for width in (1, 2, 3, 4, 5)] == [0, 1, 2, 2, 3]
 
-
-def test_halving_count_follows_width():
-    assert halving_count(2 * NS, RESOLUTION) == 13
-    assert halving_count(16 * NS, RESOLUTION) == 16
-    assert halving_count(RESOLUTION, RESOLUTION) == 0
-    assert halving_count(2 * RESOLUTION, RESOLUTION) == 1
-    assert halving_count(2.01 * RESOLUTION, RESOLUTION) == 2
-
-    # Count the halvings inside a search
-    for width, halvings in ((2 * NS, 13), (16 * NS, 16)):
-        bench = FakeBench({"wide": (0.3 * width, 1)})
-        result = lockstep([Bracket("wide", 0.0, width)], bench)["wide"]
+    # Count the evaluations of a halving search
+    for width, expected in ((2 * NS, 13), (16 * NS, 16)):
+        curve = Curve(0.3 * width + 0.01 * PS)
+        result = lockstep([Bracket("wide", 0.0, width)], FakeBench({"wide": curve}))["wide"]
         print(f"{width / NS:.0f} ns bracket: {result.evaluations - 2} halvings")
-        assert result.evaluations - 2 == halvings, f"{width / NS} ns bracket took {result.evaluations - 2} halvings"
+        check_converged(result, curve)
+        assert halvings(steps(0.0, width)) == expected
+        assert result.evaluations == 2 + expected
+
+
+CURVES = {
+    "exponential": dict(shape=exponential()),
+    "nearly_linear": dict(shape=nearly_linear()),
+    "wrong_way": dict(shape=rising(), late=None),
+    "no_capture": dict(shape=exponential(), late=None),
+    "saturated": dict(shape=exponential(), saturated=True),
+    "saturated_linear": dict(shape=nearly_linear(), saturated=True),
+}
+BOUNDARIES = [3.1 * PS, 100.1 * PS, 731.37 * PS, 1234.56 * PS, 1999.9 * PS]
+
+
+def bound_runs(name, slots):
+    """(result, curve, width in steps) for each boundary of CURVES[name] in a 2 ns bracket, both directions."""
+    runs = []
+    for boundary in BOUNDARIES:
+        for direction, ends in ((1, (0.0, 2 * NS)), (-1, (2 * NS, 0.0))):
+            curve = Curve(boundary if direction > 0 else 2 * NS - boundary, direction, **CURVES[name])
+            result = lockstep([interpolating(name, *ends)], FakeBench({name: curve}), slots=slots)[name]
+            runs.append((result, curve, steps(*ends)))
+    return runs
+
+
+@pytest.mark.parametrize("name", list(CURVES))
+def test_interpolation_keeps_the_halving_bound(name):
+    runs = bound_runs(name, slots=1)
+    spent = [result.evaluations - 2 for result, _, _ in runs]
+    bound = halvings(runs[0][2])
+    print(f"{name}: {spent} evaluations after the ends, halving takes {bound}")
+    for result, curve, width in runs:
+        check_converged(result, curve)
+        assert result.evaluations - 2 <= halvings(width) + SPARE, f"{result.key}: {result.history}"
+    if name == "exponential":
+        assert max(spent) < bound
+
+
+@pytest.mark.parametrize("name", list(CURVES))
+def test_two_slots_keep_the_halving_bound(name):
+    # Two slots a round must not take more rounds than the one-slot promise allows.
+    runs = bound_runs(name, slots=2)
+    rounds = [result.rounds - 1 for result, _, _ in runs]
+    print(f"{name}: {rounds} rounds after the ends with two slots, halving takes {halvings(runs[0][2])}")
+    for result, curve, width in runs:
+        check_converged(result, curve)
+        assert result.rounds - 1 <= halvings(width) + SPARE, (
+            f"{result.key}: boundary {curve.boundary / PS:.2f} ps, direction {curve.direction}, "
+            f"{result.rounds - 1} rounds after the ends"
+        )
+
+
+@pytest.mark.parametrize("shape", [dipping(), flattening()], ids=["below_reference", "at_reference"])
+def test_passes_at_or_below_the_reference(shape):
+    curve = Curve(731.37 * PS, shape=shape)
+    result = lockstep([interpolating("settled", 0.0, 2 * NS)], FakeBench({"settled": curve}))["settled"]
+    lowest = min(outcome.clock_to_q for _, outcome in result.history if outcome.passed)
+    print(f"lowest passing clock-to-Q {lowest / PS:.3f} ps against reference {REFERENCE / PS:.3f} ps, "
+          f"result {result.skew / PS:.2f} ps after {result.evaluations} evaluations")
+    assert lowest <= REFERENCE
+    check_converged(result, curve)
+    assert result.evaluations - 2 <= halvings(steps(0.0, 2 * NS)) + SPARE
 
 
 def test_four_doublings_on_the_pass_side():
     # Both ends fail; the bracket grows to (15 ns, 31 ns) after four doublings.
-    boundary = 30.5 * NS
-    bench = FakeBench({"late": (boundary, 1)})
-    result = lockstep([Bracket("late", 0.0, 1 * NS)], bench)["late"]
-    print(f"rescued after four doublings at {result.skew / NS:.6f} ns")
-    check_converged(result, boundary, 1)
-    assert result.evaluations == 2 + 4 + 16
+    curve = Curve(30.5 * NS + 0.01 * PS)
+    result = lockstep([interpolating("late", 0.0, 1 * NS)], FakeBench({"late": curve}))["late"]
+    print(f"rescued after four doublings at {result.skew / NS:.6f} ns in {result.evaluations} evaluations")
+    check_converged(result, curve)
+    assert result.evaluations <= 2 + 4 + halvings(steps(15 * NS, 31 * NS)) + SPARE
 
 
 def test_fifth_doubling_on_the_pass_side_raises():
-    bench = FakeBench({"late": (31.5 * NS, 1)})
+    bench = FakeBench({"late": Curve(31.5 * NS)})
     with pytest.raises(SearchError) as caught:
-        lockstep([Bracket("late", 0.0, 1 * NS)], bench)
+        lockstep([interpolating("late", 0.0, 1 * NS)], bench)
     message = str(caught.value)
     print(message)
     assert "'late'" in message
@@ -107,58 +235,67 @@ def test_fifth_doubling_on_the_pass_side_raises():
 
 def test_four_doublings_on_the_fail_side():
     # Both ends pass; the bracket grows to (-30 ns, -14 ns) after four doublings.
-    boundary = -29.5 * NS
-    bench = FakeBench({"early": (boundary, 1)})
-    result = lockstep([Bracket("early", 0.0, 1 * NS)], bench)["early"]
-    check_converged(result, boundary, 1)
+    curve = Curve(-29.5 * NS + 0.01 * PS)
+    result = lockstep([interpolating("early", 0.0, 1 * NS)], FakeBench({"early": curve}))["early"]
+    print(f"rescued after four doublings at {result.skew / NS:.6f} ns in {result.evaluations} evaluations")
+    check_converged(result, curve)
+    assert result.evaluations <= 2 + 4 + halvings(steps(-30 * NS, -14 * NS)) + SPARE
 
 
 def test_fifth_doubling_on_the_fail_side_raises():
-    bench = FakeBench({"early": (-31 * NS, 1)})
+    bench = FakeBench({"early": Curve(-31 * NS)})
     with pytest.raises(SearchError) as caught:
-        lockstep([Bracket("early", 0.0, 1 * NS)], bench)
+        lockstep([interpolating("early", 0.0, 1 * NS)], bench)
     message = str(caught.value)
     print(message)
+    assert "'early'" in message
     assert "fail end -30000.000 ps pass" in message
     assert "pass end -14000.000 ps pass" in message
+    assert caught.value.failures["early"].key == "early"
 
 
 def test_inverted_ends_raise():
     # Fail end passes while the pass end fails, so the boundary runs the other way.
-    bench = FakeBench({"inverted": (500 * PS, -1)})
-    with pytest.raises(SearchError, match="ends inverted"):
-        lockstep([Bracket("inverted", 0.0, 1 * NS)], bench)
+    bench = FakeBench({"inverted": Curve(500 * PS, -1)})
+    with pytest.raises(SearchError, match="ends inverted") as caught:
+        lockstep([interpolating("inverted", 0.0, 1 * NS)], bench)
+    print(caught.value)
 
 
-@pytest.mark.parametrize("order", [(100 * PS, 300 * PS), (300 * PS, 100 * PS)])
+@pytest.mark.parametrize("order", [(100.1 * PS, 300.1 * PS), (300.1 * PS, 100.1 * PS)])
 def test_two_searches_keep_their_own_boundary(order):
     first, second = order
-    bench = FakeBench({"first": (first, 1), "second": (second, -1)})
-    results = lockstep([Bracket("first", -1 * NS, 1 * NS), Bracket("second", 1 * NS, -1 * NS)], bench)
-    print(f"boundaries {first / PS:.0f} and {second / PS:.0f} ps found as "
-          f"{results['first'].skew / PS:.3f} and {results['second'].skew / PS:.3f} ps")
-    check_converged(results["first"], first, 1)
-    check_converged(results["second"], second, -1)
+    curves = {"first": Curve(first, 1), "second": Curve(second, -1)}
+    results = lockstep([interpolating("first", -1 * NS, 1 * NS), interpolating("second", 1 * NS, -1 * NS)],
+                       FakeBench(curves))
+    print(f"boundaries {first / PS:.1f} and {second / PS:.1f} ps found as "
+          f"{results['first'].skew / PS:.2f} and {results['second'].skew / PS:.2f} ps")
+    for key, curve in curves.items():
+        check_converged(results[key], curve)
 
 
 @pytest.mark.parametrize("direction", [1, -1])
 def test_least_passing_skew_amid_larger_passes(direction):
-    # Both ends pass, so larger passing skews are logged before and after each other.
-    boundary = -0.4 * NS * direction
-    bench = FakeBench({"relaxed": (boundary, direction)})
-    result = lockstep([Bracket("relaxed", 0.0, direction * 1 * NS)], bench)["relaxed"]
+    # Both ends pass, so larger passing skews are logged before the least one.
+    curve = Curve(-0.4 * NS * direction + 0.01 * PS, direction)
+    result = lockstep([interpolating("relaxed", 0.0, direction * 1 * NS)], FakeBench({"relaxed": curve}))["relaxed"]
+    print(f"passes in order {[round(skew / PS, 2) for skew in passing(result)]} ps, result {result.skew / PS:.2f} ps")
+
+    # Compare along the direction
     passes = [direction * skew for skew in passing(result)]
-    assert passes[1] > passes[0], f"history does not log a larger pass after a smaller one: {result.history}"
+    assert passes[0] > direction * result.skew
     assert passes.index(min(passes)) > 0, "least passing skew should not be the first pass"
-    check_converged(result, boundary, direction)
+    assert direction * result.skew == pytest.approx(min(passes), abs=1e-6 * RESOLUTION)
+    check_converged(result, curve)
 
 
 def test_one_evaluate_call_per_round():
-    boundaries = {"narrow": (40 * PS, 1), "wide": (3.3 * NS, 1), "down": (-70 * PS, -1)}
-    bench = FakeBench(boundaries)
+    curves = {"narrow": Curve(40.1 * PS), "wide": Curve(3300.1 * PS), "down": Curve(-70.1 * PS, -1)}
+    bench = FakeBench(curves)
     rounds = []
     results = lockstep(
-        [Bracket("narrow", 0.0, 100 * PS), Bracket("wide", 0.0, 8 * NS), Bracket("down", 0.0, -200 * PS)],
+        [interpolating("narrow", 0.0, 100 * PS), interpolating("wide", 0.0, 8 * NS),
+         interpolating("down", 0.0, -200 * PS)],
         bench,
         progress=lambda number, open_searches, evaluations: rounds.append((number, open_searches, evaluations)),
     )
@@ -168,96 +305,115 @@ def test_one_evaluate_call_per_round():
     assert rounds[0] == (1, 3, 6)
     for (number, open_searches, evaluations), call in zip(rounds, bench.calls):
         assert evaluations == len(call)
-        assert open_searches == len({key for key, _ in call}), f"round {number} evaluated a search twice"
-    for key, result in results.items():
-        check_converged(result, boundaries[key][0], boundaries[key][1])
+        assert open_searches == len({key for key, _ in call}), f"round {number} left a search out"
+    for key, curve in curves.items():
+        check_converged(results[key], curve)
+
+
+def test_slots_change_rounds_not_results():
+    curves = {
+        "setup": Curve(731.37 * PS),
+        "hold": Curve(-312.81 * PS, -1),
+        "slow": Curve(1234.56 * PS, shape=exponential(200 * PS)),
+        "lost": Curve(-1555.55 * PS, -1, late=None),
+        "plain": Curve(-4321.01 * PS, -1),
+    }
+    brackets = [interpolating("setup", 0.0, 2 * NS), interpolating("hold", 1 * NS, -1 * NS),
+                interpolating("slow", -2 * NS, 2 * NS), interpolating("lost", 0.0, -2 * NS),
+                Bracket("plain", 0.0, -8 * NS)]
+    found, rounds = {}, {}
+    for slots in (1, 2, 8):
+        bench = FakeBench(curves)
+        results = lockstep(brackets, bench, slots=slots)
+        found[slots] = {key: (result.skew, result.fail_skew) for key, result in results.items()}
+        rounds[slots] = len(bench.calls)
+        for key, curve in curves.items():
+            check_converged(results[key], curve)
+    print(f"rounds by slots {rounds}")
+    assert found[1] == found[2] == found[8]
+    assert rounds[8] < rounds[1]
+    assert rounds[2] <= rounds[1]
+
+
+def test_known_outcomes_are_not_evaluated_again():
+    curve = Curve(731.37 * PS)
+    inside = 1000 * PS
+    known = {"setup": [(skew, curve.outcome(skew)) for skew in (0.0, 2 * NS, inside)]}
+    bench = FakeBench({"setup": curve})
+    result = lockstep([interpolating("setup", 0.0, 2 * NS)], bench, known=known)["setup"]
+    evaluated = bench.skews("setup")
+    print(f"{len(evaluated)} evaluations with three known, result {result.skew / PS:.2f} ps")
+    check_converged(result, curve)
+    for skew, _ in known["setup"]:
+        assert all(abs(skew - other) > 1e-6 * RESOLUTION for other in evaluated), f"{skew / PS} ps run again"
+    assert len(bench.calls[0]) == 1
+    assert result.evaluations == len(evaluated)
+
+
+def test_known_skew_off_the_lattice_fails():
+    curve = Curve(731.37 * PS)
+    known = {"setup": [(0.0, curve.outcome(0.0)), (1000.1 * PS, curve.outcome(1000.1 * PS))]}
+    bench = FakeBench({"setup": curve})
+    with pytest.raises(SearchError, match="lattice") as caught:
+        lockstep([interpolating("setup", 0.0, 2 * NS)], bench, known=known)
+    print(caught.value)
+    assert bench.calls == []
 
 
 @pytest.mark.parametrize(
     "garble",
     [
         lambda outcomes: outcomes[:-1],
-        lambda outcomes: outcomes + [True],
-        lambda outcomes: [int(outcome) for outcome in outcomes],
-        lambda outcomes: ["True" for _ in outcomes],
-        lambda outcomes: [None for _ in outcomes],
+        lambda outcomes: outcomes + [Outcome(True, REFERENCE)],
+        lambda outcomes: [outcome.passed for outcome in outcomes],
         lambda outcomes: None,
+        lambda outcomes: [Outcome(True, None) for _ in outcomes],
+        lambda outcomes: [Outcome(outcome.passed, math.nan) for outcome in outcomes],
+        lambda outcomes: [Outcome(outcome.passed, -REFERENCE) for outcome in outcomes],
+        lambda outcomes: [Outcome(outcome.passed, "80e-12") for outcome in outcomes],
     ],
-    ids=["short", "long", "integers", "strings", "none_items", "none"],
+    ids=["short", "long", "booleans", "none", "pass_without_delay", "nan_delay", "negative_delay", "text_delay"],
 )
 def test_garbled_evaluate_fails(garble):
-    bench = FakeBench({"setup": (100 * PS, 1)})
-    with pytest.raises(SearchError, match="round 1"):
-        lockstep([Bracket("setup", 0.0, 1 * NS)], lambda requests: garble(bench(requests)))
+    bench = FakeBench({"setup": Curve(100.1 * PS)})
+    with pytest.raises(SearchError, match="round 1") as caught:
+        lockstep([interpolating("setup", 0.0, 1 * NS)], lambda requests: garble(bench(requests)))
+    print(caught.value)
 
 
 @pytest.mark.parametrize(
-    "ends",
-    [(math.nan, 1 * NS), (0.0, math.inf), (1 * NS, 1 * NS), (0.0, "1e-9")],
-    ids=["nan", "infinite", "equal", "text"],
+    "arguments",
+    [
+        (math.nan, 1 * NS),
+        (0.0, math.inf),
+        (1 * NS, 1 * NS),
+        (0.0, "1e-9"),
+        (0.0, 1 * NS, REFERENCE, None),
+        (0.0, 1 * NS, REFERENCE, REFERENCE),
+        (0.0, 1 * NS, 0.0, LIMIT),
+    ],
+    ids=["nan", "infinite", "equal", "text", "reference_alone", "limit_at_reference", "zero_reference"],
 )
-def test_garbled_bracket_fails(ends):
-    with pytest.raises(SearchError):
-        Bracket("setup", *ends)
+def test_garbled_bracket_fails(arguments):
+    with pytest.raises(SearchError) as caught:
+        Bracket("setup", *arguments)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("slots", [0, 1.5, True])
+def test_garbled_slots_fail(slots):
+    bench = FakeBench({"setup": Curve(100.1 * PS)})
+    with pytest.raises(SearchError, match="slots") as caught:
+        lockstep([interpolating("setup", 0.0, 1 * NS)], bench, slots=slots)
+    print(caught.value)
+    assert bench.calls == []
 
 
 def test_duplicate_key_fails():
-    bench = FakeBench({"setup": (100 * PS, 1)})
-    with pytest.raises(SearchError, match="twice"):
-        lockstep([Bracket("setup", 0.0, 1 * NS), Bracket("setup", 0.0, 2 * NS)], bench)
-
-
-def test_followers_start_from_neighbour():
-    margin = 20 * PS
-    boundaries = {"first": (500.3 * PS, 1), "second": (507.9 * PS, 1), "third": (495.1 * PS, -1)}
-    bench = FakeBench(boundaries)
-    followers = {"second": Follower("first", margin, 1), "third": Follower("second", margin, -1)}
-    results = lockstep([Bracket("first", 0.0, 1 * NS)], bench, followers=followers)
-
-    first, second, third = results["first"], results["second"], results["third"]
-    print(f"chain results {first.skew / PS:.3f}, {second.skew / PS:.3f}, {third.skew / PS:.3f} ps")
-    assert second.history[:2] == [(first.skew - margin, False), (first.skew + margin, True)]
-    assert third.history[:2] == [(second.skew + margin, False), (second.skew - margin, True)]
-    for key, result in results.items():
-        check_converged(result, boundaries[key][0], boundaries[key][1])
-
-    # Start each follower in the round after its neighbour ends
-    first_round = {key: next(index for index, call in enumerate(bench.calls) if key in dict(call)) for key in results}
-    assert first_round["second"] == first.rounds
-    assert first_round["third"] == first.rounds + second.rounds
-    assert len(bench.calls) == first.rounds + second.rounds + third.rounds
-
-
-def test_follower_of_failed_neighbour_fails():
-    bench = FakeBench({"lost": (40 * NS, 1), "next": (40 * NS, 1), "after": (40 * NS, 1), "other": (0.2 * NS, 1)})
-    followers = {"next": Follower("lost", 10 * PS, 1), "after": Follower("next", 10 * PS, 1)}
-    with pytest.raises(SearchError) as caught:
-        lockstep([Bracket("lost", 0.0, 1 * NS), Bracket("other", 0.0, 1 * NS)], bench, followers=followers)
-    error = caught.value
-    print(error)
-    assert set(error.failures) == {"lost", "next", "after"}
-    assert "neighbour 'lost'" in str(error.failures["next"])
-    assert "neighbour 'next'" in str(error.failures["after"])
-    assert set(error.results) == {"other"}
-    assert not any(key in ("next", "after") for call in bench.calls for key, _ in call)
-
-
-@pytest.mark.parametrize(
-    "follower",
-    [Follower("nobody", 10 * PS, 1), Follower("first", 0.0, 1), Follower("first", 10 * PS, 0)],
-    ids=["unknown_neighbour", "zero_margin", "no_direction"],
-)
-def test_garbled_follower_fails(follower):
-    bench = FakeBench({"first": (100 * PS, 1), "second": (100 * PS, 1)})
-    with pytest.raises(SearchError, match="follower 'second'"):
-        lockstep([Bracket("first", 0.0, 1 * NS)], bench, followers={"second": follower})
-
-
-def test_follower_loop_fails():
-    bench = FakeBench({"first": (100 * PS, 1)})
-    followers = {"second": Follower("third", 10 * PS, 1), "third": Follower("second", 10 * PS, 1)}
-    with pytest.raises(SearchError, match="loop"):
-        lockstep([Bracket("first", 0.0, 1 * NS)], bench, followers=followers)
+    bench = FakeBench({"setup": Curve(100.1 * PS)})
+    with pytest.raises(SearchError, match="twice") as caught:
+        lockstep([interpolating("setup", 0.0, 1 * NS), interpolating("setup", 0.0, 2 * NS)], bench)
+    print(caught.value)
 
 
 class FakeDelays:

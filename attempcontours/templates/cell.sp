@@ -7,4 +7,5 @@ xdut $ports $cell
 $supplies
 $sources
 $loads
-.option noinit klu method=$method reltol=$reltol chgtol=1e-16 trtol=0.15 abstol=$abstol
+.save $saved
+.option noinit klu method=$method reltol=$reltol chgtol=1e-16 trtol=$trtol abstol=$abstol

@@ -8,4 +8,4 @@ xcapture $capture_ports $cell
 $supplies
 $sources
 cwire $net 0 $wire_load
-.option noinit klu method=$method reltol=$reltol chgtol=1e-16 trtol=0.15 abstol=$abstol
+.option noinit klu method=$method reltol=$reltol chgtol=1e-16 trtol=$trtol abstol=$abstol
