@@ -116,7 +116,7 @@ def main(argv=None):
     def bench_arguments(command):
         command.add_argument("bench", nargs="?", default=DEFAULT_BENCH, help="bench file")
         command.add_argument("--out", default="build", help="build folder")
-        command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+        command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice workers")
 
     run = commands.add_parser("run", help="extract, characterise, write and map the bench's Liberty")
     bench_arguments(run)
@@ -140,7 +140,7 @@ def main(argv=None):
     scan_command.add_argument("skews_ps", help="comma-separated skews in ps")
     scan_command.add_argument("--estimate-ps", type=float, default=400.0, help="clock-to-Q estimate for timing")
     scan_command.add_argument("--out", default="build")
-    scan_command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    scan_command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     pending_command = commands.add_parser("pending", help="print the open items and check them against the runs")
     pending_command.add_argument("--list", default="signoff/pending")
     pending_command.add_argument("--out", default="build")
