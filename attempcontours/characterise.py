@@ -73,7 +73,7 @@ class Settings:
     reference_tolerance: float = 0.0025
     bound_pct: float = 5.0
     bound_abs: float = 2e-12
-    max_refinements: int = 4
+    max_refinements: int = 6
     seconds_per_evaluation: float = 3.0
     seconds_per_load: float = 3.0
     options: decks.SimOptions = field(default_factory=decks.SimOptions)
@@ -292,11 +292,13 @@ def relaxed_skew(estimate, clock_ramp, data_ramp):
     return 4 * estimate + clock_ramp + data_ramp
 
 
-def split_points(failing):
+def split_points(failing, table=None):
     """Index points to add for failing cells given as (first-axis centre, second-axis centre).
 
-    A row or column of cells that fails in two or more places is split along that axis only;
-    a cell that stands alone is split in both."""
+    A row or column of cells that fails in two or more places is split along that axis only.
+    Any other failing cell is split along the axis whose curvature in `table` explains at least
+    twice the interpolation error of the other, and along both where neither does or where no
+    table is given."""
     rows, columns = {}, {}
     for first, second in failing:
         rows[first] = rows.get(first, 0) + 1
@@ -307,12 +309,57 @@ def split_points(failing):
         along_second = columns[second] >= 2
         if along_first and not along_second:
             first_axis.add(first)
-        elif along_second and not along_first:
+            continue
+        if along_second and not along_first:
+            second_axis.add(second)
+            continue
+        errors = curvature_errors(table, first, second) if table is not None else None
+        if errors is not None and errors[0] >= CURVATURE_RATIO * errors[1]:
+            first_axis.add(first)
+        elif errors is not None and errors[1] >= CURVATURE_RATIO * errors[0]:
             second_axis.add(second)
         else:
             first_axis.add(first)
             second_axis.add(second)
     return first_axis, second_axis
+
+
+# Share of one axis's estimated error over the other's that splits that axis alone
+CURVATURE_RATIO = 2.0
+
+
+def line_error(index, values, position):
+    """Largest h^2/8 * |f''| of the interval around `position`, with f'' from each run of three
+    neighbouring points that holds the interval; None below three points."""
+    index = np.asarray(index, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(index) < 3:
+        return None
+    upper = int(np.searchsorted(index, position))
+    lower = upper - 1
+    width = index[upper] - index[lower]
+    found = []
+    for start in (lower - 1, lower):
+        if start < 0 or start + 2 >= len(index):
+            continue
+        x0, x1, x2 = index[start:start + 3]
+        f0, f1, f2 = values[start:start + 3]
+        second = 2 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
+        found.append(abs(second) * width ** 2 / 8)
+    return max(found)
+
+
+def curvature_errors(table, first, second):
+    """Estimated interpolation error at a cell centre from the curvature along each axis, as
+    (first axis, second axis), each the larger over the cell's two edges; None where an axis
+    has fewer than three points."""
+    i = int(np.searchsorted(table.index_1, first))
+    j = int(np.searchsorted(table.index_2, second))
+    along_first = [line_error(table.index_1, table.values[:, column], first) for column in (j - 1, j)]
+    along_second = [line_error(table.index_2, table.values[row, :], second) for row in (i - 1, i)]
+    if None in along_first or None in along_second:
+        return None
+    return max(along_first), max(along_second)
 
 
 def split_value(index, centre):
@@ -738,7 +785,7 @@ class Characteriser:
                             failing.add((c, d))
                 if not failing or refinement == settings.max_refinements:
                     continue
-                failing_clock, failing_data = split_points(failing)
+                failing_clock, failing_data = split_points(failing, built[arc])
                 self.log(f"  constraints: {arc[0]} {arc[1]} gains {len(failing_clock)} clock and "
                          f"{len(failing_data)} data slews")
                 self.refinements[arc] = self.refinements.get(arc, 0) + 1
@@ -752,7 +799,7 @@ class Characteriser:
                         if (*arc, c, d) not in found:
                             value = tables.interpolate(built[arc], c, d)
                             seeds[(*arc, c, d)] = self.seed_from_probes((*arc, c, d), value,
-                                                                        max(10e-12, 0.1 * abs(value)))
+                                                                        max(5e-12, 0.05 * abs(value)))
                 still_open.append(arc)
             open_arcs = still_open
             if not open_arcs:

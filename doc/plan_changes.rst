@@ -61,15 +61,36 @@ References and brackets
 -----------------------
 
 The clock-to-Q reference is taken with the setup skew relaxed to four
-clock-to-Q estimates plus both ramps and the data never returning, so a setup
-entry and a hold entry that capture the same level at the same slews share it.
-It is accepted only when one more such step of relaxation moves it by less
-than 0.25%, an eighth of the Liberty push-out, because a tolerance equal to the
-push-out accepts a reference that is already pushed out. Entries at the first
-data slew start from a wide bracket (the same relaxed skew on each side).
-Entries at later data slews follow the entry at the previous data slew of the
-same clock slew, kind and edge, with a bracket of plus and minus
-``10 ps + 0.3 * (difference of the data ramps)`` around its result.
+clock-to-Q estimates plus both ramps and the data never returning, at the first
+data slew of the kit's constraint index. Every setup and hold entry that
+captures the same level at the same clock slew shares it, because the data slew
+moves it by hundredths of a picosecond only. It is accepted only when one more
+such step of relaxation moves it by less than 0.25%, an eighth of the Liberty
+push-out, because a tolerance equal to the push-out accepts a reference that is
+already pushed out.
+
+The searches of one table start in three stages per arc and clock slew, each a
+lock-step search of its own. The entry at the first data slew starts from a
+wide bracket (the relaxed skew on each side). The entry at the last data slew
+follows it with a bracket of plus and minus ``10 ps + 0.3 * (difference of the
+data ramps)``. The entries between start from the line through these two
+results, plus and minus ``10 ps + 0.2 * (difference of the two results)``.
+
+Search
+------
+
+Every search returns the least passing skew on a fixed lattice of 0.25 ps,
+confirmed by a pass there and a fail one lattice step below. Both ends of the
+bracket are checked first, and a bracket whose ends do not straddle the
+boundary doubles on its failing side, at most four times. Inside the bracket the
+search interpolates on ``ln(max(clock-to-Q - reference, floor))``, where the
+floor is 1% of the push-out margin and a fail counts as at or above the limit.
+It halves instead when fewer than two runs lie above the floor, when the curve
+bends the wrong way, or when a poor step could leave more rounds than halving
+plus two. While fewer searches are open than there are workers, each search
+runs several skews a round: the interpolated point, its lattice neighbour and
+points spread over the bracket. Because the result is a lattice point confirmed
+on both sides, it does not depend on the number of workers.
 
 Own check of constraint tables
 ------------------------------
@@ -82,14 +103,18 @@ larger. Each centre needs two runs: one at the interpolated value plus the bound
 and one at the value minus the bound. A pass at the first and a fail at the
 second put the boundary within the bound. The bound is taken from the
 interpolated value as the larger of 2 ps and 5%/1.05 of it, which is never
-wider than the bound taken from the simulated value. Where a centre misses,
+wider than the bound taken from the simulated value. Both runs are rounded
+toward the value onto the search lattice, which only tightens the check and
+lets a later search of the same point start from them. Where a centre misses,
 the arc's grid gains points: a row or column of cells that misses in two or
 more places is split along that axis only, and a cell that misses alone is
 split along both. An interval is split at its geometric mean where its ends
 differ by a factor of four or more, since the slew dependence bends most at the
-small end, and at its middle otherwise. The new entries are searched from the
-interpolated value, plus and minus the larger of 10 ps and 10%, and the check
-repeats, at most four times. Each arc keeps its own grid. An arc
+small end, and at its middle otherwise. The splits of an arc are planned from
+all its centres at once. A new entry that lies on a checked centre starts from
+the two runs of that check; the others start from the interpolated value, plus
+and minus the larger of 5 ps and 5%. The check repeats, at most six times, and
+the report gives the number of rounds each arc needed. Each arc keeps its own grid. An arc
 that still misses is searched at the missed centres to measure its error, left
 out of the written library, and stands on the pending list with that error.
 

@@ -1,5 +1,6 @@
 """Benchmark report writer."""
 
+import argparse
 import json
 import sys
 from pathlib import Path
@@ -10,10 +11,55 @@ HEADER = """\
 Benchmark of the CI sample
 ==========================
 
-This page gives the cost of characterising the CI sample, as measured by the run
-named below. A transient is one ngspice analysis; a batch is one ngspice process,
-which loads the models once. Worker time is the sum of the batches' wall times, so
-dividing it by the number of cores estimates the wall time on that many cores.
+This page gives the cost of characterising the CI sample, as measured by the run named
+below. A transient is one ngspice analysis, and a batch is one ngspice process, which loads
+the models once. Worker time is the sum of the batches' wall times, so dividing it by the
+number of cores estimates the wall time on that many cores. Worker use is worker time over
+wall time times the number of workers.
+"""
+
+# Parts of the work, in the order the characteriser does them
+PARTS = [
+    ("capacitance", "pin capacitance"),
+    ("clock_to_q", "clock-to-Q tables"),
+    ("kept_sample", "kept raw sample"),
+    ("references", "references"),
+    ("grid", "constraint search on the kit grid"),
+    ("own_check", "own check, 2 runs a centre"),
+    ("refinement", "refinement rounds"),
+    ("missed_centres", "centres outside the bound"),
+]
+
+BEFORE = """\
+Before the cost work
+--------------------
+
+The CI run of commit c001c57 (clean clone, 8 workers) took 5,752 transients and 3,532 worker
+seconds for ``sky130_fd_sc_hd__dfrtp_4`` and 5,849 transients and 9,380 worker seconds for
+``sg13g2_dfrbp_2``, 12,912 worker seconds in all, about 108 minutes on 2 cores. Its transients
+went to the parts below. That run booked no worker time by part, so only the shares are known.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - dfrtp_4
+     - dfrbp_2
+   * - clock-to-Q tables, capacitance
+     - 1.7%
+     - 2.3%
+   * - constraint search on the kit grid (14.5 to 14.8 evaluations an entry)
+     - 9.1%
+     - 16.2%
+   * - refinement rounds and missed centres (9.3 evaluations an entry)
+     - 51.7%
+     - 44.9%
+   * - own check, 2 runs a centre
+     - 15.6%
+     - 14.8%
+   * - references, 2 transients each, one for every entry and every centre
+     - 22%
+     - 22%
 """
 
 
@@ -23,51 +69,95 @@ def rows(reports):
             yield report, cell
 
 
+def figure(cell, key, report):
+    if key not in cell:
+        raise SystemExit(f"{report['kit']} {cell.get('cell')}: the report has no {key}")
+    return cell[key]
+
+
+def table(header, body):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *body]:
+        lines.append("   * - " + "\n     - ".join(str(value) for value in row))
+    return lines + [""]
+
+
 def main(argv):
-    out = Path(argv[1]) if len(argv) > 1 else Path("build")
-    target = Path(argv[2]) if len(argv) > 2 else Path("doc/benchmark.rst")
-    paths = sorted(out.glob("reports/*/*.json"))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build", help="build folder of the run")
+    parser.add_argument("--target", default="doc/benchmark.rst")
+    parser.add_argument("--run", required=True, help="command and commit of the run, as printed")
+    parser.add_argument("--ci", help="measured whole .ci/run, as printed")
+    arguments = parser.parse_args(argv)
+
+    paths = sorted(Path(arguments.out).glob("reports/*/*.json"))
     if not paths:
-        print(f"no run reports under {out}/reports", file=sys.stderr)
+        print(f"no run reports under {arguments.out}/reports", file=sys.stderr)
         return 1
     reports = [json.loads(path.read_text()) for path in paths]
-    lines = [HEADER]
-    runs = sorted({(report["run"], report["jobs"]) for report in reports})
-    where = f" at {argv[3]}" if len(argv) > 3 else ""
-    lines.append("Run: " + ", ".join(f"``{name}`` on {jobs} workers" for name, jobs in runs) + where + ".\n")
+    lines = [HEADER, f"Run: {arguments.run}.\n"]
 
-    lines.append(".. list-table::\n   :header-rows: 1\n")
-    columns = ["Kit", "Corner", "Cell", "Transients", "Batches", "Wall s", "Worker s", "On 2 cores, min"]
-    lines.append("   * - " + "\n     - ".join(columns))
-    total = 0.0
+    # Totals per cell
+    body, total = [], 0.0
     for report, cell in rows(reports):
-        worker = cell.get("worker_seconds")
-        if worker is None:
-            print(f"{report['kit']} {cell['cell']}: the report has no worker time", file=sys.stderr)
-            return 1
+        worker = figure(cell, "worker_seconds", report)
+        wall = figure(cell, "simulation_seconds", report)
         total += worker
-        values = [report["kit"], report["corner"], cell["cell"], cell["transients"], cell["batches"],
-                  cell["wall_seconds"], worker, f"{worker / 2 / 60:.1f}"]
-        lines.append("   * - " + "\n     - ".join(str(value) for value in values))
-    lines.append("")
-    lines.append(f"The sample took {total:.0f} worker seconds in all, about {total / 2 / 60:.0f} minutes "
-                 f"on 2 cores before the tests and ``signoff``.\n")
+        use = worker / (wall * report["jobs"]) if wall else 0.0
+        body.append([report["kit"], cell["cell"], report["jobs"], figure(cell, "transients", report),
+                     cell["batches"], f"{cell['wall_seconds']:.0f}", f"{worker:.0f}", f"{use:.0%}",
+                     f"{worker / 2 / 60:.1f}"])
+    lines += table(["Kit", "Cell", "Workers", "Transients", "Batches", "Wall s", "Worker s", "Worker use",
+                    "On 2 cores, min"], body)
+    lines.append(f"The sample took {total:.0f} worker seconds in all, about {total / 2 / 60:.0f} minutes on "
+                 f"2 cores before the tests and ``signoff``.\n")
 
+    # Parts of each cell
+    lines.append("Parts\n-----\n")
+    lines.append("Evaluations per entry count every transient of a search, including the two ends and the\n"
+                 "confirming pass and fail; entries settled by runs already made count zero.\n")
+    for report, cell in rows(reports):
+        parts = figure(cell, "parts", report)
+        unknown = set(parts) - {key for key, _ in PARTS}
+        if unknown:
+            raise SystemExit(f"{cell['cell']}: unknown parts {', '.join(sorted(unknown))}")
+        transients = sum(part["transients"] for part in parts.values())
+        body = []
+        for key, name in PARTS:
+            if key not in parts:
+                continue
+            part = parts[key]
+            entries = part["evaluations_per_entry"]
+            per_entry = f"{entries['mean']:.1f} (largest {entries['largest']})" if entries else "-"
+            use = part["worker_seconds"] / (part["wall_seconds"] * report["jobs"]) if part["wall_seconds"] else 0.0
+            body.append([name, part["transients"], f"{part['transients'] / transients:.1%}",
+                         f"{part['worker_seconds']:.0f}", per_entry, part["rounds"], f"{use:.0%}"])
+        lines.append(f"``{cell['cell']}`` at ``{report['corner']}``:\n")
+        lines += table(["Part", "Transients", "Share", "Worker s", "Evaluations an entry", "Rounds",
+                        "Worker use"], body)
+
+    # Grids and refinement rounds
     lines.append("Grids\n-----\n")
     lines.append("The delay grid gains points where a cell centre misses the interpolated table, and each\n"
-                 "constraint arc gains points where its own check misses.\n")
-    lines.append(".. list-table::\n   :header-rows: 1\n")
-    lines.append("   * - Cell\n     - Delay grid (slews x loads)\n     - Constraint grid (clock x data)")
+                 "constraint arc gains points where its own check misses. The count after each grid is the\n"
+                 "number of refinement rounds that arc needed.\n")
+    body = []
     for report, cell in rows(reports):
         delay = cell["delay_grid"]
-        constraint = ", ".join(f"{arc} {len(grid[0])} x {len(grid[1])}"
+        refinements = figure(cell, "refinements", report)
+        constraint = ", ".join(f"{arc} {len(grid[0])} x {len(grid[1])} ({refinements[arc]})"
                                for arc, grid in cell["constraint_grids"].items())
-        lines.append(f"   * - {cell['cell']}\n     - {len(delay[0])} x {len(delay[1])}\n     - {constraint}")
-    lines.append("")
-    target.write_text("\n".join(lines) + "\n")
-    print(f"wrote {target}")
+        body.append([cell["cell"], f"{len(delay[0])} x {len(delay[1])}", constraint])
+    lines += table(["Cell", "Delay grid (slews x loads)", "Constraint grid (clock x data, rounds)"], body)
+
+    lines.append(BEFORE)
+    if arguments.ci:
+        lines.append("Whole CI on 2 cores\n-------------------\n")
+        lines.append(arguments.ci + "\n")
+    Path(arguments.target).write_text("\n".join(lines))
+    print(f"wrote {arguments.target}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main(sys.argv[1:]))

@@ -23,8 +23,10 @@ Step and tolerance study
 Each setting below characterised the CI sample on the kits' own grids, without grid
 refinement, and every clock-to-Q delay, output transition and setup and hold entry was compared
 with the same entry at the baseline setting. A setting is usable when no entry moves by more
-than {allowed} ps. Saving only the vectors that a measurement reads does not change any result
-(the same analysis is run), so every setting here saves only those.
+than {allowed} ps. Every setting saves only the vectors that a measurement reads, which does not
+change them (``tests/test_characterise.py::test_saving_only_read_vectors_leaves_results_unchanged``).
+The tests also compare one clock-to-Q delay and one constraint entry at the bench's step with a
+1 ps step run.
 """
 
 
@@ -87,6 +89,11 @@ def main(argv):
     out = Path(arguments.out)
 
     # Run the sample at every setting
+    if not arguments.compare_only:
+        out.mkdir(parents=True, exist_ok=True)
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        (out / "commit").write_text(commit + "\n")
     for step, trtol in SETTINGS:
         folder = out / setting_name(step, trtol)
         if arguments.compare_only:
@@ -125,7 +132,10 @@ def main(argv):
                      worst, largest))
 
     lines = [HEADER.format(allowed=ALLOWED_PS)]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    record = out / "commit"
+    if not record.is_file():
+        raise SystemExit(f"step study: {record} is missing, so the commit of the runs is unknown")
+    commit = record.read_text().strip()
     lines.append(f"Run: ``python3 scripts/step_study.py`` at commit {commit}, on the kits' grids of "
                  f"``{arguments.bench}``.\n")
     lines.append(".. list-table::\n   :header-rows: 1\n")

@@ -189,3 +189,73 @@ def test_constraint_entry_agrees_with_one_ps_step(tmp_path):
     fine, _ = constraint_entry(tmp_path / "fine", 1, 1e-12, key, seeds)
     print(f"hold of a falling D: {coarse * 1e12:.2f} ps at the bench step, {fine * 1e12:.2f} ps at 1 ps")
     assert abs(coarse - fine) <= 0.25e-12 + 1e-18
+
+
+def curved_table(along_clock, along_data):
+    """4 by 4 table of a quadratic in clock slew and data slew."""
+    index = np.array([10.0, 100.0, 500.0, 1500.0])
+    values = [[along_clock * c * c / 1e3 + along_data * d * d / 1e3 for d in index] for c in index]
+    return tables.Table(index, index, values)
+
+
+@pytest.mark.parametrize("along_clock, along_data, expected", [
+    (1.0, 0.0, ({300.0}, set())),
+    (0.0, 1.0, (set(), {300.0})),
+    (1.0, 1.0, ({300.0}, {300.0})),
+])
+def test_lone_cell_splits_along_its_curved_axis(along_clock, along_data, expected):
+    table = curved_table(along_clock, along_data)
+    found = characterise.split_points({(300.0, 300.0)}, table)
+    print(f"curvature {along_clock} along clock, {along_data} along data: splits {found}")
+    assert found == expected
+
+
+def test_curvature_ratio_just_past_the_limit():
+    # Equal spacing, so the estimated errors are in the ratio of the curvatures
+    index = np.array([0.0, 1.0, 2.0, 3.0])
+    ratio = characterise.CURVATURE_RATIO
+    for scale, expected in ((ratio * 1.001, ({1.5}, set())), (ratio * 0.999, ({1.5}, {1.5}))):
+        values = [[scale * c * c + d * d for d in index] for c in index]
+        table = tables.Table(index, index, values)
+        found = characterise.split_points({(1.5, 1.5)}, table)
+        print(f"clock curvature {scale:.4f} times the data curvature: splits {found}")
+        assert found == expected
+        flipped = tables.Table(index, index, np.array(values).T)
+        assert characterise.split_points({(1.5, 1.5)}, flipped) == expected[::-1]
+
+
+def test_block_of_failing_cells_splits_by_curvature():
+    table = curved_table(0.0, 1.0)
+    block = {(300.0, 55.0), (300.0, 300.0), (1000.0, 55.0), (1000.0, 300.0)}
+    assert characterise.split_points(block, table) == (set(), {55.0, 300.0})
+    assert characterise.split_points(block) == ({300.0, 1000.0}, {55.0, 300.0})
+
+
+def test_two_point_axis_splits_both():
+    table = tables.Table([10.0, 500.0], [10.0, 100.0, 500.0], [[1.0, 2.0, 9.0], [1.0, 2.0, 9.0]])
+    assert characterise.split_points({(255.0, 300.0)}, table) == ({255.0}, {300.0})
+
+
+def test_saving_only_read_vectors_leaves_results_unchanged(tmp_path):
+    # The save list changes what ngspice keeps, not the analysis, so every vector read is equal
+    print("one dfrtp_4 setup evaluation with and without the save list")
+    kit, corner, thresholds = sky130()
+    cell = "sky130_fd_sc_hd__dfrtp_4"
+    spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
+    settings = Settings()
+    bench = CellBench(spec, corner.vdd, thresholds, settings, 10e-12)
+    found = {}
+    for name in ("saved", "everything"):
+        folder = tmp_path / name
+        folder.mkdir()
+        circuit = decks.circuit(kit, corner, cell, kit.netlist, folder, spec.inputs, list(spec.outputs),
+                                settings.options, "save list test")
+        if name == "everything":
+            circuit = "\n".join(line for line in circuit.splitlines() if not line.startswith(".save"))
+        assert (".save" in circuit) == (name == "saved")
+        workers = Workers(folder, 1, circuit, kit.spiceinit(), settings)
+        evaluation, _ = bench.constraint("entry", "setup", "rise", 500e-12, 10e-12, 1.7e-15, 40e-12, None,
+                                         330e-12)
+        found[name] = workers.run([evaluation])["entry"]
+    for vector in found["saved"].names:
+        assert np.array_equal(found["saved"][vector], found["everything"][vector]), f"{vector} differs"

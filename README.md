@@ -46,8 +46,14 @@ paths against ngspice.
 | `python3 -m attempcontours scan KIT CORNER CELL KIND EDGE CLOCK_PS DATA_PS SKEWS_PS` | prints clock-to-Q against a setup or hold skew, for studying the push-out criterion |
 | `python3 -m attempcontours pending` | prints `signoff/pending` and checks it against the last run |
 
-`--jobs N` sets the number of ngspice workers (default: one per core). Each worker has its own
-run folder under `build/runs/`, and every ngspice process runs on one thread.
+`--jobs N` sets the number of ngspice workers (default: one for each core the command may run on,
+so `taskset -c 0,1` gives two). Each worker has its own run folder under `build/runs/`, and every
+ngspice process runs on one thread.
+
+Two scripts measure the bench itself. `python3 scripts/step_study.py` characterises the sample on
+the kits' grids at several maximum steps and `trtol` values and writes `doc/step_study.rst`;
+`python3 scripts/benchmark_report.py --run TEXT` writes `doc/benchmark.rst` from the reports of the
+last run.
 
 ## Layout
 
@@ -60,4 +66,4 @@ run folder under `build/runs/`, and every ngspice process runs on one thread.
 | `liberty/` | committed Liberty samples, compared with a fresh build by `signoff` |
 | `signoff/` | `signoff` configurations and the pending list |
 | `tests/` | tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
-| `doc/` | method changes, design review, benchmark report |
+| `doc/` | method changes, design review, benchmark report, step study |
