@@ -292,13 +292,11 @@ def relaxed_skew(estimate, clock_ramp, data_ramp):
     return 4 * estimate + clock_ramp + data_ramp
 
 
-def split_points(failing, table=None):
+def split_points(failing):
     """Index points to add for failing cells given as (first-axis centre, second-axis centre).
 
-    A row or column of cells that fails in two or more places is split along that axis only.
-    Any other failing cell is split along the axis whose curvature in `table` explains at least
-    twice the interpolation error of the other, and along both where neither does or where no
-    table is given."""
+    A row or column of cells that fails in two or more places is split along that axis only;
+    a cell that stands alone is split in both."""
     rows, columns = {}, {}
     for first, second in failing:
         rows[first] = rows.get(first, 0) + 1
@@ -309,14 +307,7 @@ def split_points(failing, table=None):
         along_second = columns[second] >= 2
         if along_first and not along_second:
             first_axis.add(first)
-            continue
-        if along_second and not along_first:
-            second_axis.add(second)
-            continue
-        errors = curvature_errors(table, first, second) if table is not None else None
-        if errors is not None and errors[0] >= CURVATURE_RATIO * errors[1]:
-            first_axis.add(first)
-        elif errors is not None and errors[1] >= CURVATURE_RATIO * errors[0]:
+        elif along_second and not along_first:
             second_axis.add(second)
         else:
             first_axis.add(first)
@@ -324,42 +315,40 @@ def split_points(failing, table=None):
     return first_axis, second_axis
 
 
-# Share of one axis's estimated error over the other's that splits that axis alone
-CURVATURE_RATIO = 2.0
+def check_points(grid):
+    """Points of a constraint grid that its own check simulates, as (clock slew, data slew, role).
+
+    Every cell centre and the middle of every cell edge are checked. A centre alone misses an
+    edge where the curvatures along the two axes have opposite signs and cancel at the centre."""
+    clock_slews, data_slews = grid
+    points = [(c, d, "centre") for c in interval_centres(clock_slews) for d in interval_centres(data_slews)]
+    points += [(c, float(d), "clock edge") for c in interval_centres(clock_slews) for d in data_slews]
+    points += [(float(c), d, "data edge") for c in clock_slews for d in interval_centres(data_slews)]
+    return points
 
 
-def line_error(index, values, position):
-    """Largest h^2/8 * |f''| of the interval around `position`, with f'' from each run of three
-    neighbouring points that holds the interval; None below three points."""
-    index = np.asarray(index, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if len(index) < 3:
-        return None
-    upper = int(np.searchsorted(index, position))
-    lower = upper - 1
-    width = index[upper] - index[lower]
-    found = []
-    for start in (lower - 1, lower):
-        if start < 0 or start + 2 >= len(index):
-            continue
-        x0, x1, x2 = index[start:start + 3]
-        f0, f1, f2 = values[start:start + 3]
-        second = 2 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
-        found.append(abs(second) * width ** 2 / 8)
-    return max(found)
+def measured_splits(failing, grid):
+    """Index points to add for failing check points (clock slew, data slew, role).
 
-
-def curvature_errors(table, first, second):
-    """Estimated interpolation error at a cell centre from the curvature along each axis, as
-    (first axis, second axis), each the larger over the cell's two edges; None where an axis
-    has fewer than three points."""
-    i = int(np.searchsorted(table.index_1, first))
-    j = int(np.searchsorted(table.index_2, second))
-    along_first = [line_error(table.index_1, table.values[:, column], first) for column in (j - 1, j)]
-    along_second = [line_error(table.index_2, table.values[row, :], second) for row in (i - 1, i)]
-    if None in along_first or None in along_second:
-        return None
-    return max(along_first), max(along_second)
+    A failing edge middle splits the interval it lies in. A failing centre whose four edge
+    middles pass splits both of its intervals, since no single axis is shown to cause it."""
+    clock_slews, data_slews = (np.asarray(axis, dtype=float) for axis in grid)
+    failed = {(c, d) for c, d, _ in failing}
+    clock_splits, data_splits = set(), set()
+    for c, d, role in failing:
+        if role == "clock edge":
+            clock_splits.add(c)
+        elif role == "data edge":
+            data_splits.add(d)
+        else:
+            i = int(np.searchsorted(clock_slews, c))
+            j = int(np.searchsorted(data_slews, d))
+            edges = [(c, float(data_slews[j - 1])), (c, float(data_slews[j])),
+                     (float(clock_slews[i - 1]), d), (float(clock_slews[i]), d)]
+            if not failed & set(edges):
+                clock_splits.add(c)
+                data_splits.add(d)
+    return clock_splits, data_splits
 
 
 def split_value(index, centre):
@@ -693,7 +682,7 @@ class Characteriser:
                 share = (key[3] - first[3]) / (last[3] - first[3])
                 low, high = results[first].skew, results[last].skew
                 centre = low + share * (high - low)
-                margin = 10e-12 + 0.2 * abs(high - low)
+                margin = 10e-12 + 0.4 * abs(high - low)
                 brackets.append(bracket(key, centre - margin, centre + margin))
         results.update(self.run_searches(delays, brackets, pushout_pct, part))
         return {key: result.skew for key, result in results.items()}
@@ -749,7 +738,7 @@ class Characteriser:
 
     def constraint_tables(self, delays):
         """Setup and hold tables; each arc keeps its own grid and gains points where a cell
-        centre falls outside the bound of the interpolated table."""
+        centre or edge middle falls outside the bound of the interpolated table."""
         settings = self.bench.settings
         arcs = [(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
         grids = {arc: tuple(np.array(axis) for axis in self.constraint_grid) for arc in arcs}
@@ -765,27 +754,30 @@ class Characteriser:
             for arc in open_arcs:
                 built[arc] = self.assemble_constraint(arc, grids[arc], found)
 
-            # Cells whose corners did not change keep their verdict
-            centres = {(*arc, c, d): tables.interpolate(built[arc], c, d) for arc in open_arcs
-                       for c in interval_centres(grids[arc][0]) for d in interval_centres(grids[arc][1])
-                       if (*arc, c, d) not in verdicts}
-            self.log(f"  constraints: own check at {len(centres)} points between the grid points")
-            verdicts.update(self.bound_checks(delays, centres, settings.liberty_pushout_pct))
+            # Check points whose interpolated value did not change keep their verdict
+            points = {}
+            for arc in open_arcs:
+                for c, d, role in check_points(grids[arc]):
+                    value = tables.interpolate(built[arc], c, d)
+                    if verdicts.get((*arc, c, d), (None, None))[0] != value:
+                        points[(*arc, c, d)] = value
+            self.log(f"  constraints: own check at {len(points)} points between the grid points")
+            for key, verdict in self.bound_checks(delays, points, settings.liberty_pushout_pct).items():
+                verdicts[key] = (points[key], verdict)
 
-            # Plan the splits of every open arc from all its centres
+            # Plan the splits of every open arc from all its check points
             still_open, seeds = [], {}
             for arc in open_arcs:
-                failing = set()
-                for c in interval_centres(grids[arc][0]):
-                    for d in interval_centres(grids[arc][1]):
-                        verdict = verdicts[(*arc, c, d)]
-                        if verdict != "inside":
-                            self.log(f"  constraints: {arc[0]} {arc[1]} at clock {c * 1e12:.1f} ps, data "
-                                     f"{d * 1e12:.1f} ps: {verdict}")
-                            failing.add((c, d))
+                failing = []
+                for c, d, role in check_points(grids[arc]):
+                    verdict = verdicts[(*arc, c, d)][1]
+                    if verdict != "inside":
+                        self.log(f"  constraints: {arc[0]} {arc[1]} {role} at clock {c * 1e12:.1f} ps, data "
+                                 f"{d * 1e12:.1f} ps: {verdict}")
+                        failing.append((c, d, role))
                 if not failing or refinement == settings.max_refinements:
                     continue
-                failing_clock, failing_data = split_points(failing, built[arc])
+                failing_clock, failing_data = measured_splits(failing, grids[arc])
                 self.log(f"  constraints: {arc[0]} {arc[1]} gains {len(failing_clock)} clock and "
                          f"{len(failing_data)} data slews")
                 self.refinements[arc] = self.refinements.get(arc, 0) + 1
@@ -805,36 +797,34 @@ class Characteriser:
             if not open_arcs:
                 break
 
-        # Measure the error of every centre still outside the bound
+        # Measure the error of every check point still outside the bound
         outside = {(*arc, c, d): tables.interpolate(built[arc], c, d) for arc in arcs
-                   for c in interval_centres(grids[arc][0]) for d in interval_centres(grids[arc][1])
-                   if verdicts[(*arc, c, d)] != "inside"}
+                   for c, d, _ in check_points(grids[arc]) if verdicts[(*arc, c, d)][1] != "inside"}
         measured = {}
         if outside:
-            self.log(f"  constraints: measuring {len(outside)} centres outside the bound")
+            self.log(f"  constraints: measuring {len(outside)} points outside the bound")
             measured = self.constraint_points(
                 delays, list(outside), settings.liberty_pushout_pct,
                 {key: self.seed_from_probes(key, value, max(20e-12, 0.2 * abs(value)))
-                 for key, value in outside.items()}, "missed_centres")
+                 for key, value in outside.items()}, "missed_points")
 
         for arc in arcs:
             rows = []
-            for c in interval_centres(grids[arc][0]):
-                for d in interval_centres(grids[arc][1]):
-                    key = (*arc, c, d)
-                    table_value = tables.interpolate(built[arc], c, d)
-                    row = {"arc": f"{arc[0]} {arc[1]}", "clock_slew": c, "data_slew": d, "table": table_value,
-                           "verdict": verdicts[key], "gates": True}
-                    if key in measured:
-                        ok, allowed = within_bound(table_value, measured[key], settings)
-                        row.update(simulated=measured[key], error=abs(table_value - measured[key]),
-                                   allowed=allowed, passed=ok)
-                    else:
-                        allowed = max(settings.bound_abs, settings.bound_pct / 100 * abs(table_value)
-                                      / (1 + settings.bound_pct / 100))
-                        # Bracketed inside the bound by two runs; the error itself was not measured
-                        row.update(error=None, allowed=allowed, passed=True)
-                    rows.append(row)
+            for c, d, role in check_points(grids[arc]):
+                key = (*arc, c, d)
+                table_value = tables.interpolate(built[arc], c, d)
+                row = {"arc": f"{arc[0]} {arc[1]}", "point": role, "clock_slew": c, "data_slew": d,
+                       "table": table_value, "verdict": verdicts[key][1], "gates": True}
+                if key in measured:
+                    ok, allowed = within_bound(table_value, measured[key], settings)
+                    row.update(simulated=measured[key], error=abs(table_value - measured[key]),
+                               allowed=allowed, passed=ok)
+                else:
+                    allowed = max(settings.bound_abs, settings.bound_pct / 100 * abs(table_value)
+                                  / (1 + settings.bound_pct / 100))
+                    # Bracketed inside the bound by two runs; the error itself was not measured
+                    row.update(error=None, allowed=allowed, passed=True)
+                rows.append(row)
             worst = worst_row(rows)
             self.checks.extend(rows)
             if not worst["passed"]:

@@ -89,9 +89,12 @@ First review of the plan
        minutes on 2 cores.
      - high
      - 5 ps step, the sky130 model subset, neighbour-seeded brackets, and a
-       budget table from measured costs.
-     - ``tests/test_characterise.py::test_five_ps_step_agrees_with_one_ps_step``;
-       ``doc/benchmark.rst`` gives the measured sample cost.
+       budget table from measured costs. The step and tolerance study kept the
+       5 ps step, since every longer step moved an entry by more than 0.25 ps.
+     - ``tests/test_characterise.py::test_five_ps_step_agrees_with_one_ps_step``
+       and ``test_constraint_entry_agrees_with_one_ps_step``;
+       ``doc/step_study.rst``; ``doc/benchmark.rst`` gives the measured sample
+       cost.
    * - R10
      - The raised-threshold fault and its test traced full contours twice and
        took CI to about 93 minutes.
@@ -102,8 +105,10 @@ First review of the plan
    * - R11
      - Twelve halvings of an 11 ns bracket left 2.7 ps, past the 2 ps bound.
      - high
-     - Halve until the bracket is 0.25 ps wide; the count follows the width.
-     - ``tests/test_search.py::test_halving_count_follows_width``.
+     - Search until the bracket is 0.25 ps wide; the count follows the width.
+       The result is now a point of a fixed 0.25 ps lattice, confirmed by a pass
+       there and a fail one step below (R16).
+     - ``tests/test_search.py::test_halvings_follow_width``.
    * - R12
      - A full run came to 44 hours on 2 cores, and the corner count was 21.
      - medium
@@ -303,3 +308,54 @@ before they were built.
      - ``tests/test_search.py`` (identical results with 1, 2 and 8 slots) and
        ``tests/test_characterise.py::test_entry_is_identical_with_one_two_and_eight_workers``
        (one ``dfrtp_4`` entry simulated with 1, 2 and 8 workers).
+
+Review of the search and refinement as built
+--------------------------------------------
+
+A reviewer who had no part in the changes read the specification and the changed plan,
+worked cases through the search, the shared references, the staged brackets and the
+refinement, and checked them against the tables of a CI sample run. The searches,
+references and lattice rounding held in 3,000 random search cases and in 0.25 ps scans
+across two ``dfrtp_4`` boundaries. Three faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ``dfrtp_4`` hold of a rising D, cell clock 500 to 1500 ps by data 500
+       to 1500 ps of the kit grid: the centre passed (2.88 ps against 4.21 ps)
+       while the edge middles at clock 500 ps and at data 500 ps missed by
+       9.62 ps and 6.88 ps. The curvatures along the two axes cancel at the
+       centre; ten such cells were found over the four arcs.
+     - high
+     - The own check simulates the middle of every cell edge as well as the
+       centre.
+     - ``tests/test_characterise.py::test_check_points_hold_centres_and_edge_middles``;
+       the CI sample run (``own_checks`` rows with their ``point``).
+   * - S2
+     - The split rule chose an axis from second differences of the table. On
+       the kit's uneven three-point axes it picked the clock axis for a
+       ``dfrtp_4`` hold cell whose data-axis error was twice as large, and in a
+       replay of the refinement on a slower stand-in surface an arc did not
+       converge in six rounds.
+     - medium
+     - The axis is the measured one: a missing edge middle splits its own
+       interval, and a centre that misses with all four edge middles inside
+       splits both. The curvature estimate is no longer used.
+     - ``tests/test_characterise.py::test_failing_edge_splits_its_own_interval``
+       and ``test_centre_alone_splits_both_and_a_failing_edge_takes_over``.
+   * - S3
+     - The bracket of the data slews between the first and last was the line
+       through their results plus and minus 10 ps and 0.2 of their difference;
+       six of twelve ``dfrtp_4`` entries at 500 ps lay outside it by up to
+       52 ps and needed a doubling.
+     - low
+     - The margin is 0.4 of the difference, which held all twelve.
+     - The CI sample run (grid rounds in ``doc/benchmark.rst``).
+

@@ -74,7 +74,7 @@ lock-step search of its own. The entry at the first data slew starts from a
 wide bracket (the relaxed skew on each side). The entry at the last data slew
 follows it with a bracket of plus and minus ``10 ps + 0.3 * (difference of the
 data ramps)``. The entries between start from the line through these two
-results, plus and minus ``10 ps + 0.2 * (difference of the two results)``.
+results, plus and minus ``10 ps + 0.4 * (difference of the two results)``.
 
 Search
 ------
@@ -95,28 +95,32 @@ on both sides, it does not depend on the number of workers.
 Own check of constraint tables
 ------------------------------
 
-One off-grid point per arc kind cannot bound the worst error. The bench
-therefore checks the centre of every grid cell of every written constraint arc
-and data edge (four cells of a 3 by 3 table, nine of a 4 by 4 table, for setup
-and hold and both data edges) against the bound of 5% or 2 ps, whichever is
-larger. Each centre needs two runs: one at the interpolated value plus the bound
-and one at the value minus the bound. A pass at the first and a fail at the
-second put the boundary within the bound. The bound is taken from the
-interpolated value as the larger of 2 ps and 5%/1.05 of it, which is never
-wider than the bound taken from the simulated value. Both runs are rounded
-toward the value onto the search lattice, which only tightens the check and
-lets a later search of the same point start from them. Where a centre misses,
-the arc's grid gains points: a row or column of cells that misses in two or
-more places is split along that axis only, and a cell that misses alone is
-split along both. An interval is split at its geometric mean where its ends
-differ by a factor of four or more, since the slew dependence bends most at the
-small end, and at its middle otherwise. The splits of an arc are planned from
-all its centres at once. A new entry that lies on a checked centre starts from
-the two runs of that check; the others start from the interpolated value, plus
-and minus the larger of 5 ps and 5%. The check repeats, at most six times, and
-the report gives the number of rounds each arc needed. Each arc keeps its own grid. An arc
-that still misses is searched at the missed centres to measure its error, left
-out of the written library, and stands on the pending list with that error.
+One off-grid point per arc kind cannot bound the worst error, and neither can
+the cell centres alone. Along the clock slew the tables bend one way and along
+the data slew the other, so the two interpolation errors can cancel at a centre
+while the middle of a cell edge, where only one of them acts, misses. The bench
+therefore checks the centre and the middle of every edge of every grid cell of
+every written constraint arc and data edge (16 points of a 3 by 3 table) against
+the bound of 5% or 2 ps, whichever is larger. Each point needs two runs: one at
+the interpolated value plus the bound and one at the value minus the bound. A
+pass at the first and a fail at the second put the boundary within the bound.
+The bound is taken from the interpolated value as the larger of 2 ps and
+5%/1.05 of it, which is never wider than the bound taken from the simulated
+value. Both runs are rounded toward the value onto the search lattice, which
+only tightens the check and lets a later search of the same point start from
+them. A point keeps its verdict while its interpolated value is unchanged.
+
+Where a point misses, the arc's grid gains points. An edge middle that misses
+splits the interval it lies in, and a centre that misses while its four edge
+middles pass splits both of its intervals. An interval is split at its geometric
+mean where its ends differ by a factor of four or more, since the slew
+dependence bends most at the small end, and at its middle otherwise. A new entry
+that lies on a checked point starts from the two runs of that check; the others
+start from the interpolated value, plus and minus the larger of 5 ps and 5%. The
+check repeats, at most six times, and the report gives the number of rounds each
+arc needed. Each arc keeps its own grid. An arc that still misses is searched at
+the missed points to measure its error, left out of the written library, and
+stands on the pending list with that error.
 
 Clock-to-Q tables
 -----------------

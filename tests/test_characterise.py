@@ -191,49 +191,37 @@ def test_constraint_entry_agrees_with_one_ps_step(tmp_path):
     assert abs(coarse - fine) <= 0.25e-12 + 1e-18
 
 
-def curved_table(along_clock, along_data):
-    """4 by 4 table of a quadratic in clock slew and data slew."""
-    index = np.array([10.0, 100.0, 500.0, 1500.0])
-    values = [[along_clock * c * c / 1e3 + along_data * d * d / 1e3 for d in index] for c in index]
-    return tables.Table(index, index, values)
+def test_check_points_hold_centres_and_edge_middles():
+    grid = ([10.0, 20.0, 40.0], [1.0, 3.0])
+    points = characterise.check_points(grid)
+    roles = {}
+    for c, d, role in points:
+        roles.setdefault(role, set()).add((c, d))
+    print(f"{len(points)} check points on a 3 by 2 grid")
+    assert roles["centre"] == {(15.0, 2.0), (30.0, 2.0)}
+    assert roles["clock edge"] == {(15.0, 1.0), (15.0, 3.0), (30.0, 1.0), (30.0, 3.0)}
+    assert roles["data edge"] == {(10.0, 2.0), (20.0, 2.0), (40.0, 2.0)}
+    assert len(points) == 9
 
 
-@pytest.mark.parametrize("along_clock, along_data, expected", [
-    (1.0, 0.0, ({300.0}, set())),
-    (0.0, 1.0, (set(), {300.0})),
-    (1.0, 1.0, ({300.0}, {300.0})),
-])
-def test_lone_cell_splits_along_its_curved_axis(along_clock, along_data, expected):
-    table = curved_table(along_clock, along_data)
-    found = characterise.split_points({(300.0, 300.0)}, table)
-    print(f"curvature {along_clock} along clock, {along_data} along data: splits {found}")
-    assert found == expected
+def test_failing_edge_splits_its_own_interval():
+    grid = ([10.0, 20.0, 40.0], [1.0, 3.0, 5.0])
+    assert characterise.measured_splits([(15.0, 3.0, "clock edge")], grid) == ({15.0}, set())
+    assert characterise.measured_splits([(20.0, 4.0, "data edge")], grid) == (set(), {4.0})
+    both = [(15.0, 3.0, "clock edge"), (20.0, 4.0, "data edge")]
+    assert characterise.measured_splits(both, grid) == ({15.0}, {4.0})
+    assert characterise.measured_splits(both[::-1], grid) == ({15.0}, {4.0})
 
 
-def test_curvature_ratio_just_past_the_limit():
-    # Equal spacing, so the estimated errors are in the ratio of the curvatures
-    index = np.array([0.0, 1.0, 2.0, 3.0])
-    ratio = characterise.CURVATURE_RATIO
-    for scale, expected in ((ratio * 1.001, ({1.5}, set())), (ratio * 0.999, ({1.5}, {1.5}))):
-        values = [[scale * c * c + d * d for d in index] for c in index]
-        table = tables.Table(index, index, values)
-        found = characterise.split_points({(1.5, 1.5)}, table)
-        print(f"clock curvature {scale:.4f} times the data curvature: splits {found}")
-        assert found == expected
-        flipped = tables.Table(index, index, np.array(values).T)
-        assert characterise.split_points({(1.5, 1.5)}, flipped) == expected[::-1]
-
-
-def test_block_of_failing_cells_splits_by_curvature():
-    table = curved_table(0.0, 1.0)
-    block = {(300.0, 55.0), (300.0, 300.0), (1000.0, 55.0), (1000.0, 300.0)}
-    assert characterise.split_points(block, table) == (set(), {55.0, 300.0})
-    assert characterise.split_points(block) == ({300.0, 1000.0}, {55.0, 300.0})
-
-
-def test_two_point_axis_splits_both():
-    table = tables.Table([10.0, 500.0], [10.0, 100.0, 500.0], [[1.0, 2.0, 9.0], [1.0, 2.0, 9.0]])
-    assert characterise.split_points({(255.0, 300.0)}, table) == ({255.0}, {300.0})
+def test_centre_alone_splits_both_and_a_failing_edge_takes_over():
+    grid = ([10.0, 20.0, 40.0], [1.0, 3.0, 5.0])
+    centre = (30.0, 4.0, "centre")
+    assert characterise.measured_splits([centre], grid) == ({30.0}, {4.0})
+    # An edge middle of the same cell that misses decides the axis
+    assert characterise.measured_splits([centre, (30.0, 5.0, "clock edge")], grid) == ({30.0}, set())
+    assert characterise.measured_splits([(40.0, 4.0, "data edge"), centre], grid) == (set(), {4.0})
+    # An edge middle of a neighbouring cell does not
+    assert characterise.measured_splits([centre, (15.0, 5.0, "clock edge")], grid) == ({15.0, 30.0}, {4.0})
 
 
 def test_saving_only_read_vectors_leaves_results_unchanged(tmp_path):

@@ -7,6 +7,7 @@ from typing import Callable
 import pytest
 
 from attempcontours.search import (
+    FLOOR_SHARE,
     Bracket,
     Outcome,
     SearchError,
@@ -14,6 +15,7 @@ from attempcontours.search import (
     lockstep,
     settle_references,
 )
+from attempcontours.search import _Search
 
 PS = 1e-12
 NS = 1e-9
@@ -210,6 +212,22 @@ def test_passes_at_or_below_the_reference(shape):
     assert lowest <= REFERENCE
     check_converged(result, curve)
     assert result.evaluations - 2 <= halvings(steps(0.0, 2 * NS)) + SPARE
+
+
+@pytest.mark.parametrize("share, interpolates", [(1.01, True), (0.99, False)], ids=["above", "below"])
+def test_floor_just_past_the_limit(share, interpolates):
+    # A pass pushed out by just over or just under the floor, and a late fail
+    floor = FLOOR_SHARE * MARGIN
+    known = [(0.0, Outcome(False, LATE)), (40 * PS, Outcome(True, REFERENCE + share * floor))]
+    search = _Search(interpolating("edge", 0.0, 40 * PS), RESOLUTION, 4, known)
+    search.advance()
+    guess = search.guess()
+    print(f"passes at {share:.2f} of the floor: guess {guess}")
+    assert (guess is not None) == interpolates
+    if interpolates:
+        assert search.requests(1) == [math.ceil(guess - 1e-9)]
+    else:
+        assert search.requests(1) == [80]
 
 
 def test_four_doublings_on_the_pass_side():
