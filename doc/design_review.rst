@@ -163,7 +163,8 @@ These cases came from reading the plan and the specification.
      - high
      - The own check searches the centre of every grid cell of every written
        constraint arc and data edge, gates on the worst, and adds grid points
-       where a centre misses.
+       where a centre misses. It now checks the middle of every cell edge as
+       well (S1 below).
      - The CI sample run (``own_checks`` in each run's report);
        ``tests/test_characterise.py::test_worst_row_in_both_orders_and_just_past_the_bound``.
    * - 5
