@@ -183,7 +183,7 @@ def circuit(kit, corner, cell, netlist, workdir, inputs, outputs, options, title
                     if port in ports]
     source_lines = [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
     load_lines = [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in outputs]
-    # Keep only the vectors a measurement reads, which saves a fifth of each transient
+    # Keep only the vectors a measurement reads, which shortens every transient
     saved = [f"v({node(pin)})" for pin in [*inputs, *outputs]] + [f"i(v{node(pin)})" for pin in inputs]
     return fill(
         "cell.sp",

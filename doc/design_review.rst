@@ -277,8 +277,8 @@ Review of the revised changes
 Review of the cost changes
 --------------------------
 
-The search by interpolation, several skews a round and the lattice result were reviewed
-before they were built.
+These two findings on the search by interpolation, several skews a round and the lattice
+result came from the review of the changed plan that preceded the cost work.
 
 .. list-table::
    :header-rows: 1

@@ -137,8 +137,10 @@ starts. An output that has not settled within 2% of
 its rail before the next edge doubles the settling part and runs again, at
 most twice, and is an error after that. The centre of every grid cell is
 simulated as well, and where the interpolated table misses it by more than 5%
-or 2 ps the index gains points by the same rule as the constraint grids, at most
-four times. This only places grid points: delay and slew are judged by ``signoff``.
+or 2 ps the index gains points, at most six times. A row or column of cells that
+misses in two or more places is split along that axis only, and a cell that
+misses alone is split along both. This only places grid points: delay and slew
+are judged by ``signoff``.
 
 Pin capacitance
 ---------------

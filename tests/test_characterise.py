@@ -20,6 +20,19 @@ def sky130():
     return kit, corner, thresholds
 
 
+def dfrtp_4(folder, settings, title, jobs=1, keep_line=lambda line: True):
+    """Workers and bench of the kit's dfrtp_4 netlist at tt_025C_1v80; `keep_line` filters the deck."""
+    kit, corner, thresholds = sky130()
+    cell = "sky130_fd_sc_hd__dfrtp_4"
+    spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
+    folder.mkdir(exist_ok=True)
+    circuit = decks.circuit(kit, corner, cell, kit.netlist, folder, spec.inputs, list(spec.outputs),
+                            settings.options, title)
+    circuit = "\n".join(line for line in circuit.splitlines() if keep_line(line))
+    workers = Workers(folder, jobs, circuit, kit.spiceinit(), settings)
+    return workers, CellBench(spec, corner.vdd, thresholds, settings, 10e-12)
+
+
 def test_capacitance_equals_the_known_capacitor(tmp_path):
     # Charge over swing of an ideal capacitor is its capacitance; a factor of 2 or a sign slip shows
     print("measuring a cell of three known capacitors")
@@ -38,16 +51,8 @@ def test_capacitance_equals_the_known_capacitor(tmp_path):
 
 
 def clock_to_q_at_step(tmp_path, step):
-    kit, corner, thresholds = sky130()
-    cell = "sky130_fd_sc_hd__dfrtp_4"
-    spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
     settings = Settings(options=decks.SimOptions(step=step))
-    folder = tmp_path / f"step{step:g}"
-    folder.mkdir()
-    circuit = decks.circuit(kit, corner, cell, kit.netlist, folder, spec.inputs, list(spec.outputs),
-                            settings.options, "step test")
-    workers = Workers(folder, 1, circuit, kit.spiceinit(), settings)
-    bench = CellBench(spec, corner.vdd, thresholds, settings, 10e-12)
+    workers, bench = dfrtp_4(tmp_path / f"step{step:g}", settings, "step test")
     evaluation, timing = bench.clock_to_q("step", 122.474e-12, 16.6e-15)
     raws = workers.run([evaluation])
     return bench.measure_clock_to_q(raws["step"], timing)
@@ -112,14 +117,7 @@ def test_wider_edge_spacing_leaves_clock_to_q_unchanged(tmp_path):
     # Doubling the settling part moves the data change and the edges; a delay that depended on
     # them would show a pushed-out table
     print("clock-to-Q of dfrtp_4 with normal and doubled edge spacing")
-    kit, corner, thresholds = sky130()
-    cell = "sky130_fd_sc_hd__dfrtp_4"
-    spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
-    settings = Settings()
-    circuit = decks.circuit(kit, corner, cell, kit.netlist, tmp_path, spec.inputs, list(spec.outputs),
-                            settings.options, "spacing test")
-    workers = Workers(tmp_path, 1, circuit, kit.spiceinit(), settings)
-    bench = CellBench(spec, corner.vdd, thresholds, settings, 10e-12)
+    workers, bench = dfrtp_4(tmp_path, Settings(), "spacing test")
     normal, normal_timing = bench.clock_to_q("normal", 1.5e-9, 0.5e-15)
     wide, wide_timing = bench.clock_to_q("wide", 1.5e-9, 0.5e-15, stretch=2)
     raws = workers.run([normal, wide])
@@ -151,15 +149,8 @@ def test_worst_row_skips_rows_bracketed_inside():
 
 def constraint_entry(folder, jobs, step, key, seeds=None):
     """Least passing skew of one dfrtp_4 constraint entry at a fixed clock-to-Q estimate."""
-    kit, corner, thresholds = sky130()
-    cell = "sky130_fd_sc_hd__dfrtp_4"
-    spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
     settings = Settings(options=decks.SimOptions(step=step))
-    folder.mkdir()
-    circuit = decks.circuit(kit, corner, cell, kit.netlist, folder, spec.inputs, list(spec.outputs),
-                            settings.options, "constraint entry test")
-    workers = Workers(folder, jobs, circuit, kit.spiceinit(), settings)
-    bench = CellBench(spec, corner.vdd, thresholds, settings, 10e-12)
+    workers, bench = dfrtp_4(folder, settings, "constraint entry test", jobs)
     estimate = tables.Table([10e-12, 1.5e-9], [1e-15, 100e-15], [[330e-12, 330e-12], [330e-12, 330e-12]])
     delays = {("Q", "cell_rise"): estimate, ("Q", "cell_fall"): estimate}
     characteriser = Characteriser(bench, workers, ([10e-12, 1.5e-9], [1.7e-15, 100e-15]),
@@ -227,21 +218,11 @@ def test_centre_alone_splits_both_and_a_failing_edge_takes_over():
 def test_saving_only_read_vectors_leaves_results_unchanged(tmp_path):
     # The save list changes what ngspice keeps, not the analysis, so every vector read is equal
     print("one dfrtp_4 setup evaluation with and without the save list")
-    kit, corner, thresholds = sky130()
-    cell = "sky130_fd_sc_hd__dfrtp_4"
-    spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
-    settings = Settings()
-    bench = CellBench(spec, corner.vdd, thresholds, settings, 10e-12)
     found = {}
-    for name in ("saved", "everything"):
-        folder = tmp_path / name
-        folder.mkdir()
-        circuit = decks.circuit(kit, corner, cell, kit.netlist, folder, spec.inputs, list(spec.outputs),
-                                settings.options, "save list test")
-        if name == "everything":
-            circuit = "\n".join(line for line in circuit.splitlines() if not line.startswith(".save"))
-        assert (".save" in circuit) == (name == "saved")
-        workers = Workers(folder, 1, circuit, kit.spiceinit(), settings)
+    filters = {"saved": lambda line: True, "everything": lambda line: not line.startswith(".save")}
+    for name, keep_line in filters.items():
+        workers, bench = dfrtp_4(tmp_path / name, Settings(), "save list test", keep_line=keep_line)
+        assert (".save" in workers.circuit) == (name == "saved")
         evaluation, _ = bench.constraint("entry", "setup", "rise", 500e-12, 10e-12, 1.7e-15, 40e-12, None,
                                          330e-12)
         found[name] = workers.run([evaluation])["entry"]

@@ -51,7 +51,7 @@ so `taskset -c 0,1` gives two). Each worker has its own run folder under `build/
 ngspice process runs on one thread.
 
 Two scripts measure the bench itself. `python3 scripts/step_study.py` characterises the sample on
-the kits' grids at several maximum steps and `trtol` values and writes `doc/step_study.rst`;
+the kits' grids at several maximum steps and `trtol` values and writes `doc/step_study.rst`.
 `python3 scripts/benchmark_report.py --run TEXT` writes `doc/benchmark.rst` from the reports of the
 last run.
 
