@@ -315,7 +315,8 @@ Review of the search and refinement as built
 
 A reviewer who had no part in the changes read the specification and the changed plan,
 worked cases through the search, the shared references, the staged brackets and the
-refinement, and checked them against the tables of a CI sample run. The searches,
+refinement, and checked them against the tables of the CI sample run of commit 09a4b3a
+(``python3 -m attempcontours characterise benches/ci_sample.toml --jobs 8``). The searches,
 references and lattice rounding held in 3,000 random search cases and in 0.25 ps scans
 across two ``dfrtp_4`` boundaries. Three faults were shown.
 
