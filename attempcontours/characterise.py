@@ -151,12 +151,14 @@ class Workers:
 class CellBench:
     """Builds the evaluations of one cell at one corner and measures their raw files."""
 
-    def __init__(self, spec, vdd, thresholds, settings, data_slew):
+    def __init__(self, spec, vdd, thresholds, settings, data_slew, relaxed_slew=None):
         self.spec = spec
         self.vdd = vdd
         self.thresholds = thresholds
         self.settings = settings
+        # Slew of the sharp conditioning edges, and of a data edge that is relaxed away from the clock
         self.data_slew = data_slew
+        self.relaxed_slew = data_slew if relaxed_slew is None else relaxed_slew
         self.vectors = ["v(" + decks.node(pin) + ")" for pin in [*spec.inputs, *spec.outputs]]
 
     def level(self, logic):
@@ -237,30 +239,43 @@ class CellBench:
         """Level that the test edge captures: setup of a rising D and hold of a falling D capture 1."""
         return (kind == "setup") == (edge == "rise")
 
+    def setup_slew(self, kind, data_slew):
+        """Slew of the edge that arrives: the data slew under test for a setup, and for a hold
+        the relaxed edge that the clock-to-Q references are run with."""
+        return data_slew if kind == "setup" else self.relaxed_slew
+
     def constraint(self, name, kind, edge, clock_slew, data_slew, load, setup, hold, estimate):
         """One evaluation of a setup or hold skew; None when no data pulse exists (a fail).
 
-        The conditioning pulse has sharp edges, and only the test edge has the clock slew under
-        test, which keeps slow-slew transients short. The clock is low for a fixed time before
-        the test edge whatever the skew, because a low phase that shrinks with the setup skew
-        moves clock-to-Q by up to 3% and with it the reference."""
+        The conditioning pulse has sharp edges, and only the test edges have the slews under test:
+        the clock edge, and the data edge whose skew is searched. The data edge of a hold test that
+        arrives at the relaxed setup skew has the slew of the references' edge. The clock is low for a fixed time before the test edge whatever the skew,
+        because a low phase that shrinks with the setup skew moves clock-to-Q by up to 3% and with
+        it the reference. The arriving ramp starts `margin` after the conditioning edge, and the run
+        ends when Q has had time to settle after the test edge and after a leaving data ramp."""
         captured = self.captured_high(kind, edge)
         sharp = self.data_slew
         sharp_ramp = self.ramp(sharp)
         clock_ramp = self.ramp(clock_slew)
-        data_ramp = self.ramp(data_slew)
+        setup_slew = self.setup_slew(kind, data_slew)
+        # The arriving edge makes the captured level, and the leaving edge the other one
+        arriving = decks.ramp_before(setup_slew, captured, self.thresholds)
+        leaving = self.thresholds.ramp_time(data_slew, not captured) - decks.ramp_before(
+            data_slew, not captured, self.thresholds)
         settle = max(1e-9, 3 * estimate)
         margin = 2 * estimate + 0.3e-9
         lead = max(setup, 0.0) if setup is not None else 0.0
         first = 0.1e-9 + sharp_ramp
         low = (sharp_ramp + clock_ramp) / 2 + settle
-        high = max(sharp_ramp + settle, margin + lead + data_ramp - low)
+        high = max(sharp_ramp + settle, margin + lead + arriving - low)
         second = first + high + low
-        stop = second + 2 * estimate + 0.3e-9
-        if hold is not None and hold > 0:
-            stop = max(stop, second + hold + data_ramp + estimate + 0.3e-9)
+        stop = second + 1.5 * estimate + 0.2e-9
+        if hold is not None:
+            # A negative hold starts the leaving ramp before the clock, and it may end after it
+            stop = max(stop, second + hold + leaving + estimate + 0.3e-9)
         horizon = 2 * stop
-        pulse = decks.data_pulse(captured, second, setup, hold, data_slew, self.vdd, self.thresholds, horizon)
+        pulse = decks.data_pulse(captured, second, setup, hold, data_slew, self.vdd, self.thresholds, horizon,
+                                 setup_slew=setup_slew)
         if pulse is None:
             return None, None
         clock_edges = [decks.Edge(first, True, sharp), decks.Edge(first + high, False, sharp),
@@ -288,7 +303,9 @@ class CellBench:
 
 
 def relaxed_skew(estimate, clock_ramp, data_ramp):
-    """Four reference clock-to-Q delays plus both ramps."""
+    """Four reference clock-to-Q delays plus both ramps. In a hold test `data_ramp` is the ramp
+    of the leaving edge, which may start well before the clock, and the pulse still reaches its
+    rail four delays before that ramp starts."""
     return 4 * estimate + clock_ramp + data_ramp
 
 
@@ -537,7 +554,7 @@ class Characteriser:
         return (self.bench.captured_high(kind, edge), clock_slew)
 
     def reference_data_slew(self):
-        return float(self.constraint_grid[1][0])
+        return float(self.bench.relaxed_slew)
 
     def settle(self, delays, keys):
         """Accepted clock-to-Q references for the given entries, measured where missing.
@@ -962,7 +979,8 @@ def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw
         if grids["constraint_variables"][0] == "constrained_pin_transition":
             grids["constraint"] = grids["constraint"][::-1]
         thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
-        bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]))
+        bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]),
+                          float(grids["constraint"][1][0]))
         circuit = decks.circuit(kit, corner, spec.name, netlists[spec.name], folder, spec.inputs,
                                 list(spec.outputs), settings.options,
                                 f"AtTempContours {spec.name} at {corner.name}")
@@ -1057,7 +1075,10 @@ def scan(kit, corner, cell, kind, edge, clock_slew, data_slew, skews, out, jobs,
                             settings.options, f"AtTempContours scan of {cell} at {corner.name}")
     grids = kits.read_kit_grids(corner.liberty, cell)
     load = float(grids["delay"][1][0])
-    bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]))
+    if grids["constraint_variables"][0] == "constrained_pin_transition":
+        grids["constraint"] = grids["constraint"][::-1]
+    bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]),
+                      float(grids["constraint"][1][0]))
     relaxed = relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
     evaluations, order = [], []
     for number, skew in enumerate(skews):

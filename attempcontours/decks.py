@@ -75,12 +75,16 @@ class Edge:
     slew: float
 
 
+def ramp_before(slew, rising, thresholds):
+    """Part of a full-swing straight ramp that lies before its input threshold crossing."""
+    fraction = thresholds.input_rise if rising else 1 - thresholds.input_fall
+    return fraction * thresholds.ramp_time(slew, rising)
+
+
 def ramp_span(edge, thresholds):
     """Start and end of the full-swing straight ramp of an edge."""
-    duration = thresholds.ramp_time(edge.slew, edge.rising)
-    fraction = thresholds.input_rise if edge.rising else 1 - thresholds.input_fall
-    start = edge.time - fraction * duration
-    return start, start + duration
+    start = edge.time - ramp_before(edge.slew, edge.rising, thresholds)
+    return start, start + thresholds.ramp_time(edge.slew, edge.rising)
 
 
 def waveform(initial_high, edges, vdd, thresholds, horizon=1.0):
@@ -136,18 +140,19 @@ def waveform(initial_high, edges, vdd, thresholds, horizon=1.0):
     return points
 
 
-def data_pulse(test_high, clock_time, setup, hold, slew, vdd, thresholds, horizon=1.0):
+def data_pulse(test_high, clock_time, setup, hold, slew, vdd, thresholds, horizon=1.0, setup_slew=None):
     """Data that takes the tested level `setup` before the clock and leaves it `hold` after.
 
     None for setup or hold means that side is relaxed away (the data sits at the tested level
-    from the start, or never leaves it). Returns None when setup plus hold is zero or less, since
-    no pulse exists there and the evaluation counts as a fail without simulation."""
+    from the start, or never leaves it). The edge that arrives has `setup_slew` where given, else
+    `slew`, and the edge that leaves has `slew`. Returns None when setup plus hold is zero or less,
+    since no pulse exists there and the evaluation counts as a fail without simulation."""
     if setup is not None and hold is not None and setup + hold <= 0:
         return None
     edges = []
     initial_high = test_high if setup is None else not test_high
     if setup is not None:
-        edges.append(Edge(clock_time - setup, test_high, slew))
+        edges.append(Edge(clock_time - setup, test_high, slew if setup_slew is None else setup_slew))
     if hold is not None:
         edges.append(Edge(clock_time + hold, not test_high, slew))
     return waveform(initial_high, edges, vdd, thresholds, horizon)

@@ -228,3 +228,73 @@ def test_saving_only_read_vectors_leaves_results_unchanged(tmp_path):
         found[name] = workers.run([evaluation])["entry"]
     for vector in found["saved"].names:
         assert np.array_equal(found["saved"][vector], found["everything"][vector]), f"{vector} differs"
+
+
+def pwl_of(evaluation, pin):
+    """(time, volts) points that an evaluation sets on a pin's source."""
+    prefix = f"alter @v{pin.lower()}[pwl] = ["
+    line = next(line for line in evaluation.setup if line.startswith(prefix))
+    numbers = [float(word) for word in line[len(prefix):].strip(" ]").split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def edge_ramps(points):
+    """(start, end) of each ramp of a PWL wave, first to last."""
+    return [(t0, t1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+def test_hold_arrives_with_the_reference_slew_and_leaves_with_the_tested_slew():
+    kit, corner, thresholds = sky130()
+    spec = CellSpec.from_kit("sky130_fd_sc_hd__dfrtp_4", kit.cell_roles("sky130_fd_sc_hd__dfrtp_4"))
+    bench = CellBench(spec, corner.vdd, thresholds, Settings(), 20e-12, relaxed_slew=10e-12)
+    estimate, clock_slew, data_slew = 330e-12, 500e-12, 1.5e-9
+    relaxed = characterise.relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
+    evaluation, timing = bench.constraint("hold", "hold", "fall", clock_slew, data_slew, 1.7e-15, relaxed,
+                                          -200e-12, estimate)
+    (arrive_start, arrive_end), (leave_start, leave_end) = edge_ramps(pwl_of(evaluation, "D"))
+    ramp = thresholds.ramp_time
+    assert arrive_end - arrive_start == pytest.approx(ramp(10e-12, True), abs=1e-17)
+    assert leave_end - leave_start == pytest.approx(ramp(data_slew, False), abs=1e-17)
+    # The run lasts until Q has settled after the leaving ramp
+    assert evaluation.stop_time >= leave_end + estimate + 0.3e-9 - 1e-15
+    # At a hold of minus half the clock ramp the leaving ramp starts with the clock ramp, and the
+    # pulse still reaches its rail four delays before that
+    at_clock, _ = bench.constraint("hold", "hold", "fall", clock_slew, data_slew, 1.7e-15, relaxed,
+                                   -bench.ramp(clock_slew) / 2, estimate)
+    (_, end), (start, _) = edge_ramps(pwl_of(at_clock, "D"))
+    assert start - end >= 4 * estimate - 1e-15
+
+
+def test_arriving_ramp_starts_a_margin_after_the_conditioning_edge():
+    # With a slow data ramp and a long setup the margin sets the high phase; the ramp may not start
+    # earlier, and a run that wasted time would start it later
+    kit, corner, thresholds = sky130()
+    spec = CellSpec.from_kit("sky130_fd_sc_hd__dfrtp_4", kit.cell_roles("sky130_fd_sc_hd__dfrtp_4"))
+    bench = CellBench(spec, corner.vdd, thresholds, Settings(), 10e-12)
+    estimate = 330e-12
+    evaluation, timing = bench.constraint("margin", "setup", "rise", 10e-12, 1.5e-9, 1.7e-15, 2e-9, None,
+                                          estimate)
+    (data_start, _), = edge_ramps(pwl_of(evaluation, "D"))
+    conditioning = 0.1e-9 + bench.ramp(10e-12)
+    assert data_start - conditioning == pytest.approx(2 * estimate + 0.3e-9, abs=1e-16)
+
+
+def test_relaxed_hold_gives_the_reference_clock_to_q(tmp_path):
+    # A hold relaxed on both sides differs from the reference run by its arrival time and a far
+    # leaving edge, which must not move clock-to-Q
+    print("dfrtp_4 reference run and a hold run relaxed on both sides")
+    workers, bench = dfrtp_4(tmp_path, Settings(), "relaxed hold test")
+    estimate, clock_slew = 330e-12, 500e-12
+    ramp = bench.ramp
+    reference_relaxed = characterise.relaxed_skew(estimate, ramp(clock_slew), ramp(bench.relaxed_slew))
+    hold_relaxed = characterise.relaxed_skew(estimate, ramp(clock_slew), ramp(1.5e-9))
+    reference, reference_timing = bench.constraint("reference", "setup", "fall", clock_slew, bench.relaxed_slew,
+                                                   1.7e-15, reference_relaxed, None, estimate)
+    hold, hold_timing = bench.constraint("hold", "hold", "rise", clock_slew, 1.5e-9, 1.7e-15, hold_relaxed,
+                                         hold_relaxed, estimate)
+    raws = workers.run([reference, hold])
+    first = bench.judge(raws["reference"], reference_timing, None, None)
+    second = bench.judge(raws["hold"], hold_timing, None, None)
+    print(f"clock-to-Q {first.clock_to_q * 1e12:.4f} ps and {second.clock_to_q * 1e12:.4f} ps")
+    assert first.passed and second.passed
+    assert abs(first.clock_to_q - second.clock_to_q) < 0.02e-12

@@ -70,3 +70,22 @@ def test_subckt_ports_and_missing_netlist(tmp_path):
 def test_template_needs_every_value():
     with pytest.raises(decks.DeckError, match="needs a value"):
         decks.fill("cell.sp", title="x")
+
+
+def test_arriving_edge_takes_its_own_slew():
+    # The arriving edge has the setup slew and the leaving edge the data slew; swapped slews show
+    points = decks.data_pulse(True, 5e-9, 1e-9, 2e-9, 0.5e-9, VDD, THRESHOLDS, 20e-9, setup_slew=0.1e-9)
+    time = np.linspace(0, 20e-9, 400001)
+    wave = sample(points, time)
+    assert measure.first_crossing(time, wave, 0.9, True) == pytest.approx(4e-9, abs=1e-15)
+    assert measure.first_crossing(time, wave, 0.9, False) == pytest.approx(7e-9, abs=1e-15)
+    assert measure.transition(time, wave, VDD, THRESHOLDS, True) == pytest.approx(0.1e-9, abs=1e-15)
+    assert measure.transition(time, wave, VDD, THRESHOLDS, False, 5e-9) == pytest.approx(0.5e-9, abs=1e-15)
+
+
+def test_ramp_before_the_crossing_follows_the_threshold():
+    # A 30% rising threshold puts 30% of the ramp before the crossing, and a 30% falling one 70%
+    thresholds = measure.Thresholds(0.3, 0.3, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    ramp = thresholds.ramp_time(0.6e-9, True)
+    assert decks.ramp_before(0.6e-9, True, thresholds) == pytest.approx(0.3 * ramp)
+    assert decks.ramp_before(0.6e-9, False, thresholds) == pytest.approx(0.7 * ramp)
