@@ -303,13 +303,10 @@ class CellBench:
 
 
 def relaxed_skew(estimate, clock_ramp, data_ramp):
-    """Four reference clock-to-Q delays plus half of each ramp.
-
-    With thresholds at mid-swing a relaxed setup's data ramp then ends four delays before the
-    clock ramp starts. In a hold test `data_ramp` is the ramp of the leaving edge, and the pulse,
-    whose arriving edge is sharp, reaches its rail four delays before the leaving ramp starts
-    at every hold from minus half of the clock ramp less the sharp ramp up."""
-    return 4 * estimate + (clock_ramp + data_ramp) / 2
+    """Four reference clock-to-Q delays plus both ramps. In a hold test `data_ramp` is the ramp
+    of the leaving edge, which may start well before the clock, and the pulse still reaches its
+    rail four delays before that ramp starts."""
+    return 4 * estimate + clock_ramp + data_ramp
 
 
 def split_points(failing):

@@ -55,15 +55,13 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--report", default="doc/stimulus_study.rst")
     parser.add_argument("--compare-only", action="store_true", help="read earlier runs, run nothing")
-    parser.add_argument("--rerun", action="store_true", help="run a commit again when its run is there")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     step, trtol = step_study.SETTINGS[0]
     names = {"baseline": arguments.baseline, "study": arguments.study}
     for role, commit in names.items():
         folder = out / role
-        done = (folder / "commit").is_file() and (folder / "commit").read_text().strip() == commit
-        if not arguments.compare_only and (arguments.rerun or not done):
+        if not arguments.compare_only:
             run_commit(commit, folder, arguments.bench, arguments.jobs, step, trtol)
             (folder / "commit").write_text(commit + "\n")
         record = folder / "commit"

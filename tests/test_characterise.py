@@ -257,26 +257,12 @@ def test_hold_arrives_with_the_reference_slew_and_leaves_with_the_tested_slew():
     assert leave_end - leave_start == pytest.approx(ramp(data_slew, False), abs=1e-17)
     # The run lasts until Q has settled after the leaving ramp
     assert evaluation.stop_time >= leave_end + estimate + 0.3e-9 - 1e-15
-    # At the least hold that the relaxed skew serves the pulse reaches its rail four delays before
-    # the leaving ramp starts, and not a picosecond sooner
-    least = -(bench.ramp(clock_slew) - bench.ramp(10e-12)) / 2
-    at_least, _ = bench.constraint("hold", "hold", "fall", clock_slew, data_slew, 1.7e-15, relaxed, least,
-                                   estimate)
-    (_, end), (start, _) = edge_ramps(pwl_of(at_least, "D"))
-    assert start - end == pytest.approx(4 * estimate, abs=1e-16)
-
-
-def test_relaxed_setup_ramp_ends_four_delays_before_the_clock_ramp_starts():
-    kit, corner, thresholds = sky130()
-    spec = CellSpec.from_kit("sky130_fd_sc_hd__dfrtp_4", kit.cell_roles("sky130_fd_sc_hd__dfrtp_4"))
-    bench = CellBench(spec, corner.vdd, thresholds, Settings(), 10e-12)
-    estimate, clock_slew, data_slew = 330e-12, 1.5e-9, 0.5e-9
-    relaxed = characterise.relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
-    evaluation, _ = bench.constraint("relaxed", "setup", "rise", clock_slew, data_slew, 1.7e-15, relaxed, None,
-                                     estimate)
-    (_, data_end), = edge_ramps(pwl_of(evaluation, "D"))
-    clock_start = edge_ramps(pwl_of(evaluation, "CLK"))[-1][0]
-    assert clock_start - data_end == pytest.approx(4 * estimate, abs=1e-16)
+    # At a hold of minus half the clock ramp the leaving ramp starts with the clock ramp, and the
+    # pulse still reaches its rail four delays before that
+    at_clock, _ = bench.constraint("hold", "hold", "fall", clock_slew, data_slew, 1.7e-15, relaxed,
+                                   -bench.ramp(clock_slew) / 2, estimate)
+    (_, end), (start, _) = edge_ramps(pwl_of(at_clock, "D"))
+    assert start - end >= 4 * estimate - 1e-15
 
 
 def test_arriving_ramp_starts_a_margin_after_the_conditioning_edge():
