@@ -361,3 +361,31 @@ across two ``dfrtp_4`` boundaries. Three faults were shown.
      - The margin is 0.4 of the difference, which held all twelve.
      - The CI sample run (grid rounds in ``doc/benchmark.rst``).
 
+
+Review of the stimulus change
+-----------------------------
+
+The constraint stimulus was shortened for issue 6 (``plan_changes.rst``, constraint stimulus),
+and its moves were measured by ``stimulus_study.rst``. Writing the test of the hold stop showed
+C1 in the stimulus that was already in use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ``dfrtp_4`` hold of a falling D at 500 ps clock slew and 1.5 ns data
+       slew, hold skew -200 ps: the leaving ramp ends 1.05 ns after the clock,
+       but the run stopped 0.96 ns after it, because only a positive hold
+       lengthened the run. A Q that moved back after the data settled was not
+       seen.
+     - medium
+     - Every hold run lasts one clock-to-Q estimate plus 0.3 ns past the end
+       of its leaving ramp.
+     - ``tests/test_characterise.py::test_hold_arrives_with_the_reference_slew_and_leaves_with_the_tested_slew``;
+       the stimulus study, whose entries moved by 0.25 ps at most.

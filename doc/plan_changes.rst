@@ -18,16 +18,29 @@ fail without simulation.
 
 Every constraint evaluation has two clock edges. The first one stores the value
 opposite to the one under test. Its rising and falling edges are sharp (the
-first slew of the kit's delay index), and only the test edge has the clock slew
-under test, which keeps transients at large slews short. The clock is low for a
-fixed time before the test edge, half of each of the two ramps plus the larger
-of 1 ns and three clock-to-Q estimates, whatever the skew. A low phase that
-shrank with the setup skew moved clock-to-Q by up to 3% on ``dfrtp_4`` and put
-a step into the push-out curve. The first pulse stays high as long as a relaxed
-setup needs, so the data ramp starts at least two clock-to-Q estimates plus
-0.3 ns after the first edge. The transient runs two clock-to-Q estimates plus
-0.3 ns past the test edge, and past a late data return by its ramp plus one
-estimate plus 0.3 ns.
+first slew of the kit's delay index). Only the test edges have the slews under
+test: the clock's test edge, and the data edge whose skew is searched. The data
+edge of a hold test that arrives at the relaxed setup skew has the slew of the
+references' data edge (the first data slew of the kit's constraint index),
+which keeps transients at large slews short. The clock is low for a fixed time
+before the test edge, half of each of the two ramps plus the larger of 1 ns and
+three clock-to-Q estimates, whatever the skew. A low phase that shrank with the
+setup skew moved clock-to-Q by up to 3% on ``dfrtp_4`` and put a step into the
+push-out curve. The first pulse stays high as long as a relaxed setup needs, so
+the arriving data ramp starts at least two clock-to-Q estimates plus 0.3 ns
+after the first edge. The transient runs one and a half clock-to-Q estimates
+plus 0.2 ns past the test edge. In a hold test it also runs one estimate plus
+0.3 ns past the end of the leaving data ramp, whatever the sign of the hold
+skew. A negative hold at a slow data slew starts the leaving ramp before the
+clock, and the ramp can end after the clock edge (design review finding C1).
+
+The other skew is relaxed to four clock-to-Q estimates plus the clock ramp plus
+the ramp of the tested data edge. In a hold test that is the leaving ramp,
+which can start before the clock, and the pulse still reaches its rail four
+estimates before it starts. Half of each ramp would end the relaxed data ramp
+four estimates before the clock ramp starts and would cost 2% less. But it left
+the pulse of an ``ihp-sg13g2`` hold at a slow data slew at its rail for less
+time, and that moved one hold entry by 0.5 ps (``stimulus_study.rst``).
 
 Constraint tables use one output load, the first load index of the kit's delay
 table. The contours use ``pushout_pct = 10``.

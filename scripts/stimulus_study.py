@@ -16,11 +16,11 @@ HEADER = """\
 Stimulus study
 ==============
 
-The constraint stimulus of the baseline commit below and of the commit under study characterised
+The constraint stimulus of the baseline commit and of each commit under study characterised
 the CI sample on the kits' own grids, without grid refinement, at the bench's step ({step:g} ps)
 and trtol ({trtol:g}). Every clock-to-Q delay, output transition and setup and hold entry was
-compared with the same entry of the baseline. The new stimulus is usable when no entry moves by
-more than {allowed} ps, the bound of the step study.
+compared with the same entry of the baseline. A stimulus is usable when no entry moves by more
+than {allowed} ps, the bound of the step study. The first column names each commit by its subject.
 """
 
 
@@ -49,60 +49,67 @@ def run_commit(commit, folder, bench, jobs, step, trtol):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("baseline", help="commit whose stimulus is the baseline")
-    parser.add_argument("study", help="commit whose stimulus is studied")
+    parser.add_argument("studied", nargs="+", help="commits whose stimulus is studied")
     parser.add_argument("--bench", default="benches/ci_sample.toml")
     parser.add_argument("--out", default="build/study/stimulus")
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--report", default="doc/stimulus_study.rst")
     parser.add_argument("--compare-only", action="store_true", help="read earlier runs, run nothing")
+    parser.add_argument("--rerun", action="store_true", help="run a commit again when its run is there")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     step, trtol = step_study.SETTINGS[0]
-    names = {"baseline": arguments.baseline, "study": arguments.study}
-    for role, commit in names.items():
-        folder = out / role
-        if not arguments.compare_only:
-            run_commit(commit, folder, arguments.bench, arguments.jobs, step, trtol)
-            (folder / "commit").write_text(commit + "\n")
+    commits = [arguments.baseline, *arguments.studied]
+    for commit in commits:
+        folder = out / commit
         record = folder / "commit"
+        done = record.is_file() and record.read_text().strip() == commit
+        if not arguments.compare_only and (arguments.rerun or not done):
+            run_commit(commit, folder, arguments.bench, arguments.jobs, step, trtol)
+            record.write_text(commit + "\n")
         if not record.is_file() or record.read_text().strip() != commit:
             raise SystemExit(f"stimulus study: {folder} holds no run of commit {commit}")
 
-    baseline, base_cost = step_study.load_run(out / "baseline")
-    found, cost = step_study.load_run(out / "study")
-    if set(found) != set(baseline):
-        raise SystemExit("stimulus study: the two runs have other entries")
-    worst = {}
-    for key, value in found.items():
-        move = abs(value - baseline[key]) * 1e12
-        group = step_study.kind(key[2])
-        if move >= worst.get(group, (-1, None))[0]:
-            worst[group] = (move, key)
-    largest = max(move for move, _ in worst.values())
-
+    baseline, base_cost = step_study.load_run(out / arguments.baseline)
     lines = [HEADER.format(step=step, trtol=trtol, allowed=step_study.ALLOWED_PS)]
-    lines.append(f"Runs: ``python3 scripts/stimulus_study.py {arguments.baseline} {arguments.study}``, "
-                 f"on the kits' grids of ``{arguments.bench}``.\n")
+    lines.append(f"Runs: ``python3 scripts/stimulus_study.py {' '.join(commits)}``, on the kits' grids of "
+                 f"``{arguments.bench}``, one folder a commit under ``{arguments.out}``.\n")
     lines.append(".. list-table::\n   :header-rows: 1\n")
-    lines.append("   * - Stimulus of\n     - Kit\n     - Cell\n     - Transients\n     - Worker s")
-    for role, source in (("baseline", base_cost), ("study", cost)):
-        for (kit, cell), (transients, seconds) in sorted(source.items()):
-            lines.append(f"   * - {names[role]}\n     - {kit}\n     - {cell}\n     - {transients}\n"
-                         f"     - {seconds:.0f}")
+    lines.append("   * - Stimulus of\n     - Transients\n     - Worker s\n     - Cost\n"
+                 "     - Clock-to-Q ps\n     - Transition ps\n     - Setup and hold ps\n     - Largest move at\n"
+                 "     - Usable")
+    base_seconds = sum(figure[1] for figure in base_cost.values())
+    verdicts = []
+    for commit in commits:
+        found, cost = step_study.load_run(out / commit)
+        if set(found) != set(baseline):
+            raise SystemExit(f"stimulus study: the run of {commit} has other entries than the baseline")
+        worst = {}
+        for key, value in found.items():
+            move = abs(value - baseline[key]) * 1e12
+            group = step_study.kind(key[2])
+            if move >= worst.get(group, (-1, None))[0]:
+                worst[group] = (move, key)
+        largest, where = max(worst.values())
+        seconds = sum(figure[1] for figure in cost.values())
+        shown = [f"{worst[group][0]:.3f}" if group in worst else "-"
+                 for group in ("clock-to-Q", "transition", "setup and hold")]
+        kit, cell, table, i, j = where
+        usable = largest <= step_study.ALLOWED_PS
+        verdicts.append((commit, usable, largest))
+        subject = subprocess.run(["git", "log", "-1", "--format=%s", commit], capture_output=True, text=True,
+                                 check=True).stdout.strip()
+        lines.append(f"   * - {commit}: {subject}\n     - {sum(figure[0] for figure in cost.values())}\n     - {seconds:.0f}\n"
+                     f"     - {seconds / base_seconds:.2f}\n     - " + "\n     - ".join(shown) +
+                     f"\n     - {cell} {table} [{i}][{j}]\n     - {'yes' if usable else 'no'}")
     lines.append("")
-    lines.append(".. list-table::\n   :header-rows: 1\n")
-    lines.append("   * - Entries\n     - Largest move ps\n     - Where")
-    for group in ("clock-to-Q", "transition", "setup and hold"):
-        if group not in worst:
-            continue
-        move, (kit, cell, table, i, j) = worst[group]
-        lines.append(f"   * - {group}\n     - {move:.3f}\n     - {kit} {cell} {table} [{i}][{j}]")
-    lines.append("")
-    verdict = "usable" if largest <= step_study.ALLOWED_PS else "not usable"
-    lines.append(f"The stimulus of {arguments.study} is {verdict}: its largest move is {largest:.3f} ps.\n")
+    lines.append(f"The moves are the largest over all entries of both cells, against the first row. Worker "
+                 f"seconds come from runs on {arguments.jobs or 'all'} workers and carry their noise.\n")
     Path(arguments.report).write_text("\n".join(lines))
-    print(f"wrote {arguments.report}; largest move {largest:.3f} ps, {verdict}")
-    return 0 if largest <= step_study.ALLOWED_PS else 1
+    for commit, usable, largest in verdicts:
+        print(f"stimulus of {commit}: largest move {largest:.3f} ps, {'usable' if usable else 'not usable'}")
+    print(f"wrote {arguments.report}")
+    return 0
 
 
 if __name__ == "__main__":
