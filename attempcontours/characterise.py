@@ -655,9 +655,10 @@ class Characteriser:
     def constraint_points(self, delays, entries, pushout_pct, seeds=None, part="grid"):
         """Least passing skew of each (kind, edge, clock slew, data slew) entry.
 
-        Seeded entries start from their (fail end, pass end). The others go in three stages per
-        arc and clock slew: the first data slew from a wide bracket, the last data slew from the
-        first, and those between from a line through both."""
+        Seeded entries start from their (fail end, pass end). The others go in stages. At the
+        first data slew the least and greatest clock slews of an arc start from a wide bracket and
+        the clock slews between from a line through both. Then at each clock slew the last data
+        slew starts from the first, and the data slews between from a line through both."""
         seeds = seeds or {}
         self.settle(delays, entries)
 
@@ -671,12 +672,31 @@ class Characteriser:
         firsts = {group: min(keys, key=lambda key: key[3]) for group, keys in groups.items()}
         lasts = {group: max(keys, key=lambda key: key[3]) for group, keys in groups.items() if len(keys) > 1}
 
-        # Search the seeded entries and each first data slew
-        brackets = [bracket(key, *seeds[key]) for key in entries if key in seeds]
+        # Search the seeded entries and the outer clock slews at each first data slew
+        columns = {}
         for key in firsts.values():
+            columns.setdefault((key[0], key[1], key[3]), []).append(key)
+        outer, inner = [], {}
+        for column, keys in columns.items():
+            keys.sort(key=lambda key: key[2])
+            outer += [keys[0], keys[-1]] if len(keys) > 1 else keys
+            for key in keys[1:-1]:
+                inner[key] = (keys[0], keys[-1])
+        brackets = [bracket(key, *seeds[key]) for key in entries if key in seeds]
+        for key in outer:
             pass_end = self.entry_info(delays, key)["relaxed"]
             brackets.append(bracket(key, -pass_end, pass_end))
         results = self.run_searches(delays, brackets, pushout_pct, part)
+
+        # Seed the clock slews between from a line through the outer ones
+        brackets = []
+        for key, (low_key, high_key) in inner.items():
+            share = (key[2] - low_key[2]) / (high_key[2] - low_key[2])
+            low, high = results[low_key].skew, results[high_key].skew
+            centre = low + share * (high - low)
+            margin = 10e-12 + 0.4 * abs(high - low)
+            brackets.append(bracket(key, centre - margin, centre + margin))
+        results.update(self.run_searches(delays, brackets, pushout_pct, part))
 
         # Seed each last data slew from the first
         brackets = []
@@ -711,33 +731,50 @@ class Characteriser:
         The bound is taken from the interpolated value as max(2 ps, 5% of it / 1.05), which is
         never wider than the bound measured from the simulated value. Both runs are rounded toward
         the value onto the search lattice, which only tightens the check and lets a later search
-        of the same point start from them."""
+        of the same point start from them. A side that an earlier run of the point settles by
+        monotonicity is not run again. The lower side runs first, and a pass there shows a
+        pessimistic table without the upper run."""
         settings = self.bench.settings
         step = settings.resolution
-        probes = []
+        sides = {}
         for key, value in centres.items():
             bound = max(settings.bound_abs, settings.bound_pct / 100 * abs(value) / (1 + settings.bound_pct / 100))
             upper = math.floor((value + bound) / step + 1e-9) * step
             lower = math.ceil((value - bound) / step - 1e-9) * step
-            probes += [(key, upper, "upper"), (key, lower, "lower")]
+            sides[key] = {"upper": (upper, self.known_outcome(key, upper)),
+                          "lower": (lower, self.known_outcome(key, lower))}
+
+        # Run the lower sides, then the upper sides that are still needed
         self.workers.part = "own_check"
-        outcomes = self.constraint_outcomes(delays, [(key, skew) for key, skew, _ in probes], pushout_pct)
-        found = {}
-        for (key, skew, side), outcome in zip(probes, outcomes):
-            found.setdefault(key, {})[side] = (skew, outcome)
-            self.probes.setdefault(key, []).append((skew, outcome))
+        for side in ("lower", "upper"):
+            wanted = [key for key, found in sides.items() if found[side][1] is None and
+                      (side == "lower" or found["lower"][1] is False)]
+            requests = [(key, sides[key][side][0]) for key in wanted]
+            outcomes = self.constraint_outcomes(delays, requests, pushout_pct) if requests else []
+            for (key, skew), outcome in zip(requests, outcomes):
+                sides[key][side] = (skew, outcome.passed)
+                self.probes.setdefault(key, []).append((skew, outcome))
+
         verdicts = {}
-        for key, sides in found.items():
-            upper, lower = sides["upper"][1].passed, sides["lower"][1].passed
-            if upper and not lower:
-                verdicts[key] = "inside"
-            elif not upper and not lower:
-                verdicts[key] = "table optimistic"
-            elif upper and lower:
+        for key, found in sides.items():
+            upper, lower = found["upper"][1], found["lower"][1]
+            if lower:
                 verdicts[key] = "table pessimistic"
+            elif upper:
+                verdicts[key] = "inside"
             else:
-                verdicts[key] = "not monotonic"
+                verdicts[key] = "table optimistic"
         return verdicts
+
+    def known_outcome(self, key, skew):
+        """True or False where an earlier run of the entry settles a run at `skew` by monotonicity
+        (a pass at or below it, a fail at or above it), else None."""
+        runs = self.probes.get(key, ())
+        if any(outcome.passed and earlier <= skew for earlier, outcome in runs):
+            return True
+        if any(not outcome.passed and earlier >= skew for earlier, outcome in runs):
+            return False
+        return None
 
     def seed_from_probes(self, key, value, margin):
         """(fail end, pass end) of a new entry: its own check runs where there are any, else the

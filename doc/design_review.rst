@@ -389,3 +389,68 @@ C1 in the stimulus that was already in use.
        of its leaving ramp.
      - ``tests/test_characterise.py::test_hold_arrives_with_the_reference_slew_and_leaves_with_the_tested_slew``;
        the stimulus study, whose entries moved by 0.25 ps at most.
+
+Review of the own check's run order
+-----------------------------------
+
+The own check was changed to run the side below the interpolated value first and to reuse
+earlier runs of a point (``plan_changes.rst``, own check). A reviewer who had no part in the
+change read the specification, the architecture and the changed plan, and modelled the rules
+in Python on the committed tables of both kits. For a cell whose pass and fail change in one
+direction with skew, verdicts, grids and round counts were identical to the old rule with 7.7%
+fewer check runs. No ngspice run was made for the review. It showed five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - A point whose lower run passes while its upper run would fail (the
+       plan's 1% plateau scan of ``dfrtp_4`` with 0.06 ps of noise) was called
+       "not monotonic" and is now called a pessimistic table, because the
+       upper run is not made. Earlier passes reused across rounds hide the
+       same case.
+     - medium
+     - None. Both verdicts are misses and split the grid in the same way, and
+       the searches rest on the same monotonicity. Only the label is lost. No
+       such point was seen at the 2% criterion.
+     - ``tests/test_characterise.py::test_own_check_runs_the_lower_side_first_and_stops_at_a_pass``
+       (a lower pass ends the check as a miss).
+   * - O2
+     - The lower run is rounded up onto the lattice, so a pass there shows a
+       miss from an error of the bound less one lattice step. An
+       ``ihp-sg13g2`` hold point with a 4.125 ps error against a 4.149 ps
+       bound is called a miss. In the model such points added 68 entries and
+       526 check runs.
+     - medium
+     - None. The rounding keeps the check at least as tight as its bound, as
+       it was before the change, and the cost stays in the budget figure.
+     - The same test (runs at 95.25 ps and 104.75 ps for a 4.76 ps bound at
+       100 ps).
+   * - O3
+     - The plan said a new entry starts from the two runs of its check, but a
+       pessimistic miss now leaves one run.
+     - low
+     - The text now gives the rule the bench used before the change: the
+       highest fail and the lowest pass, or the nearest run and a point twice
+       the margin beyond it.
+     - ``tests/test_characterise.py::test_new_entry_starts_from_the_runs_of_its_check``.
+   * - O4
+     - "5%/1.05 of it" read literally gives the 2 ps floor for every negative
+       hold.
+     - low
+     - The text says "of its magnitude", as the bench computes it.
+     - ``tests/test_characterise.py::test_own_check_bound_takes_the_magnitude_of_a_negative_value``.
+   * - O5
+     - The plan said an arc that still misses after six rounds is left out,
+       even where the measured error meets 5% or 2 ps of the simulated value.
+     - low
+     - The text now says what the bench does: the measured error is judged
+       against the bound of the simulated value, and only an arc beyond it is
+       left out.
+     - ``tests/test_characterise.py::test_worst_row_in_both_orders_and_just_past_the_bound``.

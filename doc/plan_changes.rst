@@ -117,23 +117,30 @@ every written constraint arc and data edge (16 points of a 3 by 3 table) against
 the bound of 5% or 2 ps, whichever is larger. Each point needs two runs: one at
 the interpolated value plus the bound and one at the value minus the bound. A
 pass at the first and a fail at the second put the boundary within the bound.
-The bound is taken from the interpolated value as the larger of 2 ps and
-5%/1.05 of it, which is never wider than the bound taken from the simulated
+The bound is taken from the interpolated value as the larger of 2 ps and 5%/1.05
+of its magnitude, which is never wider than the bound taken from the simulated
 value. Both runs are rounded toward the value onto the search lattice, which
 only tightens the check and lets a later search of the same point start from
-them. A point keeps its verdict while its interpolated value is unchanged.
+them. The run below the value goes first for every point of a round, and a pass
+there shows a pessimistic table, so the run above is made only where it failed.
+A side that an earlier run of the same point settles (a pass at or below it, a
+fail at or above it) is not run again. A point keeps its verdict while its
+interpolated value is unchanged.
 
 Where a point misses, the arc's grid gains points. An edge middle that misses
 splits the interval it lies in, and a centre that misses while its four edge
 middles pass splits both of its intervals. An interval is split at its geometric
 mean where its ends differ by a factor of four or more, since the slew
 dependence bends most at the small end, and at its middle otherwise. A new entry
-that lies on a checked point starts from the two runs of that check; the others
-start from the interpolated value, plus and minus the larger of 5 ps and 5%. The
-check repeats, at most six times, and the report gives the number of rounds each
-arc needed. Each arc keeps its own grid. An arc that still misses is searched at
-the missed points to measure its error, left out of the written library, and
-stands on the pending list with that error.
+that lies on a checked point starts from the runs of that check: the highest
+fail and the lowest pass, or, where all of them passed or all failed, the
+nearest of them and a point twice the larger of 5 ps and 5% beyond it. The
+others start from the interpolated value, plus and minus the larger of 5 ps and
+5%. The check repeats, at most six times, and the report gives the number of
+rounds each arc needed. Each arc keeps its own grid. After the last round every
+point that still misses is searched to measure its error, which is judged
+against 5% or 2 ps of the simulated value. An arc with a point beyond that is
+left out of the written library and stands on the pending list with its error.
 
 Clock-to-Q tables
 -----------------

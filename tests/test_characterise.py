@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from attempcontours import characterise, decks, kits, measure, tables
+from attempcontours import characterise, decks, kits, measure, search, tables
 from attempcontours.characterise import CellBench, CellSpec, Characteriser, Settings, Workers
 
 CAPCELL = "tests/cases/cells/capcell.spice"
@@ -298,3 +298,84 @@ def test_relaxed_hold_gives_the_reference_clock_to_q(tmp_path):
     print(f"clock-to-Q {first.clock_to_q * 1e12:.4f} ps and {second.clock_to_q * 1e12:.4f} ps")
     assert first.passed and second.passed
     assert abs(first.clock_to_q - second.clock_to_q) < 0.02e-12
+
+
+class BoundaryBench:
+    """Stands in for the simulator: an entry passes at and above its boundary skew."""
+
+    def __init__(self, boundaries):
+        self.boundaries = boundaries
+        self.rounds = []
+
+    def outcomes(self, delays, requests, pushout_pct):
+        self.rounds.append(list(requests))
+        return [search.Outcome(skew >= self.boundaries[key] - 1e-18, 300e-12) for key, skew in requests]
+
+
+def checked(boundaries, values, probes=None):
+    characteriser = Characteriser.__new__(Characteriser)
+    characteriser.bench = CellBench(CellSpec.from_kit("cell", ROLES), 1.8, None, Settings(), 10e-12)
+    characteriser.workers = Workers.__new__(Workers)
+    characteriser.probes = dict(probes or {})
+    fake = BoundaryBench(boundaries)
+    characteriser.constraint_outcomes = fake.outcomes
+    return characteriser.bound_checks({}, values, 2.0), fake.rounds
+
+
+def test_own_check_runs_the_lower_side_first_and_stops_at_a_pass():
+    # Bound at 100 ps is 4.76 ps: runs at 95.25 ps and 104.75 ps
+    boundaries = {"inside": 101e-12, "pessimistic": 90e-12, "optimistic": 110e-12}
+    values = {key: 100e-12 for key in boundaries}
+    verdicts, rounds = checked(boundaries, values)
+    print(verdicts, [len(batch) for batch in rounds])
+    assert verdicts == {"inside": "inside", "pessimistic": "table pessimistic", "optimistic": "table optimistic"}
+    assert sorted(key for key, _ in rounds[0]) == ["inside", "optimistic", "pessimistic"]
+    assert all(skew == pytest.approx(95.25e-12) for _, skew in rounds[0])
+    assert sorted(key for key, _ in rounds[1]) == ["inside", "optimistic"]
+    assert all(skew == pytest.approx(104.75e-12) for _, skew in rounds[1])
+
+
+def test_own_check_reuses_runs_that_settle_a_side():
+    boundaries = {"point": 101e-12}
+    earlier = [(104.75e-12, search.Outcome(True, 300e-12)), (95.25e-12, search.Outcome(False, 300e-12))]
+    verdicts, rounds = checked(boundaries, {"point": 100e-12}, {"point": earlier})
+    assert verdicts == {"point": "inside"} and rounds == []
+    # A pass one lattice step above the upper side, and a fail one below the lower side, settle nothing
+    above = [(105e-12, search.Outcome(True, 300e-12)), (95e-12, search.Outcome(False, 300e-12))]
+    verdicts, rounds = checked(boundaries, {"point": 100e-12}, {"point": above})
+    assert verdicts == {"point": "inside"}
+    assert [len(batch) for batch in rounds] == [1, 1]
+
+
+def test_own_check_settles_a_miss_from_earlier_runs():
+    # A pass at the lower side shows a pessimistic table, and a fail at the upper side an optimistic
+    # one, with no run
+    passed = [(95.25e-12, search.Outcome(True, 300e-12))]
+    verdicts, rounds = checked({"point": 90e-12}, {"point": 100e-12}, {"point": passed})
+    assert verdicts == {"point": "table pessimistic"} and rounds == []
+    failed = [(104.75e-12, search.Outcome(False, 300e-12))]
+    verdicts, rounds = checked({"point": 110e-12}, {"point": 100e-12}, {"point": failed})
+    assert verdicts == {"point": "table optimistic"} and rounds == []
+
+
+def test_own_check_bound_takes_the_magnitude_of_a_negative_value():
+    # At -300 ps the bound is 5%/1.05 of 300 ps, 14.29 ps, not the 2 ps floor
+    verdicts, rounds = checked({"point": -305e-12}, {"point": -300e-12})
+    assert verdicts == {"point": "inside"}
+    assert [skew for _, skew in rounds[0]] == [pytest.approx(-314.25e-12)]
+    assert [skew for _, skew in rounds[1]] == [pytest.approx(-285.75e-12)]
+
+
+def test_new_entry_starts_from_the_runs_of_its_check():
+    characteriser = Characteriser.__new__(Characteriser)
+    passed, failed = search.Outcome(True, 300e-12), search.Outcome(False, 300e-12)
+    margin = 5e-12
+    characteriser.probes = {"pass only": [(113.75e-12, passed)],
+                            "fail only": [(90e-12, failed)],
+                            "both": [(104.75e-12, passed), (95.25e-12, failed), (99e-12, failed)],
+                            "both reversed": [(99e-12, failed), (95.25e-12, failed), (104.75e-12, passed)]}
+    assert characteriser.seed_from_probes("pass only", 120e-12, margin) == pytest.approx((103.75e-12, 113.75e-12))
+    assert characteriser.seed_from_probes("fail only", 80e-12, margin) == pytest.approx((90e-12, 100e-12))
+    assert characteriser.seed_from_probes("both", 100e-12, margin) == pytest.approx((99e-12, 104.75e-12))
+    assert characteriser.seed_from_probes("both reversed", 100e-12, margin) == pytest.approx((99e-12, 104.75e-12))
+    assert characteriser.seed_from_probes("none", 100e-12, margin) == pytest.approx((95e-12, 105e-12))
