@@ -249,10 +249,11 @@ class CellBench:
 
         The conditioning pulse has sharp edges, and only the test edges have the slews under test:
         the clock edge, and the data edge whose skew is searched. The data edge of a hold test that
-        arrives at the relaxed setup skew has the slew of the references' edge. The clock is low for a fixed time before the test edge whatever the skew,
-        because a low phase that shrinks with the setup skew moves clock-to-Q by up to 3% and with
-        it the reference. The arriving ramp starts `margin` after the conditioning edge, and the run
-        ends when Q has had time to settle after the test edge and after a leaving data ramp."""
+        arrives at the relaxed setup skew has the slew of the references' edge. The clock is low
+        for a fixed time before the test edge whatever the skew, because a low phase that shrinks
+        with the setup skew moves clock-to-Q by up to 3% and with it the reference. The arriving
+        ramp starts `margin` after the conditioning edge, and the run ends when Q has had time to
+        settle after the test edge and after a leaving data ramp."""
         captured = self.captured_high(kind, edge)
         sharp = self.data_slew
         sharp_ramp = self.ramp(sharp)
@@ -260,13 +261,13 @@ class CellBench:
         setup_slew = self.setup_slew(kind, data_slew)
         # The arriving edge makes the captured level, and the leaving edge the other one
         arriving = decks.ramp_before(setup_slew, captured, self.thresholds)
-        leaving = self.thresholds.ramp_time(data_slew, not captured) - decks.ramp_before(
-            data_slew, not captured, self.thresholds)
+        leaving_ramp = self.thresholds.ramp_time(data_slew, not captured)
+        leaving = leaving_ramp - decks.ramp_before(data_slew, not captured, self.thresholds)
         settle = max(1e-9, 3 * estimate)
         margin = 2 * estimate + 0.3e-9
         lead = max(setup, 0.0) if setup is not None else 0.0
         first = 0.1e-9 + sharp_ramp
-        low = (sharp_ramp + clock_ramp) / 2 + settle
+        low = self.low_phase(kind, sharp_ramp, clock_ramp, leaving_ramp, settle)
         high = max(sharp_ramp + settle, margin + lead + arriving - low)
         second = first + high + low
         stop = second + 1.5 * estimate + 0.2e-9
@@ -286,8 +287,17 @@ class CellBench:
             **self.quiet_inputs(horizon),
         }
         loads = {pin: load for pin in self.spec.outputs}
-        timing = {"clock": second, "captured": captured, "clock_slew": clock_slew}
+        timing = {"clock": second, "captured": captured, "clock_slew": clock_slew, "stop": float(f"{stop:.9g}")}
         return self.evaluation(name, waves, loads, stop), timing
+
+    def low_phase(self, kind, sharp_ramp, clock_ramp, leaving_ramp, settle):
+        """Time from the falling conditioning edge to the test edge, both crossings.
+
+        In a hold test the clock also stays low for the whole leaving ramp. A slow leaving ramp
+        with a negative hold otherwise starts while the clock is still high, so the master never
+        holds the clean captured level and the entry follows the length of the low phase."""
+        low = (sharp_ramp + clock_ramp) / 2 + settle
+        return low + leaving_ramp if kind == "hold" else low
 
     def judge(self, raw, timing, reference, pushout_pct):
         time = raw["time"]
@@ -300,6 +310,21 @@ class CellBench:
         rising = timing["captured"] != inverted
         return measure.judge_capture(time, raw["v(" + decks.node(pin) + ")"], t_clock, self.vdd,
                                      self.thresholds, rising, reference, pushout_pct)
+
+
+# Time that Q needs after its latest passing crossing to reach its rail's band
+JUDGE_MARGIN = 0.1e-9
+
+
+def check_judgeable(timing, reference, pushout_pct):
+    """Fail when a constraint run stops too soon after the test clock for a capture at the
+    push-out limit to settle, since the run would call it a fail."""
+    latest = timing["clock"] + (1 + pushout_pct / 100) * reference + JUDGE_MARGIN
+    if timing["stop"] < latest:
+        raise CharacteriseError(
+            f"a constraint run stops {(timing['stop'] - timing['clock']) * 1e12:.1f} ps after the clock, too soon "
+            f"to judge a clock-to-Q of up to {(1 + pushout_pct / 100) * reference * 1e12:.1f} ps; "
+            f"its clock-to-Q estimate is too small")
 
 
 def relaxed_skew(estimate, clock_ramp, data_ramp):
@@ -549,9 +574,11 @@ class Characteriser:
         return self.entries[key]
 
     def reference_key(self, key):
-        """Entries that capture the same level at one clock slew share a reference."""
+        """Setup entries that capture the same level at one clock slew share a reference. A hold
+        entry has its own, because its low phase holds its leaving ramp."""
         kind, edge, clock_slew, data_slew = key
-        return (self.bench.captured_high(kind, edge), clock_slew)
+        captured = self.bench.captured_high(kind, edge)
+        return (captured, clock_slew) if kind == "setup" else (captured, clock_slew, data_slew)
 
     def reference_data_slew(self):
         return float(self.bench.relaxed_slew)
@@ -559,19 +586,24 @@ class Characteriser:
     def settle(self, delays, keys):
         """Accepted clock-to-Q references for the given entries, measured where missing.
 
-        A reference is run with setup relaxed and the data never returning, at the kit grid's
-        first data slew, because the data slew moves it by hundredths of a picosecond only."""
+        A setup reference is run with setup relaxed and the data never returning, at the kit
+        grid's first data slew, because the data slew moves it by hundredths of a picosecond only.
+        It is accepted when one more step of relaxation moves it by less than the tolerance. A
+        hold reference is one run of the hold stimulus with the data never leaving, after the
+        setup reference of its level and clock slew has settled."""
         bench = self.bench
         load = self.constraint_load()
         data_slew = self.reference_data_slew()
 
-        def measure_references(requests):
+        def run_references(requests):
             evaluations, order = [], []
             for ref_key, skew in requests:
-                captured, clock_slew = ref_key
+                captured, clock_slew = ref_key[:2]
+                kind, slew = ("setup", data_slew) if len(ref_key) == 2 else ("hold", ref_key[2])
+                edge = "rise" if captured == (kind == "setup") else "fall"
                 estimate = self.clock_to_q_estimate(delays, clock_slew, load)
-                evaluation, timing = bench.constraint(self.name("r"), "setup", "rise" if captured else "fall",
-                                                      clock_slew, data_slew, load, skew, None, estimate)
+                evaluation, timing = bench.constraint(self.name("r"), kind, edge, clock_slew, slew, load, skew,
+                                                      None, estimate)
                 evaluations.append(evaluation)
                 order.append((evaluation.name, timing, ref_key, skew))
             raws = self.workers.run(evaluations)
@@ -583,23 +615,31 @@ class Characteriser:
                 values.append(capture.clock_to_q)
             return values
 
-        items = {}
-        for key in keys:
-            ref_key = self.reference_key(key)
-            if ref_key not in self.references and ref_key not in items:
-                captured, clock_slew = ref_key
-                probe = ("setup", "rise" if captured else "fall", clock_slew, data_slew)
-                relaxed = self.entry_info(delays, probe)["relaxed"]
-                items[ref_key] = (relaxed, relaxed, 1)
-        if not items:
+        def relaxed(ref_key):
+            captured, clock_slew = ref_key[:2]
+            probe = ("setup", "rise" if captured else "fall", clock_slew, data_slew)
+            if len(ref_key) == 3:
+                probe = ("hold", "fall" if captured else "rise", clock_slew, ref_key[2])
+            return self.entry_info(delays, probe)["relaxed"]
+
+        missing = {self.reference_key(key) for key in keys} - set(self.references)
+        setups = {ref_key[:2] for ref_key in missing} - set(self.references)
+        holds = sorted(ref_key for ref_key in missing if len(ref_key) == 3)
+        if not missing:
             return
-        self.log(f"  constraints: settling {len(items)} references")
+        self.log(f"  constraints: settling {len(setups)} setup and running {len(holds)} hold references")
         part = self.workers.part
         self.workers.part = "references"
         try:
-            self.references.update(search.settle_references(items, measure_references,
-                                                            bench.settings.reference_tolerance,
-                                                            bench.settings.max_doublings))
+            if setups:
+                items = {ref_key: (relaxed(ref_key), relaxed(ref_key), 1) for ref_key in sorted(setups)}
+                self.references.update(search.settle_references(items, run_references,
+                                                                bench.settings.reference_tolerance,
+                                                                bench.settings.max_doublings))
+            if holds:
+                requests = [(ref_key, relaxed(ref_key)) for ref_key in holds]
+                for (ref_key, skew), value in zip(requests, run_references(requests)):
+                    self.references[ref_key] = search.Reference(ref_key, skew, value, 1)
         finally:
             self.workers.part = part
 
@@ -622,6 +662,7 @@ class Characteriser:
             if evaluation is None:
                 outcomes[position] = search.Outcome(False, None)
                 continue
+            check_judgeable(timing, self.limit(key, pushout_pct)[0], pushout_pct)
             evaluations.append(evaluation)
             order.append((position, evaluation.name, timing, key))
         raws = self.workers.run(evaluations)
@@ -1042,6 +1083,10 @@ def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw
             "cell": spec.name,
             "capacitance_f": capacitances,
             "own_checks": characteriser.checks,
+            "references": [{"captured": int(key[0]), "clock_slew": key[1],
+                            "data_slew": key[2] if len(key) == 3 else None, "kind": "hold" if len(key) == 3 else "setup",
+                            "skew": reference.skew, "clock_to_q": reference.value, "runs": reference.evaluations}
+                           for key, reference in sorted(characteriser.references.items())],
             "misses": [{"arc": " ".join(key), "error_s": error, "allowed_s": allowed}
                        for key, error, allowed in characteriser.misses],
             "transients": workers.transients,

@@ -454,3 +454,54 @@ fewer check runs. No ngspice run was made for the review. It showed five faults.
        against the bound of the simulated value, and only an arc beyond it is
        left out.
      - ``tests/test_characterise.py::test_worst_row_in_both_orders_and_just_past_the_bound``.
+
+A reviewer who had no part in the change read the specification, the architecture and the
+changed plan, and ran scratch ngspice decks built from the plan's rules at ``tt_025C_1v80`` and
+``typ_1p20V_25C``. The stop rules gave the right verdict whenever the estimate matched the
+reference, no run showed Q capturing and then moving back, and the arriving edge's slew did not
+reach the master. It showed three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S-C1
+     - A hold at a slow leaving slew with a sharp clock. ``dfrtp_4``, D falling
+       at 1.5 ns after a 10 ps clock: the leaving ramp started 0.45 ns before
+       the conditioning clock fell, so the master opened on a data that was
+       already leaving. The hold was -323.3 ps, against -319.2 ps with a 4 ns
+       low phase. On ``dfrbp_2`` (18.6 ps clock, 2507 ps data) it was -105.6 ps
+       against -108.3 ps. The stimulus before the change had the same fault.
+     - medium
+     - In a hold test the clock stays low for the whole leaving ramp longer,
+       and a hold entry takes its reference from one run of its own stimulus
+       with the data never leaving.
+     - ``tests/test_characterise.py::test_hold_clock_falls_a_settle_time_before_a_slow_leaving_ramp_starts``,
+       ``test_relaxed_hold_gives_the_reference_clock_to_q`` and
+       ``test_setup_entries_share_a_reference_and_hold_entries_have_their_own``;
+       the moves in ``stimulus_study.rst``.
+   * - S-C2
+     - The plan did not define the clock-to-Q estimate that sets every time.
+       With 350 ps against a 635.9 ps reference a setup run stopped 725 ps
+       after the clock, where a capture pushed out by 9.1% had not settled and
+       counted as a fail.
+     - low
+     - The estimate is the larger clock-to-Q of the written delay tables at
+       the clock slew and the constraint load, and a run that stops too soon
+       after the clock for a capture at the push-out limit to settle within
+       0.1 ns is an error.
+     - ``tests/test_characterise.py::test_run_too_short_to_judge_the_limit_fails``.
+   * - S-C3
+     - The 0.25% acceptance of a reference allows 0.51 ps at 204 ps, and on a
+       hold curve as flat as 0.027 ps a ps that moves the entry by 19 ps. The
+       measured references settled to 0.005 ps.
+     - low
+     - None yet. A tighter absolute tolerance would stop on simulator noise of
+       a few thousandths of a picosecond, and no reference with such an error
+       was seen. The run reports list every reference with its skew and runs.
+     - No test. Named in the closing note of issue 6.

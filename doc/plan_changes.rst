@@ -21,12 +21,15 @@ opposite to the one under test. Its rising and falling edges are sharp (the
 first slew of the kit's delay index). Only the test edges have the slews under
 test: the clock's test edge, and the data edge whose skew is searched. The data
 edge of a hold test that arrives at the relaxed setup skew has the slew of the
-references' data edge (the first data slew of the kit's constraint index),
-which keeps transients at large slews short. The clock is low for a fixed time
-before the test edge, half of each of the two ramps plus the larger of 1 ns and
-three clock-to-Q estimates, whatever the skew. A low phase that shrank with the
-setup skew moved clock-to-Q by up to 3% on ``dfrtp_4`` and put a step into the
-push-out curve. The first pulse stays high as long as a relaxed setup needs, so
+references' data edge (the first data slew of the kit's constraint index), which
+keeps transients at large slews short. The clock is low for a fixed time before
+the test edge, half of each of the two ramps plus the larger of 1 ns and three
+clock-to-Q estimates, whatever the skew. A low phase that shrank with the setup
+skew moved clock-to-Q by up to 3% on ``dfrtp_4`` and put a step into the push-
+out curve. In a hold test it is low for the whole leaving ramp longer. A slow
+leaving ramp with a negative hold would otherwise start while the clock is still
+high, so the master would never hold the clean captured level (design review
+finding S-C1). The first pulse stays high as long as a relaxed setup needs, so
 the arriving data ramp starts at least two clock-to-Q estimates plus 0.3 ns
 after the first edge. The transient runs one and a half clock-to-Q estimates
 plus 0.2 ns past the test edge. In a hold test it also runs one estimate plus
@@ -73,14 +76,19 @@ commit 0a524e9 it found the cell working at every such entry of both kits.
 References and brackets
 -----------------------
 
-The clock-to-Q reference is taken with the setup skew relaxed to four
-clock-to-Q estimates plus both ramps and the data never returning, at the first
-data slew of the kit's constraint index. Every setup and hold entry that
+The clock-to-Q reference of a setup entry is taken with the setup skew relaxed
+to four clock-to-Q estimates plus both ramps and the data never returning, at
+the first data slew of the kit's constraint index. Every setup entry that
 captures the same level at the same clock slew shares it, because the data slew
 moves it by hundredths of a picosecond only. It is accepted only when one more
 such step of relaxation moves it by less than 0.25%, an eighth of the Liberty
 push-out, because a tolerance equal to the push-out accepts a reference that is
-already pushed out.
+already pushed out. A hold entry has a reference of its own, one run of its hold
+stimulus with the data never leaving, because its longer low phase moves clock-
+to-Q by a few hundredths of a picosecond. It is run once the setup reference of
+its level and clock slew has settled. A constraint run that stops too soon after
+the clock for a capture at the push-out limit to settle within 0.1 ns is an
+error, since it would count that capture as a fail (finding S-C2).
 
 The searches of one table start in three stages per arc and clock slew, each a
 lock-step search of its own. The entry at the first data slew starts from a

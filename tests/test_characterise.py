@@ -280,18 +280,16 @@ def test_arriving_ramp_starts_a_margin_after_the_conditioning_edge():
 
 
 def test_relaxed_hold_gives_the_reference_clock_to_q(tmp_path):
-    # A hold relaxed on both sides differs from the reference run by its arrival time and a far
-    # leaving edge, which must not move clock-to-Q
-    print("dfrtp_4 reference run and a hold run relaxed on both sides")
+    # A hold reference differs from a hold run relaxed on both sides only by a far leaving edge,
+    # which must not move clock-to-Q
+    print("dfrtp_4 hold reference run and a hold run relaxed on both sides")
     workers, bench = dfrtp_4(tmp_path, Settings(), "relaxed hold test")
-    estimate, clock_slew = 330e-12, 500e-12
-    ramp = bench.ramp
-    reference_relaxed = characterise.relaxed_skew(estimate, ramp(clock_slew), ramp(bench.relaxed_slew))
-    hold_relaxed = characterise.relaxed_skew(estimate, ramp(clock_slew), ramp(1.5e-9))
-    reference, reference_timing = bench.constraint("reference", "setup", "fall", clock_slew, bench.relaxed_slew,
-                                                   1.7e-15, reference_relaxed, None, estimate)
-    hold, hold_timing = bench.constraint("hold", "hold", "rise", clock_slew, 1.5e-9, 1.7e-15, hold_relaxed,
-                                         hold_relaxed, estimate)
+    estimate, clock_slew, data_slew = 330e-12, 500e-12, 1.5e-9
+    relaxed = characterise.relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
+    reference, reference_timing = bench.constraint("reference", "hold", "rise", clock_slew, data_slew, 1.7e-15,
+                                                   relaxed, None, estimate)
+    hold, hold_timing = bench.constraint("hold", "hold", "rise", clock_slew, data_slew, 1.7e-15, relaxed,
+                                         relaxed, estimate)
     raws = workers.run([reference, hold])
     first = bench.judge(raws["reference"], reference_timing, None, None)
     second = bench.judge(raws["hold"], hold_timing, None, None)
@@ -379,3 +377,41 @@ def test_new_entry_starts_from_the_runs_of_its_check():
     assert characteriser.seed_from_probes("both", 100e-12, margin) == pytest.approx((99e-12, 104.75e-12))
     assert characteriser.seed_from_probes("both reversed", 100e-12, margin) == pytest.approx((99e-12, 104.75e-12))
     assert characteriser.seed_from_probes("none", 100e-12, margin) == pytest.approx((95e-12, 105e-12))
+
+
+def test_run_too_short_to_judge_the_limit_fails():
+    # The limit at 2% of a 300 ps reference is 306 ps, and Q needs 100 ps more
+    timing = {"clock": 1e-9, "stop": 1e-9 + 406e-12}
+    characterise.check_judgeable(timing, 300e-12, 2.0)
+    with pytest.raises(characterise.CharacteriseError, match="too soon"):
+        characterise.check_judgeable(dict(timing, stop=1e-9 + 405.9e-12), 300e-12, 2.0)
+    with pytest.raises(characterise.CharacteriseError, match="too soon"):
+        characterise.check_judgeable(timing, 300e-12, 10.0)
+
+
+def test_hold_clock_falls_a_settle_time_before_a_slow_leaving_ramp_starts():
+    # A sharp clock with a 1.5 ns data slew and a hold of minus half the data ramp: the master must
+    # be open a settle time before the data starts to leave
+    kit, corner, thresholds = sky130()
+    spec = CellSpec.from_kit("sky130_fd_sc_hd__dfrtp_4", kit.cell_roles("sky130_fd_sc_hd__dfrtp_4"))
+    bench = CellBench(spec, corner.vdd, thresholds, Settings(), 10e-12)
+    estimate, clock_slew, data_slew = 370e-12, 10e-12, 1.5e-9
+    relaxed = characterise.relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
+    hold = -bench.ramp(data_slew) / 2
+    evaluation, _ = bench.constraint("hold", "hold", "fall", clock_slew, data_slew, 1.7e-15, relaxed, hold,
+                                     estimate)
+    clock_fall = edge_ramps(pwl_of(evaluation, "CLK"))[1][1]
+    leave_start = edge_ramps(pwl_of(evaluation, "D"))[-1][0]
+    print(f"clock low at {clock_fall * 1e9:.3f} ns, data leaves at {leave_start * 1e9:.3f} ns")
+    assert leave_start - clock_fall >= max(1e-9, 3 * estimate) - 1e-15
+
+
+def test_setup_entries_share_a_reference_and_hold_entries_have_their_own():
+    characteriser = Characteriser.__new__(Characteriser)
+    characteriser.bench = CellBench(CellSpec.from_kit("cell", ROLES), 1.8, None, Settings(), 10e-12)
+    key = characteriser.reference_key
+    assert key(("setup", "rise", 500e-12, 10e-12)) == key(("setup", "rise", 500e-12, 1.5e-9)) == (True, 500e-12)
+    assert key(("setup", "fall", 500e-12, 10e-12)) == (False, 500e-12)
+    assert key(("hold", "fall", 500e-12, 10e-12)) == (True, 500e-12, 10e-12)
+    assert key(("hold", "fall", 500e-12, 1.5e-9)) == (True, 500e-12, 1.5e-9)
+    assert key(("hold", "rise", 500e-12, 1.5e-9)) == (False, 500e-12, 1.5e-9)
