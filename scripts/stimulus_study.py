@@ -2,6 +2,7 @@
 commit and of the working tree, entry by entry."""
 
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -56,6 +57,8 @@ def main(argv):
     parser.add_argument("--report", default="doc/stimulus_study.rst")
     parser.add_argument("--compare-only", action="store_true", help="read earlier runs, run nothing")
     parser.add_argument("--rerun", action="store_true", help="run a commit again when its run is there")
+    parser.add_argument("--correction", action="append", default=[],
+                        help="a studied commit that corrects the stimulus, whose moves are its correction")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     step, trtol = step_study.SETTINGS[0]
@@ -71,6 +74,12 @@ def main(argv):
             raise SystemExit(f"stimulus study: {folder} holds no run of commit {commit}")
 
     baseline, base_cost = step_study.load_run(out / arguments.baseline)
+    grids = {}
+    for path in sorted((out / arguments.baseline).glob("reports/*/*.json")):
+        report = json.loads(path.read_text())
+        for cell in report["cells"]:
+            for table, record in cell["tables"].items():
+                grids[(report["kit"], cell["cell"], table)] = (record["index_1"], record["index_2"])
     lines = [HEADER.format(step=step, trtol=trtol, allowed=step_study.ALLOWED_PS)]
     lines.append(f"Runs: ``python3 scripts/stimulus_study.py {' '.join(commits)}``, on the kits' grids of "
                  f"``{arguments.bench}``, one folder a commit under ``{arguments.out}``.\n")
@@ -96,18 +105,34 @@ def main(argv):
                  for group in ("clock-to-Q", "transition", "setup and hold")]
         kit, cell, table, i, j = where
         usable = largest <= step_study.ALLOWED_PS
-        verdicts.append((commit, usable, largest))
+        shown_verdict = "correction" if commit in arguments.correction else ("yes" if usable else "no")
+        verdicts.append((commit, shown_verdict, largest))
         subject = subprocess.run(["git", "log", "-1", "--format=%s", commit], capture_output=True, text=True,
                                  check=True).stdout.strip()
         lines.append(f"   * - {commit}: {subject}\n     - {sum(figure[0] for figure in cost.values())}\n     - {seconds:.0f}\n"
                      f"     - {seconds / base_seconds:.2f}\n     - " + "\n     - ".join(shown) +
-                     f"\n     - {cell} {table} [{i}][{j}]\n     - {'yes' if usable else 'no'}")
+                     f"\n     - {cell} {table} [{i}][{j}]\n     - {shown_verdict}")
     lines.append("")
     lines.append(f"The moves are the largest over all entries of both cells, against the first row. Worker "
-                 f"seconds come from runs on {arguments.jobs or 'all'} workers and carry their noise.\n")
+                 f"seconds come from runs on {arguments.jobs or 'all'} workers and carry their noise. A row marked "
+                 f"correction fixes a fault of the stimulus that the design review names, and its moves are "
+                 f"the correction, not a cost of a cheaper stimulus.\n")
+    for commit in arguments.correction:
+        found, _ = step_study.load_run(out / commit)
+        moved = sorted(((abs(value - baseline[key]) * 1e12, key) for key, value in found.items()), reverse=True)
+        moved = [(move, key) for move, key in moved if move > step_study.ALLOWED_PS]
+        lines.append(f"Entries that {commit} moves by more than {step_study.ALLOWED_PS} ps:\n")
+        lines.append(".. list-table::\n   :header-rows: 1\n")
+        lines.append("   * - Cell\n     - Table\n     - Clock ps\n     - Data ps\n     - Before ps\n     - After ps")
+        for move, key in moved:
+            kit, cell, table, i, j = key
+            index_1, index_2 = grids[(kit, cell, table)]
+            lines.append(f"   * - {cell}\n     - {table}\n     - {index_1[i] * 1e12:.1f}\n     - {index_2[j] * 1e12:.1f}\n"
+                         f"     - {baseline[key] * 1e12:.2f}\n     - {found[key] * 1e12:.2f}")
+        lines.append("")
     Path(arguments.report).write_text("\n".join(lines))
-    for commit, usable, largest in verdicts:
-        print(f"stimulus of {commit}: largest move {largest:.3f} ps, {'usable' if usable else 'not usable'}")
+    for commit, shown_verdict, largest in verdicts:
+        print(f"stimulus of {commit}: largest move {largest:.3f} ps, usable: {shown_verdict}")
     print(f"wrote {arguments.report}")
     return 0
 

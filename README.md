@@ -50,8 +50,10 @@ paths against ngspice.
 so `taskset -c 0,1` gives two). Each worker has its own run folder under `build/runs/`, and every
 ngspice process runs on one thread.
 
-Two scripts measure the bench itself. `python3 scripts/step_study.py` characterises the sample on
+Three scripts measure the bench itself. `python3 scripts/step_study.py` characterises the sample on
 the kits' grids at several maximum steps and `trtol` values and writes `doc/step_study.rst`.
+`python3 scripts/stimulus_study.py BASELINE COMMIT...` does the same with the constraint stimulus of
+each commit and writes `doc/stimulus_study.rst`.
 `python3 scripts/benchmark_report.py --run TEXT` writes `doc/benchmark.rst` from the reports of the
 last run.
 
@@ -66,4 +68,4 @@ last run.
 | `liberty/` | committed Liberty samples, compared with a fresh build by `signoff` |
 | `signoff/` | `signoff` configurations and the pending list |
 | `tests/` | tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
-| `doc/` | method changes, design review, benchmark report, step study |
+| `doc/` | method changes, design review, benchmark report, step and stimulus studies |
