@@ -27,7 +27,7 @@ PARTS = [
     ("kept_sample", "kept raw sample"),
     ("references", "references"),
     ("grid", "constraint search on the kit grid"),
-    ("own_check", "own check, 2 runs a point"),
+    ("own_check", "own check, at most 2 runs a point"),
     ("refinement", "refinement rounds"),
     ("missed_points", "check points outside the bound"),
 ]
@@ -62,6 +62,39 @@ went to the parts below. That run booked no worker time by part, so only the sha
    * - references, 2 transients each, one for every entry and every centre
      - 22%
      - 22%
+"""
+
+
+EARLIER = """\
+The last measurement before the changes of this run
+---------------------------------------------------
+
+The CI run of commit ce1ae7e in a clean clone (``CI=true taskset -c 0,1 bash .ci/run``, 2
+workers) took 4,703 transients and 4,522 worker seconds for ``sg13g2_dfrbp_2`` and 3,502
+transients and 1,370 worker seconds for ``sky130_fd_sc_hd__dfrtp_4``, 5,892 worker seconds in
+all. Its worker seconds by part:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - dfrtp_4
+     - dfrbp_2
+   * - pin capacitance, clock-to-Q tables, kept raw sample
+     - 71
+     - 308
+   * - references
+     - 36
+     - 77
+   * - constraint search on the kit grid
+     - 198
+     - 794
+   * - own check, 2 runs a point
+     - 711
+     - 2329
+   * - refinement rounds
+     - 354
+     - 1014
 """
 
 
@@ -168,6 +201,7 @@ def main(argv):
     lines += table(["Kit", "Cells", "Corners", "Cell-corners", "Worker s each", "Worker hours"], body)
     lines.append(f"In all about {full / 3600:.1f} worker hours, {full / 8 / 3600:.1f} hours on 8 cores.\n")
 
+    lines.append(EARLIER)
     lines.append(BEFORE)
     if arguments.ci:
         lines.append("Whole CI on 2 cores\n-------------------\n")
