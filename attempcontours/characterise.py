@@ -151,7 +151,7 @@ class Workers:
 class CellBench:
     """Builds the evaluations of one cell at one corner and measures their raw files."""
 
-    def __init__(self, spec, vdd, thresholds, settings, data_slew, relaxed_slew=None):
+    def __init__(self, spec, vdd, thresholds, settings, data_slew, relaxed_slew=None, hold_slews=()):
         self.spec = spec
         self.vdd = vdd
         self.thresholds = thresholds
@@ -159,6 +159,8 @@ class CellBench:
         # Slew of the sharp conditioning edges, and of a data edge that is relaxed away from the clock
         self.data_slew = data_slew
         self.relaxed_slew = data_slew if relaxed_slew is None else relaxed_slew
+        # Data slews whose leaving ramps set the low phases of hold tests
+        self.hold_slews = sorted(float(slew) for slew in hold_slews)
         self.vectors = ["v(" + decks.node(pin) + ")" for pin in [*spec.inputs, *spec.outputs]]
 
     def level(self, logic):
@@ -261,13 +263,13 @@ class CellBench:
         setup_slew = self.setup_slew(kind, data_slew)
         # The arriving edge makes the captured level, and the leaving edge the other one
         arriving = decks.ramp_before(setup_slew, captured, self.thresholds)
-        leaving_ramp = self.thresholds.ramp_time(data_slew, not captured)
-        leaving = leaving_ramp - decks.ramp_before(data_slew, not captured, self.thresholds)
+        leaving = self.thresholds.ramp_time(data_slew, not captured) - decks.ramp_before(
+            data_slew, not captured, self.thresholds)
         settle = max(1e-9, 3 * estimate)
         margin = 2 * estimate + 0.3e-9
         lead = max(setup, 0.0) if setup is not None else 0.0
         first = 0.1e-9 + sharp_ramp
-        low = self.low_phase(kind, sharp_ramp, clock_ramp, leaving_ramp, settle)
+        low = self.low_phase(kind, sharp_ramp, clock_ramp, data_slew, settle)
         high = max(sharp_ramp + settle, margin + lead + arriving - low)
         second = first + high + low
         stop = second + 1.5 * estimate + 0.2e-9
@@ -290,14 +292,25 @@ class CellBench:
         timing = {"clock": second, "captured": captured, "clock_slew": clock_slew, "stop": float(f"{stop:.9g}")}
         return self.evaluation(name, waves, loads, stop), timing
 
-    def low_phase(self, kind, sharp_ramp, clock_ramp, leaving_ramp, settle):
+    def hold_slew(self, data_slew):
+        """Data slew whose leaving ramp a hold test's low phase holds: the least of `hold_slews`
+        at or above `data_slew`, so that entries and check points between two of them share one
+        low phase and one reference."""
+        for slew in self.hold_slews:
+            if slew >= data_slew * (1 - 1e-9):
+                return slew
+        return float(data_slew)
+
+    def low_phase(self, kind, sharp_ramp, clock_ramp, data_slew, settle):
         """Time from the falling conditioning edge to the test edge, both crossings.
 
-        In a hold test the clock also stays low for the whole leaving ramp. A slow leaving ramp
-        with a negative hold otherwise starts while the clock is still high, so the master never
-        holds the clean captured level and the entry follows the length of the low phase."""
+        In a hold test the clock also stays low for a whole leaving ramp. A slow leaving ramp with
+        a negative hold otherwise starts while the clock is still high, so the master never holds
+        the clean captured level and the entry follows the length of the low phase."""
         low = (sharp_ramp + clock_ramp) / 2 + settle
-        return low + leaving_ramp if kind == "hold" else low
+        if kind == "hold":
+            low += max(self.thresholds.ramp_time(self.hold_slew(data_slew), rising) for rising in (True, False))
+        return low
 
     def judge(self, raw, timing, reference, pushout_pct):
         time = raw["time"]
@@ -569,16 +582,20 @@ class Characteriser:
         if key not in self.entries:
             kind, edge, clock_slew, data_slew = key
             estimate = self.clock_to_q_estimate(delays, clock_slew, self.constraint_load())
-            relaxed = relaxed_skew(estimate, self.bench.ramp(clock_slew), self.bench.ramp(data_slew))
+            # A hold takes its relaxed setup from the slew that sets its low phase, as its reference does
+            slew = data_slew if kind == "setup" else self.bench.hold_slew(data_slew)
+            relaxed = relaxed_skew(estimate, self.bench.ramp(clock_slew), self.bench.ramp(slew))
             self.entries[key] = {"estimate": estimate, "relaxed": relaxed}
         return self.entries[key]
 
     def reference_key(self, key):
-        """Setup entries that capture the same level at one clock slew share a reference. A hold
-        entry has its own, because its low phase holds its leaving ramp."""
+        """Setup entries that capture the same level at one clock slew share a reference. Hold
+        entries share one where they also share a low phase, which holds a leaving ramp."""
         kind, edge, clock_slew, data_slew = key
         captured = self.bench.captured_high(kind, edge)
-        return (captured, clock_slew) if kind == "setup" else (captured, clock_slew, data_slew)
+        if kind == "setup":
+            return (captured, clock_slew)
+        return (captured, clock_slew, self.bench.hold_slew(data_slew))
 
     def reference_data_slew(self):
         return float(self.bench.relaxed_slew)
@@ -1058,7 +1075,7 @@ def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw
             grids["constraint"] = grids["constraint"][::-1]
         thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
         bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]),
-                          float(grids["constraint"][1][0]))
+                          float(grids["constraint"][1][0]), grids["constraint"][1])
         circuit = decks.circuit(kit, corner, spec.name, netlists[spec.name], folder, spec.inputs,
                                 list(spec.outputs), settings.options,
                                 f"AtTempContours {spec.name} at {corner.name}")
@@ -1160,8 +1177,9 @@ def scan(kit, corner, cell, kind, edge, clock_slew, data_slew, skews, out, jobs,
     if grids["constraint_variables"][0] == "constrained_pin_transition":
         grids["constraint"] = grids["constraint"][::-1]
     bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]),
-                      float(grids["constraint"][1][0]))
-    relaxed = relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
+                      float(grids["constraint"][1][0]), grids["constraint"][1])
+    slew = data_slew if kind == "setup" else bench.hold_slew(data_slew)
+    relaxed = relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(slew))
     evaluations, order = [], []
     for number, skew in enumerate(skews):
         setup, hold = (skew, None) if kind == "setup" else (relaxed, skew)

@@ -8,8 +8,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-# Simulator settings to compare, (maximum step in ps, trtol); the first is the baseline
-SETTINGS = [(5, 0.15), (10, 0.15), (20, 0.15), (40, 0.15), (20, 0.3)]
+# Simulator settings to compare, (maximum step in ps, trtol); the first is the baseline. The study at
+# commit 5cbf989 found 20 and 40 ps, and trtol 0.3 at 20 ps, unusable as well
+SETTINGS = [(5, 0.15), (6, 0.15), (7, 0.15), (10, 0.15)]
 
 # Largest move of any entry that a cheaper setting may cause
 ALLOWED_PS = 0.25
@@ -26,7 +27,8 @@ with the same entry at the baseline setting. A setting is usable when no entry m
 than {allowed} ps. Every setting saves only the vectors that a measurement reads, which does not
 change them (``tests/test_characterise.py::test_saving_only_read_vectors_leaves_results_unchanged``).
 The tests also compare one clock-to-Q delay and one constraint entry at the bench's step with a
-1 ps step run.
+1 ps step run. An earlier study at commit 5cbf989 found 20 and 40 ps, and trtol 0.3 at 20 ps,
+unusable as well, with moves of up to 3 ps.
 """
 
 

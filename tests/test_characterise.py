@@ -406,12 +406,37 @@ def test_hold_clock_falls_a_settle_time_before_a_slow_leaving_ramp_starts():
     assert leave_start - clock_fall >= max(1e-9, 3 * estimate) - 1e-15
 
 
-def test_setup_entries_share_a_reference_and_hold_entries_have_their_own():
+def test_setup_entries_share_a_reference_and_hold_entries_share_one_by_low_phase():
     characteriser = Characteriser.__new__(Characteriser)
-    characteriser.bench = CellBench(CellSpec.from_kit("cell", ROLES), 1.8, None, Settings(), 10e-12)
+    characteriser.bench = CellBench(CellSpec.from_kit("cell", ROLES), 1.8, None, Settings(), 10e-12,
+                                    hold_slews=[500e-12, 10e-12, 1.5e-9])
     key = characteriser.reference_key
     assert key(("setup", "rise", 500e-12, 10e-12)) == key(("setup", "rise", 500e-12, 1.5e-9)) == (True, 500e-12)
     assert key(("setup", "fall", 500e-12, 10e-12)) == (False, 500e-12)
     assert key(("hold", "fall", 500e-12, 10e-12)) == (True, 500e-12, 10e-12)
-    assert key(("hold", "fall", 500e-12, 1.5e-9)) == (True, 500e-12, 1.5e-9)
-    assert key(("hold", "rise", 500e-12, 1.5e-9)) == (False, 500e-12, 1.5e-9)
+    # Data slews up to a hold slew share its low phase, and one beyond the last keeps its own
+    assert key(("hold", "fall", 500e-12, 10.01e-12)) == (True, 500e-12, 500e-12)
+    assert key(("hold", "fall", 500e-12, 499e-12)) == (True, 500e-12, 500e-12)
+    assert key(("hold", "fall", 500e-12, 500e-12)) == (True, 500e-12, 500e-12)
+    assert key(("hold", "rise", 500e-12, 501e-12)) == (False, 500e-12, 1.5e-9)
+    assert key(("hold", "rise", 500e-12, 2e-9)) == (False, 500e-12, 2e-9)
+
+
+def test_holds_that_share_a_low_phase_differ_only_by_the_leaving_edge():
+    kit, corner, thresholds = sky130()
+    spec = CellSpec.from_kit("sky130_fd_sc_hd__dfrtp_4", kit.cell_roles("sky130_fd_sc_hd__dfrtp_4"))
+    bench = CellBench(spec, corner.vdd, thresholds, Settings(), 10e-12, hold_slews=[10e-12, 500e-12, 1.5e-9])
+    characteriser = Characteriser.__new__(Characteriser)
+    characteriser.bench = bench
+    characteriser.entries = {}
+    characteriser.constraint_load = lambda: 1.7e-15
+    characteriser.clock_to_q_estimate = lambda delays, slew, load: 330e-12
+    waves = []
+    for data_slew in (200e-12, 500e-12):
+        relaxed = characteriser.entry_info({}, ("hold", "rise", 500e-12, data_slew))["relaxed"]
+        evaluation, _ = bench.constraint("hold", "hold", "rise", 500e-12, data_slew, 1.7e-15, relaxed, 40e-12,
+                                         330e-12)
+        waves.append((pwl_of(evaluation, "CLK"), edge_ramps(pwl_of(evaluation, "D"))))
+    (clock_a, (arrive_a, _)), (clock_b, (arrive_b, _)) = waves
+    assert clock_a[:-1] == clock_b[:-1]
+    assert arrive_a == arrive_b
