@@ -26,7 +26,9 @@ keeps transients at large slews short. The clock is low for a fixed time before
 the test edge, half of each of the two ramps plus the larger of 1 ns and three
 clock-to-Q estimates, whatever the skew. A low phase that shrank with the setup
 skew moved clock-to-Q by up to 3% on ``dfrtp_4`` and put a step into the push-
-out curve. In a hold test it is low for the whole leaving ramp longer. A slow
+out curve. In a hold test it is low for a whole leaving ramp longer, that of the
+least data slew of the kit's constraint index at or above the tested one, so
+that entries and check points between two such slews share one low phase. A slow
 leaving ramp with a negative hold would otherwise start while the clock is still
 high, so the master would never hold the clean captured level (design review
 finding S-C1). The first pulse stays high as long as a relaxed setup needs, so
@@ -38,12 +40,13 @@ skew. A negative hold at a slow data slew starts the leaving ramp before the
 clock, and the ramp can end after the clock edge (design review finding C1).
 
 The other skew is relaxed to four clock-to-Q estimates plus the clock ramp plus
-the ramp of the tested data edge. In a hold test that is the leaving ramp,
-which can start before the clock, and the pulse still reaches its rail four
-estimates before it starts. Half of each ramp would end the relaxed data ramp
-four estimates before the clock ramp starts and would cost 2% less. But it left
-the pulse of an ``ihp-sg13g2`` hold at a slow data slew at its rail for less
-time, and that moved one hold entry by 0.5 ps (``stimulus_study.rst``).
+the ramp of the tested data edge, or in a hold test the ramp of the slew that
+sets its low phase. That ramp is at least as long as the leaving ramp, which can
+start before the clock, and the pulse still reaches its rail four estimates
+before it starts. Half of each ramp would end the relaxed data ramp four
+estimates before the clock ramp starts and would cost 2% less. But it left the
+pulse of an ``ihp-sg13g2`` hold at a slow data slew at its rail for less time,
+and that moved one hold entry by 0.5 ps (``stimulus_study.rst``).
 
 Constraint tables use one output load, the first load index of the kit's delay
 table. The contours use ``pushout_pct = 10``.
@@ -83,12 +86,13 @@ captures the same level at the same clock slew shares it, because the data slew
 moves it by hundredths of a picosecond only. It is accepted only when one more
 such step of relaxation moves it by less than 0.25%, an eighth of the Liberty
 push-out, because a tolerance equal to the push-out accepts a reference that is
-already pushed out. A hold entry has a reference of its own, one run of its hold
-stimulus with the data never leaving, because its longer low phase moves clock-
-to-Q by a few hundredths of a picosecond. It is run once the setup reference of
-its level and clock slew has settled. A constraint run that stops too soon after
-the clock for a capture at the push-out limit to settle within 0.1 ns is an
-error, since it would count that capture as a fail (finding S-C2).
+already pushed out. Hold entries of one level and clock slew that share a low
+phase share a reference of their own, one run of their hold stimulus with the
+data never leaving, because the longer low phase moves clock-to-Q by a few
+hundredths of a picosecond. It is run once the setup reference of that level and
+clock slew has settled. A constraint run that stops too soon after the clock for
+a capture at the push-out limit to settle within 0.1 ns is an error, since it
+would count that capture as a fail (finding S-C2).
 
 The searches of one table start in three stages per arc and clock slew, each a
 lock-step search of its own. The entry at the first data slew starts from a
