@@ -478,13 +478,16 @@ reach the master. It showed three faults.
        low phase. On ``dfrbp_2`` (18.6 ps clock, 2507 ps data) it was -105.6 ps
        against -108.3 ps. The stimulus before the change had the same fault.
      - medium
-     - In a hold test the clock stays low for the whole leaving ramp longer,
-       and a hold entry takes its reference from one run of its own stimulus
-       with the data never leaving.
+     - In a hold test the clock stays low for a whole leaving ramp longer,
+       that of the least kit data slew at or above the tested one. Holds that
+       share that low phase share a reference, one run of their stimulus with
+       the data never leaving. The correction moved ``dfrbp_2`` hold entries
+       at slow data slews by up to 17.5 ps and ``dfrtp_4`` ones by up to 1 ps.
      - ``tests/test_characterise.py::test_hold_clock_falls_a_settle_time_before_a_slow_leaving_ramp_starts``,
-       ``test_relaxed_hold_gives_the_reference_clock_to_q`` and
-       ``test_setup_entries_share_a_reference_and_hold_entries_have_their_own``;
-       the moves in ``stimulus_study.rst``.
+       ``test_relaxed_hold_gives_the_reference_clock_to_q``,
+       ``test_setup_entries_share_a_reference_and_hold_entries_share_one_by_low_phase`` and
+       ``test_holds_that_share_a_low_phase_differ_only_by_the_leaving_edge``;
+       the moved entries in ``stimulus_study.rst``.
    * - S-C2
      - The plan did not define the clock-to-Q estimate that sets every time.
        With 350 ps against a 635.9 ps reference a setup run stopped 725 ps

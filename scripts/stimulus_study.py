@@ -81,7 +81,8 @@ def main(argv):
             for table, record in cell["tables"].items():
                 grids[(report["kit"], cell["cell"], table)] = (record["index_1"], record["index_2"])
     lines = [HEADER.format(step=step, trtol=trtol, allowed=step_study.ALLOWED_PS)]
-    lines.append(f"Runs: ``python3 scripts/stimulus_study.py {' '.join(commits)}``, on the kits' grids of "
+    flags = "".join(f" --correction {commit}" for commit in arguments.correction)
+    lines.append(f"Runs: ``python3 scripts/stimulus_study.py {' '.join(commits)}{flags}``, on the kits' grids of "
                  f"``{arguments.bench}``, one folder a commit under ``{arguments.out}``.\n")
     lines.append(".. list-table::\n   :header-rows: 1\n")
     lines.append("   * - Stimulus of\n     - Transients\n     - Worker s\n     - Cost\n"
