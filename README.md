@@ -20,9 +20,9 @@ open items. CI runs exactly this:
 
     bash scripts/test
 
-Both install the Python packages the bench imports (NumPy, SciPy, Matplotlib, liberty-parser and
-pytest, from PyPI) and need ngspice, Yosys, OpenSTA and `signoff` on the PATH, with the kits in
-`$PDK_ROOT`.
+Both install the Python packages the bench imports from PyPI (NumPy 2 or later, and pytest and
+liberty-parser for the tests) and need ngspice, Yosys, OpenSTA and `signoff` on the PATH, with the
+kits in `$PDK_ROOT`.
 
 ## Sign-off
 
@@ -68,4 +68,4 @@ last run.
 | `liberty/` | committed Liberty samples, compared with a fresh build by `signoff` |
 | `signoff/` | `signoff` configurations and the pending list |
 | `tests/` | tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
-| `doc/` | method changes, design review, benchmark report, step and stimulus studies |
+| `doc/` | method guide, design review, benchmark report, step and stimulus studies |
