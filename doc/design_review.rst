@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any design work, and again after the first
-changes (``plan_changes.rst``). Each review worked concrete cases through the
+changes to the method (``method.rst``). Each review worked concrete cases through the
 plan and reported only faults it could show. The tables below keep the result:
 the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A finding whose part is not built yet names the pending row
@@ -36,7 +36,7 @@ First review of the plan
        still failing at the written value.
      - high
      - Liberty constraints use their own criterion, ``liberty_pushout_pct``,
-       settled at 2% on both kits (``plan_changes.rst``); contours keep 10%.
+       settled at 2% on both kits (``method.rst``); contours keep 10%.
      - ``signoff run`` on both configurations in CI: its ``arcs`` check
        simulates one setup and one hold entry of each data edge at the written
        value.
@@ -142,7 +142,7 @@ These cases came from reading the plan and the specification.
        shift on a 1.5 ns ray (limit 30 ps) went unflagged.
      - high
      - The limit is 2% of the smaller magnitude of the baseline point's setup
-       and hold times, or 2 ps (``plan_changes.rst``).
+       and hold times, or 2 ps (``method.rst``).
      - Not built: pending row ``attempcontours:study:comparison``.
    * - 2
      - ``edfxtp_1`` with ``DE`` inactive must leave Q unchanged, which the
@@ -194,7 +194,7 @@ Review of the changed plan
      - high
      - The clock stays high and low for one settle time each, and the settle
        time holds a full ramp plus the output's settling, so active edges are
-       two settle times apart. The text of ``plan_changes.rst`` was wrong, the
+       two settle times apart. The text of ``method.rst`` was wrong, the
        deck already did this.
      - ``tests/test_characterise.py::test_clock_edges_fit_at_the_grid_corner``.
    * - P2
@@ -365,7 +365,7 @@ across two ``dfrtp_4`` boundaries. Three faults were shown.
 Review of the stimulus change
 -----------------------------
 
-The constraint stimulus was shortened for issue 6 (``plan_changes.rst``, constraint stimulus),
+The constraint stimulus was shortened for issue 6 (``method.rst``, constraint stimulus),
 and its moves were measured by ``stimulus_study.rst``. Writing the test of the hold stop showed
 C1 in the stimulus that was already in use.
 
@@ -394,7 +394,7 @@ Review of the own check's run order
 -----------------------------------
 
 The own check was changed to run the side below the interpolated value first and to reuse
-earlier runs of a point (``plan_changes.rst``, own check). A reviewer who had no part in the
+earlier runs of a point (``method.rst``, own check). A reviewer who had no part in the
 change read the specification, the architecture and the changed plan, and modelled the rules
 in Python on the committed tables of both kits. For a cell whose pass and fail change in one
 direction with skew, verdicts, grids and round counts were identical to the old rule with 7.7%
@@ -411,7 +411,7 @@ fewer check runs. No ngspice run was made for the review. It showed five faults.
      - Covered by
    * - O1
      - A point whose lower run passes while its upper run would fail (the
-       plan's 1% plateau scan of ``dfrtp_4`` with 0.06 ps of noise) was called
+       1% plateau scan of ``dfrtp_4`` in ``method.rst`` with 0.06 ps of noise) was called
        "not monotonic" and is now called a pessimistic table, because the
        upper run is not made. Earlier passes reused across rounds hide the
        same case.

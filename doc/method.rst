@@ -1,0 +1,318 @@
+Characterisation method
+=======================
+
+The bench characterises a flip-flop from ngspice transients of its extracted netlist. It measures
+clock-to-Q delay and output transition on the kit's delay grid, the capacitance of every input,
+and setup and hold times on the kit's constraint grid, and writes them as Liberty. A setup or
+hold time is the least skew at which the cell still captures the new data with a clock-to-Q no
+more than a fixed push-out above a reference taken with the skew relaxed. Every search ends on a
+fixed lattice of 0.25 ps, which keeps the written tables independent of the number of workers.
+The bench then checks its own constraint tables between grid points and adds grid points where
+interpolation misses.
+
+The cases that shaped these rules are kept in ``design_review.rst``, with the test or run that
+covers each. A finding named in this guide (S-C1, for example) is a row of those tables.
+
+Clock-to-Q tables
+-----------------
+
+One transient gives both output edges of a grid point. The clock has three active edges, of
+which the first stores 0, the second captures 1 and the third captures 0. Every output carries
+the same load, so ``Q`` and ``Q_N`` come from one run, as in most of the sign-off tool's own
+decks (finding Q2).
+
+The clock stays high and low for one settle time each. The settle time is the clock ramp plus
+1 ns plus 15 ns per pF of load, so each phase holds a full ramp and active edges are two settle
+times apart (finding P1). Edge times are threshold crossings. The data changes just after the
+falling clock ramp, which leaves a full high phase after the capturing edge and at least 1 ns
+before the next ramp starts (finding Q1).
+
+An output must settle within 2% of its rail before the next edge. If it has not, the settling
+part of the settle time (1 ns plus 15 ns per pF) is doubled and the point runs again. After two
+doublings the point is an error (finding P2).
+
+The bench also simulates the centre of every grid cell. Where the interpolated table misses a
+centre by more than 5% or 2 ps, the index gains points, at most six times. A row or column of
+cells that misses in two or more places is split along that axis only, and a cell that misses
+alone is split along both. This check only places grid points. Delay and slew tables are judged
+by ``signoff`` (finding P4).
+
+Pin capacitance
+---------------
+
+The capacitance of an input is ``(|Q_rise| + |Q_fall|) / (2 * VDD)``, where ``Q_rise`` and
+``Q_fall`` are the charges its source delivers over one rising and one falling ramp (finding
+Q4). It is averaged over the states of the clock and data inputs, with asynchronous pins held
+inactive. The ramp has the second slew of the kit's delay index, and the charge is counted from
+the start of the ramp to 1 ns after its end.
+
+Push-out criterion
+------------------
+
+An evaluation passes when Q crosses the output threshold toward the captured value, never moves
+back, and ends within 10% of its rail. Its clock-to-Q must also be no more than the reference
+times ``1 + pushout / 100``. A run without such a crossing is a fail, not an error, so a search
+can pass through failing skews (finding R1). Liberty constraints are taken at
+``liberty_pushout_pct = 2`` and the contours at ``pushout_pct = 10``. At 10% the sign-off tool
+found ``dfrtp_4`` still failing at the written setup (finding R2).
+
+A Liberty criterion of 1% cannot be used. At slow clock edges clock-to-Q hardly moves over a wide
+range of setup skews, so the 1% crossing lies on a plateau and jumps by tens of picoseconds with
+sub-picosecond noise. You can see this with a scan of ``dfrtp_4`` at ``tt_025C_1v80``, with D
+falling, an 875 ps clock slew and a 71.2 ps data slew::
+
+    python3 -m attempcontours scan sky130A tt_025C_1v80 sky130_fd_sc_hd__dfrtp_4 \
+        setup fall 875 71.2 0,20,40,100,200,400,2000 --estimate-ps 350
+
+It gave 692.87, 652.76, 645.68, 642.43, 642.11, 638.73 and 635.92 ps. The 1% limit (642.3 ps)
+is crossed somewhere between 100 and 200 ps, where the curve moves by 0.3 ps in 100 ps. The 2%
+limit (648.6 ps) is crossed near 30 ps, where it moves by 0.35 ps per ps. With a 1% criterion
+the own check of the ``dfrtp_4`` setup with D falling still missed by 51.7 ps after two rounds
+of added grid points. That was a run of ``dfrtp_4`` at ``tt_025C_1v80`` alone at commit 7773f4a,
+whose default was 1%.
+
+The sign-off tool accepts entries at either criterion. In a trial it accepted 1% setup entries,
+because it simulated the cell 14 ps above the written value, where it worked, and at 70% of it,
+where it was disturbed. Every ``signoff run`` checks one entry of each setup and hold table in
+this way. In the sign-off runs on the libraries of commit 0a524e9 it found the cell working at
+every such entry of both kits.
+
+Constraint stimulus
+-------------------
+
+Every constraint evaluation has two clock edges. The first stores the value opposite to the one
+under test, and its rising and falling edges are sharp (the first slew of the kit's delay index).
+Only the test edges have the slews under test. These are the clock's second rising edge and the
+data edge whose skew is searched. Constraint tables use one output load, the first load index of
+the kit's delay table.
+
+Every time of the stimulus is set from a clock-to-Q estimate, the larger clock-to-Q of the
+written delay tables at the clock slew and that load (finding S-C2). In a setup test the data
+pulse arrives at the tested skew before the clock and leaves at a relaxed hold skew after it. In
+a hold test it arrives at a relaxed setup skew and leaves at the tested hold skew. The relaxed
+skew is four clock-to-Q estimates plus the clock ramp plus the ramp of the tested data edge.
+
+The pulse must cross the input threshold at the setup skew before the clock and again at the
+hold skew after it. It is drawn as two full ramps, each from rail to rail over
+``slew * slew_derate / (upper - lower)`` and clipped where they intersect. Both threshold
+crossings thus stay where the skews put them. When setup plus hold is zero or less no pulse
+exists, and the evaluation counts as a fail without simulation.
+
+The clock is low for a fixed time before the test edge, whatever the skew. That time is half of
+each of the two clock ramps plus the larger of 1 ns and three clock-to-Q estimates. A low phase
+that shrank with the setup skew moved clock-to-Q by up to 3% on ``dfrtp_4`` and put a step into
+the push-out curve. The first clock pulse stays high as long as a relaxed setup needs, so the
+arriving data ramp starts at least two clock-to-Q estimates plus 0.3 ns after the first edge. The
+transient runs one and a half clock-to-Q estimates plus 0.2 ns past the test edge.
+
+A hold test differs in four ways.
+
+* The clock is low for a whole leaving ramp longer, that of the least data slew of the kit's
+  constraint index at or above the tested one. Entries and check points between two such slews
+  therefore share one low phase. A slow leaving ramp with a negative hold would otherwise start
+  while the clock is still high, and the master would never hold the clean captured level
+  (finding S-C1).
+* The relaxed setup skew uses the ramp of the slew that sets the low phase. That ramp is at
+  least as long as the leaving ramp, which can start before the clock, and the pulse still
+  reaches its rail four estimates before the leaving ramp starts.
+* The data edge that arrives at the relaxed setup skew has the slew of the references' data edge
+  (the first data slew of the kit's constraint index), which keeps transients at large slews
+  short.
+* The transient also runs one clock-to-Q estimate plus 0.3 ns past the end of the leaving data
+  ramp, whatever the sign of the hold skew. A negative hold at a slow data slew starts the
+  leaving ramp before the clock, and the ramp can end after the clock edge (finding C1).
+
+Relaxing by half of each ramp instead of whole ramps would end the relaxed data ramp four
+estimates before the clock ramp starts, and would cost 2% less. It left the pulse of an
+``ihp-sg13g2`` hold at a slow data slew at its rail for less time, and that moved one hold entry
+by 0.5 ps (``stimulus_study.rst``). The bench therefore relaxes by whole ramps.
+
+References
+----------
+
+The clock-to-Q reference of a setup entry is taken with the setup skew relaxed and the data
+never returning, at the first data slew of the kit's constraint index. Every setup entry that
+captures the same level at the same clock slew shares it, because the data slew moves it by
+hundredths of a picosecond only. A reference is accepted only when one more step of relaxation
+of the same size moves it by less than 0.25%, an eighth of the Liberty push-out. A tolerance
+equal to the push-out would accept a reference that is already pushed out (findings R8 and P3).
+
+Hold entries of one level and clock slew that share a low phase share a reference of their own.
+It is one run of their hold stimulus with the data never leaving, because the longer low phase
+moves clock-to-Q by a few hundredths of a picosecond. It is run once the setup reference of that
+level and clock slew has settled. Each run report lists every reference with its skew and runs.
+
+A constraint run that stops too soon after the clock for a capture at the push-out limit to
+settle within 0.1 ns is an error, since it would count that capture as a fail (finding S-C2).
+
+Search
+------
+
+Every search returns the least passing skew on a fixed lattice of 0.25 ps, confirmed by a pass
+there and a fail one lattice step below (finding R16). Because the result is a lattice point
+confirmed on both sides, it does not depend on the number of workers.
+
+The searches of one table start in three stages for each arc and clock slew, and each stage is
+a lock-step search of its own. The entry at the first data slew starts from a wide bracket, with
+the relaxed skew on each side. The entry at the last data slew follows it with a bracket of plus
+and minus ``10 ps + 0.3 * (difference of the data ramps)``. The entries between start from the
+line through these two results, plus and minus ``10 ps + 0.4 * (difference of the two
+results)`` (finding S3).
+
+Both ends of a bracket are checked first. A bracket whose ends do not straddle the boundary
+doubles on its failing side, at most four times. Inside the bracket the search interpolates on
+``ln(max(clock-to-Q - reference, floor))``, where the floor is 1% of the push-out margin and a
+fail counts as at or above the limit (finding R15). It halves instead when fewer than two runs
+lie above the floor, when the curve bends the wrong way, or when a poor step could leave more
+rounds than halving plus two.
+
+While fewer searches are open than there are workers, each search runs several skews a round.
+These are the interpolated point, its lattice neighbour and points spread over the bracket.
+
+Own check of constraint tables
+------------------------------
+
+One off-grid point per arc kind cannot bound the worst error, and neither can the cell centres
+alone. Along the clock slew the tables bend one way and along the data slew the other, so the
+two interpolation errors can cancel at a centre while the middle of a cell edge, where only one
+of them acts, misses (finding S1). The bench therefore checks the centre and the middle of every
+edge of every grid cell, for every written constraint arc and data edge. That is 16 points for
+a 3 by 3 table. The bound is 5% or 2 ps, whichever is larger.
+
+Each point needs two runs, one at the interpolated value plus the bound and one at the value
+minus the bound. A pass at the first and a fail at the second put the boundary within the bound.
+The bound is taken from the interpolated value as the larger of 2 ps and 5%/1.05 of its
+magnitude, which is never wider than the bound taken from the simulated value (finding O4). Both
+runs are rounded toward the value onto the search lattice. This only tightens the check, and it
+lets a later search of the same point start from them (finding O2).
+
+The run below the value goes first for every point of a round. A pass there shows a pessimistic
+table, so the run above is made only where it failed (finding O1). A side that an earlier run of
+the same point settles (a pass at or below it, or a fail at or above it) is not run again. A
+point keeps its verdict while its interpolated value is unchanged.
+
+Refinement
+----------
+
+Where a point misses, the arc's grid gains points. An edge middle that misses splits the
+interval it lies in, and a centre that misses while its four edge middles pass splits both of
+its intervals (finding S2). An interval is split at its geometric mean where its ends differ by
+a factor of four or more, since the slew dependence bends most at the small end. Otherwise it is
+split at its middle.
+
+A new entry that lies on a checked point starts from the runs of that check, the highest fail
+and the lowest pass. Where all of them passed or all failed, it starts from the nearest of them
+and a point twice the larger of 5 ps and 5% beyond it (finding O3). Other new entries start from
+the interpolated value, plus and minus the larger of 5 ps and 5%.
+
+The check repeats at most six times, and the report gives the number of rounds each arc needed.
+Each arc keeps its own grid. After the last round every point that still misses is searched to
+measure its error, which is judged against 5% or 2 ps of the simulated value. An arc with a
+point beyond that is left out of the written library and stands on the pending list with its
+error (finding O5).
+
+Simulation step and stimulus
+----------------------------
+
+Every transient uses gear integration with ``reltol`` 1e-3, a maximum step of 5 ps and
+``trtol`` 0.15. ``scripts/step_study.py`` characterises the CI sample on the kits' own grids,
+without refinement, at several steps and ``trtol`` values, and compares every clock-to-Q delay,
+output transition and setup and hold entry with the 5 ps run. A setting is usable when no entry
+moves by more than 0.25 ps. In ``step_study.rst`` steps of 6, 7 and 10 ps moved setup and hold
+entries by 0.5, 0.75 and 1 ps, and the bench keeps 5 ps (finding R9). An earlier study at
+commit 5cbf989 found 20 and 40 ps unusable as well.
+
+``scripts/stimulus_study.py`` makes the same comparison between the constraint stimulus of a
+baseline commit and that of each later commit. ``stimulus_study.rst`` gives the largest move of
+each, and lists every entry that a correction moves by more than 0.25 ps. It gave the 0.5 ps move
+of the half-ramp relaxation above, and it measured the correction of finding S-C1, which moved
+``dfrbp_2`` hold entries at slow data slews by up to 17.5 ps and ``dfrtp_4`` ones by up to 1 ps.
+
+Bench settings
+--------------
+
+You can change these values in the ``[settings]`` and ``[options]`` tables of a bench file. The
+CI sample (``benches/ci_sample.toml``) uses the defaults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Key
+     - Default
+     - Sets
+   * - ``settings``
+     - ``liberty_pushout_pct``
+     - 2.0
+     - push-out criterion of the Liberty constraints
+   * - ``settings``
+     - ``pushout_pct``
+     - 10.0
+     - push-out criterion of the contours
+   * - ``settings``
+     - ``resolution``
+     - 0.25e-12
+     - search lattice in seconds
+   * - ``settings``
+     - ``max_doublings``
+     - 4
+     - doublings of a bracket that does not straddle the boundary
+   * - ``settings``
+     - ``reference_tolerance``
+     - 0.0025
+     - move of a reference, as a fraction, below which it is accepted
+   * - ``settings``
+     - ``bound_pct``
+     - 5.0
+     - relative bound of the own check, in percent
+   * - ``settings``
+     - ``bound_abs``
+     - 2e-12
+     - absolute bound of the own check in seconds
+   * - ``settings``
+     - ``max_refinements``
+     - 6
+     - rounds of added grid points per arc
+   * - ``settings``
+     - ``seconds_per_evaluation`` and ``seconds_per_load``
+     - 3.0 and 3.0
+     - expected batch cost, of which twenty times stops a hung ngspice (finding R6)
+   * - ``options``
+     - ``method``
+     - ``gear``
+     - integration method
+   * - ``options``
+     - ``reltol``
+     - 1e-3
+     - relative tolerance
+   * - ``options``
+     - ``step``
+     - 5e-12
+     - maximum step in seconds
+   * - ``options``
+     - ``trtol``
+     - 0.15
+     - truncation error factor
+
+Rules for parts not built yet
+-----------------------------
+
+The later parts of the bench will start from these rules.
+
+Enable arcs
+  For arcs whose correct result is an unchanged ``Q`` (``edfxtp_1`` with ``DE`` inactive), a pass
+  is ``Q`` staying within 10% of its stored rail until the stop time. Both ``DE`` cases are
+  tested.
+
+Contour rays
+  The baseline's setup and hold asymptotes are found first, with the other skew relaxed. Of the
+  13 rays, two leave the anchor parallel to the axes (their crossings with the contour are the
+  asymptotes), one aims at their corner, and five aim at points on each asymptote at 0.05, 0.1,
+  0.2, 0.4 and 0.8 reference clock-to-Q delays from the corner. The candidate uses the same
+  anchor and rays.
+
+Contour flag limit
+  The limit of a contour point is the larger of 2 ps and 2% of the smaller magnitude of the
+  baseline point's setup and hold times, not of the ray length. A contour is flagged when the
+  median over its points of the shift divided by the point's limit is 1 or more. A Liberty table
+  entry is flagged when it moves by more than the larger of 2 ps and 2% of the baseline entry.

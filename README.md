@@ -68,4 +68,4 @@ last run.
 | `liberty/` | committed Liberty samples, compared with a fresh build by `signoff` |
 | `signoff/` | `signoff` configurations and the pending list |
 | `tests/` | tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
-| `doc/` | method guide, design review, benchmark report, step and stimulus studies |
+| `doc/` | the method guide (`method.rst`), design review, benchmark report, step and stimulus studies |
