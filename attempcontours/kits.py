@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import fnmatch
+import math
 import os
 import re
 import tomllib
@@ -162,11 +163,39 @@ def _shown(path: Path) -> Path:
     return path.relative_to(REPOSITORY) if path.is_relative_to(REPOSITORY) else path
 
 
+def _check_roles(table: dict, where: str) -> None:
+    unknown = sorted(set(table) - ROLE_KEYS)
+    if unknown:
+        raise KitError(f"{where}: unknown keys {', '.join(unknown)}")
+    for key in ("clock", "data"):
+        if not _field(table, key, str, where):
+            raise KitError(f"{where}: key {key!r} names no pin")
+
+    # Check the pin tables
+    outputs = _field(table, "outputs", dict, where)
+    if not outputs:
+        raise KitError(f"{where}: key 'outputs' lists no pin")
+    for pin, inverted in outputs.items():
+        if not isinstance(inverted, bool):
+            raise KitError(f"{where}: key 'outputs' gives {pin} = {inverted!r}, expected true or false")
+    inactive = table.get("inactive", {})
+    if not isinstance(inactive, dict):
+        raise KitError(f"{where}: key 'inactive' is not a table")
+    for pin, level in inactive.items():
+        if type(level) is not int or level not in (0, 1):
+            raise KitError(f"{where}: key 'inactive' gives {pin} = {level!r}, expected 0 or 1")
+    for name, value in _field(table, "ff", dict, where).items():
+        if not isinstance(value, str) or not value:
+            raise KitError(f"{where}: key 'ff' gives {name} = {value!r}, expected text")
+
+
 KIT_KEYS = {"name", "signoff_kit", "cells", "devices", "netlist", "lef", "spiceinit", "ports", "pg_types", "models",
             "corners", "cell_roles"}
 PG_TYPES = {"primary_power", "primary_ground", "nwell", "pwell"}
 CORNER_KEYS = {"process", "vdd", "temperature", "liberty"}
 MODEL_KEYS = {"library", "keep", "lines"}
+ROLE_KEYS = {"clock", "data", "outputs", "inactive", "ff"}
+ABSOLUTE_ZERO = -273.15
 
 
 def load_kit(name: str, kits_dir="kits") -> Kit:
@@ -208,8 +237,11 @@ def load_kit(name: str, kits_dir="kits") -> Kit:
             temperature=float(_field(entry, "temperature", (int, float), inside)),
             liberty=Path(expand(_field(entry, "liberty", str, inside))),
         )
-        if corners[corner_name].vdd <= 0:
-            raise KitError(f"{inside}: supply {corners[corner_name].vdd} V is not positive")
+        if not math.isfinite(corners[corner_name].vdd) or corners[corner_name].vdd <= 0:
+            raise KitError(f"{inside}: key 'vdd' has {corners[corner_name].vdd} V, which is not a positive supply")
+        if not math.isfinite(corners[corner_name].temperature) or corners[corner_name].temperature < ABSOLUTE_ZERO:
+            raise KitError(f"{inside}: key 'temperature' has {corners[corner_name].temperature} C, "
+                           f"which is not a temperature")
     if not corners:
         raise KitError(f"{where}: no corners")
 
@@ -237,6 +269,8 @@ def load_kit(name: str, kits_dir="kits") -> Kit:
     strays = sorted(set(roles) - set(_string_list(data, "cells", where)))
     if strays:
         raise KitError(f"{where} [cell_roles]: {', '.join(strays)} not among the kit's cells")
+    for cell, table in roles.items():
+        _check_roles(table, f"{where} [cell_roles.{cell}]")
 
     # Check how the models load
     models = _field(data, "models", dict, where)

@@ -240,6 +240,22 @@ def test_bad_kit_descriptions_fail(name, detail):
     assert f"{name}.toml" in str(failure.value) and detail in str(failure.value), str(failure.value)
 
 
+@pytest.mark.parametrize("name, detail", [("zero_supply", "key 'vdd' has 0.0 V"),
+                                          ("cold", "key 'temperature' has -273.2 C"),
+                                          ("bad_level", "key 'inactive' gives RESET_B = 2")])
+def test_kit_values_out_of_range_fail(name, detail):
+    print(f"reading kit case {name}")
+    with pytest.raises(KitError) as failure:
+        load_kit(name, kits_dir=CASES)
+    assert f"{name}.toml" in str(failure.value) and detail in str(failure.value), str(failure.value)
+
+
+def test_kit_pin_roles_in_range_are_read():
+    print("reading kit case good_roles")
+    kit = load_kit("good_roles", kits_dir=CASES)
+    assert kit.cell_roles("case_dff")["inactive"] == {"RESET_B": 1}
+
+
 def test_missing_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(KitError, match="PDK_ROOT"):

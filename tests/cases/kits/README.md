@@ -13,3 +13,7 @@ None of them describes a real kit or cell.
 | garbled.toml | Broken TOML syntax, which is refused |
 | incomplete.toml | A kit description without its LEF path, which is refused |
 | bad_port.toml | A supply port at an unknown level, which is refused |
+| zero_supply.toml | A corner with a supply of 0 V, which is refused |
+| cold.toml | A corner at -273.2 C, just below absolute zero, which is refused |
+| bad_level.toml | Pin roles that hold an inactive pin at level 2, which is refused |
+| good_roles.toml | Pin roles with every value in range, which are read |
