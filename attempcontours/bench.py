@@ -1,5 +1,6 @@
 """Bench files."""
 
+import math
 import tomllib
 from dataclasses import dataclass, field, fields
 from pathlib import Path
@@ -31,6 +32,40 @@ class Bench:
 SETTING_NAMES = {f.name for f in fields(Settings)} - {"options"}
 OPTION_NAMES = {f.name for f in fields(SimOptions)}
 
+# Kind and lowest value of each number; a strict limit refuses the lowest value itself
+LIMITS = {
+    "liberty_pushout_pct": (float, 0.0, True),
+    "pushout_pct": (float, 0.0, True),
+    "resolution": (float, 0.0, True),
+    "max_doublings": (int, 0, False),
+    "reference_tolerance": (float, 0.0, True),
+    "bound_pct": (float, 0.0, False),
+    "bound_abs": (float, 0.0, False),
+    "max_refinements": (int, 0, False),
+    "seconds_per_evaluation": (float, 0.0, True),
+    "seconds_per_load": (float, 0.0, False),
+    "reltol": (float, 0.0, True),
+    "step": (float, 0.0, True),
+    "trtol": (float, 0.0, True),
+}
+METHODS = ("gear", "trap", "trapezoidal")
+
+
+def checked_value(key, value, where):
+    """One setting or simulator option, refused unless it has the right kind and range."""
+    if key == "method":
+        if value not in METHODS:
+            raise BenchError(f"{where}: method = {value!r} is not one of {', '.join(METHODS)}")
+        return value
+    kind, low, strict = LIMITS[key]
+    if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
+        raise BenchError(f"{where}: {key} = {value!r} is not a whole number")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"{where}: {key} = {value!r} is not a finite number")
+    if value < low or (strict and value == low):
+        raise BenchError(f"{where}: {key} = {value!r} must be {'above' if strict else 'at least'} {low:g}")
+    return kind(value)
+
 
 def load_bench(path):
     path = Path(path)
@@ -50,6 +85,8 @@ def load_bench(path):
 
     jobs = []
     for number, run in enumerate(runs, 1):
+        if not isinstance(run, dict):
+            raise BenchError(f"bench file {path}: run {number} is not a table")
         try:
             kit, corner, cells = run["kit"], run["corner"], run["cells"]
         except KeyError as missing:
@@ -59,22 +96,33 @@ def load_bench(path):
         extra = set(run) - {"kit", "corner", "cells"}
         if extra:
             raise BenchError(f"bench file {path}: run {number} has unknown keys {', '.join(sorted(extra))}")
-        jobs.append(Job(str(kit), str(corner), list(cells)))
+        for key, value in (("kit", kit), ("corner", corner)):
+            if not isinstance(value, str) or not value:
+                raise BenchError(f"bench file {path}: run {number} {key} = {value!r} is not a name")
+        jobs.append(Job(kit, corner, list(cells)))
 
+    # Check the settings and simulator options
     settings_table = data.get("settings", {})
+    if not isinstance(settings_table, dict):
+        raise BenchError(f"bench file {path}: settings is not a table")
     unknown = set(settings_table) - SETTING_NAMES
     if unknown:
         raise BenchError(f"bench file {path}: unknown settings {', '.join(sorted(unknown))}")
     options_table = data.get("options", {})
+    if not isinstance(options_table, dict):
+        raise BenchError(f"bench file {path}: options is not a table")
     unknown = set(options_table) - OPTION_NAMES
     if unknown:
         raise BenchError(f"bench file {path}: unknown simulator options {', '.join(sorted(unknown))}")
-    try:
-        options = SimOptions(**{key: type(getattr(SimOptions(), key))(value) for key, value in options_table.items()})
-        settings = Settings(**{key: type(getattr(Settings(), key))(value) for key, value in settings_table.items()},
-                            options=options)
-    except (TypeError, ValueError) as problem:
-        raise BenchError(f"bench file {path}: a setting has the wrong type ({problem})") from None
+    options = SimOptions(**{key: checked_value(key, value, f"bench file {path} [options]")
+                            for key, value in options_table.items()})
+    settings = Settings(**{key: checked_value(key, value, f"bench file {path} [settings]")
+                           for key, value in settings_table.items()}, options=options)
 
+    name = data.get("name", path.stem)
+    if not isinstance(name, str) or not name:
+        raise BenchError(f"bench file {path}: name = {name!r} is not a name")
     keep = data.get("keep", [])
-    return Bench(name=str(data.get("name", path.stem)), path=path, jobs=jobs, settings=settings, keep=keep)
+    if not isinstance(keep, list) or not all(isinstance(item, str) for item in keep):
+        raise BenchError(f"bench file {path}: keep must be a list of names")
+    return Bench(name=name, path=path, jobs=jobs, settings=settings, keep=keep)
