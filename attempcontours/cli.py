@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -9,14 +10,20 @@ from pathlib import Path
 
 from . import bench as benches
 from . import characterise, kits, mapping, paths
+from .decks import DeckError
 from .ngspice import SimulationError
 from .raw import RawError
 from .search import SearchError
 
 DEFAULT_BENCH = "benches/ci_sample.toml"
 
-EXPECTED = (benches.BenchError, kits.KitError, characterise.CharacteriseError, SimulationError, RawError,
-            SearchError, mapping.MappingError, paths.PathError, OSError, ValueError)
+
+class UsageError(Exception):
+    """A command line value out of range."""
+
+
+EXPECTED = (UsageError, benches.BenchError, kits.KitError, characterise.CharacteriseError, DeckError,
+            SimulationError, RawError, SearchError, mapping.MappingError, paths.PathError, OSError, ValueError)
 
 
 def extract(bench, out):
@@ -29,12 +36,15 @@ def extract(bench, out):
         config = Path("signoff") / f"{kit.signoff_kit}.toml"
         if not config.is_file():
             raise characterise.CharacteriseError(f"signoff configuration {config} is missing")
-        command = ["signoff", "extract", str(config), *job.cells]
+        # Keep the netlists and signoff's logs in the build folder
+        command = ["signoff", "extract", "--to", str(Path(out) / "extracted"),
+                   "--out", str(Path(out) / "signoff" / kit.signoff_kit), str(config), *job.cells]
         print("running", " ".join(command), flush=True)
         done = subprocess.run(command, capture_output=True, text=True)
         print(done.stdout, end="", flush=True)
         if done.returncode != 0:
-            raise characterise.CharacteriseError(f"`{' '.join(command)}` failed:\n{done.stderr}{done.stdout}")
+            print(done.stderr, end="", file=sys.stderr, flush=True)
+            raise characterise.CharacteriseError(f"`{' '.join(command)}` exited with {done.returncode}")
         for cell in job.cells:
             if not (Path(out) / "extracted" / f"{cell}.spice").is_file():
                 raise characterise.CharacteriseError(f"`signoff extract` wrote no {out}/extracted/{cell}.spice")
@@ -62,16 +72,49 @@ GATE_CHECKS = {"reference", "paths", "unseen", "own_check"}
 
 
 def read_pending(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as problem:
+        raise characterise.CharacteriseError(f"pending list {path} cannot be read ({problem.strerror})") from None
+    except UnicodeDecodeError:
+        raise characterise.CharacteriseError(f"pending list {path} is not text") from None
     rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(lines, 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
-        key, _, reason = text.partition(" ")
-        if not reason.strip():
+        key, *reason = text.split(None, 1)
+        if not reason:
             raise characterise.CharacteriseError(f"{path}:{number}: row {key!r} gives no reason")
-        rows.append((key, reason.strip()))
+        rows.append((key, reason[0].strip()))
     return rows
+
+
+def read_report(path):
+    """One run report, refused unless it lists its cells and their misses."""
+    try:
+        report = json.loads(Path(path).read_text())
+    except OSError as problem:
+        raise characterise.CharacteriseError(f"report {path} cannot be read ({problem.strerror})") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as problem:
+        raise characterise.CharacteriseError(f"report {path} is not JSON ({problem})") from None
+    if not isinstance(report, dict):
+        raise characterise.CharacteriseError(f"report {path} is not a JSON object")
+    for key, kind in (("kit", str), ("corner", str), ("liberty", str), ("cells", list)):
+        if not isinstance(report.get(key), kind):
+            raise characterise.CharacteriseError(f"report {path} has no {key}")
+
+    # Check the cells and their misses
+    for number, cell in enumerate(report["cells"], 1):
+        if not isinstance(cell, dict) or not isinstance(cell.get("cell"), str):
+            raise characterise.CharacteriseError(f"report {path}: cell {number} has no name")
+        misses = cell.get("misses")
+        if not isinstance(misses, list) or not all(
+                isinstance(miss, dict) and isinstance(miss.get("arc"), str) and
+                all(isinstance(miss.get(key), (int, float)) for key in ("error_s", "allowed_s"))
+                for miss in misses):
+            raise characterise.CharacteriseError(f"report {path}: cell {cell['cell']} has no readable misses")
+    return report
 
 
 def check_pending(path, reports):
@@ -79,7 +122,7 @@ def check_pending(path, reports):
     rows = read_pending(path)
     for key, reason in rows:
         print(f"{key}  {reason}")
-    gates = [key for key, _ in rows if len(key.split(":")) > 1 and key.split(":")[1] in GATE_CHECKS]
+    gates = [key for key, _ in rows if len(key.split(":")) > 1 and key.split(":")[1].lower() in GATE_CHECKS]
     if gates:
         raise characterise.CharacteriseError(f"accuracy gates may not stand on {path}: {', '.join(gates)}")
     keys = {key for key, _ in rows}
@@ -107,6 +150,16 @@ def run_paths(reports, out):
                                        Path(out) / "extracted" / f"{name}.spice", workdir)
             for line in result.lines():
                 print(line, flush=True)
+
+
+def parse_skew(text):
+    try:
+        skew = float(text)
+    except ValueError:
+        raise UsageError(f"scan skews_ps: {text!r} is not a skew in ps") from None
+    if not math.isfinite(skew):
+        raise UsageError(f"scan skews_ps: {text!r} is not a finite skew")
+    return skew * 1e-12
 
 
 def main(argv=None):
@@ -147,6 +200,16 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
+        # Check the numbers argparse cannot
+        if getattr(arguments, "jobs", 1) < 1:
+            raise UsageError(f"--jobs {arguments.jobs}: at least one ngspice worker is needed")
+        if arguments.command == "scan":
+            for option, value in (("clock_slew_ps", arguments.clock_slew_ps), ("data_slew_ps", arguments.data_slew_ps),
+                                  ("--estimate-ps", arguments.estimate_ps)):
+                if not math.isfinite(value) or value <= 0:
+                    raise UsageError(f"scan {option} {value:g}: a positive time in ps is needed")
+            skews = [parse_skew(text) for text in arguments.skews_ps.split(",")]
+
         if arguments.command in ("run", "characterise", "extract"):
             bench = benches.load_bench(arguments.bench)
             if arguments.command in ("run", "extract"):
@@ -170,7 +233,6 @@ def main(argv=None):
         elif arguments.command == "scan":
             kit = kits.load_kit(arguments.kit)
             corner = kit.corner(arguments.corner)
-            skews = [float(text) * 1e-12 for text in arguments.skews_ps.split(",")]
             rows = characterise.scan(kit, corner, arguments.cell, arguments.kind, arguments.edge,
                                      arguments.clock_slew_ps * 1e-12, arguments.data_slew_ps * 1e-12, skews,
                                      arguments.out, arguments.jobs, characterise.Settings(),
@@ -180,14 +242,18 @@ def main(argv=None):
                 shown = f"{delay * 1e12:13.2f}" if delay is not None else f"{'-':>13}"
                 print(f"{skew * 1e12:9.1f}  {reason:<12} {shown}")
         elif arguments.command == "pending":
-            reports = [json.loads(path.read_text()) for path in sorted(Path(arguments.out).glob("reports/*/*.json"))]
+            reports = [read_report(path) for path in sorted(Path(arguments.out).glob("reports/*/*.json"))]
             check_pending(arguments.list, reports)
         elif arguments.command == "map":
             for library in arguments.libraries:
                 counts = mapping.check_mapping(library, Path(arguments.out) / "mapping" / Path(library).stem)
                 print(f"mapped with {library}: {counts}")
     except EXPECTED as problem:
-        print(f"atc: error: {problem}", file=sys.stderr)
+        # Print the first line alone and any detail indented below it
+        first, *detail = str(problem).splitlines() or [type(problem).__name__]
+        print(f"atc: error: {first}", file=sys.stderr)
+        for line in detail:
+            print(line if line.startswith(" ") else f"  {line}", file=sys.stderr)
         return 1
     return 0
 

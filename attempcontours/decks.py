@@ -36,7 +36,10 @@ def subckt_ports(netlist, cell):
     path = Path(netlist)
     if not path.is_file():
         raise DeckError(f"extracted netlist {path} is missing; run `signoff extract` for {cell}")
-    lines = path.read_text().splitlines()
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError:
+        raise DeckError(f"extracted netlist {path} is not text") from None
     for number, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
