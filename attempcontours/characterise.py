@@ -1141,18 +1141,56 @@ def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw
     return report
 
 
+# Keys of a kept record and of its clock-to-Q timing, with their kinds
+RECORD_KEYS = {"raw": str, "plot": str, "names": list, "stop_time": (int, float), "timing": dict, "cell": str,
+               "vdd": (int, float), "thresholds": dict, "roles": dict, "measured": dict}
+TIMING_KEYS = {"edges": list, "settle": (int, float), "slew": (int, float), "load": (int, float),
+               "ramp": (int, float)}
+
+
+def read_record(record_path):
+    """A kept record, refused unless it has every key and names a raw file beside it."""
+    try:
+        record = json.loads(record_path.read_text())
+    except OSError as problem:
+        raise CharacteriseError(f"kept record {record_path} cannot be read ({problem.strerror})") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as problem:
+        raise CharacteriseError(f"kept record {record_path} is not JSON ({problem})") from None
+    if not isinstance(record, dict):
+        raise CharacteriseError(f"kept record {record_path} is not a JSON object")
+
+    # Check the keys and their kinds
+    for table, keys, where in ((record, RECORD_KEYS, ""), (record.get("timing"), TIMING_KEYS, "timing ")):
+        for key, kind in keys.items():
+            if key not in table:
+                raise CharacteriseError(f"kept record {record_path} has no {where}{key}")
+            if isinstance(table[key], bool) or not isinstance(table[key], kind):
+                raise CharacteriseError(f"kept record {record_path}: {where}{key} is {table[key]!r}")
+    edges = record["timing"]["edges"]
+    if len(edges) != 3 or not all(isinstance(edge, (int, float)) and not isinstance(edge, bool) for edge in edges):
+        raise CharacteriseError(f"kept record {record_path}: timing edges must hold three clock edge times")
+
+    # Refuse a raw file outside the record's folder, which the record does not own
+    folder = record_path.parent.resolve()
+    raw_path = (folder / record["raw"]).resolve()
+    if raw_path.parent != folder:
+        raise CharacteriseError(f"kept record {record_path}: raw {record['raw']!r} lies outside {folder}")
+    return record, raw_path
+
+
 def remeasure(record_path):
     """Read a kept raw file again and measure it as the run did; any difference is an error."""
     from .raw import read_raw
 
     record_path = Path(record_path)
-    try:
-        record = json.loads(record_path.read_text())
-    except (OSError, json.JSONDecodeError) as problem:
-        raise CharacteriseError(f"kept record {record_path} cannot be read: {problem}") from None
-    raw = read_raw(record_path.parent / record["raw"], record["plot"], record["names"], record["stop_time"])
+    record, raw_path = read_record(record_path)
+    raw = read_raw(raw_path, record["plot"], record["names"], record["stop_time"])
     spec = CellSpec.from_kit(record["cell"], record["roles"])
-    bench = CellBench(spec, record["vdd"], measure.Thresholds(**record["thresholds"]), Settings(), 0.0)
+    try:
+        thresholds = measure.Thresholds(**record["thresholds"])
+    except TypeError as problem:
+        raise CharacteriseError(f"kept record {record_path}: thresholds do not fit ({problem})") from None
+    bench = CellBench(spec, record["vdd"], thresholds, Settings(), 0.0)
     measured = {f"{pin} {name}": value for (pin, name), value in bench.measure_clock_to_q(raw, record["timing"]).items()}
     if measured != record["measured"]:
         raise CharacteriseError(f"{record_path}: measured {measured}, the run recorded {record['measured']}")
