@@ -5,7 +5,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -464,9 +463,11 @@ def write_library(path, header, corner: CornerInfo, cells: list[CellModel], libr
     lines.append("}")
     text = "\n".join(lines) + "\n"
 
-    # write under a temporary name and rename
+    # Write under a temporary name and rename. The file is created with mode 0666 less the umask,
+    # since mkstemp would leave it readable by its owner only.
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    temporary = path.parent / f".{path.name}.{os.getpid()}.{os.urandom(4).hex()}.tmp"
+    handle = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)

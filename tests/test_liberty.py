@@ -2,6 +2,8 @@
 
 import copy
 import math
+import os
+import stat
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -238,6 +240,18 @@ def test_first_line_is_the_comment(tmp_path):
     first = path.read_text().splitlines()[0]
     assert first == "/* AtTempContours 0.1.0 run 42 */", first
     assert path.read_text().splitlines()[1].startswith('library ("test_library")')
+
+
+@pytest.mark.parametrize("umask, mode", [(0o022, 0o644), (0o027, 0o640)])
+def test_library_has_the_usual_mode(tmp_path, umask, mode):
+    print(f"writing a library under umask {umask:03o}")
+    previous = os.umask(umask)
+    try:
+        path = write(tmp_path)
+    finally:
+        os.umask(previous)
+    assert stat.S_IMODE(path.stat().st_mode) == mode, oct(path.stat().st_mode)
+    assert [item.name for item in tmp_path.iterdir()] == ["out.lib"]
 
 
 def test_comment_with_newline_is_refused(tmp_path):
