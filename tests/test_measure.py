@@ -88,3 +88,38 @@ def test_garbled_waveforms_fail():
         measure.crossings([0, 1, 2], [0, np.nan, 2], 0.5)
     with pytest.raises(measure.MeasureError):
         measure.Thresholds.from_header({"input_threshold_pct_rise": 50}, 1.0)
+
+
+# Unequal switching points, 30% rising and 70% falling at the input
+UNEQUAL_HEADER = {
+    "input_threshold_pct_rise": 30.0,
+    "input_threshold_pct_fall": 70.0,
+    "output_threshold_pct_rise": 40.0,
+    "output_threshold_pct_fall": 60.0,
+    "slew_lower_threshold_pct_rise": 20.0,
+    "slew_upper_threshold_pct_rise": 80.0,
+    "slew_lower_threshold_pct_fall": 20.0,
+    "slew_upper_threshold_pct_fall": 80.0,
+}
+
+
+@pytest.mark.parametrize("stimulus_rising", [True, False], ids=["stimulus_rise", "stimulus_fall"])
+@pytest.mark.parametrize("response_rising", [True, False], ids=["response_rise", "response_fall"])
+def test_unequal_thresholds_set_the_delay(stimulus_rising, response_rising):
+    thresholds = measure.Thresholds.from_header(UNEQUAL_HEADER, 1.0)
+
+    # Stimulus ramps over 1 ns from 1 ns and response from 3 ns, so either sense reaches its input point
+    # at 1.3 ns and its output point at 3.4 ns
+    time, stimulus = ramp(1e-9, 1e-9, stimulus_rising)
+    _, response = ramp(3e-9, 1e-9, response_rising)
+    t_in, delay = measure.delay(time, stimulus, response, VDD, thresholds, stimulus_rising, response_rising)
+    print(f"stimulus rising {stimulus_rising}, response rising {response_rising}: "
+          f"input at {t_in * 1e9:.4f} ns, delay {delay * 1e9:.4f} ns")
+    assert t_in == pytest.approx(1.3e-9, abs=1e-15)
+    assert delay == pytest.approx(2.1e-9, abs=1e-15)
+
+    # The other sense's input point would have moved the delay by 0.4 ns
+    swapped = measure.Thresholds.from_header(
+        {**UNEQUAL_HEADER, "input_threshold_pct_rise": 70.0, "input_threshold_pct_fall": 30.0}, 1.0)
+    _, wrong = measure.delay(time, stimulus, response, VDD, swapped, stimulus_rising, response_rising)
+    assert abs(wrong - delay) == pytest.approx(0.4e-9, abs=1e-15)
