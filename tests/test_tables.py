@@ -77,6 +77,37 @@ def test_single_point_axis():
     assert interpolate(single, -1.0, 5.0) == 3.5
 
 
+# One column and one row, entries all differ
+COLUMN = [2.50, 5.30, 1.40]
+ROW = [0.70, 5.30, 2.20, 6.60]
+
+
+@pytest.mark.parametrize(
+    "x1, x2, expected",
+    [(0.8, 0.45, 4.18), (1.7, 0.05, 3.48), (2.2, 1.5, 2.18), (3.0, -0.2, 0.10), (0.2, 0.9, 0.82)],
+    ids=["first_interval", "last_interval", "last_interval_far", "above", "below"],
+)
+def test_single_column_interpolates_along_index_1(x1, x2, expected):
+    table = Table(np.array(INDEX_1), np.array([0.3]), np.array([[value] for value in COLUMN]))
+    found = interpolate(table, x1, x2)
+    print(f"one column ({x1}, {x2}) -> {found:.9f}")
+    assert found == pytest.approx(expected, abs=1e-9), f"({x1}, {x2}) gave {found}, expected {expected}"
+    assert interpolate(table, x1, 0.3) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "x1, x2, expected",
+    [(0.8, 0.2, 3.00), (1.7, 0.9, 4.40), (2.2, 1.1, 2.20 + 4.40 * 5 / 6), (3.0, 1.8, 11.00), (0.2, 0.05, -0.45)],
+    ids=["first_interval", "last_interval", "last_interval_far", "above", "below"],
+)
+def test_single_row_interpolates_along_index_2(x1, x2, expected):
+    table = Table(np.array([0.4]), np.array(INDEX_2), np.array([ROW]))
+    found = interpolate(table, x1, x2)
+    print(f"one row ({x1}, {x2}) -> {found:.9f}")
+    assert found == pytest.approx(expected, abs=1e-9), f"({x1}, {x2}) gave {found}, expected {expected}"
+    assert interpolate(table, 0.4, x2) == pytest.approx(expected, abs=1e-9)
+
+
 @pytest.mark.parametrize(
     "index_1, index_2, values",
     [
