@@ -172,6 +172,17 @@ def test_header_units_and_attributes():
     assert attributes["time_unit"] == '"1ps"' and attributes["capacitive_load_unit"] == "1, ff"
 
 
+def test_header_in_milliseconds(tmp_path):
+    case = tmp_path / "units_ms.lib"
+    case.write_text((CASES / "units.lib").read_text().replace('time_unit : "1ps";', 'time_unit : "1ms";'))
+    header = read_liberty_header(case)
+    grids = read_kit_grids(case, "case_dff")
+    print("time_unit", header.time_unit, "delay index_1", grids["delay"][0])
+    assert header.time_unit == 1e-3
+    assert np.allclose(grids["delay"][0], [10e-3, 20e-3, 40e-3], rtol=1e-12, atol=0)
+    assert np.allclose(grids["delay"][1], [1e-15, 3e-15], rtol=1e-12, atol=0)
+
+
 def test_kit_headers(kits):
     sky130 = read_liberty_header(kits["sky130A"].corner("tt_025C_1v80").liberty)
     assert (sky130.time_unit, sky130.capacitance_unit, sky130.voltage_unit) == (1e-9, 1e-12, 1.0)

@@ -183,6 +183,21 @@ def test_unit_conversion_in_picoseconds_and_femtofarads(tmp_path):
     assert "capacitive_load_unit (1,ff);" in path.read_text()
 
 
+@pytest.mark.parametrize("attributes", [[("time_unit", '"1ms"')], []], ids=["kit_text", "derived"])
+def test_unit_conversion_in_milliseconds(tmp_path, attributes):
+    header = make_header(attributes, time_unit=1e-3)
+    cell = make_cell()
+    cell.pins[3].arcs[0].tables["cell_rise"].values[1, 2] = 123.4 * PS
+    path = write(tmp_path, header=header, cells=[cell])
+    library = parse(path)
+    group = timing(library, "test_dfrtp", "Q", "CLK", "rising_edge").get_groups("cell_rise")[0]
+    print("time_unit", attribute(library, "time_unit"), "cell_rise[1, 2]", group.get_array("values")[1, 2])
+    assert attribute(library, "time_unit") == "1ms"
+    assert group.get_array("values")[1, 2] == pytest.approx(1.234e-7, rel=1e-9)
+    assert group.get_array("index_1")[0, 1] == pytest.approx(5e-8, rel=1e-9)
+    assert group.get_array("index_2")[0, 1] == pytest.approx(0.0025, rel=1e-9)
+
+
 @pytest.mark.parametrize("value", [1.23456789e-10, 9.87654321e-13, 4.4444444e-9, -3.21098765e-11])
 def test_digits_keep_relative_precision(tmp_path, value):
     cell = make_cell()

@@ -41,6 +41,14 @@ def test_unconstrained_path_is_parsed():
     assert paths["rise"].constrained and not paths["fall"].constrained
 
 
+def test_report_in_milliseconds_is_scaled():
+    text = (CASES / "good.log").read_text().replace(" time 1ns\n", " time 1ms\n")
+    units, paths = parse_report(text, CELL, PINS, "good.log in ms")
+    print("units:", units)
+    assert units == {"time": 1e-3, "capacitance": 1e-12}
+    assert paths["rise"].arrival == pytest.approx(RISE_ARRIVAL * 1e-3, rel=1e-12)
+
+
 def test_garbled_report_fails():
     with pytest.raises(PathError, match="expected the launch output row"):
         parse_report((CASES / "garbled.log").read_text(), CELL, PINS, "garbled.log")
