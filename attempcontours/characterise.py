@@ -2,7 +2,9 @@
 
 import json
 import math
+import os
 import shutil
+import signal
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -11,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import decks, measure, search, tables
-from .ngspice import Evaluation, run_batch
+from .ngspice import Evaluation, die_with_parent, run_batch
 
 TRANSIENT = "Transient Analysis"
 
@@ -79,6 +81,13 @@ class Settings:
     options: decks.SimOptions = field(default_factory=decks.SimOptions)
 
 
+def start_worker(parent):
+    """Pool worker set-up: end with the run, and leave SIGINT and SIGTERM to the run."""
+    die_with_parent(parent)
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+
 def timed_batch(*arguments):
     """One batch in a worker, with its own wall time."""
     started = clock.monotonic()
@@ -102,11 +111,27 @@ class Workers:
         self.worker_seconds = 0.0
         self.part = "other"
         self.parts = {}
-        self.pool = ProcessPoolExecutor(max_workers=self.jobs) if self.jobs > 1 else None
+        self.pool = None
+        if self.jobs > 1:
+            self.pool = ProcessPoolExecutor(max_workers=self.jobs, initializer=start_worker,
+                                            initargs=(os.getpid(),))
 
-    def close(self):
-        if self.pool:
-            self.pool.shutdown()
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close(abort=kind is not None)
+
+    def close(self, abort=False):
+        """End the pool. An abort kills the workers, and with them their ngspice, because a plain
+        shutdown waits for every running batch."""
+        if self.pool is None:
+            return
+        if abort:
+            for process in list(self.pool._processes.values()):
+                process.kill()
+        self.pool.shutdown(cancel_futures=abort)
+        self.pool = None
 
     def run(self, evaluations, keep=()):
         if not evaluations:
@@ -1041,16 +1066,14 @@ def cell_model(spec, area, pg_pins, related, capacitances, delays, constraints, 
     return liberty.CellModel(name=spec.name, area=area, pg_pins=pg_pins, pins=pins, ff=ff)
 
 
-def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw=False, log=print):
-    """Characterise cells of one kit at one corner and write their Liberty."""
+def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw=False, log=print):
+    """Characterise cells of one kit at one corner and write their Liberty and report into the run's folder."""
     from . import kits, liberty
 
-    out = Path(out)
+    out = run.out
     library_path = out / "liberty" / kit.name / f"{corner.name}.lib"
     report_path = out / "reports" / kit.name / f"{corner.name}.json"
-    # Remove an older library first, so that a failed run leaves none behind
-    library_path.unlink(missing_ok=True)
-    report_path.unlink(missing_ok=True)
+    keep_path = out / "keep" / kit.name / corner.name
 
     header = kits.read_liberty_header(corner.liberty)
     specs, netlists = [], {}
@@ -1067,9 +1090,7 @@ def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw
     models, reports = [], []
     for spec in specs:
         log(f"{kit.name} {corner.name} {spec.name}")
-        folder = (out / "runs" / kit.name / corner.name / spec.name).resolve()
-        shutil.rmtree(folder, ignore_errors=True)
-        folder.mkdir(parents=True)
+        folder = run.work(kit.name, corner.name, spec.name)
         grids = kits.read_kit_grids(corner.liberty, spec.name)
         if grids["constraint_variables"][0] == "constrained_pin_transition":
             grids["constraint"] = grids["constraint"][::-1]
@@ -1078,17 +1099,17 @@ def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw
                           float(grids["constraint"][1][0]), grids["constraint"][1])
         circuit = decks.circuit(kit, corner, spec.name, netlists[spec.name], folder, spec.inputs,
                                 list(spec.outputs), settings.options,
-                                f"AtTempContours {spec.name} at {corner.name}")
-        workers = Workers(folder, jobs, circuit, kit.spiceinit(), settings, log)
-        try:
+                                f"AtTempContours {spec.name} at {corner.name}, run {run.id}")
+        with Workers(folder, jobs, circuit, kit.spiceinit(), settings, log) as workers:
             characteriser = Characteriser(bench, workers, grids["delay"], grids["constraint"], log)
             cell_started = clock.monotonic()
             capacitances = characteriser.capacitances(float(grids["delay"][0][1]))
             delays = characteriser.delay_tables()
-            keep_name = characteriser.keep_sample(folder, out / "keep" / kit.name / corner.name) if keep_raw else None
+            keep_name = None
+            if keep_raw:
+                kept = characteriser.keep_sample(folder, run.staged(keep_path))
+                keep_name = str(keep_path / Path(kept).name)
             constraints = characteriser.constraint_tables(delays)
-        finally:
-            workers.close()
 
         missed = {key for key, _, _ in characteriser.misses}
         written_constraints = {key: table for key, table in constraints.items() if key not in missed}
@@ -1127,17 +1148,17 @@ def characterise_job(kit, corner, cells, settings, out, jobs, run_name, keep_raw
 
     corner_info = liberty.CornerInfo(corner.name, float(header.nominal.get("nom_process", 1.0)),
                                      corner.vdd, corner.temperature, corner.extrapolated)
-    comment = (f"Generated by AtTempContours from its own ngspice runs: run {run_name}, kit {kit.name}, "
-               f"corner {corner.name}, Liberty push-out {settings.liberty_pushout_pct:g}%")
-    liberty.write_library(library_path, header, corner_info, models,
+    comment = (f"Generated by AtTempContours from its own ngspice runs: run {run_name}, run id {run.id}, "
+               f"kit {kit.name}, corner {corner.name}, Liberty push-out {settings.liberty_pushout_pct:g}%")
+    liberty.write_library(run.staged(library_path), header, corner_info, models,
                           f"attempcontours_{kit.name.replace('-', '_')}_{corner.name}", comment)
-    report_path.parent.mkdir(parents=True, exist_ok=True)
-    report = {"run": run_name, "kit": kit.name, "corner": corner.name, "extrapolated": corner.extrapolated,
+    run.staged(report_path).parent.mkdir(parents=True, exist_ok=True)
+    report = {"run": run_name, "run_id": run.id, "kit": kit.name, "corner": corner.name, "extrapolated": corner.extrapolated,
               "liberty": str(library_path), "liberty_pushout_pct": settings.liberty_pushout_pct,
               "pushout_pct": settings.pushout_pct, "wall_seconds": round(clock.monotonic() - started, 1),
               "jobs": jobs, "cells": reports}
-    report_path.write_text(json.dumps(report, indent=1, default=float) + "\n")
-    log(f"wrote {library_path}")
+    run.staged(report_path).write_text(json.dumps(report, indent=1, default=float) + "\n")
+    log(f"wrote {run.staged(library_path)}")
     return report
 
 
@@ -1159,17 +1180,15 @@ def remeasure(record_path):
     return measured
 
 
-def scan(kit, corner, cell, kind, edge, clock_slew, data_slew, skews, out, jobs, settings, estimate):
+def scan(kit, corner, cell, kind, edge, clock_slew, data_slew, skews, run, jobs, settings, estimate):
     """Clock-to-Q against one skew at fixed slews, with the other skew relaxed."""
     from . import kits
 
     header = kits.read_liberty_header(corner.liberty)
     thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
     spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
-    netlist = Path(out) / "extracted" / f"{cell}.spice"
-    folder = (Path(out) / "scan" / kit.name / corner.name / cell).resolve()
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
+    netlist = run.out / "extracted" / f"{cell}.spice"
+    folder = run.work("scan", kit.name, corner.name, cell)
     circuit = decks.circuit(kit, corner, cell, netlist, folder, spec.inputs, list(spec.outputs),
                             settings.options, f"AtTempContours scan of {cell} at {corner.name}")
     grids = kits.read_kit_grids(corner.liberty, cell)
@@ -1190,11 +1209,8 @@ def scan(kit, corner, cell, kind, edge, clock_slew, data_slew, skews, out, jobs,
             continue
         evaluations.append(evaluation)
         order.append((skew, evaluation.name, timing))
-    workers = Workers(folder, jobs, circuit, kit.spiceinit(), settings)
-    try:
+    with Workers(folder, jobs, circuit, kit.spiceinit(), settings) as workers:
         raws = workers.run(evaluations)
-    finally:
-        workers.close()
     rows = []
     for skew, name, timing in order:
         if name is None:

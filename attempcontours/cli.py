@@ -1,14 +1,13 @@
 """Command line."""
 
 import argparse
-import json
 import os
 import subprocess
 import sys
 from pathlib import Path
 
 from . import bench as benches
-from . import characterise, kits, mapping, paths
+from . import characterise, kits, mapping, paths, runs
 from .ngspice import SimulationError
 from .raw import RawError
 from .search import SearchError
@@ -16,7 +15,7 @@ from .search import SearchError
 DEFAULT_BENCH = "benches/ci_sample.toml"
 
 EXPECTED = (benches.BenchError, kits.KitError, characterise.CharacteriseError, SimulationError, RawError,
-            SearchError, mapping.MappingError, paths.PathError, OSError, ValueError)
+            SearchError, mapping.MappingError, paths.PathError, runs.RunError, runs.Stopped, OSError, ValueError)
 
 
 def extract(bench, out):
@@ -40,21 +39,22 @@ def extract(bench, out):
                 raise characterise.CharacteriseError(f"`signoff extract` wrote no {out}/extracted/{cell}.spice")
 
 
-def run_characterise(bench, out, jobs, keep_raw):
+def run_characterise(bench, run, jobs, keep_raw):
     reports = []
     for job in bench.jobs:
         kit = kits.load_kit(job.kit)
         corner = kit.corner(job.corner)
-        reports.append(characterise.characterise_job(kit, corner, job.cells, bench.settings, out, jobs,
+        reports.append(characterise.characterise_job(kit, corner, job.cells, bench.settings, run, jobs,
                                                      bench.name, keep_raw=keep_raw,
                                                      log=lambda text: print(text, flush=True)))
     return reports
 
 
-def run_mapping(reports, out):
+def run_mapping(reports, run):
     for report in reports:
-        counts = mapping.check_mapping(report["liberty"], (Path(out) / "mapping" / report["kit"] / report["corner"]).resolve())
-        print(f"mapped with {report['liberty']}: {counts}", flush=True)
+        library = run.staged(report["liberty"])
+        counts = mapping.check_mapping(library, run.work("mapping", report["kit"], report["corner"]))
+        print(f"mapped with {library}: {counts}", flush=True)
 
 
 # Checks of the pending list's keys that are accuracy gates, which may never stand open
@@ -95,21 +95,26 @@ def check_pending(path, reports):
     return rows
 
 
-def run_paths(reports, out):
+def run_paths(reports, run):
     """Time a launch-capture path through every written cell with OpenSTA and ngspice."""
     for report in reports:
         kit = kits.load_kit(report["kit"])
         corner = kit.corner(report["corner"])
         for cell in report["cells"]:
             name = cell["cell"]
-            workdir = (Path(out) / "paths" / kit.name / corner.name / name).resolve()
-            result = paths.check_paths(kit, corner, report["liberty"], name,
-                                       Path(out) / "extracted" / f"{name}.spice", workdir)
+            workdir = run.work("paths", kit.name, corner.name, name)
+            result = paths.check_paths(kit, corner, run.staged(report["liberty"]), name,
+                                       run.out / "extracted" / f"{name}.spice", workdir)
             for line in result.lines():
                 print(line, flush=True)
 
 
 def main(argv=None):
+    with runs.stopping_on_signals():
+        return dispatch(argv)
+
+
+def dispatch(argv):
     parser = argparse.ArgumentParser(prog="atc", description="AtTempContours regression bench")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -149,15 +154,23 @@ def main(argv=None):
     try:
         if arguments.command in ("run", "characterise", "extract"):
             bench = benches.load_bench(arguments.bench)
-            if arguments.command in ("run", "extract"):
-                extract(bench, arguments.out)
             if arguments.command == "extract":
+                extract(bench, arguments.out)
                 return 0
-            keep_raw = arguments.command == "run" or arguments.keep_raw
-            reports = run_characterise(bench, arguments.out, arguments.jobs, keep_raw)
-            if arguments.command == "run":
-                run_mapping(reports, arguments.out)
-                run_paths(reports, arguments.out)
+
+            # Publish the Liberty and reports only when every step has passed
+            runs.clear_incomplete(arguments.out)
+            with runs.Run(arguments.out) as run:
+                print(f"run {run.id} in {run.folder}", flush=True)
+                if arguments.command == "run":
+                    extract(bench, arguments.out)
+                keep_raw = arguments.command == "run" or arguments.keep_raw
+                reports = run_characterise(bench, run, arguments.jobs, keep_raw)
+                if arguments.command == "run":
+                    run_mapping(reports, run)
+                    run_paths(reports, run)
+                run.publish()
+                print(f"published run {run.id} under {arguments.out}", flush=True)
             missed = [(report["kit"], report["corner"], cell["cell"], miss)
                       for report in reports for cell in report["cells"] for miss in cell["misses"]]
             for kit, corner, cell, miss in missed:
@@ -171,17 +184,17 @@ def main(argv=None):
             kit = kits.load_kit(arguments.kit)
             corner = kit.corner(arguments.corner)
             skews = [float(text) * 1e-12 for text in arguments.skews_ps.split(",")]
-            rows = characterise.scan(kit, corner, arguments.cell, arguments.kind, arguments.edge,
-                                     arguments.clock_slew_ps * 1e-12, arguments.data_slew_ps * 1e-12, skews,
-                                     arguments.out, arguments.jobs, characterise.Settings(),
-                                     arguments.estimate_ps * 1e-12)
+            with runs.Run(arguments.out) as run:
+                rows = characterise.scan(kit, corner, arguments.cell, arguments.kind, arguments.edge,
+                                         arguments.clock_slew_ps * 1e-12, arguments.data_slew_ps * 1e-12, skews,
+                                         run, arguments.jobs, characterise.Settings(),
+                                         arguments.estimate_ps * 1e-12)
             print(f"{'skew ps':>9}  {'outcome':<12} {'clock-to-Q ps':>13}")
             for skew, reason, delay in rows:
                 shown = f"{delay * 1e12:13.2f}" if delay is not None else f"{'-':>13}"
                 print(f"{skew * 1e12:9.1f}  {reason:<12} {shown}")
         elif arguments.command == "pending":
-            reports = [json.loads(path.read_text()) for path in sorted(Path(arguments.out).glob("reports/*/*.json"))]
-            check_pending(arguments.list, reports)
+            check_pending(arguments.list, runs.read_reports(arguments.out))
         elif arguments.command == "map":
             for library in arguments.libraries:
                 counts = mapping.check_mapping(library, Path(arguments.out) / "mapping" / Path(library).stem)

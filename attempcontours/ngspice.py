@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import ctypes
+import functools
 import os
 import pty
 import re
@@ -15,6 +17,8 @@ from pathlib import Path
 from .raw import RawError, RawFile, read_raw
 
 MARKER = "@@ evaluation"
+PR_SET_PDEATHSIG = 1
+LIBC = ctypes.CDLL(None, use_errno=True)
 WATCHDOG_FACTOR = 20
 
 # Lower-case phrases that mark a failed or suspect run in the ngspice log.
@@ -147,6 +151,19 @@ def _spiceinit_text(spiceinit: str | None) -> str:
     return text + "set num_threads=1\n"
 
 
+def die_with_parent(parent: int) -> None:
+    """Have the kernel kill this process when its parent ends.
+
+    The kernel sends the signal when the thread that started the process ends, not the whole
+    parent, so workers and ngspice must be started from the thread that runs the bench."""
+    if LIBC.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+
+    # leave at once when the parent ended before the request
+    if os.getppid() != parent:
+        os._exit(1)
+
+
 def _run(folder: Path, deck: Path, timeout: float) -> tuple[int | None, str]:
     """Run ngspice on a pseudo-terminal and return (exit code or None on time-out, log)."""
     # A terminal keeps stdout line-buffered, so error lines stay in order with the markers.
@@ -155,8 +172,9 @@ def _run(folder: Path, deck: Path, timeout: float) -> tuple[int | None, str]:
     try:
         process = subprocess.Popen(
             ["ngspice", "-b", deck.name], cwd=folder, env=environment,
-            stdin=subprocess.DEVNULL, stdout=slave, stderr=slave, start_new_session=True)
-    except OSError:
+            stdin=subprocess.DEVNULL, stdout=slave, stderr=slave, start_new_session=True,
+            preexec_fn=functools.partial(die_with_parent, os.getpid()))
+    except (OSError, subprocess.SubprocessError):
         os.close(master)
         raise
     finally:
@@ -247,7 +265,7 @@ def run_batch(folder, circuit: str, evaluations, expected_seconds: float,
         code, text = _run(folder, deck, timeout)
     except FileNotFoundError:
         raise SimulationError(folder, deck, None, "ngspice not found on PATH") from None
-    except OSError as error:
+    except (OSError, subprocess.SubprocessError) as error:
         raise SimulationError(folder, deck, None, f"ngspice did not start ({error})") from None
     log.write_text(text)
     reached, hits = _scan(text)
