@@ -11,8 +11,8 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-# Published parts in the order they are put in place; the reports go last, so that a set cut
-# short while it is being published has no reports and every reader refuses it
+# Published parts in the order they are put in place. The reports go last, so that a set cut short
+# while it is being published has no reports and every reader refuses it.
 PUBLISHED = ("keep", "liberty", "reports")
 MANIFEST = "run.json"
 RUN_ID = re.compile(r"\brun id ([A-Za-z0-9_.-]+)")

@@ -47,8 +47,16 @@ paths against ngspice.
 | `python3 -m attempcontours pending` | prints `signoff/pending` and checks it against the last run |
 
 `--jobs N` sets the number of ngspice workers (default: one for each core the command may run on,
-so `taskset -c 0,1` gives two). Each worker has its own run folder under `build/runs/`, and every
-ngspice process runs on one thread.
+so `taskset -c 0,1` gives two). Every ngspice process runs on one thread.
+
+Each run works in a folder of its own, `build/runs/RUN_ID/`, named by its start time, and each of
+its workers has a folder there. The run writes its Liberty, reports and kept raw files there first.
+They replace the whole set under `build/liberty/`, `build/reports/` and `build/keep/` only when
+every job (and, for `run`, the mapping and path checks) has passed, so a failed or stopped run
+leaves the last complete result in place. The run id is written in each report and in the title
+comment of each Liberty file. `pending` and `scripts/benchmark_report.py` refuse a published set
+whose reports and Liberty files are not from one run. SIGINT or SIGTERM ends a run together with
+its workers and their ngspice processes, and the next run removes the folders of finished runs.
 
 Three scripts measure the bench itself. `python3 scripts/step_study.py` characterises the sample on
 the kits' grids at several maximum steps and `trtol` values and writes `doc/step_study.rst`.
