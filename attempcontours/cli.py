@@ -259,9 +259,10 @@ def dispatch(argv):
                 shown = f"{delay * 1e12:13.2f}" if delay is not None else f"{'-':>13}"
                 print(f"{skew * 1e12:9.1f}  {reason:<12} {shown}")
         elif arguments.command == "pending":
-            # Check that the reports are one whole run, then read each one
-            runs.read_reports(arguments.out)
+            # Read the list and each report, then check that the reports are one whole run
+            read_pending(arguments.list)
             reports = [read_report(path) for path in sorted(Path(arguments.out).glob("reports/*/*.json"))]
+            runs.read_reports(arguments.out)
             check_pending(arguments.list, reports)
         elif arguments.command == "map":
             for library in arguments.libraries:
