@@ -23,6 +23,14 @@ class UsageError(Exception):
     """A command line value out of range."""
 
 
+class Parser(argparse.ArgumentParser):
+    """Argument parser whose errors are one `atc: error:` line, like every other expected error."""
+
+    def error(self, message):
+        print(f"atc: error: {self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
 EXPECTED = (UsageError, benches.BenchError, kits.KitError, characterise.CharacteriseError, DeckError,
             SimulationError, RawError, SearchError, mapping.MappingError, paths.PathError, runs.RunError,
             runs.Stopped, OSError, ValueError)
@@ -171,8 +179,8 @@ def main(argv=None):
 
 
 def dispatch(argv):
-    parser = argparse.ArgumentParser(prog="atc", description="AtTempContours regression bench")
-    commands = parser.add_subparsers(dest="command", required=True)
+    parser = Parser(prog="atc", description="AtTempContours regression bench")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     def bench_arguments(command):
         command.add_argument("bench", nargs="?", default=DEFAULT_BENCH, help="bench file")

@@ -179,3 +179,13 @@ def test_extract_writes_only_under_the_out_folder(tmp_path):
     assert status == 0
     assert (tmp_path / "extracted" / f"{CELL}.spice").is_file()
     assert (built.stat().st_mtime_ns if built.exists() else None) == before
+
+
+def test_unreadable_option_is_one_error_line(capsys):
+    print("run --jobs abc and an unknown command")
+    for argv in (["run", "--jobs", "abc"], ["nocommand"]):
+        with pytest.raises(SystemExit) as stopped:
+            cli.main(argv)
+        assert stopped.value.code == 2
+        lines = capsys.readouterr().err.splitlines()
+        assert len(lines) == 1 and lines[0].startswith("atc: error:"), lines

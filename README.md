@@ -53,8 +53,8 @@ Each run works in a folder of its own, `build/runs/RUN_ID/`, named by its start 
 its workers has a folder there. The run writes its Liberty, reports and kept raw files there first.
 They replace the whole set under `build/liberty/`, `build/reports/` and `build/keep/` only when
 every job (and, for `run`, the mapping and path checks) has passed, so a failed or stopped run
-leaves the last complete result in place. The run id is written in each report and in the title
-comment of each Liberty file. `pending` and `scripts/benchmark_report.py` refuse a published set
+leaves the last complete result in place. Each report carries the run id and the SHA-256 of the
+Liberty file it was written with. `pending` and `scripts/benchmark_report.py` refuse a published set
 whose reports and Liberty files are not from one run. SIGINT or SIGTERM ends a run together with
 its workers and their ngspice processes, and the next run removes the folders of finished runs.
 
