@@ -6,7 +6,7 @@ import os
 import shutil
 import signal
 import time as clock
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, BrokenExecutor, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -150,10 +150,18 @@ class Workers:
             wanted = [name for name in keep if name in {e.name for e in share}]
             arguments = (folder, self.circuit, share, expected, self.spiceinit, wanted)
             futures.append(self.pool.submit(timed_batch, *arguments) if self.pool else timed_batch(*arguments))
+        # Raise the first batch error at once, so that the run ends without waiting for the others
+        if self.pool:
+            wait(futures, return_when=FIRST_EXCEPTION)
+            failed = [future for future in futures if future.done() and future.exception() is not None]
+            futures = failed + [future for future in futures if future not in failed]
         results = {}
         round_seconds = 0.0
         for future in futures:
-            found, seconds = future if isinstance(future, tuple) else future.result()
+            try:
+                found, seconds = future if isinstance(future, tuple) else future.result()
+            except BrokenExecutor:
+                raise CharacteriseError(f"a worker under {self.folder} ended before its batch did") from None
             results.update(found)
             round_seconds += seconds
         wall = clock.monotonic() - started
@@ -1081,10 +1089,17 @@ def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw
         if cell not in kit.cells:
             raise CharacteriseError(f"{kit.path}: kit {kit.name} has no bench cell {cell!r}")
         specs.append(CellSpec.from_kit(cell, kit.cell_roles(cell)))
-        netlists[cell] = out / "extracted" / f"{cell}.spice"
-        if not netlists[cell].is_file():
-            raise CharacteriseError(f"extracted netlist {netlists[cell]} is missing; "
+        extracted = out / "extracted" / f"{cell}.spice"
+        if not extracted.is_file():
+            raise CharacteriseError(f"extracted netlist {extracted} is missing; "
                                     f"run `signoff extract signoff/{kit.signoff_kit}.toml {cell}` first")
+
+        decks.subckt_ports(extracted, cell)
+
+        # Simulate the run's own copy, which a later extraction cannot change
+        netlists[cell] = run.folder / "netlists" / kit.name / f"{cell}.spice"
+        netlists[cell].parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(extracted, netlists[cell])
 
     started = clock.monotonic()
     models, reports = [], []
@@ -1099,7 +1114,8 @@ def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw
                           float(grids["constraint"][1][0]), grids["constraint"][1])
         circuit = decks.circuit(kit, corner, spec.name, netlists[spec.name], folder, spec.inputs,
                                 list(spec.outputs), settings.options,
-                                f"AtTempContours {spec.name} at {corner.name}, run {run.id}")
+                                f"AtTempContours {spec.name} at {corner.name}, run {run.id}",
+                                source=out / "extracted" / f"{spec.name}.spice")
         with Workers(folder, jobs, circuit, kit.spiceinit(), settings, log) as workers:
             characteriser = Characteriser(bench, workers, grids["delay"], grids["constraint"], log)
             cell_started = clock.monotonic()
@@ -1119,6 +1135,7 @@ def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw
                                  delays, written_constraints, liberty))
         reports.append({
             "cell": spec.name,
+            "netlist_sha256": runs.file_digest(netlists[spec.name]),
             "capacitance_f": capacitances,
             "own_checks": characteriser.checks,
             "references": [{"captured": int(key[0]), "clock_slew": key[1],

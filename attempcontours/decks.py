@@ -31,15 +31,16 @@ def fill(template_name, **values):
         raise DeckError(f"template {template_name} needs a value for {missing.args[0]}") from None
 
 
-def subckt_ports(netlist, cell):
-    """Port order of `cell` in an extracted netlist."""
+def subckt_ports(netlist, cell, shown=None):
+    """Port order of `cell` in an extracted netlist; errors name `shown` where it is given."""
     path = Path(netlist)
+    named = shown or path
     if not path.is_file():
-        raise DeckError(f"extracted netlist {path} is missing; run `signoff extract` for {cell}")
+        raise DeckError(f"extracted netlist {named} is missing; run `signoff extract` for {cell}")
     try:
         lines = path.read_text().splitlines()
     except UnicodeDecodeError:
-        raise DeckError(f"extracted netlist {path} is not text") from None
+        raise DeckError(f"extracted netlist {named} is not text") from None
     for number, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
@@ -50,7 +51,7 @@ def subckt_ports(netlist, cell):
                     break
                 ports += more[1:].split()
             return [port for port in ports if "=" not in port]
-    raise DeckError(f"{path} holds no subcircuit {cell}")
+    raise DeckError(f"{named} holds no subcircuit {cell}")
 
 
 def node(port):
@@ -178,14 +179,15 @@ def options_line_values(options, vdd):
     }
 
 
-def circuit(kit, corner, cell, netlist, workdir, inputs, outputs, options, title):
-    """Deck text of one cell with a source on every input and a load on every output."""
-    ports = subckt_ports(netlist, cell)
+def circuit(kit, corner, cell, netlist, workdir, inputs, outputs, options, title, source=None):
+    """Deck text of one cell with a source on every input and a load on every output. `source`
+    names the netlist in errors where `netlist` is a copy of it."""
+    ports = subckt_ports(netlist, cell, source)
     supplies = kit.port_voltages(corner)
     known = set(supplies) | set(inputs) | set(outputs)
     unknown = [port for port in ports if port not in known]
     if unknown:
-        raise DeckError(f"{cell} in {netlist} has ports the bench does not drive: {' '.join(unknown)}")
+        raise DeckError(f"{cell} in {source or netlist} has ports the bench does not drive: {' '.join(unknown)}")
 
     supply_lines = [f"v{node(port)} {node(port)} 0 {level:.9g}" for port, level in supplies.items()
                     if port in ports]

@@ -34,16 +34,17 @@ class Run:
         runs = self.out / "runs"
         runs.mkdir(parents=True, exist_ok=True)
 
-        # Name the folder by the start time and a random suffix
-        stamp = time.strftime("%Y%m%d-%H%M%S")
-        self.folder = Path(tempfile.mkdtemp(prefix=f"{stamp}-", dir=runs)).resolve()
-        self.folder.chmod(0o755)
-        self.id = self.folder.name
+        # Make and lock the folder, and clear finished ones, while no other run does the same
+        with held(runs / ".lock"):
+            stamp = time.strftime("%Y%m%d-%H%M%S")
+            self.folder = Path(tempfile.mkdtemp(prefix=f"{stamp}-", dir=runs)).resolve()
+            self.folder.chmod(0o755)
+            self.id = self.folder.name
 
-        # Hold the lock for the life of the run, so that a later run leaves its folder alone
-        self.lock = os.open(self.folder / "lock", os.O_CREAT | os.O_WRONLY, 0o644)
-        fcntl.flock(self.lock, fcntl.LOCK_EX)
-        remove_finished(runs, self.folder)
+            # Hold the lock for the life of the run, so that a later run leaves its folder alone
+            self.lock = os.open(self.folder / "lock", os.O_CREAT | os.O_WRONLY, 0o644)
+            fcntl.flock(self.lock, fcntl.LOCK_EX)
+            remove_finished(runs, self.folder)
 
     def __enter__(self):
         return self
@@ -66,7 +67,15 @@ class Run:
         return self.folder / Path(published).relative_to(self.out)
 
     def publish(self):
-        """Replace the published set with this run's own."""
+        """Replace the published set with this run's own. A signal that comes meanwhile waits until
+        the set is whole, since a stop between two renames would leave none."""
+        blocked = signal.pthread_sigmask(signal.SIG_BLOCK, SIGNALS)
+        try:
+            self.put_in_place()
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, blocked)
+
+    def put_in_place(self):
         reports = sorted(str(path.relative_to(self.folder / "reports"))
                          for path in self.folder.glob("reports/*/*.json"))
         if not reports:
@@ -85,6 +94,17 @@ class Run:
             if (self.folder / part).exists():
                 (self.folder / part).rename(self.out / part)
         shutil.rmtree(retired)
+
+
+@contextmanager
+def held(path):
+    """Hold an exclusive lock on a file for the length of a block."""
+    handle = os.open(path, os.O_CREAT | os.O_WRONLY, 0o644)
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
+    finally:
+        os.close(handle)
 
 
 def remove_finished(runs, own):

@@ -125,8 +125,9 @@ def test_garbled_kit_leaves_the_last_whole_result(tmp_path, monkeypatch, capsys)
     assert not (out / "liberty").exists()
 
 
-def test_error_in_one_worker_ends_the_others(tmp_path):
-    print("two workers, one batch fails at once while the other would run for minutes")
+@pytest.mark.parametrize("order", ["failing first", "slow first"])
+def test_error_in_one_worker_ends_the_others(tmp_path, order):
+    print(f"two workers, one batch fails at once while the other would run for minutes, {order}")
     kit = kits.load_kit("sky130A")
     corner = kit.corner("tt_025C_1v80")
     settings = Settings(seconds_per_evaluation=10.0)
@@ -139,10 +140,10 @@ def test_error_in_one_worker_ends_the_others(tmp_path):
     started = time.monotonic()
     with pytest.raises(SimulationError, match="failing"):
         with Workers(tmp_path, 2, circuit, kit.spiceinit(), settings) as workers:
-            workers.run([failing, slow])
+            workers.run([failing, slow] if order == "failing first" else [slow, failing])
     print(f"the failing batch ended the run after {time.monotonic() - started:.1f} s")
     assert time.monotonic() - started < 30
-    assert (tmp_path / "worker1" / "deck.sp").is_file()
+    assert (tmp_path / "worker0" / "deck.sp").is_file() and (tmp_path / "worker1" / "deck.sp").is_file()
     assert survivors(tmp_path) == []
 
 
@@ -258,4 +259,11 @@ def test_second_run_never_sees_a_file_of_a_killed_run(tmp_path):
     for path in decks_written:
         text = path.read_text(errors="replace")
         assert f"run {second.name}" in text and first.name not in text, path
+
+    print("its decks include the run's own copy of the netlist, which a later extraction cannot change")
+    for path in decks_written:
+        if path.name == "deck.sp":
+            included = [line for line in path.read_text().splitlines() if line.startswith(".include") and
+                        f'{SKY130[2]}.spice"' in line]
+            assert included and all(str(second / "netlists") in line for line in included), included
     assert not first.exists()
