@@ -508,3 +508,73 @@ reach the master. It showed three faults.
        a few thousandths of a picosecond, and no reference with such an error
        was seen. The run reports list every reference with its skew and runs.
      - No test. Named in the closing note of issue 6.
+
+Review of run folders and stopped runs
+--------------------------------------
+
+Every run now works in a folder of its own under ``build/runs/`` and publishes its Liberty,
+reports and kept raw files together when the whole bench has passed, and its workers and their
+ngspice processes end with it. A reviewer who had no part in the change read the specification,
+the architecture and the README, and ran the branch in a copy on a one-cell bench of ``dfrtp_4``
+without refinement. SIGTERM and SIGINT to the run, SIGTERM to its process group and SIGKILL of
+the main process each ended every process within 4 s and left the published set unchanged, and
+``pending`` refused every broken set it was given. It showed seven faults. ``run`` with
+``signoff extract``, the mapping and path checks, ``scan`` and ``remeasure`` were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7-1
+     - With the slow batch first in a round, an error in the other batch was
+       raised only when the watchdog ended the slow one, after 260 s.
+     - medium
+     - A round waits for the first failed batch and raises its error, which
+       kills the other workers.
+     - ``tests/test_runs.py::test_error_in_one_worker_ends_the_others`` in
+       both orders.
+   * - R7-2
+     - Two runs started at once into one build folder: a run's folder was
+       made before it was locked, so the other run deleted three live run
+       folders in 500 starts.
+     - medium
+     - A run makes and locks its folder, and removes finished ones, while it
+       holds a lock on ``build/runs/.lock``.
+     - No test. Named in the closing note of issue 7.
+   * - R7-3
+     - A netlist replaced during a run was simulated from then on, so one
+       Liberty mixed two netlists (setup and hold moved by 7 to 263 ps).
+     - medium
+     - A run copies each netlist into its folder at the start, simulates the
+       copy and writes its SHA-256 into the report.
+     - ``tests/test_runs.py::test_second_run_never_sees_a_file_of_a_killed_run``
+       (the decks include the run's copy).
+   * - R7-4
+     - A stop between two renames of the publishing step left no whole set.
+     - low
+     - SIGINT and SIGTERM are held while the set is put in place.
+     - No test. Named in the closing note of issue 7.
+   * - R7-5
+     - A worker killed from outside ended the run with a Python traceback.
+     - low
+     - A broken pool is one ``atc: error:`` line naming the run's folder.
+     - No test. Named in the closing note of issue 7.
+   * - R7-6
+     - ``scripts/step_study.py`` and ``scripts/stimulus_study.py`` read reports
+       without the check of ``pending``, so a study folder with a Liberty but
+       no report went unnoticed.
+     - low
+     - None. The stimulus study runs the package of earlier commits, whose
+       runs publish no list of reports.
+     - No test. Named in the closing note of issue 7.
+   * - R7-7
+     - ``scripts/benchmark_report.py`` imported the installed package, which
+       may be another tree's.
+     - low
+     - The script puts its own tree first on the import path.
+     - Running it from another folder (``python3 /work/.../scripts/benchmark_report.py --help``).

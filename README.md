@@ -50,7 +50,7 @@ paths against ngspice.
 so `taskset -c 0,1` gives two). Every ngspice process runs on one thread.
 
 Each run works in a folder of its own, `build/runs/RUN_ID/`, named by its start time, and each of
-its workers has a folder there. The run writes its Liberty, reports and kept raw files there first.
+its workers has a folder there. The run simulates its own copies of the extracted netlists. The run writes its Liberty, reports and kept raw files there first.
 They replace the whole set under `build/liberty/`, `build/reports/` and `build/keep/` only when
 every job (and, for `run`, the mapping and path checks) has passed, so a failed or stopped run
 leaves the last complete result in place. Each report carries the run id and the SHA-256 of the
