@@ -577,4 +577,4 @@ the main process each ended every process within 4 s and left the published set 
        may be another tree's.
      - low
      - The script puts its own tree first on the import path.
-     - Running it from another folder (``python3 /work/.../scripts/benchmark_report.py --help``).
+     - No test. The script ran from another folder with the tree's own package.
