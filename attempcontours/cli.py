@@ -2,21 +2,38 @@
 
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
 from pathlib import Path
 
 from . import bench as benches
-from . import characterise, kits, mapping, paths
+from . import characterise, kits, mapping, paths, runs
+from .decks import DeckError
 from .ngspice import SimulationError
 from .raw import RawError
 from .search import SearchError
 
 DEFAULT_BENCH = "benches/ci_sample.toml"
 
-EXPECTED = (benches.BenchError, kits.KitError, characterise.CharacteriseError, SimulationError, RawError,
-            SearchError, mapping.MappingError, paths.PathError, OSError, ValueError)
+
+
+class UsageError(Exception):
+    """A command line value out of range."""
+
+
+class Parser(argparse.ArgumentParser):
+    """Argument parser whose errors are one `atc: error:` line, like every other expected error."""
+
+    def error(self, message):
+        print(f"atc: error: {self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+EXPECTED = (UsageError, benches.BenchError, kits.KitError, characterise.CharacteriseError, DeckError,
+            SimulationError, RawError, SearchError, mapping.MappingError, paths.PathError, runs.RunError,
+            runs.Stopped, OSError, ValueError)
 
 
 def extract(bench, out):
@@ -29,32 +46,36 @@ def extract(bench, out):
         config = Path("signoff") / f"{kit.signoff_kit}.toml"
         if not config.is_file():
             raise characterise.CharacteriseError(f"signoff configuration {config} is missing")
-        command = ["signoff", "extract", str(config), *job.cells]
+        # Keep the netlists and signoff's logs in the build folder
+        command = ["signoff", "extract", "--to", str(Path(out) / "extracted"),
+                   "--out", str(Path(out) / "signoff" / kit.signoff_kit), str(config), *job.cells]
         print("running", " ".join(command), flush=True)
         done = subprocess.run(command, capture_output=True, text=True)
         print(done.stdout, end="", flush=True)
         if done.returncode != 0:
-            raise characterise.CharacteriseError(f"`{' '.join(command)}` failed:\n{done.stderr}{done.stdout}")
+            print(done.stderr, end="", file=sys.stderr, flush=True)
+            raise characterise.CharacteriseError(f"`{' '.join(command)}` exited with {done.returncode}")
         for cell in job.cells:
             if not (Path(out) / "extracted" / f"{cell}.spice").is_file():
                 raise characterise.CharacteriseError(f"`signoff extract` wrote no {out}/extracted/{cell}.spice")
 
 
-def run_characterise(bench, out, jobs, keep_raw):
+def run_characterise(bench, run, jobs, keep_raw):
     reports = []
     for job in bench.jobs:
         kit = kits.load_kit(job.kit)
         corner = kit.corner(job.corner)
-        reports.append(characterise.characterise_job(kit, corner, job.cells, bench.settings, out, jobs,
+        reports.append(characterise.characterise_job(kit, corner, job.cells, bench.settings, run, jobs,
                                                      bench.name, keep_raw=keep_raw,
                                                      log=lambda text: print(text, flush=True)))
     return reports
 
 
-def run_mapping(reports, out):
+def run_mapping(reports, run):
     for report in reports:
-        counts = mapping.check_mapping(report["liberty"], (Path(out) / "mapping" / report["kit"] / report["corner"]).resolve())
-        print(f"mapped with {report['liberty']}: {counts}", flush=True)
+        library = run.staged(report["liberty"])
+        counts = mapping.check_mapping(library, run.work("mapping", report["kit"], report["corner"]))
+        print(f"mapped with {library}: {counts}", flush=True)
 
 
 # Checks of the pending list's keys that are accuracy gates, which may never stand open
@@ -62,16 +83,49 @@ GATE_CHECKS = {"reference", "paths", "unseen", "own_check"}
 
 
 def read_pending(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as problem:
+        raise characterise.CharacteriseError(f"pending list {path} cannot be read ({problem.strerror})") from None
+    except UnicodeDecodeError:
+        raise characterise.CharacteriseError(f"pending list {path} is not text") from None
     rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(lines, 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
-        key, _, reason = text.partition(" ")
-        if not reason.strip():
+        key, *reason = text.split(None, 1)
+        if not reason:
             raise characterise.CharacteriseError(f"{path}:{number}: row {key!r} gives no reason")
-        rows.append((key, reason.strip()))
+        rows.append((key, reason[0].strip()))
     return rows
+
+
+def read_report(path):
+    """One run report, refused unless it lists its cells and their misses."""
+    try:
+        report = json.loads(Path(path).read_text())
+    except OSError as problem:
+        raise characterise.CharacteriseError(f"report {path} cannot be read ({problem.strerror})") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as problem:
+        raise characterise.CharacteriseError(f"report {path} is not JSON ({problem})") from None
+    if not isinstance(report, dict):
+        raise characterise.CharacteriseError(f"report {path} is not a JSON object")
+    for key, kind in (("kit", str), ("corner", str), ("liberty", str), ("cells", list)):
+        if not isinstance(report.get(key), kind):
+            raise characterise.CharacteriseError(f"report {path} has no {key}")
+
+    # Check the cells and their misses
+    for number, cell in enumerate(report["cells"], 1):
+        if not isinstance(cell, dict) or not isinstance(cell.get("cell"), str):
+            raise characterise.CharacteriseError(f"report {path}: cell {number} has no name")
+        misses = cell.get("misses")
+        if not isinstance(misses, list) or not all(
+                isinstance(miss, dict) and isinstance(miss.get("arc"), str) and
+                all(isinstance(miss.get(key), (int, float)) for key in ("error_s", "allowed_s"))
+                for miss in misses):
+            raise characterise.CharacteriseError(f"report {path}: cell {cell['cell']} has no readable misses")
+    return report
 
 
 def check_pending(path, reports):
@@ -79,7 +133,7 @@ def check_pending(path, reports):
     rows = read_pending(path)
     for key, reason in rows:
         print(f"{key}  {reason}")
-    gates = [key for key, _ in rows if len(key.split(":")) > 1 and key.split(":")[1] in GATE_CHECKS]
+    gates = [key for key, _ in rows if len(key.split(":")) > 1 and key.split(":")[1].lower() in GATE_CHECKS]
     if gates:
         raise characterise.CharacteriseError(f"accuracy gates may not stand on {path}: {', '.join(gates)}")
     keys = {key for key, _ in rows}
@@ -95,23 +149,38 @@ def check_pending(path, reports):
     return rows
 
 
-def run_paths(reports, out):
+def run_paths(reports, run):
     """Time a launch-capture path through every written cell with OpenSTA and ngspice."""
     for report in reports:
         kit = kits.load_kit(report["kit"])
         corner = kit.corner(report["corner"])
         for cell in report["cells"]:
             name = cell["cell"]
-            workdir = (Path(out) / "paths" / kit.name / corner.name / name).resolve()
-            result = paths.check_paths(kit, corner, report["liberty"], name,
-                                       Path(out) / "extracted" / f"{name}.spice", workdir)
+            workdir = run.work("paths", kit.name, corner.name, name)
+            result = paths.check_paths(kit, corner, run.staged(report["liberty"]), name,
+                                       run.out / "extracted" / f"{name}.spice", workdir)
             for line in result.lines():
                 print(line, flush=True)
 
 
+def parse_skew(text):
+    try:
+        skew = float(text)
+    except ValueError:
+        raise UsageError(f"scan skews_ps: {text!r} is not a skew in ps") from None
+    if not math.isfinite(skew):
+        raise UsageError(f"scan skews_ps: {text!r} is not a finite skew")
+    return skew * 1e-12
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="atc", description="AtTempContours regression bench")
-    commands = parser.add_subparsers(dest="command", required=True)
+    with runs.stopping_on_signals():
+        return dispatch(argv)
+
+
+def dispatch(argv):
+    parser = Parser(prog="atc", description="AtTempContours regression bench")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     def bench_arguments(command):
         command.add_argument("bench", nargs="?", default=DEFAULT_BENCH, help="bench file")
@@ -147,17 +216,35 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
+        # Check the numbers argparse cannot
+        if getattr(arguments, "jobs", 1) < 1:
+            raise UsageError(f"--jobs {arguments.jobs}: at least one ngspice worker is needed")
+        if arguments.command == "scan":
+            for option, value in (("clock_slew_ps", arguments.clock_slew_ps), ("data_slew_ps", arguments.data_slew_ps),
+                                  ("--estimate-ps", arguments.estimate_ps)):
+                if not math.isfinite(value) or value <= 0:
+                    raise UsageError(f"scan {option} {value:g}: a positive time in ps is needed")
+            skews = [parse_skew(text) for text in arguments.skews_ps.split(",")]
+
         if arguments.command in ("run", "characterise", "extract"):
             bench = benches.load_bench(arguments.bench)
-            if arguments.command in ("run", "extract"):
-                extract(bench, arguments.out)
             if arguments.command == "extract":
+                extract(bench, arguments.out)
                 return 0
-            keep_raw = arguments.command == "run" or arguments.keep_raw
-            reports = run_characterise(bench, arguments.out, arguments.jobs, keep_raw)
-            if arguments.command == "run":
-                run_mapping(reports, arguments.out)
-                run_paths(reports, arguments.out)
+
+            # Publish the Liberty and reports only when every step has passed
+            runs.clear_incomplete(arguments.out)
+            with runs.Run(arguments.out) as run:
+                print(f"run {run.id} in {run.folder}", flush=True)
+                if arguments.command == "run":
+                    extract(bench, arguments.out)
+                keep_raw = arguments.command == "run" or arguments.keep_raw
+                reports = run_characterise(bench, run, arguments.jobs, keep_raw)
+                if arguments.command == "run":
+                    run_mapping(reports, run)
+                    run_paths(reports, run)
+                run.publish()
+                print(f"published run {run.id} under {arguments.out}", flush=True)
             missed = [(report["kit"], report["corner"], cell["cell"], miss)
                       for report in reports for cell in report["cells"] for miss in cell["misses"]]
             for kit, corner, cell, miss in missed:
@@ -170,24 +257,31 @@ def main(argv=None):
         elif arguments.command == "scan":
             kit = kits.load_kit(arguments.kit)
             corner = kit.corner(arguments.corner)
-            skews = [float(text) * 1e-12 for text in arguments.skews_ps.split(",")]
-            rows = characterise.scan(kit, corner, arguments.cell, arguments.kind, arguments.edge,
-                                     arguments.clock_slew_ps * 1e-12, arguments.data_slew_ps * 1e-12, skews,
-                                     arguments.out, arguments.jobs, characterise.Settings(),
-                                     arguments.estimate_ps * 1e-12)
+            with runs.Run(arguments.out) as run:
+                rows = characterise.scan(kit, corner, arguments.cell, arguments.kind, arguments.edge,
+                                         arguments.clock_slew_ps * 1e-12, arguments.data_slew_ps * 1e-12, skews,
+                                         run, arguments.jobs, characterise.Settings(),
+                                         arguments.estimate_ps * 1e-12)
             print(f"{'skew ps':>9}  {'outcome':<12} {'clock-to-Q ps':>13}")
             for skew, reason, delay in rows:
                 shown = f"{delay * 1e12:13.2f}" if delay is not None else f"{'-':>13}"
                 print(f"{skew * 1e12:9.1f}  {reason:<12} {shown}")
         elif arguments.command == "pending":
-            reports = [json.loads(path.read_text()) for path in sorted(Path(arguments.out).glob("reports/*/*.json"))]
+            # Read the list and each report, then check that the reports are one whole run
+            read_pending(arguments.list)
+            reports = [read_report(path) for path in sorted(Path(arguments.out).glob("reports/*/*.json"))]
+            runs.read_reports(arguments.out)
             check_pending(arguments.list, reports)
         elif arguments.command == "map":
             for library in arguments.libraries:
                 counts = mapping.check_mapping(library, Path(arguments.out) / "mapping" / Path(library).stem)
                 print(f"mapped with {library}: {counts}")
     except EXPECTED as problem:
-        print(f"atc: error: {problem}", file=sys.stderr)
+        # Print the first line alone and any detail indented below it
+        first, *detail = str(problem).splitlines() or [type(problem).__name__]
+        print(f"atc: error: {first}", file=sys.stderr)
+        for line in detail:
+            print(line if line.startswith(" ") else f"  {line}", file=sys.stderr)
         return 1
     return 0
 

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any design work, and again after the first
-changes (``plan_changes.rst``). Each review worked concrete cases through the
+changes to the method (``method.rst``). Each review worked concrete cases through the
 plan and reported only faults it could show. The tables below keep the result:
 the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A finding whose part is not built yet names the pending row
@@ -36,7 +36,7 @@ First review of the plan
        still failing at the written value.
      - high
      - Liberty constraints use their own criterion, ``liberty_pushout_pct``,
-       settled at 2% on both kits (``plan_changes.rst``); contours keep 10%.
+       settled at 2% on both kits (``method.rst``); contours keep 10%.
      - ``signoff run`` on both configurations in CI: its ``arcs`` check
        simulates one setup and one hold entry of each data edge at the written
        value.
@@ -142,7 +142,7 @@ These cases came from reading the plan and the specification.
        shift on a 1.5 ns ray (limit 30 ps) went unflagged.
      - high
      - The limit is 2% of the smaller magnitude of the baseline point's setup
-       and hold times, or 2 ps (``plan_changes.rst``).
+       and hold times, or 2 ps (``method.rst``).
      - Not built: pending row ``attempcontours:study:comparison``.
    * - 2
      - ``edfxtp_1`` with ``DE`` inactive must leave Q unchanged, which the
@@ -194,7 +194,7 @@ Review of the changed plan
      - high
      - The clock stays high and low for one settle time each, and the settle
        time holds a full ramp plus the output's settling, so active edges are
-       two settle times apart. The text of ``plan_changes.rst`` was wrong, the
+       two settle times apart. The text of ``method.rst`` was wrong, the
        deck already did this.
      - ``tests/test_characterise.py::test_clock_edges_fit_at_the_grid_corner``.
    * - P2
@@ -365,7 +365,7 @@ across two ``dfrtp_4`` boundaries. Three faults were shown.
 Review of the stimulus change
 -----------------------------
 
-The constraint stimulus was shortened for issue 6 (``plan_changes.rst``, constraint stimulus),
+The constraint stimulus was shortened for issue 6 (``method.rst``, constraint stimulus),
 and its moves were measured by ``stimulus_study.rst``. Writing the test of the hold stop showed
 C1 in the stimulus that was already in use.
 
@@ -394,7 +394,7 @@ Review of the own check's run order
 -----------------------------------
 
 The own check was changed to run the side below the interpolated value first and to reuse
-earlier runs of a point (``plan_changes.rst``, own check). A reviewer who had no part in the
+earlier runs of a point (``method.rst``, own check). A reviewer who had no part in the
 change read the specification, the architecture and the changed plan, and modelled the rules
 in Python on the committed tables of both kits. For a cell whose pass and fail change in one
 direction with skew, verdicts, grids and round counts were identical to the old rule with 7.7%
@@ -411,7 +411,7 @@ fewer check runs. No ngspice run was made for the review. It showed five faults.
      - Covered by
    * - O1
      - A point whose lower run passes while its upper run would fail (the
-       plan's 1% plateau scan of ``dfrtp_4`` with 0.06 ps of noise) was called
+       1% plateau scan of ``dfrtp_4`` in ``method.rst`` with 0.06 ps of noise) was called
        "not monotonic" and is now called a pessimistic table, because the
        upper run is not made. Earlier passes reused across rounds hide the
        same case.
@@ -508,3 +508,73 @@ reach the master. It showed three faults.
        a few thousandths of a picosecond, and no reference with such an error
        was seen. The run reports list every reference with its skew and runs.
      - No test. Named in the closing note of issue 6.
+
+Review of run folders and stopped runs
+--------------------------------------
+
+Every run now works in a folder of its own under ``build/runs/`` and publishes its Liberty,
+reports and kept raw files together when the whole bench has passed, and its workers and their
+ngspice processes end with it. A reviewer who had no part in the change read the specification,
+the architecture and the README, and ran the branch in a copy on a one-cell bench of ``dfrtp_4``
+without refinement. SIGTERM and SIGINT to the run, SIGTERM to its process group and SIGKILL of
+the main process each ended every process within 4 s and left the published set unchanged, and
+``pending`` refused every broken set it was given. It showed seven faults. ``run`` with
+``signoff extract``, the mapping and path checks, ``scan`` and ``remeasure`` were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7-1
+     - With the slow batch first in a round, an error in the other batch was
+       raised only when the watchdog ended the slow one, after 260 s.
+     - medium
+     - A round waits for the first failed batch and raises its error, which
+       kills the other workers.
+     - ``tests/test_runs.py::test_error_in_one_worker_ends_the_others`` in
+       both orders.
+   * - R7-2
+     - Two runs started at once into one build folder: a run's folder was
+       made before it was locked, so the other run deleted three live run
+       folders in 500 starts.
+     - medium
+     - A run makes and locks its folder, and removes finished ones, while it
+       holds a lock on ``build/runs/.lock``.
+     - No test. Named in the closing note of issue 7.
+   * - R7-3
+     - A netlist replaced during a run was simulated from then on, so one
+       Liberty mixed two netlists (setup and hold moved by 7 to 263 ps).
+     - medium
+     - A run copies each netlist into its folder at the start, simulates the
+       copy and writes its SHA-256 into the report.
+     - ``tests/test_runs.py::test_second_run_never_sees_a_file_of_a_killed_run``
+       (the decks include the run's copy).
+   * - R7-4
+     - A stop between two renames of the publishing step left no whole set.
+     - low
+     - SIGINT and SIGTERM are held while the set is put in place.
+     - No test. Named in the closing note of issue 7.
+   * - R7-5
+     - A worker killed from outside ended the run with a Python traceback.
+     - low
+     - A broken pool is one ``atc: error:`` line naming the run's folder.
+     - No test. Named in the closing note of issue 7.
+   * - R7-6
+     - ``scripts/step_study.py`` and ``scripts/stimulus_study.py`` read reports
+       without the check of ``pending``, so a study folder with a Liberty but
+       no report went unnoticed.
+     - low
+     - None. The stimulus study runs the package of earlier commits, whose
+       runs publish no list of reports.
+     - No test. Named in the closing note of issue 7.
+   * - R7-7
+     - ``scripts/benchmark_report.py`` imported the installed package, which
+       may be another tree's.
+     - low
+     - The script puts its own tree first on the import path.
+     - No test. The script ran from another folder with the tree's own package.

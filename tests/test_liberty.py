@@ -2,6 +2,8 @@
 
 import copy
 import math
+import os
+import stat
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -183,6 +185,21 @@ def test_unit_conversion_in_picoseconds_and_femtofarads(tmp_path):
     assert "capacitive_load_unit (1,ff);" in path.read_text()
 
 
+@pytest.mark.parametrize("attributes", [[("time_unit", '"1ms"')], []], ids=["kit_text", "derived"])
+def test_unit_conversion_in_milliseconds(tmp_path, attributes):
+    header = make_header(attributes, time_unit=1e-3)
+    cell = make_cell()
+    cell.pins[3].arcs[0].tables["cell_rise"].values[1, 2] = 123.4 * PS
+    path = write(tmp_path, header=header, cells=[cell])
+    library = parse(path)
+    group = timing(library, "test_dfrtp", "Q", "CLK", "rising_edge").get_groups("cell_rise")[0]
+    print("time_unit", attribute(library, "time_unit"), "cell_rise[1, 2]", group.get_array("values")[1, 2])
+    assert attribute(library, "time_unit") == "1ms"
+    assert group.get_array("values")[1, 2] == pytest.approx(1.234e-7, rel=1e-9)
+    assert group.get_array("index_1")[0, 1] == pytest.approx(5e-8, rel=1e-9)
+    assert group.get_array("index_2")[0, 1] == pytest.approx(0.0025, rel=1e-9)
+
+
 @pytest.mark.parametrize("value", [1.23456789e-10, 9.87654321e-13, 4.4444444e-9, -3.21098765e-11])
 def test_digits_keep_relative_precision(tmp_path, value):
     cell = make_cell()
@@ -238,6 +255,18 @@ def test_first_line_is_the_comment(tmp_path):
     first = path.read_text().splitlines()[0]
     assert first == "/* AtTempContours 0.1.0 run 42 */", first
     assert path.read_text().splitlines()[1].startswith('library ("test_library")')
+
+
+@pytest.mark.parametrize("umask, mode", [(0o022, 0o644), (0o027, 0o640)])
+def test_library_has_the_usual_mode(tmp_path, umask, mode):
+    print(f"writing a library under umask {umask:03o}")
+    previous = os.umask(umask)
+    try:
+        path = write(tmp_path)
+    finally:
+        os.umask(previous)
+    assert stat.S_IMODE(path.stat().st_mode) == mode, oct(path.stat().st_mode)
+    assert [item.name for item in tmp_path.iterdir()] == ["out.lib"]
 
 
 def test_comment_with_newline_is_refused(tmp_path):

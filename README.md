@@ -20,9 +20,9 @@ open items. CI runs exactly this:
 
     bash scripts/test
 
-Both install the Python packages the bench imports (NumPy, SciPy, Matplotlib, liberty-parser and
-pytest, from PyPI) and need ngspice, Yosys, OpenSTA and `signoff` on the PATH, with the kits in
-`$PDK_ROOT`.
+Both install the Python packages the bench imports from PyPI (NumPy 2 or later, and pytest and
+liberty-parser for the tests) and need ngspice, Yosys, OpenSTA and `signoff` on the PATH, with the
+kits in `$PDK_ROOT`.
 
 ## Sign-off
 
@@ -47,8 +47,16 @@ paths against ngspice.
 | `python3 -m attempcontours pending` | prints `signoff/pending` and checks it against the last run |
 
 `--jobs N` sets the number of ngspice workers (default: one for each core the command may run on,
-so `taskset -c 0,1` gives two). Each worker has its own run folder under `build/runs/`, and every
-ngspice process runs on one thread.
+so `taskset -c 0,1` gives two). Every ngspice process runs on one thread.
+
+Each run works in a folder of its own, `build/runs/RUN_ID/`, named by its start time, and each of
+its workers has a folder there. The run simulates its own copies of the extracted netlists. The run writes its Liberty, reports and kept raw files there first.
+They replace the whole set under `build/liberty/`, `build/reports/` and `build/keep/` only when
+every job (and, for `run`, the mapping and path checks) has passed, so a failed or stopped run
+leaves the last complete result in place. Each report carries the run id and the SHA-256 of the
+Liberty file it was written with. `pending` and `scripts/benchmark_report.py` refuse a published set
+whose reports and Liberty files are not from one run. SIGINT or SIGTERM ends a run together with
+its workers and their ngspice processes, and the next run removes the folders of finished runs.
 
 Three scripts measure the bench itself. `python3 scripts/step_study.py` characterises the sample on
 the kits' grids at several maximum steps and `trtol` values and writes `doc/step_study.rst`.
@@ -68,4 +76,4 @@ last run.
 | `liberty/` | committed Liberty samples, compared with a fresh build by `signoff` |
 | `signoff/` | `signoff` configurations and the pending list |
 | `tests/` | tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
-| `doc/` | method changes, design review, benchmark report, step and stimulus studies |
+| `doc/` | the method guide (`method.rst`), design review, benchmark report, step and stimulus studies |
