@@ -779,14 +779,16 @@ class Characteriser:
             brackets.append(bracket(key, -pass_end, pass_end))
         results = self.run_searches(delays, brackets, pushout_pct, part)
 
-        # Seed the clock slews between from a line through the outer ones
-        brackets = []
-        for key, (low_key, high_key) in inner.items():
-            share = (key[2] - low_key[2]) / (high_key[2] - low_key[2])
+        def from_line(key, low_key, high_key, axis):
+            """Bracket around the line through two results along one slew axis."""
+            share = (key[axis] - low_key[axis]) / (high_key[axis] - low_key[axis])
             low, high = results[low_key].skew, results[high_key].skew
             centre = low + share * (high - low)
             margin = 10e-12 + 0.4 * abs(high - low)
-            brackets.append(bracket(key, centre - margin, centre + margin))
+            return bracket(key, centre - margin, centre + margin)
+
+        # Seed the clock slews between from a line through the outer ones
+        brackets = [from_line(key, low_key, high_key, 2) for key, (low_key, high_key) in inner.items()]
         results.update(self.run_searches(delays, brackets, pushout_pct, part))
 
         # Seed each last data slew from the first
@@ -804,14 +806,7 @@ class Characteriser:
             if group not in lasts:
                 continue
             first, last = firsts[group], lasts[group]
-            for key in keys:
-                if key in (first, last):
-                    continue
-                share = (key[3] - first[3]) / (last[3] - first[3])
-                low, high = results[first].skew, results[last].skew
-                centre = low + share * (high - low)
-                margin = 10e-12 + 0.4 * abs(high - low)
-                brackets.append(bracket(key, centre - margin, centre + margin))
+            brackets += [from_line(key, first, last, 3) for key in keys if key not in (first, last)]
         results.update(self.run_searches(delays, brackets, pushout_pct, part))
         return {key: result.skew for key, result in results.items()}
 
