@@ -158,7 +158,7 @@ def run_paths(reports, run):
             name = cell["cell"]
             workdir = run.work("paths", kit.name, corner.name, name)
             result = paths.check_paths(kit, corner, run.staged(report["liberty"]), name,
-                                       run.out / "extracted" / f"{name}.spice", workdir)
+                                       run.folder / "netlists" / kit.name / f"{name}.spice", workdir)
             for line in result.lines():
                 print(line, flush=True)
 
