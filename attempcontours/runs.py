@@ -69,11 +69,17 @@ class Run:
     def publish(self):
         """Replace the published set with this run's own. A signal that comes meanwhile waits until
         the set is whole, since a stop between two renames would leave none."""
-        blocked = signal.pthread_sigmask(signal.SIG_BLOCK, SIGNALS)
+        # Hold the signals by handler, since another thread of the process may take them
+        caught = []
+        previous = {number: signal.signal(number, lambda number, frame: caught.append(number))
+                    for number in SIGNALS}
         try:
             self.put_in_place()
         finally:
-            signal.pthread_sigmask(signal.SIG_SETMASK, blocked)
+            for number, handler in previous.items():
+                signal.signal(number, handler)
+            for number in caught[:1]:
+                signal.raise_signal(number)
 
     def put_in_place(self):
         reports = sorted(str(path.relative_to(self.folder / "reports"))

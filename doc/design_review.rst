@@ -557,13 +557,16 @@ the main process each ended every process within 4 s and left the published set 
    * - R7-4
      - A stop between two renames of the publishing step left no whole set.
      - low
-     - SIGINT and SIGTERM are held while the set is put in place.
-     - No test. Named in the closing note of issue 7.
+     - SIGINT and SIGTERM are caught and held by the run's own handlers while
+       the set is put in place, and raised once it is whole. Masking them in
+       the main thread was not enough, since another thread of the process
+       can take a signal.
+     - ``tests/test_runs.py::test_stop_while_publishing_leaves_a_whole_set``.
    * - R7-5
      - A worker killed from outside ended the run with a Python traceback.
      - low
      - A broken pool is one ``atc: error:`` line naming the run's folder.
-     - No test. Named in the closing note of issue 7.
+     - ``tests/test_runs.py::test_worker_killed_from_outside_is_one_error``.
    * - R7-6
      - ``scripts/step_study.py`` and ``scripts/stimulus_study.py`` read reports
        without the check of ``pending``, so a study folder with a Liberty but

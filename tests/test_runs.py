@@ -6,13 +6,14 @@ import shutil
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
 import pytest
 
 from attempcontours import cli, decks, kits, runs
-from attempcontours.characterise import TRANSIENT, Settings, Workers
+from attempcontours.characterise import TRANSIENT, CharacteriseError, Settings, Workers
 from attempcontours.ngspice import Evaluation, SimulationError
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -267,3 +268,59 @@ def test_second_run_never_sees_a_file_of_a_killed_run(tmp_path):
                         f'{SKY130[2]}.spice"' in line]
             assert included and all(str(second / "netlists") in line for line in included), included
     assert not first.exists()
+
+
+def test_stop_while_publishing_leaves_a_whole_set(tmp_path, monkeypatch):
+    print("SIGTERM between two renames of the publishing step")
+    out = tmp_path / "build"
+    publish_earlier(out, [SKY130])
+    renames = []
+    original = Path.rename
+
+    def rename_and_stop(self, target):
+        renames.append(self)
+        if len(renames) == 2:
+            os.kill(os.getpid(), signal.SIGTERM)
+        return original(self, target)
+
+    with pytest.raises(runs.Stopped):
+        with runs.stopping_on_signals():
+            with runs.Run(out) as run:
+                library = run.staged(out / "liberty" / SKY130[0] / f"{SKY130[1]}.lib")
+                library.parent.mkdir(parents=True)
+                library.write_text("library (later) { }\n")
+                report = run.staged(out / "reports" / SKY130[0] / f"{SKY130[1]}.json")
+                report.parent.mkdir(parents=True)
+                report.write_text(json.dumps({"run": "later", "run_id": run.id, "kit": SKY130[0],
+                                              "corner": SKY130[1], "liberty": str(library),
+                                              "liberty_sha256": runs.file_digest(library),
+                                              "cells": [{"cell": SKY130[2], "misses": []}]}))
+                monkeypatch.setattr(Path, "rename", rename_and_stop)
+                run.publish()
+    monkeypatch.setattr(Path, "rename", original)
+    print(f"the signal came after rename {len(renames) and 2} of {len(renames)}")
+    assert len(renames) > 2
+    assert [report["run"] for report in runs.read_reports(out)] == ["later"]
+
+
+def test_worker_killed_from_outside_is_one_error(tmp_path):
+    print("two workers on slow batches, one of them killed from outside")
+    kit = kits.load_kit("sky130A")
+    corner = kit.corner("tt_025C_1v80")
+    settings = Settings(seconds_per_evaluation=10.0)
+    circuit = decks.circuit(kit, corner, "capcell", CAPCELL, tmp_path, ["CLK", "D", "RESET_B"], ["Q"],
+                            settings.options, "killed worker test")
+    slow = [Evaluation(name=f"slow{number}", setup=[], analysis="tran 1f 1m 0 1f",
+                       vectors=[f"v({decks.node('Q')})"], plot=TRANSIENT, stop_time=1e-3) for number in range(2)]
+    started = time.monotonic()
+    with pytest.raises(CharacteriseError, match="ended before its batch did"):
+        with Workers(tmp_path, 2, circuit, kit.spiceinit(), settings) as workers:
+            def kill_one():
+                time.sleep(1.0)
+                os.kill(next(iter(workers.pool._processes)), signal.SIGKILL)
+
+            threading.Thread(target=kill_one, daemon=True).start()
+            workers.run(slow)
+    print(f"the run ended {time.monotonic() - started:.1f} s after it started")
+    assert time.monotonic() - started < 30
+    assert survivors(tmp_path) == []
