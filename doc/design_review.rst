@@ -545,7 +545,8 @@ the main process each ended every process within 4 s and left the published set 
      - medium
      - A run makes and locks its folder, and removes finished ones, while it
        holds a lock on ``build/runs/.lock``.
-     - No test. Named in the closing note of issue 7.
+     - ``tests/test_runs.py::test_runs_started_at_once_keep_their_folders``
+       (without the lock a start failed in a copy of the package).
    * - R7-3
      - A netlist replaced during a run was simulated from then on, so one
        Liberty mixed two netlists (setup and hold moved by 7 to 263 ps).

@@ -324,3 +324,29 @@ def test_worker_killed_from_outside_is_one_error(tmp_path):
     print(f"the run ended {time.monotonic() - started:.1f} s after it started")
     assert time.monotonic() - started < 30
     assert survivors(tmp_path) == []
+
+
+RACE = """
+import sys, time
+from pathlib import Path
+from attempcontours import runs
+
+lost = 0
+for number in range(int(sys.argv[2])):
+    run = runs.Run(Path(sys.argv[1]))
+    time.sleep(0.002)
+    lost += not run.folder.exists()
+    run.close()
+print(lost)
+"""
+
+
+def test_runs_started_at_once_keep_their_folders(tmp_path):
+    print("two processes start 200 runs each into one build folder")
+    out = tmp_path / "build"
+    starts = [subprocess.Popen([sys.executable, "-c", RACE, str(out), "200"], cwd=REPOSITORY, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE) for _ in range(2)]
+    for process in starts:
+        stdout, stderr = process.communicate(timeout=120)
+        assert process.returncode == 0, stderr
+        assert stdout.strip() == "0", f"{stdout.strip()} live run folders were removed by the other process"
