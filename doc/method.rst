@@ -152,12 +152,13 @@ Every search returns the least passing skew on a fixed lattice of 0.25 ps, confi
 there and a fail one lattice step below (finding R16). Because the result is a lattice point
 confirmed on both sides, it does not depend on the number of workers.
 
-The searches of one table start in three stages for each arc and clock slew, and each stage is
-a lock-step search of its own. The entry at the first data slew starts from a wide bracket, with
-the relaxed skew on each side. The entry at the last data slew follows it with a bracket of plus
-and minus ``10 ps + 0.3 * (difference of the data ramps)``. The entries between start from the
-line through these two results, plus and minus ``10 ps + 0.4 * (difference of the two
-results)`` (finding S3).
+The searches of one table start in stages, and each stage is a lock-step search of its own. At
+the first data slew the least and greatest clock slews of an arc start from a wide bracket, with
+the relaxed skew on each side. The clock slews between start from the line through these two
+results, plus and minus ``10 ps + 0.4 * (difference of the two results)``. At each clock slew the
+entry at the last data slew then follows the first with a bracket of plus and minus ``10 ps +
+0.3 * (difference of the data ramps)``, and the entries between start from the line through
+these two results with the same margin as above (finding S3).
 
 Both ends of a bracket are checked first. A bracket whose ends do not straddle the boundary
 doubles on its failing side, at most four times. Inside the bracket the search interpolates on
