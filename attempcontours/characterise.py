@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, measure, runs, search, tables
+from . import decks, measure, runs, search, states, tables
 from .ngspice import Evaluation, die_with_parent, run_batch
 
 TRANSIENT = "Transient Analysis"
@@ -181,10 +181,20 @@ class Workers:
         return results
 
 
+@dataclass
+class Stimulus:
+    """Waveforms by input pin, loads by output pin, stop time and timing of one constraint run."""
+
+    waves: dict
+    loads: dict
+    stop: float
+    timing: dict
+
+
 class CellBench:
     """Builds the evaluations of one cell at one corner and measures their raw files."""
 
-    def __init__(self, spec, vdd, thresholds, settings, data_slew, relaxed_slew=None, hold_slews=()):
+    def __init__(self, spec, vdd, thresholds, settings, data_slew, relaxed_slew=None, hold_slews=(), state=()):
         self.spec = spec
         self.vdd = vdd
         self.thresholds = thresholds
@@ -195,6 +205,8 @@ class CellBench:
         # Data slews whose leaving ramps set the low phases of hold tests
         self.hold_slews = sorted(float(slew) for slew in hold_slews)
         self.vectors = ["v(" + decks.node(pin) + ")" for pin in [*spec.inputs, *spec.outputs]]
+        # State nodes, each with a holder in the circuit (decks.state_nodes)
+        self.state = list(state)
 
     def level(self, logic):
         return self.vdd if logic else 0.0
@@ -202,13 +214,25 @@ class CellBench:
     def ramp(self, slew):
         return max(self.thresholds.ramp_time(slew, True), self.thresholds.ramp_time(slew, False))
 
-    def evaluation(self, name, waves, loads, stop):
+    def evaluation(self, name, waves, loads, stop, start=None, donor=False):
+        """One transient of the given waveforms. A run with a `start` (time, state by node) begins
+        there from that state, and a donor also writes every state node."""
+        offset, state = (start[0], start[1]) if start else (0.0, None)
         # Round the stop time as the deck prints it, so the raw check compares like with like
-        stop = float(f"{stop:.9g}")
-        setup = [decks.alter_source(pin, points) for pin, points in waves.items()]
+        stop = float(f"{stop - offset:.9g}")
+        if not stop > 0:
+            raise CharacteriseError(f"a run that starts at {offset:.6g} s ends before it starts")
+        setup = [decks.alter_source(pin, decks.shift_points(points, offset) if offset else points)
+                 for pin, points in waves.items()]
         setup += [decks.alter_load(pin, farads) for pin, farads in loads.items()]
+        if state is not None and not self.state:
+            raise CharacteriseError("a run cannot start from a stored state in a circuit without holders")
+        setup += decks.holder_alters(self.state, state)
+        vectors = list(self.vectors)
+        if donor:
+            vectors += [f"v({name})" for name in self.state if f"v({name})" not in vectors]
         return Evaluation(name=name, setup=setup, analysis=decks.transient(stop, self.settings.options),
-                          vectors=list(self.vectors), plot=TRANSIENT, stop_time=stop)
+                          vectors=vectors, plot=TRANSIENT, stop_time=stop, start_time=offset)
 
     def quiet_inputs(self, horizon):
         return {pin: decks.constant(self.level(level), horizon) for pin, level in self.spec.inactive.items()}
@@ -280,7 +304,15 @@ class CellBench:
         return data_slew if kind == "setup" else self.relaxed_slew
 
     def constraint(self, name, kind, edge, clock_slew, data_slew, load, setup, hold, estimate):
-        """One evaluation of a setup or hold skew; None when no data pulse exists (a fail).
+        """One evaluation of a setup or hold skew, run from time zero, and its timing; (None, None)
+        when no data pulse exists (a fail)."""
+        stimulus = self.constraint_stimulus(kind, edge, clock_slew, data_slew, load, setup, hold, estimate)
+        if stimulus is None:
+            return None, None
+        return self.evaluation(name, stimulus.waves, stimulus.loads, stimulus.stop), stimulus.timing
+
+    def constraint_stimulus(self, kind, edge, clock_slew, data_slew, load, setup, hold, estimate, arrives=True):
+        """Waveforms of a setup or hold skew; None when no data pulse exists (a fail).
 
         The conditioning pulse has sharp edges, and only the test edges have the slews under test:
         the clock edge, and the data edge whose skew is searched. The data edge of a hold test that
@@ -288,7 +320,9 @@ class CellBench:
         for a fixed time before the test edge whatever the skew, because a low phase that shrinks
         with the setup skew moves clock-to-Q by up to 3% and with it the reference. The arriving
         ramp starts `margin` after the conditioning edge, and the run ends when Q has had time to
-        settle after the test edge and after a leaving data ramp."""
+        settle after the test edge and after a leaving data ramp. With `arrives` false the data
+        never takes the captured level: such a run of a setup stores the state that every setup
+        test of its clock slew passes through before its data edge (states.py)."""
         captured = self.captured_high(kind, edge)
         sharp = self.data_slew
         sharp_ramp = self.ramp(sharp)
@@ -310,10 +344,15 @@ class CellBench:
             # A negative hold starts the leaving ramp before the clock, and it may end after it
             stop = max(stop, second + hold + leaving + estimate + 0.3e-9)
         horizon = 2 * stop
-        pulse = decks.data_pulse(captured, second, setup, hold, data_slew, self.vdd, self.thresholds, horizon,
-                                 setup_slew=setup_slew)
+        if arrives:
+            pulse = decks.data_pulse(captured, second, setup, hold, data_slew, self.vdd, self.thresholds, horizon,
+                                     setup_slew=setup_slew)
+        elif setup is None and hold is None:
+            pulse = decks.constant(self.level(not captured), horizon)
+        else:
+            raise CharacteriseError("data that never arrives has no setup or hold skew")
         if pulse is None:
-            return None, None
+            return None
         clock_edges = [decks.Edge(first, True, sharp), decks.Edge(first + high, False, sharp),
                        decks.Edge(second, True, clock_slew)]
         waves = {
@@ -323,7 +362,7 @@ class CellBench:
         }
         loads = {pin: load for pin in self.spec.outputs}
         timing = {"clock": second, "captured": captured, "clock_slew": clock_slew, "stop": float(f"{stop:.9g}")}
-        return self.evaluation(name, waves, loads, stop), timing
+        return Stimulus(waves, loads, stop, timing)
 
     def hold_slew(self, data_slew):
         """Data slew whose leaving ramp a hold test's low phase holds: the least of `hold_slews`
@@ -490,6 +529,10 @@ class Characteriser:
         self.probes = {}
         self.evaluations = {}
         self.refinements = {}
+        # Stored states that constraint runs start from, where the circuit has holders
+        self.states = states.StateStore(bench.state, bench.vdd * 1e-9) if bench.state else None
+        self.donor_groups = set()
+        self.restarts = 0
 
     def name(self, prefix):
         self.counter += 1
@@ -633,6 +676,57 @@ class Characteriser:
     def reference_data_slew(self):
         return float(self.bench.relaxed_slew)
 
+    def state_groups(self, key):
+        """Donor groups whose stored states an entry's runs may start from: the conditioning run
+        of its level and clock slew, and for a hold the hold reference it shares."""
+        kind, edge, clock_slew, data_slew = key
+        captured = self.bench.captured_high(kind, edge)
+        if kind == "setup":
+            return [("setup", captured, clock_slew)]
+        return [("hold", captured, clock_slew, self.bench.hold_slew(data_slew)), ("setup", captured, clock_slew)]
+
+    def constraint_run(self, prefix, kind, edge, clock_slew, data_slew, setup, hold, estimate, groups,
+                       donor=False, arrives=True):
+        """Evaluation and stimulus of one constraint run, started from the stored state of `groups`
+        that agrees with its stimulus longest; (None, None) where no data pulse exists."""
+        stimulus = self.bench.constraint_stimulus(kind, edge, clock_slew, data_slew, self.constraint_load(),
+                                                  setup, hold, estimate, arrives)
+        if stimulus is None:
+            return None, None
+        # The judge reads the run from the start of the test clock ramp on
+        latest = stimulus.timing["clock"] - self.bench.ramp(clock_slew)
+        start = self.states.start(stimulus.waves, stimulus.loads, groups, latest) if self.states else None
+        if start:
+            self.restarts += 1
+        evaluation = self.bench.evaluation(self.name(prefix), stimulus.waves, stimulus.loads, stimulus.stop,
+                                           start[:2] if start else None, donor)
+        return evaluation, stimulus
+
+    def run_state_donors(self, delays, groups):
+        """One conditioning run for each (captured level, clock slew) of `groups` not run yet: the
+        setup stimulus with the data never arriving. Its stored states let every setup test and
+        reference of that level and clock slew skip the conditioning pulse."""
+        wanted = sorted(set(groups) - self.donor_groups)
+        if self.states is None or not wanted:
+            return
+        part = self.workers.part
+        self.workers.part = "state_donors"
+        try:
+            evaluations, order = [], []
+            for captured, clock_slew in wanted:
+                estimate = self.clock_to_q_estimate(delays, clock_slew, self.constraint_load())
+                evaluation, stimulus = self.constraint_run("s", "setup", "rise" if captured else "fall", clock_slew,
+                                                           self.reference_data_slew(), None, None, estimate, [],
+                                                           donor=True, arrives=False)
+                evaluations.append(evaluation)
+                order.append((evaluation.name, stimulus, (captured, clock_slew)))
+            raws = self.workers.run(evaluations)
+            for name, stimulus, group in order:
+                self.states.add(("setup", *group), name, stimulus.waves, stimulus.loads, raws[name])
+                self.donor_groups.add(group)
+        finally:
+            self.workers.part = part
+
     def settle(self, delays, keys):
         """Accepted clock-to-Q references for the given entries, measured where missing.
 
@@ -652,17 +746,20 @@ class Characteriser:
                 kind, slew = ("setup", data_slew) if len(ref_key) == 2 else ("hold", ref_key[2])
                 edge = "rise" if captured == (kind == "setup") else "fall"
                 estimate = self.clock_to_q_estimate(delays, clock_slew, load)
-                evaluation, timing = bench.constraint(self.name("r"), kind, edge, clock_slew, slew, load, skew,
-                                                      None, estimate)
+                # A hold reference is also the donor of the hold tests that share it
+                evaluation, stimulus = self.constraint_run("r", kind, edge, clock_slew, slew, skew, None, estimate,
+                                                           [("setup", captured, clock_slew)], donor=kind == "hold")
                 evaluations.append(evaluation)
-                order.append((evaluation.name, timing, ref_key, skew))
+                order.append((evaluation.name, stimulus, ref_key, skew))
             raws = self.workers.run(evaluations)
             values = []
-            for name, timing, ref_key, skew in order:
-                capture = bench.judge(raws[name], timing, None, None)
+            for name, stimulus, ref_key, skew in order:
+                capture = bench.judge(raws[name], stimulus.timing, None, None)
                 if not capture.passed:
                     raise CharacteriseError(f"reference run of {ref_key} at setup {skew:.4g} s: {capture.reason}")
                 values.append(capture.clock_to_q)
+                if len(ref_key) == 3 and self.states is not None:
+                    self.states.add(("hold", *ref_key), name, stimulus.waves, stimulus.loads, raws[name])
             return values
 
         def relaxed(ref_key):
@@ -677,6 +774,7 @@ class Characteriser:
         holds = sorted(ref_key for ref_key in missing if len(ref_key) == 3)
         if not missing:
             return
+        self.run_state_donors(delays, {ref_key[:2] for ref_key in missing})
         self.log(f"  constraints: settling {len(setups)} setup and running {len(holds)} hold references")
         part = self.workers.part
         self.workers.part = "references"
@@ -707,11 +805,12 @@ class Characteriser:
             kind, edge, clock_slew, data_slew = key
             entry = self.entry_info(delays, key)
             setup, hold = (skew, None) if kind == "setup" else (entry["relaxed"], skew)
-            evaluation, timing = bench.constraint(self.name("c"), kind, edge, clock_slew, data_slew,
-                                                  self.constraint_load(), setup, hold, entry["estimate"])
+            evaluation, stimulus = self.constraint_run("c", kind, edge, clock_slew, data_slew, setup, hold,
+                                                       entry["estimate"], self.state_groups(key))
             if evaluation is None:
                 outcomes[position] = search.Outcome(False, None)
                 continue
+            timing = stimulus.timing
             check_judgeable(timing, self.limit(key, pushout_pct)[0], pushout_pct)
             evaluations.append(evaluation)
             order.append((position, evaluation.name, timing, key))
@@ -1105,12 +1204,13 @@ def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw
         if grids["constraint_variables"][0] == "constrained_pin_transition":
             grids["constraint"] = grids["constraint"][::-1]
         thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
+        state = decks.state_nodes(netlists[spec.name], spec.name, list(spec.outputs))
         bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]),
-                          float(grids["constraint"][1][0]), grids["constraint"][1])
+                          float(grids["constraint"][1][0]), grids["constraint"][1], state)
         circuit = decks.circuit(kit, corner, spec.name, netlists[spec.name], folder, spec.inputs,
                                 list(spec.outputs), settings.options,
                                 f"AtTempContours {spec.name} at {corner.name}, run {run.id}",
-                                source=out / "extracted" / f"{spec.name}.spice")
+                                source=out / "extracted" / f"{spec.name}.spice", state=state)
         with Workers(folder, jobs, circuit, kit.spiceinit(), settings, log) as workers:
             characteriser = Characteriser(bench, workers, grids["delay"], grids["constraint"], log)
             cell_started = clock.monotonic()
@@ -1140,6 +1240,8 @@ def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw
             "misses": [{"arc": " ".join(key), "error_s": error, "allowed_s": allowed}
                        for key, error, allowed in characteriser.misses],
             "transients": workers.transients,
+            "restarted_runs": characteriser.restarts,
+            "state_nodes": state,
             "batches": workers.batches,
             "parts": {part: dict(figures, evaluations_per_entry=entry_figures(characteriser.evaluations.get(part)))
                       for part, figures in workers.parts.items()},

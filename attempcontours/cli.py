@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import bench as benches
-from . import characterise, kits, mapping, paths, runs
+from . import characterise, kits, mapping, paths, runs, states
 from .decks import DeckError
 from .ngspice import SimulationError
 from .raw import RawError
@@ -32,8 +32,8 @@ class Parser(argparse.ArgumentParser):
 
 
 EXPECTED = (UsageError, benches.BenchError, kits.KitError, characterise.CharacteriseError, DeckError,
-            SimulationError, RawError, SearchError, mapping.MappingError, paths.PathError, runs.RunError,
-            runs.Stopped, OSError, ValueError)
+            SimulationError, RawError, SearchError, states.StateError, mapping.MappingError, paths.PathError,
+            runs.RunError, runs.Stopped, OSError, ValueError)
 
 
 def extract(bench, out):

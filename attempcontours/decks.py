@@ -6,6 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
+import numpy as np
+
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -58,6 +60,97 @@ def node(port):
     return port.lower()
 
 
+# Elements of an extracted cell and the number of nodes each names; an X line names all its words
+# before the subcircuit name
+ELEMENT_NODES = {"m": 4, "r": 2, "c": 2, "l": 2, "d": 2}
+
+# Conductance, in siemens, with which a holder sets its node during the operating point of a run
+# that starts from a stored state
+STATE_GAIN = 1e3
+
+
+def _subckt_body(lines, cell):
+    """Element lines of `cell`, with continuation lines joined, and the names of all subcircuits
+    of the file."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    names = {words[1] for words in (line.split() for line in joined)
+             if len(words) >= 2 and words[0].lower() == ".subckt"}
+    body, inside = [], False
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) >= 2 and words[1] == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside:
+            body.append(words)
+    return body, names
+
+
+def state_nodes(netlist, cell, outputs):
+    """Nodes that hold the state of `cell`, as ngspice names them in the deck: every net of the
+    subcircuit that is not a port, and the output pins. A run that starts from a stored state sets
+    all of them; the nodes inside the device models are solved again at its operating point."""
+    path = Path(netlist)
+    ports = {port.lower() for port in subckt_ports(path, cell)}
+    body, subckts = _subckt_body(path.read_text().splitlines(), cell)
+    if not body:
+        raise DeckError(f"{path}: subcircuit {cell} has no elements")
+    nets = []
+    for words in body:
+        letter = words[0][0].lower()
+        if letter == "x":
+            named = [word for word in words[1:] if "=" not in word]
+            if len(named) < 2:
+                raise DeckError(f"{path}: {cell} element {words[0]} names no nodes")
+            if named[-1] in subckts:
+                raise DeckError(f"{path}: {cell} instantiates {named[-1]} of the same file; the bench "
+                                f"reads flat cells only")
+            found = named[:-1]
+        elif letter in ELEMENT_NODES:
+            found = words[1:1 + ELEMENT_NODES[letter]]
+            if len(found) < ELEMENT_NODES[letter]:
+                raise DeckError(f"{path}: {cell} element {words[0]} names too few nodes")
+        else:
+            raise DeckError(f"{path}: {cell} element {words[0]} is of a kind the bench does not read")
+        for net in found:
+            net = net.lower()
+            if net not in ports and net != "0" and net not in nets:
+                nets.append(net)
+    return [f"xdut.{net}" for net in nets] + [node(pin) for pin in outputs]
+
+
+def holder_lines(state):
+    """One holder a state node: a current of STATE_GAIN times the node's distance from its stored
+    value, scaled by the gain source, at time zero only, so the operating point takes the stored
+    state and the transient then runs free."""
+    lines = ["vstate_gain state_gain 0 0"]
+    for number, name in enumerate(state):
+        lines.append(f"vstate{number} state{number} 0 0")
+        lines.append(f"bstate{number} {name} 0 i=(v({name})-v(state{number}))*v(state_gain)*(time <= 0 ? 1 : 0)")
+    return lines
+
+
+def holder_alters(state, values=None):
+    """Alter lines that set every holder to its stored value, or switch the holders off."""
+    if values is None:
+        return ["alter vstate_gain dc = 0"] if state else []
+    missing = [name for name in state if name not in values]
+    if missing:
+        raise DeckError(f"a stored state has no value for {', '.join(missing)}")
+    lines = [f"alter vstate{number} dc = {values[name]:.12g}" for number, name in enumerate(state)]
+    return lines + [f"alter vstate_gain dc = {STATE_GAIN:g}"]
+
+
 def pwl_points(points):
     """ngspice vector text of (time, volts) pairs, checked for rising time."""
     for (t0, _), (t1, _) in zip(points, points[1:]):
@@ -68,6 +161,36 @@ def pwl_points(points):
 
 def constant(level, stop=1.0):
     return [(0.0, level), (stop, level)]
+
+
+def agreement(first, second, tolerance):
+    """Time up to which two PWL waveforms are equal within `tolerance` volts; infinity when they
+    are equal throughout. Both are straight between their points, so they agree up to the last
+    point, of either, before the first point at which they differ."""
+    a_times, a_values = (np.asarray(column, dtype=float) for column in zip(*first))
+    b_times, b_values = (np.asarray(column, dtype=float) for column in zip(*second))
+    times = np.union1d(a_times, b_times)
+    differ = np.abs(np.interp(times, a_times, a_values) - np.interp(times, b_times, b_values)) > tolerance
+    if not differ.any():
+        return math.inf
+    first_difference = int(np.argmax(differ))
+    return 0.0 if first_difference == 0 else float(times[first_difference - 1])
+
+
+# Corners this close after the start of a shifted waveform fall on its first point
+MIN_SEGMENT = 1e-15
+
+
+def shift_points(points, start):
+    """The PWL waveform from `start` on, with times counted from `start`."""
+    if not start > 0:
+        raise DeckError(f"a waveform can only be shifted to a start after zero, not {start:.6g} s")
+    times, values = zip(*points)
+    if start >= times[-1]:
+        raise DeckError(f"a waveform that ends at {times[-1]:.6g} s cannot start at {start:.6g} s")
+    shifted = [(0.0, float(np.interp(start, times, values)))]
+    shifted += [(t - start, v) for t, v in points if t - start > MIN_SEGMENT]
+    return shifted
 
 
 @dataclass(frozen=True)
@@ -179,9 +302,10 @@ def options_line_values(options, vdd):
     }
 
 
-def circuit(kit, corner, cell, netlist, workdir, inputs, outputs, options, title, source=None):
+def circuit(kit, corner, cell, netlist, workdir, inputs, outputs, options, title, source=None, state=()):
     """Deck text of one cell with a source on every input and a load on every output. `source`
-    names the netlist in errors where `netlist` is a copy of it."""
+    names the netlist in errors where `netlist` is a copy of it. Each node of `state` gets a
+    holder, and is saved so that a run can store the cell's state."""
     ports = subckt_ports(netlist, cell, source)
     supplies = kit.port_voltages(corner)
     known = set(supplies) | set(inputs) | set(outputs)
@@ -195,6 +319,7 @@ def circuit(kit, corner, cell, netlist, workdir, inputs, outputs, options, title
     load_lines = [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in outputs]
     # Keep only the vectors a measurement reads, which shortens every transient
     saved = [f"v({node(pin)})" for pin in [*inputs, *outputs]] + [f"i(v{node(pin)})" for pin in inputs]
+    saved += [f"v({name})" for name in state if f"v({name})" not in saved]
     return fill(
         "cell.sp",
         title=title,
@@ -207,6 +332,7 @@ def circuit(kit, corner, cell, netlist, workdir, inputs, outputs, options, title
         supplies="\n".join(supply_lines),
         sources="\n".join(source_lines),
         loads="\n".join(load_lines),
+        holders="\n".join(holder_lines(state)) if state else "* no holders",
         saved=" ".join(saved),
         **options_line_values(options, corner.vdd),
     )

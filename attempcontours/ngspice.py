@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import ctypes
 import functools
+import math
 import os
 import pty
 import re
@@ -71,6 +72,9 @@ class Evaluation:
     plot: str
     stop_time: float | None = None
     sweep_points: int | None = None
+    # Time of the stimulus at which a run restarted from a stored state begins; the raw file
+    # counts from zero and stop_time is its own, and the time read back has this added
+    start_time: float = 0.0
 
 
 def scale_name(analysis: str) -> str:
@@ -125,6 +129,10 @@ def _check_request(folder, deck, circuit, evaluations, expected_seconds, keep) -
             fail(name, "a transient needs stop_time for the early-end check")
         if scale != "time" and evaluation.sweep_points is None:
             fail(name, "a DC sweep needs sweep_points for the point check")
+        if not (math.isfinite(evaluation.start_time) and evaluation.start_time >= 0):
+            fail(name, f"start_time must be zero or later, found {evaluation.start_time}")
+        if evaluation.start_time and scale != "time":
+            fail(name, "only a transient can start from a stored state")
 
     unknown = sorted(set(keep) - seen)
     if unknown:
@@ -302,6 +310,8 @@ def run_batch(folder, circuit: str, evaluations, expected_seconds: float,
                 stop_time=evaluation.stop_time, sweep_points=evaluation.sweep_points)
         except RawError as error:
             raise SimulationError(folder, deck, evaluation.name, str(error)) from None
+        if evaluation.start_time:
+            results[evaluation.name].data[:, 0] += evaluation.start_time
 
     # remove raw files not kept
     for name in names:

@@ -145,6 +145,39 @@ level and clock slew has settled. Each run report lists every reference with its
 A constraint run that stops too soon after the clock for a capture at the push-out limit to
 settle within 0.1 ns is an error, since it would count that capture as a fail (finding S-C2).
 
+Runs that start from a stored state
+-----------------------------------
+
+Most of a constraint run is stimulus that many runs share: the conditioning pulse, the settling
+after it and, in a hold test, the relaxed data edge and the long low phase. A run that shares
+such a stretch with an earlier run starts where the stretch ends, from the state the earlier run
+had there.
+
+The state of a cell is the voltage of every net of its subcircuit that is not a port, and of its
+outputs (``decks.state_nodes``). The charges of the devices follow from these voltages, so they
+fix what the cell does next; the nodes inside the device models are solved again at the
+operating point. Every state node has a holder in the circuit: a behavioural current source of
+1000 S times the node's distance from a stored value, on at time zero only. The operating point
+of a restarted run therefore takes the stored state, and the transient then runs free. In other
+runs the holders are switched off.
+
+A donor is a run whose raw file keeps every state node. There are two kinds. For each captured
+level and clock slew, a conditioning run has the setup stimulus with the data never arriving;
+every setup test and reference of that level and clock slew passes through its states before its
+data edge. Each hold reference is the donor of the hold tests that share it, since they differ
+from it only from the start of the leaving data ramp. A run starts from the donor of its groups
+whose waveforms and loads equal its own for longest (``decks.agreement``), at the donor's last
+time point at least 1 ps before the waveforms part and before the start of the test clock ramp,
+where the measurement begins. Its waveforms are shifted to count from there, and the times read
+back have the start added, so every measurement is unchanged. A run that no donor matches starts
+at time zero.
+
+A restarted run agrees with the whole run within 0.01 ps of clock-to-Q on ``dfrtp_4``
+(``tests/test_states.py::test_restarted_run_agrees_with_the_whole_run``), about the size of the
+change that the switched-off holders make by adding matrix entries
+(``tests/test_states.py::test_switched_off_holders_leave_a_run_unchanged``). Both are far below
+the 0.25 ps lattice.
+
 Search
 ------
 

@@ -26,6 +26,7 @@ PARTS = [
     ("capacitance", "pin capacitance"),
     ("clock_to_q", "clock-to-Q tables"),
     ("kept_sample", "kept raw sample"),
+    ("state_donors", "conditioning runs that store states"),
     ("references", "references"),
     ("grid", "constraint search on the kit grid"),
     ("own_check", "own check, at most 2 runs a point"),

@@ -21,16 +21,18 @@ def sky130():
 
 
 def dfrtp_4(folder, settings, title, jobs=1, keep_line=lambda line: True):
-    """Workers and bench of the kit's dfrtp_4 netlist at tt_025C_1v80; `keep_line` filters the deck."""
+    """Workers and bench of the kit's dfrtp_4 netlist at tt_025C_1v80, with holders on its state
+    nodes as in a run; `keep_line` filters the deck."""
     kit, corner, thresholds = sky130()
     cell = "sky130_fd_sc_hd__dfrtp_4"
     spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
+    state = decks.state_nodes(kit.netlist, cell, list(spec.outputs))
     folder.mkdir(exist_ok=True)
     circuit = decks.circuit(kit, corner, cell, kit.netlist, folder, spec.inputs, list(spec.outputs),
-                            settings.options, title)
+                            settings.options, title, state=state)
     circuit = "\n".join(line for line in circuit.splitlines() if keep_line(line))
     workers = Workers(folder, jobs, circuit, kit.spiceinit(), settings)
-    return workers, CellBench(spec, corner.vdd, thresholds, settings, 10e-12)
+    return workers, CellBench(spec, corner.vdd, thresholds, settings, 10e-12, state=state)
 
 
 def test_capacitance_equals_the_known_capacitor(tmp_path):

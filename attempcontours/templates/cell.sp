@@ -7,5 +7,6 @@ xdut $ports $cell
 $supplies
 $sources
 $loads
+$holders
 .save $saved
 .option noinit klu method=$method reltol=$reltol chgtol=1e-16 trtol=$trtol abstol=$abstol
