@@ -388,6 +388,10 @@ class CellBench:
         time = raw["time"]
         clock_wave = raw["v(" + decks.node(self.spec.clock) + ")"]
         start = timing["clock"] - self.ramp(timing["clock_slew"])
+        # A restarted run must hold all that the judge reads
+        if time[0] > start:
+            raise CharacteriseError(f"a constraint run starts at {time[0]:.6g} s, after the test clock ramp "
+                                    f"starts at {start:.6g} s")
         t_clock = measure.first_crossing(time, clock_wave, self.vdd * self.thresholds.input_rise, True, start)
         if t_clock is None:
             raise CharacteriseError("the test clock edge has no threshold crossing")
@@ -530,7 +534,7 @@ class Characteriser:
         self.evaluations = {}
         self.refinements = {}
         # Stored states that constraint runs start from, where the circuit has holders
-        self.states = states.StateStore(bench.state, bench.vdd * 1e-9) if bench.state else None
+        self.states = states.StateStore(bench.state, bench.vdd * 1e-9, workers.circuit) if bench.state else None
         self.donor_groups = set()
         self.restarts = 0
 
@@ -695,7 +699,8 @@ class Characteriser:
             return None, None
         # The judge reads the run from the start of the test clock ramp on
         latest = stimulus.timing["clock"] - self.bench.ramp(clock_slew)
-        start = self.states.start(stimulus.waves, stimulus.loads, groups, latest) if self.states else None
+        start = (self.states.start(stimulus.waves, stimulus.loads, groups, latest, self.workers.circuit)
+                 if self.states else None)
         if start:
             self.restarts += 1
         evaluation = self.bench.evaluation(self.name(prefix), stimulus.waves, stimulus.loads, stimulus.stop,
@@ -722,7 +727,8 @@ class Characteriser:
                 order.append((evaluation.name, stimulus, (captured, clock_slew)))
             raws = self.workers.run(evaluations)
             for name, stimulus, group in order:
-                self.states.add(("setup", *group), name, stimulus.waves, stimulus.loads, raws[name])
+                self.states.add(("setup", *group), name, stimulus.waves, stimulus.loads, raws[name],
+                                self.workers.circuit)
                 self.donor_groups.add(group)
         finally:
             self.workers.part = part
@@ -759,7 +765,8 @@ class Characteriser:
                     raise CharacteriseError(f"reference run of {ref_key} at setup {skew:.4g} s: {capture.reason}")
                 values.append(capture.clock_to_q)
                 if len(ref_key) == 3 and self.states is not None:
-                    self.states.add(("hold", *ref_key), name, stimulus.waves, stimulus.loads, raws[name])
+                    self.states.add(("hold", *ref_key), name, stimulus.waves, stimulus.loads, raws[name],
+                                    self.workers.circuit)
             return values
 
         def relaxed(ref_key):

@@ -130,7 +130,7 @@ def state_nodes(netlist, cell, outputs):
 
 
 def holder_lines(state):
-    """One holder a state node: a current of STATE_GAIN times the node's distance from its stored
+    """One holder for each state node: a current of STATE_GAIN times the node's distance from its stored
     value, scaled by the gain source, at time zero only, so the operating point takes the stored
     state and the transient then runs free."""
     lines = ["vstate_gain state_gain 0 0"]

@@ -582,3 +582,70 @@ the main process each ended every process within 4 s and left the published set 
      - low
      - The script puts its own tree first on the import path.
      - No test. The script ran from another folder with the tree's own package.
+
+Review of runs that start from a stored state
+---------------------------------------------
+
+A constraint run now starts part way through its stimulus from the node voltages that an earlier
+donor run stored (``method.rst``). A reviewer who had no part in the change read the
+specification and the changed method guide, and ran its own harness of the stimulus on extracted
+``dfrtp_4`` and ``dfrbp_2`` netlists in a copy. Restarted runs agreed with whole runs within
+0.001 ps of clock-to-Q in every case it ran, including a hold reference restarted from a
+conditioning run and hold tests restarted from that reference, and switched-off holders left
+clock-to-Q unchanged to 0.00001 ps on its harness. The nodes inside the device models (sky130
+body nodes, PSP ``#si``, ``#gp`` and ``#noi``) and nets with ``#`` in their names raised no
+fault. It showed one fault by a run and argued four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-S1
+     - A donor run at 25 C matched a run of ``tt_100C_1v80`` by its waveforms and loads alone,
+       since both corners use 1.80 V. A stack node set by leakage differed by 117 mV, and a
+       setup run that fails from time zero passed when restarted (shown by a run).
+     - high
+     - The stored states belong to one circuit text (netlist, models, temperature, options).
+       A donor or run of another circuit is an error. The bench keeps one store for each cell
+       at each corner, so no run met this case.
+     - ``tests/test_states.py::test_a_state_of_another_circuit_is_refused``.
+   * - R-S2
+     - The guide said every setup test passes through its conditioning run's states before its
+       data edge. A slow data ramp with a small setup keeps the first clock pulse high for
+       longer than the conditioning run, and the two part at its falling clock edge.
+     - medium
+     - The text was wrong, the code was not: the start is taken where the waveforms part,
+       whichever signal parts first. The guide now says so.
+     - ``tests/test_states.py::test_setup_runs_part_from_the_conditioning_run_at_their_data_ramp_or_its_falling_clock``
+       (162 setup stimuli, one of which parts at the falling clock edge).
+   * - R-S3
+     - A donor that was itself restarted would give its states 0.6 to 0.9 ns late if its times
+       counted from its own start (argued; one run of the mistake moved clock-to-Q 0.007 ps).
+     - medium
+     - Times read back have the start added, also for donors, and a donor gives no start
+       earlier than its own first time point.
+     - ``tests/test_states.py::test_a_restarted_donor_gives_no_start_before_its_own`` and
+       ``test_start_time_must_be_a_transient_at_or_after_zero``.
+   * - R-S4
+     - A run whose donor is still pending would start at time zero, so a result could depend on
+       the worker count. A change of 0.01 ps of clock-to-Q moves the least passing skew by
+       about 0.03 ps where clock-to-Q rises 0.35 ps per ps of skew, which flips a lattice point
+       now and then (argued).
+     - low
+     - Donors run in rounds of their own before any run of their groups, so a run's start
+       depends on its stimulus alone. The guide states the effect on entries: one lattice step
+       on 71 of 619 entries and two on one, against 0.25 ps on the kits' grids.
+     - ``tests/test_characterise.py::test_entry_is_identical_with_one_two_and_eight_workers``
+       (with holders and restarts); ``restart_study.rst``. The 2-worker CI run of fed37e6 wrote
+       Liberty byte-identical to an 8-worker run of the same code.
+   * - R-S5
+     - A measurement that counts edges from the start of the run, or reads before the test clock
+       ramp, would read a part that a restart skipped (argued).
+     - low
+     - Runs start before the test clock ramp, and the judge fails a run that starts after it.
+     - ``tests/test_states.py::test_judge_refuses_a_run_that_starts_inside_the_test_clock_ramp``.

@@ -150,33 +150,49 @@ Runs that start from a stored state
 
 Most of a constraint run is stimulus that many runs share: the conditioning pulse, the settling
 after it and, in a hold test, the relaxed data edge and the long low phase. A run that shares
-such a stretch with an earlier run starts where the stretch ends, from the state the earlier run
-had there.
+such a stretch with an earlier run of the same circuit starts where the stretch ends, from the
+state the earlier run had there.
 
 The state of a cell is the voltage of every net of its subcircuit that is not a port, and of its
-outputs (``decks.state_nodes``). The charges of the devices follow from these voltages, so they
-fix what the cell does next; the nodes inside the device models are solved again at the
-operating point. Every state node has a holder in the circuit: a behavioural current source of
-1000 S times the node's distance from a stored value, on at time zero only. The operating point
-of a restarted run therefore takes the stored state, and the transient then runs free. In other
-runs the holders are switched off.
+outputs (``decks.state_nodes``, which reads them from the netlist). The charges of the devices
+follow from these voltages, so they fix what the cell does next. The nodes inside the device
+models are solved again at the operating point. Every state node has a holder in the circuit: a
+behavioural current source of 1000 S times the node's distance from a stored value, on at time
+zero only. The operating point of a restarted run therefore takes the stored state, and the
+transient then runs free. In other runs the holders are switched off.
 
-A donor is a run whose raw file keeps every state node. There are two kinds. For each captured
-level and clock slew, a conditioning run has the setup stimulus with the data never arriving;
-every setup test and reference of that level and clock slew passes through its states before its
-data edge. Each hold reference is the donor of the hold tests that share it, since they differ
-from it only from the start of the leaving data ramp. A run starts from the donor of its groups
-whose waveforms and loads equal its own for longest (``decks.agreement``), at the donor's last
-time point at least 1 ps before the waveforms part and before the start of the test clock ramp,
-where the measurement begins. Its waveforms are shifted to count from there, and the times read
-back have the start added, so every measurement is unchanged. A run that no donor matches starts
-at time zero.
+A donor is a run whose raw file keeps every state node. There are two kinds, and both run before
+any run that may start from them.
+
+* For each captured level and clock slew, a conditioning run has the setup stimulus with the
+  data never arriving. A setup test or reference of that level and clock slew shares its
+  stimulus up to the start of its data ramp. Where a slow data ramp and a small setup keep the
+  first clock pulse high for longer, it shares the stimulus only up to the conditioning run's
+  falling clock edge (finding R-S2).
+* Each hold reference is the donor of the hold tests that share it, which differ from it only
+  from the start of the leaving data ramp.
+
+The match, not the group, picks the start. A run starts from the donor of its groups whose
+waveforms and loads equal its own for longest (``decks.agreement``). It starts at the donor's last
+time point at least 1 ps before the waveforms part, and before the start of the test clock ramp,
+from which the judge reads the run. Its waveforms are shifted to count from there, and the times
+read back have the start added. A judge that finds its run starting after the test clock ramp
+starts is an error (finding R-S5). A donor that was itself restarted keeps times from its own
+start on, and gives no start earlier than that (finding R-S3). A run that no donor matches starts
+at time zero. The stored states belong to the circuit text of one cell at one corner, so a donor
+never serves another temperature, model card or option (finding R-S1).
 
 A restarted run agrees with the whole run within 0.01 ps of clock-to-Q on ``dfrtp_4``
-(``tests/test_states.py::test_restarted_run_agrees_with_the_whole_run``), about the size of the
-change that the switched-off holders make by adding matrix entries
-(``tests/test_states.py::test_switched_off_holders_leave_a_run_unchanged``). Both are far below
-the 0.25 ps lattice.
+(``tests/test_states.py::test_restarted_run_agrees_with_the_whole_run``). The switched-off holders
+change clock-to-Q by about 0.004 ps, because the entries of zero they add move the rounding
+(``tests/test_states.py::test_switched_off_holders_leave_a_run_unchanged``). Where clock-to-Q
+rises slowly with the skew at the push-out limit, such a change moves the least passing skew by
+a lattice step (finding R-S4). In the CI sample characterised at commit fed37e6 with 8 workers,
+compared with the CI run of 14466a0, 71 of 619 written constraint entries moved by 0.25 ps and
+one by 0.5 ps, with the same grids. That entry (``sg13g2_dfrbp_2`` hold rise at 18.6 ps clock and
+1574.1 ps data slew) is -20.5 ps restarted and -21.0 ps from time zero at the 5 ps step, and
+-20.0 ps both ways at a 1 ps step. On the kits' grids no entry moved by more than 0.25 ps
+(``restart_study.rst``).
 
 Search
 ------

@@ -18,7 +18,9 @@ This page gives the cost of characterising the CI sample, as measured by the run
 below. A transient is one ngspice analysis, and a batch is one ngspice process, which loads
 the models once. Worker time is the sum of the batches' wall times, so dividing it by the
 number of cores estimates the wall time on that many cores. Worker use is worker time over
-wall time times the number of workers.
+wall time times the number of workers. A transient started from a stored state simulates only
+the part of its stimulus after the stretch it shares with a donor run (``method.rst``), and
+counts as one transient like any other.
 """
 
 # Parts of the work, in the order the characteriser does them
@@ -71,10 +73,12 @@ EARLIER = """\
 The last measurement before the changes of this run
 ---------------------------------------------------
 
-The CI run of commit ce1ae7e in a clean clone (``CI=true taskset -c 0,1 bash .ci/run``, 2
-workers) took 4,703 transients and 4,522 worker seconds for ``sg13g2_dfrbp_2`` and 3,502
-transients and 1,370 worker seconds for ``sky130_fd_sc_hd__dfrtp_4``, 5,892 worker seconds in
-all. Its worker seconds by part:
+The CI run of commit b104300 in a clean clone (``CI=true taskset -c 0,1 bash .ci/run``, 2
+workers) took 4,749 transients and 3,960 worker seconds for ``sg13g2_dfrbp_2`` and 3,423
+transients and 1,199 worker seconds for ``sky130_fd_sc_hd__dfrtp_4``, 5,159 worker seconds in
+all, and the whole CI took 46 minutes 39 seconds. Every constraint run then started at time
+zero. The CI run of commit ce1ae7e before it took 5,892 worker seconds. Worker seconds of b104300
+by part:
 
 .. list-table::
    :header-rows: 1
@@ -83,20 +87,20 @@ all. Its worker seconds by part:
      - dfrtp_4
      - dfrbp_2
    * - pin capacitance, clock-to-Q tables, kept raw sample
-     - 71
-     - 308
+     - 54
+     - 298
    * - references
-     - 36
-     - 77
+     - 67
+     - 196
    * - constraint search on the kit grid
-     - 198
-     - 794
-   * - own check, 2 runs a point
-     - 711
-     - 2329
+     - 153
+     - 573
+   * - own check, at most 2 runs a point
+     - 599
+     - 2019
    * - refinement rounds
-     - 354
-     - 1014
+     - 325
+     - 874
 """
 
 
@@ -142,10 +146,10 @@ def main(argv):
         total += worker
         use = worker / (wall * report["jobs"]) if wall else 0.0
         body.append([report["kit"], cell["cell"], report["jobs"], figure(cell, "transients", report),
-                     cell["batches"], f"{cell['wall_seconds']:.0f}", f"{worker:.0f}", f"{use:.0%}",
-                     f"{worker / 2 / 60:.1f}"])
-    lines += table(["Kit", "Cell", "Workers", "Transients", "Batches", "Wall s", "Worker s", "Worker use",
-                    "On 2 cores, min"], body)
+                     figure(cell, "restarted_runs", report), cell["batches"], f"{cell['wall_seconds']:.0f}",
+                     f"{worker:.0f}", f"{use:.0%}", f"{worker / 2 / 60:.1f}"])
+    lines += table(["Kit", "Cell", "Workers", "Transients", "Started from a stored state", "Batches", "Wall s",
+                    "Worker s", "Worker use", "On 2 cores, min"], body)
     lines.append(f"The sample took {total:.0f} worker seconds in all, about {total / 2 / 60:.0f} minutes on "
                  f"2 cores before the tests and ``signoff``.\n")
 

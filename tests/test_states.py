@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from attempcontours import decks, kits, measure, states
+from attempcontours import characterise, decks, kits, measure, states
 from attempcontours.characterise import CellBench, CellSpec, Characteriser, Settings, Workers
 from attempcontours.ngspice import Evaluation, SimulationError, run_batch
 
@@ -140,11 +140,20 @@ class FakeRaw:
 
 
 CLOCK = [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, VDD), (10e-9, VDD)]
+CIRCUIT = "* cell at 25 C\n.temp 25\n"
+
+
+def new_store(nodes=("xdut.a", "q")):
+    return states.StateStore(list(nodes), TOLERANCE, CIRCUIT)
 
 
 def donor(store, group, name, data, time=(0.0, 1e-9, 2e-9, 2.999e-9, 3e-9, 4e-9, 6e-9)):
     store.add(group, name, {"CLK": CLOCK, "D": data}, {"Q": 1e-15},
-              FakeRaw(time, {"v(xdut.a)": np.arange(len(time)) * 0.1, "v(q)": np.full(len(time), VDD)}))
+              FakeRaw(time, {"v(xdut.a)": np.arange(len(time)) * 0.1, "v(q)": np.full(len(time), VDD)}), CIRCUIT)
+
+
+def start_of(store, data, groups=("g",), latest=math.inf, loads=None, circuit=CIRCUIT):
+    return store.start({"CLK": CLOCK, "D": data}, loads or {"Q": 1e-15}, list(groups), latest, circuit)
 
 
 def test_store_starts_from_the_donor_that_agrees_longest_in_either_order():
@@ -152,49 +161,70 @@ def test_store_starts_from_the_donor_that_agrees_longest_in_either_order():
     late = [(0.0, 0.0), (5e-9, 0.0), (5.1e-9, VDD), (10e-9, VDD)]
     run = [(0.0, 0.0), (7e-9, 0.0), (7.1e-9, VDD), (10e-9, VDD)]
     for order in ((("a", early), ("b", late)), (("b", late), ("a", early))):
-        store = states.StateStore(["xdut.a", "q"], TOLERANCE)
+        store = new_store()
         for name, data in order:
             donor(store, "g", name, data)
-        start, values, name = store.start({"CLK": CLOCK, "D": run}, {"Q": 1e-15}, ["g"], math.inf)
+        start, values, name = start_of(store, run)
         assert (start, name) == (4e-9, "b")
         assert values == {"xdut.a": pytest.approx(0.5), "q": VDD}
 
 
 def test_store_start_keeps_a_guard_before_the_parting_and_the_measurement():
-    store = states.StateStore(["xdut.a", "q"], TOLERANCE)
+    store = new_store()
     data = [(0.0, 0.0), (3e-9 + states.GUARD, 0.0), (3.2e-9, VDD), (10e-9, VDD)]
     donor(store, "g", "d", [(0.0, 0.0), (10e-9, 0.0)])
     # The point at exactly the guard before the parting is taken, a later one is not
-    assert store.start({"CLK": CLOCK, "D": data}, {"Q": 1e-15}, ["g"], math.inf)[0] == 3e-9
+    assert start_of(store, data)[0] == 3e-9
     data = [(0.0, 0.0), (3e-9 + 0.9 * states.GUARD, 0.0), (3.2e-9, VDD), (10e-9, VDD)]
-    assert store.start({"CLK": CLOCK, "D": data}, {"Q": 1e-15}, ["g"], math.inf)[0] == 2.999e-9
+    assert start_of(store, data)[0] == 2.999e-9
     # The measurement caps the start in the same way
-    assert store.start({"CLK": CLOCK, "D": [(0.0, 0.0), (10e-9, 0.0)]}, {"Q": 1e-15}, ["g"], 2e-9)[0] == 1e-9
+    assert start_of(store, [(0.0, 0.0), (10e-9, 0.0)], latest=2e-9)[0] == 1e-9
 
 
 def test_store_gives_no_start_without_a_matching_donor():
-    store = states.StateStore(["xdut.a", "q"], TOLERANCE)
+    store = new_store()
     run = [(0.0, 0.0), (7e-9, 0.0), (7.1e-9, VDD), (10e-9, VDD)]
     donor(store, "g", "d", [(0.0, 0.0), (10e-9, 0.0)])
-    assert store.start({"CLK": CLOCK, "D": run}, {"Q": 2e-15}, ["g"], math.inf) is None
-    assert store.start({"CLK": CLOCK, "D": run}, {"Q": 1e-15}, ["other"], math.inf) is None
-    assert store.start({"CLK": CLOCK, "D": [(0.0, VDD), (10e-9, VDD)]}, {"Q": 1e-15}, ["g"], math.inf) is None
-    assert store.start({"CLK": CLOCK}, {"Q": 1e-15}, ["g"], math.inf) is None
+    assert start_of(store, run, loads={"Q": 2e-15}) is None
+    assert start_of(store, run, groups=["other"]) is None
+    assert start_of(store, [(0.0, VDD), (10e-9, VDD)]) is None
+    assert store.start({"CLK": CLOCK}, {"Q": 1e-15}, ["g"], math.inf, CIRCUIT) is None
 
 
 def test_equal_starts_take_the_first_group_given():
-    store = states.StateStore(["xdut.a", "q"], TOLERANCE)
+    store = new_store()
     flat = [(0.0, 0.0), (10e-9, 0.0)]
     donor(store, "first", "one", flat)
     donor(store, "second", "two", flat)
-    assert store.start({"CLK": CLOCK, "D": flat}, {"Q": 1e-15}, ["second", "first"], math.inf)[2] == "two"
-    assert store.start({"CLK": CLOCK, "D": flat}, {"Q": 1e-15}, ["first", "second"], math.inf)[2] == "one"
+    assert start_of(store, flat, groups=["second", "first"])[2] == "two"
+    assert start_of(store, flat, groups=["first", "second"])[2] == "one"
+
+
+def test_a_state_of_another_circuit_is_refused():
+    # Finding R-S1: a donor at 25 C matched a 100 C run by its waveforms alone, and flipped a verdict
+    store = new_store()
+    flat = [(0.0, 0.0), (10e-9, 0.0)]
+    donor(store, "g", "d", flat)
+    other = CIRCUIT.replace("25", "100")
+    with pytest.raises(states.StateError, match="another circuit"):
+        start_of(store, flat, circuit=other)
+    with pytest.raises(states.StateError, match="another circuit"):
+        store.add("g", "e", {"CLK": CLOCK, "D": flat}, {"Q": 1e-15},
+                  FakeRaw([0.0, 1e-9], {"v(xdut.a)": [0.0, 0.0], "v(q)": [VDD, VDD]}), other)
+
+
+def test_a_restarted_donor_gives_no_start_before_its_own():
+    # Finding R-S3: a donor that was itself restarted holds times from its own start on
+    store = new_store()
+    donor(store, "g", "late", [(0.0, 0.0), (10e-9, 0.0)], time=(2e-9, 3e-9, 4e-9))
+    assert start_of(store, [(0.0, 0.0), (1.5e-9, 0.0), (1.6e-9, VDD), (10e-9, VDD)]) is None
+    assert start_of(store, [(0.0, 0.0), (3.5e-9, 0.0), (3.6e-9, VDD), (10e-9, VDD)])[0] == 3e-9
 
 
 def test_donor_without_every_state_node_is_an_error():
-    store = states.StateStore(["xdut.a", "xdut.b"], TOLERANCE)
+    store = new_store(["xdut.a", "xdut.b"])
     with pytest.raises(states.StateError, match="xdut.b"):
-        store.add("g", "d", {"CLK": CLOCK}, {}, FakeRaw([0.0, 1e-9], {"v(xdut.a)": [0.0, 0.0]}))
+        store.add("g", "d", {"CLK": CLOCK}, {}, FakeRaw([0.0, 1e-9], {"v(xdut.a)": [0.0, 0.0]}), CIRCUIT)
 
 
 def test_start_time_must_be_a_transient_at_or_after_zero(tmp_path):
@@ -247,14 +277,15 @@ def test_restarted_run_agrees_with_the_whole_run(tmp_path, kind, edge, setup, ho
     settings = Settings()
     workers, bench = dfrtp_4_bench(tmp_path, settings)
     clock_slew, data_slew, load, estimate = 500e-12, 500e-12, 1.7e-15, 330e-12
-    store = states.StateStore(bench.state, TOLERANCE)
+    store = states.StateStore(bench.state, TOLERANCE, workers.circuit)
     donor_stimulus = bench.constraint_stimulus(kind, edge, clock_slew, data_slew, load, setup if kind == "hold" else None,
                                                None, estimate, arrives=kind == "hold")
     donor_run = bench.evaluation("donor", donor_stimulus.waves, donor_stimulus.loads, donor_stimulus.stop, donor=True)
     stimulus = bench.constraint_stimulus(kind, edge, clock_slew, data_slew, load, setup, hold, estimate)
-    store.add("g", "donor", donor_stimulus.waves, donor_stimulus.loads, workers.run([donor_run])["donor"])
+    store.add("g", "donor", donor_stimulus.waves, donor_stimulus.loads, workers.run([donor_run])["donor"],
+              workers.circuit)
     latest = stimulus.timing["clock"] - bench.ramp(clock_slew)
-    start, values, _ = store.start(stimulus.waves, stimulus.loads, ["g"], latest)
+    start, values, _ = store.start(stimulus.waves, stimulus.loads, ["g"], latest, workers.circuit)
     whole = bench.evaluation("whole", stimulus.waves, stimulus.loads, stimulus.stop)
     restarted = bench.evaluation("restarted", stimulus.waves, stimulus.loads, stimulus.stop, (start, values))
     raws = workers.run([whole, restarted])
@@ -306,3 +337,54 @@ def test_entry_is_identical_with_and_without_stored_states(tmp_path):
         print(f"holders {holders}: hold {found[holders] * 1e12:.2f} ps, {characteriser.restarts} restarted runs")
         assert (characteriser.restarts > 0) == holders
     assert found[True] == found[False]
+
+
+def paper_bench():
+    kit, corner, thresholds = sky130()
+    spec = CellSpec.from_kit(CELL, kit.cell_roles(CELL))
+    return CellBench(spec, corner.vdd, thresholds, Settings(), 10e-12, state=["xdut.a", "q"])
+
+
+def ramp_starts(points):
+    """Times at which a PWL waveform leaves a level."""
+    return [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 != v0]
+
+
+def test_setup_runs_part_from_the_conditioning_run_at_their_data_ramp_or_its_falling_clock():
+    # Finding R-S2: where a slow data ramp and a small setup keep the first pulse high longer than
+    # the conditioning run does, the two part at the conditioning run's falling clock edge, before
+    # the data ramp starts; elsewhere they part where the data ramp starts
+    bench = paper_bench()
+    load = 1.7e-15
+    partings = {"data ramp": 0, "falling clock": 0}
+    for estimate in (190e-12, 350e-12, 600e-12):
+        for clock_slew in (10e-12, 875e-12, 1.5e-9):
+            donor_stimulus = bench.constraint_stimulus("setup", "fall", clock_slew, 10e-12, load, None, None,
+                                                       estimate, arrives=False)
+            donor_fall = ramp_starts(donor_stimulus.waves["CLK"])[1]
+            for data_slew in (10e-12, 500e-12, 1.5e-9):
+                relaxed = characterise.relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
+                for setup in (-100e-12, 0.0, 200e-12, relaxed / 2, relaxed, 2 * relaxed):
+                    stimulus = bench.constraint_stimulus("setup", "fall", clock_slew, data_slew, load, setup, None,
+                                                         estimate)
+                    parting = min(decks.agreement(stimulus.waves[pin], donor_stimulus.waves[pin], TOLERANCE)
+                                  for pin in stimulus.waves)
+                    data_start = ramp_starts(stimulus.waves["D"])[0]
+                    if parting == pytest.approx(data_start, abs=1e-18):
+                        partings["data ramp"] += 1
+                    else:
+                        assert parting == pytest.approx(donor_fall, abs=1e-18) and parting < data_start
+                        partings["falling clock"] += 1
+    print(f"setup runs part from their conditioning run at: {partings}")
+    assert partings["data ramp"] > 0 and partings["falling clock"] > 0
+
+
+def test_judge_refuses_a_run_that_starts_inside_the_test_clock_ramp():
+    # Finding R-S5: the judge must find the test clock edge in the run itself
+    bench = paper_bench()
+    stimulus = bench.constraint_stimulus("setup", "rise", 500e-12, 500e-12, 1.7e-15, 400e-12, None, 330e-12)
+    clock = stimulus.timing["clock"]
+    time = np.linspace(clock - 0.1e-9, stimulus.stop, 50)
+    raw = FakeRaw(time, {"v(clk)": np.full(50, VDD), "v(q)": np.full(50, VDD)})
+    with pytest.raises(characterise.CharacteriseError, match="after the test clock ramp"):
+        bench.judge(raw, stimulus.timing, None, None)

@@ -60,8 +60,9 @@ its workers and their ngspice processes, and the next run removes the folders of
 
 Three scripts measure the bench itself. `python3 scripts/step_study.py` characterises the sample on
 the kits' grids at several maximum steps and `trtol` values and writes `doc/step_study.rst`.
-`python3 scripts/stimulus_study.py BASELINE COMMIT...` does the same with the constraint stimulus of
-each commit and writes `doc/stimulus_study.rst`.
+`python3 scripts/stimulus_study.py BASELINE COMMIT...` does the same with the constraint runs of
+each commit and writes `doc/stimulus_study.rst`; with `--title "Restart study" --out build/study/restart
+--report doc/restart_study.rst` it compared the runs that start from stored states with those before.
 `python3 scripts/benchmark_report.py --run TEXT` writes `doc/benchmark.rst` from the reports of the
 last run.
 
@@ -76,4 +77,4 @@ last run.
 | `liberty/` | committed Liberty samples, compared with a fresh build by `signoff` |
 | `signoff/` | `signoff` configurations and the pending list |
 | `tests/` | tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
-| `doc/` | the method guide (`method.rst`), design review, benchmark report, step and stimulus studies |
+| `doc/` | the method guide (`method.rst`), design review, benchmark report, step, stimulus and restart studies |
