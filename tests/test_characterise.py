@@ -184,6 +184,46 @@ def test_constraint_entry_agrees_with_one_ps_step(tmp_path):
     assert abs(coarse - fine) <= 0.25e-12 + 1e-18
 
 
+IHP_EXTRACTED = "tests/cases/cells/sg13g2_dfrbp_2.extracted.spice"
+
+
+def ihp_hold_entry(folder, step):
+    """Least passing hold of the extracted dfrbp_2 at 18.6 ps clock and 1574.1 ps data slew, at a
+    fixed clock-to-Q estimate of 190 ps."""
+    kit = kits.load_kit("ihp-sg13g2")
+    corner = kit.corner("typ_1p20V_25C")
+    cell = "sg13g2_dfrbp_2"
+    header = kits.read_liberty_header(corner.liberty)
+    thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
+    spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
+    grids = kits.read_kit_grids(corner.liberty, cell)
+    if grids["constraint_variables"][0] == "constrained_pin_transition":
+        grids["constraint"] = grids["constraint"][::-1]
+    state = decks.state_nodes(IHP_EXTRACTED, cell, list(spec.outputs))
+    settings = Settings(options=decks.SimOptions(step=step))
+    folder.mkdir(exist_ok=True)
+    circuit = decks.circuit(kit, corner, cell, IHP_EXTRACTED, folder, spec.inputs, list(spec.outputs),
+                            settings.options, "IHP hold entry test", state=state)
+    estimate = tables.Table([10e-12, 3e-9], [1e-15, 1e-12], [[190e-12, 190e-12], [190e-12, 190e-12]])
+    delays = {("Q", "cell_rise"): estimate, ("Q", "cell_fall"): estimate}
+    bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]),
+                      float(grids["constraint"][1][0]), grids["constraint"][1], state)
+    key = ("hold", "rise", 18.6e-12, 1574.1e-12)
+    with Workers(folder, 2, circuit, kit.spiceinit(), settings) as workers:
+        characteriser = Characteriser(bench, workers, grids["delay"], grids["constraint"], print)
+        return characteriser.constraint_points(delays, [key], settings.liberty_pushout_pct,
+                                               {key: (-40e-12, 0.0)})[key]
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: at the bench's 5 ps step this hold lies 0.75 ps below "
+                                        "the 1 ps step result, past the 0.25 ps that the sky130 entry keeps")
+def test_ihp_hold_at_a_slow_data_slew_agrees_with_one_ps_step(tmp_path):
+    coarse = ihp_hold_entry(tmp_path / "coarse", Settings().options.step)
+    fine = ihp_hold_entry(tmp_path / "fine", 1e-12)
+    print(f"dfrbp_2 hold of a rising D: {coarse * 1e12:.2f} ps at the bench step, {fine * 1e12:.2f} ps at 1 ps")
+    assert abs(coarse - fine) <= 0.25e-12 + 1e-18
+
+
 def test_check_points_hold_centres_and_edge_middles():
     grid = ([10.0, 20.0, 40.0], [1.0, 3.0])
     points = characterise.check_points(grid)
