@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import bench as benches
-from . import characterise, kits, mapping, paths, runs, states
+from . import characterise, devices, fingerprint, kits, mapping, paths, runs, states, transistors
 from .decks import DeckError
 from .ngspice import SimulationError
 from .raw import RawError
@@ -33,7 +33,8 @@ class Parser(argparse.ArgumentParser):
 
 EXPECTED = (UsageError, benches.BenchError, kits.KitError, characterise.CharacteriseError, DeckError,
             SimulationError, RawError, SearchError, states.StateError, mapping.MappingError, paths.PathError,
-            runs.RunError, runs.Stopped, OSError, ValueError)
+            runs.RunError, runs.Stopped, transistors.TransistorError, fingerprint.FingerprintError,
+            devices.DeviceError, OSError, ValueError)
 
 
 def extract(bench, out):
@@ -69,6 +70,29 @@ def run_characterise(bench, run, jobs, keep_raw):
                                                      bench.name, keep_raw=keep_raw,
                                                      log=lambda text: print(text, flush=True)))
     return reports
+
+
+def run_fingerprints(bench, run):
+    """Fingerprint every device of the bench's cells at each corner and at -40 and 125 C."""
+    found = []
+    for job in bench.jobs:
+        kit = kits.load_kit(job.kit)
+        corner = kit.corner(job.corner)
+        print(f"{kit.name} {corner.name}: fingerprints", flush=True)
+        netlists = {}
+        for cell in job.cells:
+            netlists[cell] = Path(run.out) / "extracted" / f"{cell}.spice"
+            if not netlists[cell].is_file():
+                raise characterise.CharacteriseError(f"extracted netlist {netlists[cell]} is missing; run "
+                                                     f"`signoff extract signoff/{kit.signoff_kit}.toml {cell}` first")
+        sizes, rows, studies = transistors.fingerprint_corner(
+            kit, corner, job.cells, netlists, run.work("fingerprints", kit.name, corner.name),
+            log=lambda text: print(text, flush=True))
+        written = transistors.write_reports(run.staged(Path(run.out) / "fingerprints"), kit, corner, sizes, rows,
+                                            studies, bench.name)
+        print(f"wrote {written}", flush=True)
+        found += transistors.misses(rows)
+    return found
 
 
 def run_mapping(reports, run):
@@ -128,7 +152,19 @@ def read_report(path):
     return report
 
 
-def check_pending(path, reports):
+def read_fingerprint_misses(out):
+    """Pending keys and errors of the devices that the published fingerprints left out."""
+    found = []
+    for path in sorted(Path(out).glob("fingerprints/*/*.json")):
+        try:
+            summary = json.loads(path.read_text())
+            found += [(miss["key"], float(miss["strong_error_pct"])) for miss in summary["misses"]]
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, ValueError) as problem:
+            raise characterise.CharacteriseError(f"fingerprint summary {path} cannot be read ({problem})") from None
+    return found
+
+
+def check_pending(path, reports, fingerprint_misses=()):
     """Print the open items; fail on an accuracy gate among them or a miss not among them."""
     rows = read_pending(path)
     for key, reason in rows:
@@ -146,6 +182,11 @@ def check_pending(path, reports):
                         f"{cell['cell']} at {report['corner']} misses {miss['arc']} by "
                         f"{miss['error_s'] * 1e12:.2f} ps (allowed {miss['allowed_s'] * 1e12:.2f} ps); "
                         f"it is left out of the library and needs the row {key} on {path}")
+    for key, error in fingerprint_misses:
+        if key not in keys:
+            raise characterise.CharacteriseError(
+                f"{key.split(':', 2)[2]} misses the strong-inversion figure ({error:.2f}% against "
+                f"{transistors.STRONG_LIMIT_PCT:g}%); it is not fingerprinted and needs the row {key} on {path}")
     return rows
 
 
@@ -192,6 +233,11 @@ def dispatch(argv):
     run_characterise_command = commands.add_parser("characterise", help="characterise the bench's cells")
     bench_arguments(run_characterise_command)
     run_characterise_command.add_argument("--keep-raw", action="store_true", help="keep one raw file per cell")
+    fingerprint_command = commands.add_parser("fingerprint", help="fingerprint the devices of the bench's cells")
+    bench_arguments(fingerprint_command)
+    fingerprint_bench_command = commands.add_parser(
+        "fingerprint-bench", help="print fingerprint figures for signoff at its corner and temperature")
+    fingerprint_bench_command.add_argument("kit")
     extract_command = commands.add_parser("extract", help="write extracted netlists with signoff extract")
     bench_arguments(extract_command)
     remeasure_command = commands.add_parser("remeasure", help="measure a kept raw file again")
@@ -240,16 +286,35 @@ def dispatch(argv):
                     extract(bench, arguments.out)
                 keep_raw = arguments.command == "run" or arguments.keep_raw
                 reports = run_characterise(bench, run, arguments.jobs, keep_raw)
+                fingerprint_misses = []
                 if arguments.command == "run":
                     run_mapping(reports, run)
                     run_paths(reports, run)
+                    fingerprint_misses = run_fingerprints(bench, run)
                 run.publish()
                 print(f"published run {run.id} under {arguments.out}", flush=True)
+            for row in fingerprint_misses:
+                print(f"MISS fingerprint {row.label} at {row.corner} {row.temperature:g} C: strong-inversion error "
+                      f"{row.fit.strong_error:.2f}% against {transistors.STRONG_LIMIT_PCT:g}%; not fingerprinted",
+                      flush=True)
             missed = [(report["kit"], report["corner"], cell["cell"], miss)
                       for report in reports for cell in report["cells"] for miss in cell["misses"]]
             for kit, corner, cell, miss in missed:
                 print(f"MISS {cell}/{corner}/{miss['arc']}: {miss['error_s'] * 1e12:.2f} ps against "
                       f"{miss['allowed_s'] * 1e12:.2f} ps; left out of the library", flush=True)
+        elif arguments.command == "fingerprint":
+            bench = benches.load_bench(arguments.bench)
+            with runs.Run(arguments.out) as run:
+                print(f"run {run.id} in {run.folder}", flush=True)
+                found = run_fingerprints(bench, run)
+                run.publish(["fingerprints"])
+                print(f"published the fingerprints of run {run.id} under {arguments.out}", flush=True)
+            for row in found:
+                print(f"MISS fingerprint {row.label} at {row.corner} {row.temperature:g} C: strong-inversion error "
+                      f"{row.fit.strong_error:.2f}% against {transistors.STRONG_LIMIT_PCT:g}%; not fingerprinted")
+        elif arguments.command == "fingerprint-bench":
+            for line in transistors.bench_figures(kits.load_kit(arguments.kit), os.environ):
+                print(line, flush=True)
         elif arguments.command == "remeasure":
             for record in arguments.records:
                 measured = characterise.remeasure(record)
@@ -271,7 +336,7 @@ def dispatch(argv):
             read_pending(arguments.list)
             reports = [read_report(path) for path in sorted(Path(arguments.out).glob("reports/*/*.json"))]
             runs.read_reports(arguments.out)
-            check_pending(arguments.list, reports)
+            check_pending(arguments.list, reports, read_fingerprint_misses(arguments.out))
         elif arguments.command == "map":
             for library in arguments.libraries:
                 counts = mapping.check_mapping(library, Path(arguments.out) / "mapping" / Path(library).stem)

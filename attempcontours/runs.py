@@ -13,7 +13,7 @@ from pathlib import Path
 
 # Published parts in the order they are put in place. The reports go last, so that a set cut short
 # while it is being published has no reports and every reader refuses it.
-PUBLISHED = ("keep", "liberty", "reports")
+PUBLISHED = ("keep", "liberty", "fingerprints", "reports")
 MANIFEST = "run.json"
 SIGNALS = (signal.SIGINT, signal.SIGTERM)
 
@@ -66,37 +66,46 @@ class Run:
         """Path in this run's folder of a published path under the build folder."""
         return self.folder / Path(published).relative_to(self.out)
 
-    def publish(self):
-        """Replace the published set with this run's own. A signal that comes meanwhile waits until
-        the set is whole, since a stop between two renames would leave none."""
+    def publish(self, parts=PUBLISHED):
+        """Replace the published set, or the given parts of it, with this run's own. A signal that
+        comes meanwhile waits until the set is whole, since a stop between two renames would leave
+        none."""
         # Hold the signals by handler, since another thread of the process may take them
         caught = []
         previous = {number: signal.signal(number, lambda number, frame: caught.append(number))
                     for number in SIGNALS}
         try:
-            self.put_in_place()
+            self.put_in_place(parts)
         finally:
             for number, handler in previous.items():
                 signal.signal(number, handler)
             for number in caught[:1]:
                 signal.raise_signal(number)
 
-    def put_in_place(self):
-        reports = sorted(str(path.relative_to(self.folder / "reports"))
-                         for path in self.folder.glob("reports/*/*.json"))
-        if not reports:
-            raise RunError(f"run {self.id} has no reports to publish")
-        (self.folder / "reports" / MANIFEST).write_text(json.dumps({"run_id": self.id, "reports": reports}) + "\n")
+    def put_in_place(self, parts):
+        unknown = set(parts) - set(PUBLISHED)
+        if unknown:
+            raise RunError(f"run {self.id}: {', '.join(sorted(unknown))} is not a published part")
+        parts = [part for part in PUBLISHED if part in parts]
+        if "reports" in parts:
+            reports = sorted(str(path.relative_to(self.folder / "reports"))
+                             for path in self.folder.glob("reports/*/*.json"))
+            if not reports:
+                raise RunError(f"run {self.id} has no reports to publish")
+            (self.folder / "reports" / MANIFEST).write_text(json.dumps({"run_id": self.id, "reports": reports}) + "\n")
+        missing = [part for part in parts if not (self.folder / part).exists() and part != "keep"]
+        if missing:
+            raise RunError(f"run {self.id} has no {', '.join(missing)} to publish")
 
         # Retire the old set, reports first
         retired = self.folder / "retired"
         retired.mkdir()
-        for part in reversed(PUBLISHED):
+        for part in reversed(parts):
             if (self.out / part).exists():
                 (self.out / part).rename(retired / part)
 
         # Put the new set in place, reports last
-        for part in PUBLISHED:
+        for part in parts:
             if (self.folder / part).exists():
                 (self.folder / part).rename(self.out / part)
         shutil.rmtree(retired)
@@ -185,13 +194,15 @@ def read_reports(out):
 def clear_incomplete(out, log=print):
     """Remove a published set that is not one whole run, so that a failed run leaves a whole one or none."""
     out = Path(out)
-    if not any((out / part).exists() for part in PUBLISHED):
+    # Fingerprints are published on their own too, so they are not part of the whole set
+    parts = [part for part in PUBLISHED if part != "fingerprints"]
+    if not any((out / part).exists() for part in parts):
         return
     try:
         read_reports(out)
     except RunError as problem:
         log(f"removing the published results under {out}: {problem}")
-        for part in PUBLISHED:
+        for part in parts:
             shutil.rmtree(out / part, ignore_errors=True)
 
 

@@ -1,0 +1,252 @@
+"""Transistor fingerprints of a bench."""
+
+import csv
+import io
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import devices, fingerprint
+
+# Largest median error in strong inversion at which a device is fingerprinted (the thesis's figure)
+STRONG_LIMIT_PCT = 5.0
+
+# Noise model of the thesis figures: seeded, and stated in every report
+NOISE = fingerprint.NoiseModel(sigma=0.02, outlier_share=0.05, outlier_factor=10.0, seeds=20)
+
+CSV_COLUMNS = ["kit", "corner", "temperature_c", "device", "bin", "width_um", "length_um", "vds_v", "vt0_v", "n",
+               "ispec_a", "lambda_c", "identified", "reason", "strong_error_pct", "weak_error_pct",
+               "floor_points", "filtered_points", "least_swing_mv_dec", "fingerprinted"]
+
+
+class TransistorError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    """Fit of one sweep: a (device, bin) at one corner, temperature and drain voltage."""
+
+    kit: str
+    corner: str
+    temperature: float
+    size: devices.Size
+    drain: float
+    fit: fingerprint.Fit
+
+    @property
+    def saturated(self):
+        return self.drain > devices.LINEAR_DRAIN
+
+    @property
+    def label(self):
+        return figure_name(self.size)
+
+    @property
+    def fingerprinted(self):
+        """A VDD sweep is a fingerprint when its fit is identified and meets the strong-inversion
+        figure; the 50 mV sweep's error is reported, not held to it."""
+        if not self.fit.ok:
+            return False
+        return not self.saturated or self.fit.strong_error <= STRONG_LIMIT_PCT
+
+    def record(self):
+        fit = self.fit
+        identified = ", ".join(name for name, known in fit.identified.items() if known)
+        return {
+            "kit": self.kit, "corner": self.corner, "temperature_c": f"{self.temperature:g}",
+            "device": self.size.device_type, "bin": self.size.bin or "",
+            "width_um": f"{self.size.width * 1e6:.4g}", "length_um": f"{self.size.length * 1e6:.4g}",
+            "vds_v": f"{self.drain:g}", "vt0_v": number(fit.vt0, ".4f"), "n": number(fit.n, ".4f"),
+            "ispec_a": number(fit.ispec, ".4e"), "lambda_c": number(fit.lambda_c, ".4f"),
+            "identified": identified, "reason": fit.reason or "",
+            "strong_error_pct": number(fit.strong_error, ".3f"), "weak_error_pct": number(fit.weak_error, ".3f"),
+            "floor_points": len(fit.floor_dropped), "filtered_points": len(fit.filter_dropped),
+            "least_swing_mv_dec": number(fit.swing * 1e3, ".2f"), "fingerprinted": "yes" if self.fingerprinted else "no",
+        }
+
+
+def unfitted(reason):
+    """A fit that was not made, with its reason."""
+    empty = np.arange(0)
+    return fingerprint.Fit(math.nan, math.nan, math.nan, math.nan, {}, empty, empty, empty, math.nan, math.nan,
+                           math.nan, True, reason)
+
+
+def number(value, form):
+    return format(value, form) if isinstance(value, (int, float)) and math.isfinite(value) else ""
+
+
+def figure_name(size):
+    """Name of a (device, bin) in figures and pending keys, such as nfet_01v8_b40."""
+    name = size.device_type.removeprefix("sky130_fd_pr__")
+    return f"{name}_b{size.bin.rsplit('.', 1)[-1]}" if size.bin else name
+
+
+def fit_sweeps(kit_name, sweeps):
+    """Fit the VDD sweep of every size first, then its 50 mV sweep with lambda_c fixed."""
+    rows = []
+    by_size = {}
+    for sweep in sweeps:
+        by_size.setdefault((sweep.size, sweep.temperature), {})[sweep.drain > devices.LINEAR_DRAIN] = sweep
+    for (size, temperature), pair in by_size.items():
+        if set(pair) != {True, False}:
+            raise TransistorError(f"{size.device_type} {size.bin or ''} at {temperature:g} C: expected a VDD and a "
+                                  f"50 mV sweep, found {len(pair)}")
+        high, low = pair[True], pair[False]
+        fit_high = fingerprint.fit_sweep(fingerprint.Sweep(high.gate, high.current, high.drain, temperature))
+        rows.append(Row(kit_name, high.corner, temperature, size, high.drain, fit_high))
+        if fit_high.ok:
+            fit_low = fingerprint.fit_sweep(fingerprint.Sweep(low.gate, low.current, low.drain, temperature),
+                                            lambda_c=fit_high.lambda_c)
+        else:
+            fit_low = unfitted(f"the VDD sweep gave no lambda_c ({fit_high.reason})")
+        rows.append(Row(kit_name, low.corner, temperature, size, low.drain, fit_low))
+    return rows
+
+
+def noise_studies(sweeps, rows):
+    """The thesis's filter figure on every VDD sweep at the corner's own temperature whose clean fit
+    is identified: VT0 and n errors with and without the filter over the seeds of NOISE."""
+    fits = {(row.size, row.temperature, row.drain): row.fit for row in rows}
+    studies = []
+    for sweep in sweeps:
+        if sweep.drain <= devices.LINEAR_DRAIN:
+            continue
+        clean = fits[(sweep.size, sweep.temperature, sweep.drain)]
+        if not clean.ok:
+            continue
+        study = fingerprint.noise_study(fingerprint.Sweep(sweep.gate, sweep.current, sweep.drain, sweep.temperature),
+                                        clean, NOISE)
+        studies.append((sweep, study))
+    return studies
+
+
+def fingerprint_corner(kit, corner, cells, netlists, folder, temperatures=None, log=print):
+    """Sweeps, fits and noise studies of every (device, bin) of the cells at one corner."""
+    found = devices.characterised_devices(kit, {cell: netlists[cell] for cell in cells})
+    sizes = devices.device_sizes([device for cell in cells for device in found[cell]], kit)
+    temperatures = temperatures or devices.sweep_temperatures(corner)
+    sweeps = []
+    for temperature in temperatures:
+        log(f"  fingerprint: {len(sizes)} sizes at {temperature:g} C")
+        sweeps += devices.run_sweeps(kit, corner, sizes, temperature, Path(folder) / f"t{temperature:g}")
+    rows = fit_sweeps(kit.name, sweeps)
+    own = [sweep for sweep in sweeps if sweep.temperature == corner.temperature]
+    return sizes, rows, noise_studies(own, rows)
+
+
+def misses(rows):
+    """VDD sweeps that are identified but miss the strong-inversion figure."""
+    return [row for row in rows if row.saturated and row.fit.ok and not row.fingerprinted]
+
+
+def pending_key(row):
+    return f"attempcontours:fingerprint:{row.kit}/{row.corner}/{row.label}/{row.temperature:g}C"
+
+
+def csv_text(rows):
+    buffer = io.StringIO()
+    writer = csv.DictWriter(buffer, fieldnames=CSV_COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow(row.record())
+    return buffer.getvalue()
+
+
+def markdown(kit, corner, sizes, rows, studies, run_name):
+    lines = [f"# Transistor fingerprints: {kit.name} {corner.name}", "",
+             f"Run {run_name}. S-EKV fits to ngspice ID-VG sweeps of the source current, 10 mV gate steps, "
+             f"source and bulk at 0 V, current floor {fingerprint.CURRENT_FLOOR:g} A cut as one range from the "
+             f"start of the sweep, then a one-pass Z-score filter. A VDD sweep is fingerprinted when its fit is "
+             f"identified and its median error in strong inversion (VG > VT0 + {fingerprint.STRONG_MARGIN} V) is at "
+             f"most {STRONG_LIMIT_PCT:g}%. The 50 mV sweep is fitted with lambda_c fixed to the VDD sweep's value, "
+             f"and its error is reported, not held to the limit.", "",
+             "| Device | Bin | W um | L um | Cells' count |", "| --- | --- | --- | --- | --- |"]
+    for size in sizes:
+        lines.append(f"| {size.device_type} | {size.bin or '-'} | {size.width * 1e6:.4g} | {size.length * 1e6:.4g} | "
+                     f"{size.count} of {size.total} |")
+    lines += ["", "| Device | T C | VDS V | VT0 V | n | Ispec A | lambda_c | strong % | weak % | fingerprint |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for row in rows:
+        record = row.record()
+        state = "yes" if row.fingerprinted else ("no: " + (row.fit.reason or "misses the strong-inversion figure"))
+        lines.append(f"| {row.label} | {record['temperature_c']} | {record['vds_v']} | {record['vt0_v'] or '-'} | "
+                     f"{record['n'] or '-'} | {record['ispec_a'] or '-'} | {record['lambda_c'] or '-'} | "
+                     f"{record['strong_error_pct'] or '-'} | {record['weak_error_pct'] or '-'} | {state} |")
+    lines += ["", f"Thesis figures. Strong inversion: the median error of every VDD sweep above, against "
+              f"{STRONG_LIMIT_PCT:g}%. Filter: VT0 and n extraction errors of the VDD sweeps at {corner.temperature:g} C "
+              f"under {NOISE}, against the clean fit, with and without the filter, as median and worst case over the "
+              f"seeds that gave a fit.", "",
+              "| Device | filter | VT0 median % | VT0 worst % | n median % | n worst % | seeds without a fit |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
+    for sweep, study in studies:
+        for label, figures in (("with", study.filtered), ("without", study.unfiltered)):
+            lines.append(f"| {figure_name(sweep.size)} | {label} | {figures.median('vt0'):.3f} | "
+                         f"{figures.worst('vt0'):.3f} | {figures.median('n'):.3f} | {figures.worst('n'):.3f} | "
+                         f"{len(figures.failures)} |")
+    return "\n".join(lines) + "\n"
+
+
+def summary(rows, studies):
+    """Figures of the report as a dictionary, for the JSON report and the pending check."""
+    return {
+        "strong_limit_pct": STRONG_LIMIT_PCT,
+        "noise": str(NOISE),
+        "rows": [row.record() for row in rows],
+        "misses": [{"key": pending_key(row), "strong_error_pct": row.fit.strong_error} for row in misses(rows)],
+        "noise_studies": [{"device": figure_name(sweep.size), "temperature_c": sweep.temperature,
+                           **{f"{label}_{name}_{kind}_pct": getattr(figures, kind)(name)
+                              for label, figures in (("filtered", study.filtered), ("unfiltered", study.unfiltered))
+                              for name in ("vt0", "n") for kind in ("median", "worst")}}
+                          for sweep, study in studies],
+    }
+
+
+def write_reports(folder, kit, corner, sizes, rows, studies, run_name):
+    folder = Path(folder) / kit.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{corner.name}.csv").write_text(csv_text(rows))
+    (folder / f"{corner.name}.md").write_text(markdown(kit, corner, sizes, rows, studies, run_name))
+    (folder / f"{corner.name}.json").write_text(json.dumps(summary(rows, studies), indent=1, default=float) + "\n")
+    return folder / f"{corner.name}.md"
+
+
+def bench_figures(kit, environment):
+    """Figure lines for a signoff bench: the strong-inversion error of every VDD sweep of the cells
+    in $SIGNOFF_NETLIST, with the corner's models from $SIGNOFF_HEADER at $SIGNOFF_TEMP."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_DIR")
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        raise TransistorError(f"fingerprint bench: {', '.join(missing)} is not set; signoff sets it for a command bench")
+    header, netlist = Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise TransistorError(f"fingerprint bench: {path} is missing")
+    corner = kit.corner(environment["SIGNOFF_CORNER"])
+    try:
+        temperature = float(environment["SIGNOFF_TEMP"])
+    except ValueError:
+        raise TransistorError(f"fingerprint bench: SIGNOFF_TEMP is {environment['SIGNOFF_TEMP']!r}, expected degrees C") from None
+
+    # Sweep and fit the devices of every kit cell in the netlist
+    text = netlist.read_text()
+    cells = [cell for cell in kit.cells if f".subckt {cell} ".lower() in text.lower()]
+    if not cells:
+        raise TransistorError(f"fingerprint bench: {netlist} holds none of the cells of kit {kit.name}")
+    found = devices.characterised_devices(kit, {cell: netlist for cell in cells})
+    sizes = devices.device_sizes([device for cell in cells for device in found[cell]], kit)
+    sweeps = devices.run_sweeps(kit, corner, sizes, temperature, Path(environment["SIGNOFF_DIR"]),
+                                model_lines=[f'.include "{header}"'])
+    lines = []
+    for row in fit_sweeps(kit.name, sweeps):
+        if not row.saturated:
+            continue
+        if row.fit.ok:
+            lines.append(f"{row.label}_strong_error_pct = {row.fit.strong_error:.4f}")
+        else:
+            lines.append(f"* {row.label} is not identified at {temperature:g} C: {row.fit.reason}")
+    return lines
