@@ -61,6 +61,17 @@ class ModelSubset:
     written: list[Path]
 
 
+@dataclass(frozen=True)
+class DeviceType:
+    name: str
+    polarity: str
+    rated_voltage: float
+
+    @property
+    def sign(self) -> int:
+        return 1 if self.polarity == "n" else -1
+
+
 @dataclass
 class Kit:
     name: str
@@ -76,6 +87,8 @@ class Kit:
     models: dict = field(default_factory=dict)
     pg_types: dict = field(default_factory=dict)
     roles: dict = field(default_factory=dict)
+    netlist_scale: float | None = None
+    device_types: dict = field(default_factory=dict)
 
     def corner(self, name: str | Corner) -> Corner:
         if isinstance(name, Corner):
@@ -95,6 +108,19 @@ class Kit:
         if cell not in self.roles:
             raise KitError(f"{self.path}: [cell_roles.{cell}] is not written yet, so {cell} cannot be characterised")
         return self.roles[cell]
+
+    def device_type(self, name: str) -> DeviceType:
+        if name not in self.devices:
+            raise KitError(f"{self.path}: expected one of the kit's devices ({', '.join(self.devices)}), "
+                           f"found {name!r}")
+        if name not in self.device_types:
+            raise KitError(f"{self.path}: expected a [device_types] table, found none, so {name} cannot be swept")
+        return self.device_types[name]
+
+    def size_scale(self) -> float:
+        if self.netlist_scale is None:
+            raise KitError(f"{self.path}: expected key 'netlist_scale', found none, so no netlist size can be read")
+        return self.netlist_scale
 
     def pg_pins(self) -> dict[str, str]:
         return dict(self.pg_types)
@@ -190,7 +216,9 @@ def _check_roles(table: dict, where: str) -> None:
 
 
 KIT_KEYS = {"name", "signoff_kit", "cells", "devices", "netlist", "lef", "spiceinit", "ports", "pg_types", "models",
-            "corners", "cell_roles"}
+            "corners", "cell_roles", "netlist_scale", "device_types"}
+DEVICE_KEYS = {"polarity", "rated_voltage"}
+POLARITIES = ("n", "p")
 PG_TYPES = {"primary_power", "primary_ground", "nwell", "pwell"}
 CORNER_KEYS = {"process", "vdd", "temperature", "liberty"}
 MODEL_KEYS = {"library", "keep", "lines"}
@@ -283,6 +311,9 @@ def load_kit(name: str, kits_dir="kits") -> Kit:
     else:
         _string_list(models, "lines", f"{where} [models]")
 
+    # Check the device types
+    netlist_scale, device_types = _read_device_types(data, where)
+
     return Kit(
         name=name,
         signoff_kit=_field(data, "signoff_kit", str, where),
@@ -297,7 +328,46 @@ def load_kit(name: str, kits_dir="kits") -> Kit:
         netlist=Path(expand(_field(data, "netlist", str, where))),
         spiceinit_lines=_string_list(data, "spiceinit", where),
         models=models,
+        netlist_scale=netlist_scale,
+        device_types=device_types,
     )
+
+
+def _read_device_types(data: dict, where: str) -> tuple[float | None, dict[str, DeviceType]]:
+    # A kit may leave out both keys, like [cell_roles], but not one of them
+    if "netlist_scale" not in data and "device_types" not in data:
+        return None, {}
+    scale = _field(data, "netlist_scale", (int, float), where)
+    if not math.isfinite(scale) or scale <= 0:
+        raise KitError(f"{where}: key 'netlist_scale' has {scale!r}, expected a positive factor to metres")
+    table = _field(data, "device_types", dict, where)
+
+    # Match the listed devices
+    listed = _string_list(data, "devices", where)
+    missing = [name for name in listed if name not in table]
+    strays = sorted(set(table) - set(listed))
+    if missing or strays:
+        raise KitError(f"{where} [device_types]: expected one table for each of devices = {listed}, "
+                       f"found tables for {sorted(table)}")
+
+    # Read each type
+    device_types = {}
+    for name in listed:
+        inside = f"{where} [device_types.{name}]"
+        entry = table[name]
+        if not isinstance(entry, dict):
+            raise KitError(f"{inside}: expected a table, found {entry!r}")
+        unknown = sorted(set(entry) - DEVICE_KEYS)
+        if unknown:
+            raise KitError(f"{inside}: unknown keys {', '.join(unknown)}")
+        polarity = _field(entry, "polarity", str, inside)
+        if polarity not in POLARITIES:
+            raise KitError(f"{inside}: key 'polarity' has {polarity!r}, expected \"n\" or \"p\"")
+        rated = float(_field(entry, "rated_voltage", (int, float), inside))
+        if not math.isfinite(rated) or rated <= 0:
+            raise KitError(f"{inside}: key 'rated_voltage' has {rated} V, expected a positive voltage")
+        device_types[name] = DeviceType(name, polarity, rated)
+    return float(scale), device_types
 
 
 # Model subset
