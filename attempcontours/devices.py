@@ -392,7 +392,10 @@ def gate_points(kit: Kit, corner: Corner, device_type: str) -> tuple[float, int]
     return round(steps * GATE_STEP, 9), steps + 1
 
 
-def idvg_circuit(kit: Kit, corner: str | Corner, size: Size, temperature: float, workdir) -> str:
+def idvg_circuit(kit: Kit, corner: str | Corner, size: Size, temperature: float, workdir,
+                 model_lines: list[str] | None = None) -> str:
+    """Deck of one size; `model_lines` replaces the kit's model lines of the corner, as a signoff
+    bench's header does."""
     corner = kit.corner(corner)
     if not math.isfinite(temperature) or temperature < ABSOLUTE_ZERO:
         raise DeviceError(f"sweep of {size.device_type}: expected a temperature in C, found {temperature}")
@@ -400,7 +403,7 @@ def idvg_circuit(kit: Kit, corner: str | Corner, size: Size, temperature: float,
     return decks.fill(
         "idvg.sp",
         title=f"ID-VG {size.device_type} {size.bin or 'unbinned'} {corner.name} {temperature:g} C",
-        model_lines="\n".join(kit.model_lines(corner, workdir)),
+        model_lines="\n".join(kit.model_lines(corner, workdir) if model_lines is None else model_lines),
         temperature=f"{temperature:g}",
         device=size.device_type,
         width=f"{size.width / scale:.9g}",
@@ -428,7 +431,8 @@ def idvg_evaluations(kit: Kit, corner: str | Corner, size: Size) -> list[Evaluat
     return evaluations
 
 
-def run_sweeps(kit: Kit, corner: str | Corner, sizes: list[Size], temperature: float, folder) -> list[Sweep]:
+def run_sweeps(kit: Kit, corner: str | Corner, sizes: list[Size], temperature: float, folder,
+               model_lines: list[str] | None = None) -> list[Sweep]:
     """ID-VG sweeps of every size at one corner and temperature, one ngspice process per size. Gate
     voltages are magnitudes, and currents are positive where the device conducts."""
     corner = kit.corner(corner)
@@ -436,7 +440,7 @@ def run_sweeps(kit: Kit, corner: str | Corner, sizes: list[Size], temperature: f
     sweeps = []
     for size in sizes:
         sign = kit.device_type(size.device_type).sign
-        circuit = idvg_circuit(kit, corner, size, temperature, folder)
+        circuit = idvg_circuit(kit, corner, size, temperature, folder, model_lines)
         evaluations = idvg_evaluations(kit, corner, size)
         degrees = f"{temperature:g}C".replace("-", "m")
         batch = folder / decks.safe_name(f"{size.device_type}_{size.bin or 'unbinned'}_{degrees}")

@@ -14,6 +14,10 @@ from . import devices, fingerprint
 # Largest median error in strong inversion at which a device is fingerprinted (the thesis's figure)
 STRONG_LIMIT_PCT = 5.0
 
+# Current floor of the fits: 100 times ngspice's 1 pA abstol and the pA of gmin and gate current in
+# the kits' models (design review R7)
+FLOOR = 1e-10
+
 # Noise model of the thesis figures: seeded, and stated in every report
 NOISE = fingerprint.NoiseModel(sigma=0.02, outlier_share=0.05, outlier_factor=10.0, seeds=20)
 
@@ -97,11 +101,12 @@ def fit_sweeps(kit_name, sweeps):
             raise TransistorError(f"{size.device_type} {size.bin or ''} at {temperature:g} C: expected a VDD and a "
                                   f"50 mV sweep, found {len(pair)}")
         high, low = pair[True], pair[False]
-        fit_high = fingerprint.fit_sweep(fingerprint.Sweep(high.gate, high.current, high.drain, temperature))
+        fit_high = fingerprint.fit_sweep(fingerprint.Sweep(high.gate, high.current, high.drain, temperature),
+                                         floor=FLOOR)
         rows.append(Row(kit_name, high.corner, temperature, size, high.drain, fit_high))
         if fit_high.ok:
             fit_low = fingerprint.fit_sweep(fingerprint.Sweep(low.gate, low.current, low.drain, temperature),
-                                            lambda_c=fit_high.lambda_c)
+                                            lambda_c=fit_high.lambda_c, floor=FLOOR)
         else:
             fit_low = unfitted(f"the VDD sweep gave no lambda_c ({fit_high.reason})")
         rows.append(Row(kit_name, low.corner, temperature, size, low.drain, fit_low))
@@ -120,7 +125,7 @@ def noise_studies(sweeps, rows):
         if not clean.ok:
             continue
         study = fingerprint.noise_study(fingerprint.Sweep(sweep.gate, sweep.current, sweep.drain, sweep.temperature),
-                                        clean, NOISE)
+                                        clean, NOISE, FLOOR)
         studies.append((sweep, study))
     return studies
 
@@ -160,7 +165,7 @@ def csv_text(rows):
 def markdown(kit, corner, sizes, rows, studies, run_name):
     lines = [f"# Transistor fingerprints: {kit.name} {corner.name}", "",
              f"Run {run_name}. S-EKV fits to ngspice ID-VG sweeps of the source current, 10 mV gate steps, "
-             f"source and bulk at 0 V, current floor {fingerprint.CURRENT_FLOOR:g} A cut as one range from the "
+             f"source and bulk at 0 V, current floor {FLOOR:g} A cut as one range from the "
              f"start of the sweep, then a one-pass Z-score filter. A VDD sweep is fingerprinted when its fit is "
              f"identified and its median error in strong inversion (VG > VT0 + {fingerprint.STRONG_MARGIN} V) is at "
              f"most {STRONG_LIMIT_PCT:g}%. The 50 mV sweep is fitted with lambda_c fixed to the VDD sweep's value, "
