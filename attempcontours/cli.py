@@ -159,6 +159,7 @@ def read_fingerprint_misses(out):
         try:
             summary = json.loads(path.read_text())
             found += [(miss["key"], float(miss["strong_error_pct"])) for miss in summary["misses"]]
+            found += [(miss["key"], float(miss["worst_error_pct"])) for miss in summary["filter_misses"]]
         except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, ValueError) as problem:
             raise characterise.CharacteriseError(f"fingerprint summary {path} cannot be read ({problem})") from None
     return found
@@ -184,9 +185,11 @@ def check_pending(path, reports, fingerprint_misses=()):
                         f"it is left out of the library and needs the row {key} on {path}")
     for key, error in fingerprint_misses:
         if key not in keys:
+            figure = ("the filter figure", transistors.FILTER_LIMIT_PCT) if ":fingerprint_filter:" in key else \
+                ("the strong-inversion figure", transistors.STRONG_LIMIT_PCT)
             raise characterise.CharacteriseError(
-                f"{key.split(':', 2)[2]} misses the strong-inversion figure ({error:.2f}% against "
-                f"{transistors.STRONG_LIMIT_PCT:g}%); it is not fingerprinted and needs the row {key} on {path}")
+                f"{key.split(':', 2)[2]} misses {figure[0]} ({error:.2f}% against {figure[1]:g}%) and needs the "
+                f"row {key} on {path}")
     return rows
 
 

@@ -93,9 +93,8 @@ class Run:
             if not reports:
                 raise RunError(f"run {self.id} has no reports to publish")
             (self.folder / "reports" / MANIFEST).write_text(json.dumps({"run_id": self.id, "reports": reports}) + "\n")
-        missing = [part for part in parts if not (self.folder / part).exists() and part != "keep"]
-        if missing:
-            raise RunError(f"run {self.id} has no {', '.join(missing)} to publish")
+        if parts == ["fingerprints"] and not (self.folder / "fingerprints").exists():
+            raise RunError(f"run {self.id} has no fingerprints to publish")
 
         # Retire the old set, reports first
         retired = self.folder / "retired"

@@ -14,6 +14,9 @@ from . import devices, fingerprint
 # Largest median error in strong inversion at which a device is fingerprinted (the thesis's figure)
 STRONG_LIMIT_PCT = 5.0
 
+# Largest VT0 or n extraction error, worst over the seeds, that the filter must reach (the thesis's figure)
+FILTER_LIMIT_PCT = 2.0
+
 # Current floor of the fits: 100 times ngspice's 1 pA abstol and the pA of gmin and gate current in
 # the kits' models (design review R7)
 FLOOR = 1e-10
@@ -153,6 +156,17 @@ def pending_key(row):
     return f"attempcontours:fingerprint:{row.kit}/{row.corner}/{row.label}/{row.temperature:g}C"
 
 
+def filter_misses(kit_name, corner_name, studies):
+    """(pending key, worst error) of every device whose filtered VT0 or n error exceeds the
+    filter figure in its worst seed."""
+    found = []
+    for sweep, study in studies:
+        worst = max(study.filtered.worst("vt0"), study.filtered.worst("n"))
+        if not worst <= FILTER_LIMIT_PCT:
+            found.append((f"attempcontours:fingerprint_filter:{kit_name}/{corner_name}/{figure_name(sweep.size)}", worst))
+    return found
+
+
 def csv_text(rows):
     buffer = io.StringIO()
     writer = csv.DictWriter(buffer, fieldnames=CSV_COLUMNS, lineterminator="\n")
@@ -203,6 +217,10 @@ def summary(rows, studies):
         "noise": str(NOISE),
         "rows": [row.record() for row in rows],
         "misses": [{"key": pending_key(row), "strong_error_pct": row.fit.strong_error} for row in misses(rows)],
+        "filter_limit_pct": FILTER_LIMIT_PCT,
+        "filter_misses": [{"key": key, "worst_error_pct": worst}
+                          for key, worst in filter_misses(rows[0].kit if rows else "", rows[0].corner if rows else "",
+                                                          studies)],
         "noise_studies": [{"device": figure_name(sweep.size), "temperature_c": sweep.temperature,
                            **{f"{label}_{name}_{kind}_pct": getattr(figures, kind)(name)
                               for label, figures in (("filtered", study.filtered), ("unfiltered", study.unfiltered))

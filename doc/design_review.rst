@@ -51,8 +51,10 @@ First review of the plan
        strong-inversion figure by about 20%.
      - high
      - Fit with the velocity-saturation parameter and the drain term.
-     - Not built: pending rows ``attempcontours:study:fingerprint`` and
-       ``attempcontours:study:thesis_figures``.
+     - ``tests/test_fingerprint.py::test_clean_curve_comes_back`` and
+       ``test_low_drain_fit_with_lambda_fixed``. On the kit's models the four-parameter fit
+       still misses 5% for some sky130A devices and temperatures; each miss stands on
+       ``signoff/pending`` with its error (``method.rst``).
    * - R5
      - ngspice chose its own steps, so a transient's point count could not be
        predicted.
@@ -75,7 +77,9 @@ First review of the plan
      - high
      - Fit the source current with the bulk driven separately and drop points
        below 100 times the floor.
-     - Not built: pending row ``attempcontours:study:fingerprint``.
+     - ``tests/test_devices.py::test_sky130_nfet_sweep`` (source current) and
+       ``tests/test_fingerprint.py::test_floor_drops_non_positive_currents_without_holes``;
+       the fits use a floor of 100 pA.
    * - R8
      - ``dfrtp_4`` at ``ss_n40C_1v28``: a pushed-out relaxed end defined the
        reference, so the search wrote a setup that was too short.
@@ -649,3 +653,42 @@ fault. It showed one fault by a run and argued four.
      - low
      - Runs start before the test clock ramp, and the judge fails a run that starts after it.
      - ``tests/test_states.py::test_judge_refuses_a_run_that_starts_inside_the_test_clock_ramp``.
+
+Review of the fingerprint change
+--------------------------------
+
+The fingerprint change was reviewed before it was filed. Its findings, with the test that covers
+each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - A card edit to one bin (``nshort_model.40``, vth0 +50 mV) left the fingerprinted
+       0.42/0.15 um sweep bit-identical.
+     - high
+     - One size in every bin that the cells use, reported per bin.
+     - ``tests/test_devices.py::test_dfrtp_4_bins``, ``test_kit_cells_use_the_bins_of_the_trial``
+       and ``test_ngspice_takes_the_same_bins``.
+   * - R18
+     - ``pfet_01v8_hvt`` with its source at VDD at -40 C: the source current was quantised below
+       0.12 V and the swing fell under the thermal limit.
+     - high
+     - Source and bulk at 0 V with negative gate and drain; a swing under ``UT ln 10`` leaves the
+       sweep not identified.
+     - ``tests/test_devices.py::test_cold_pmos_current_is_not_quantised`` and
+       ``tests/test_fingerprint.py::test_swing_under_thermal_limit_is_not_identified``.
+   * - R19
+     - At ``ss_n40C_1v28`` a gate swept to the supply left 0 to 3 strong-inversion points for
+       ``pfet_01v8_hvt``.
+     - medium
+     - The gate goes to the larger of the rated voltage and the supply; fewer than 20 points
+       leaves the sweep not identified.
+     - ``tests/test_devices.py::test_slow_corner_sweeps_the_gate_to_the_rated_voltage`` and
+       ``tests/test_fingerprint.py::test_strong_inversion_count``.

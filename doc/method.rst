@@ -344,6 +344,63 @@ CI sample (``benches/ci_sample.toml``) uses the defaults.
      - 0.15
      - truncation error factor
 
+Transistor fingerprints
+-----------------------
+
+Every run also fingerprints the transistors of the bench's cells at each corner, at the corner's
+own temperature and at -40 and 125 C (``atc fingerprint``, part of ``atc run``). The devices come
+from the extracted netlists and must be the device types that the kit description lists. A
+binned card (sky130A) is swept at the most common drawn size of every bin the cells use, since a
+card edit to one bin leaves the other bins' sweeps unchanged (finding R17). The unbinned
+ihp-sg13g2 devices take their most common size.
+
+Each size is swept at a drain voltage of the corner's supply and of 50 mV, with the gate from 0 V
+to the larger of the device's rated voltage and the supply in 10 mV steps (finding R19). Source
+and bulk sit at 0 V, and a PMOS takes negative gate and drain voltages (finding R18). The sweep
+reads the source current, because the sky130 models send gmin times VDB from drain to bulk
+(finding R7).
+
+The fit follows the thesis "Cryo-CMOS modelling and calibration at 4 Kelvin: tools, methods, and
+applications" (abstract): a Z-score filter, then the simplified EKV model.
+
+1. Currents at or below 100 pA, a hundred times ngspice's 1 pA abstol, are cut as one range from
+   the start of the sweep.
+2. The filter takes log10 of the current, removes each five-point window's local slope, and takes
+   the residual from the window's running median. The z-score is centred on the median residual
+   and scaled by 1.4826 times the median absolute deviation, with a floor of 0.02 decade under
+   the scale. Points with |z| above 3 are removed in one pass. The two points at each end are
+   judged against a line through their four inner neighbours. A filter that would remove more than
+   10% of a sweep is an error, since above about 11% outliers hide each other.
+3. The S-EKV model gives the normalised charge at each end of the channel from
+   ``2q + ln q = (VG - VT0) / (n UT) - V / UT`` and the current
+   ``ID = Ispec ((qs^2 + qs) - (qd^2 + qd)) / (1 + lambda_c (qs - qd))``, where velocity saturation
+   keeps the drain charge at or above the charge at which the current peaks. ``ln ID`` is fitted
+   with SciPy's ``least_squares`` from VT0 by maximum-gm extrapolation, n from the least
+   subthreshold swing, Ispec from the weak-inversion intercept and ``lambda_c = 0.3``.
+4. The VDD sweep is fitted first. The 50 mV sweep is then fitted with ``lambda_c`` fixed, and its
+   error is reported but not held to the limit.
+
+A parameter that ends on its bound is not identified. So is a sweep with fewer than 20 points in
+strong inversion (VG above VT0 + 0.2 V) or with a least swing below ``UT ln 10``. A VDD sweep is
+a fingerprint when its fit is identified and its median error of ID in strong inversion is at
+most 5%. A device that misses is left out and stands on ``signoff/pending`` with its error, and
+``atc pending`` fails when such a row is missing.
+
+The report (``build/fingerprints/KIT/CORNER.md``, with a CSV and a JSON summary) also recomputes the
+thesis's figures. The strong-inversion figure is the median error of every VDD sweep against 5%.
+The filter figure fits every VDD sweep at the corner's temperature again under a seeded noise
+model (2% log-normal noise on every point and 5% of the points multiplied or divided by 10,
+seeds 0 to 19) with and without the filter, and gives the VT0 and n errors against the clean fit
+as median and worst case. A device whose worst filtered error exceeds 2% stands on the pending
+list too. ``signoff`` holds the strong-inversion figure of every device that meets it at -40, 27
+and 125 C, with the corner's models from its own header (``atc fingerprint-bench``).
+
+In the sample, both ihp-sg13g2 devices meet both figures at every temperature. Of the sky130A
+devices, ``pfet_01v8_hvt`` bin 48 meets the strong-inversion figure at every temperature, the
+``nfet_01v8`` bins miss it at -40 C only, and the filter figure holds for ``nfet_01v8`` bin 48 only
+(run ``atc fingerprint`` of the CI sample at the commit that added this section, listed in
+``signoff/pending``).
+
 Rules for parts not built yet
 -----------------------------
 

@@ -349,6 +349,19 @@ def test_sweeps_reach_the_supply_above_the_rated_voltage(kits, tmp_path):
     assert [evaluation.setup for evaluation in evaluations] == [["alter vdrain dc = 1.65"], ["alter vdrain dc = 0.05"]]
 
 
+def test_slow_corner_sweeps_the_gate_to_the_rated_voltage(kits):
+    # Finding R19: at ss_n40C_1v28 a gate swept to the supply leaves pfet_01v8_hvt almost no
+    # strong inversion, so the gate goes to the rated 1.8 V while the drain stays at the supply
+    kit = kits["sky130A"]
+    size = devices.Size("sky130_fd_pr__pfet_01v8_hvt", "phighvt_model.48", 0.42e-6, 0.15e-6, 1, None, 1, 1)
+    evaluations = devices.idvg_evaluations(kit, kit.corner("ss_n40C_1v28"), size)
+    for evaluation in evaluations:
+        print(f"{evaluation.name}: {evaluation.setup[0]}; {evaluation.analysis}, {evaluation.sweep_points} points")
+    assert [evaluation.analysis for evaluation in evaluations] == ["dc vgate 0 -1.8 -0.01"] * 2
+    assert [evaluation.sweep_points for evaluation in evaluations] == [181, 181]
+    assert [evaluation.setup for evaluation in evaluations] == [["alter vdrain dc = -1.28"], ["alter vdrain dc = -0.05"]]
+
+
 def test_sweep_temperatures(kits):
     kit = kits["sky130A"]
     for name in ("tt_025C_1v80", "ff_n40C_1v95"):

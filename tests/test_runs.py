@@ -350,3 +350,21 @@ def test_runs_started_at_once_keep_their_folders(tmp_path):
         stdout, stderr = process.communicate(timeout=120)
         assert process.returncode == 0, stderr
         assert stdout.strip() == "0", f"{stdout.strip()} live run folders were removed by the other process"
+
+
+def test_fingerprints_publish_alone_and_leave_the_whole_set(tmp_path):
+    # A fingerprint run replaces the published fingerprints only
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "kept.txt").write_text("earlier reports\n")
+    with runs.Run(tmp_path) as run:
+        (run.folder / "fingerprints" / "sky130A").mkdir(parents=True)
+        (run.folder / "fingerprints" / "sky130A" / "tt_025C_1v80.md").write_text("# fingerprints\n")
+        run.publish(["fingerprints"])
+    assert (tmp_path / "fingerprints" / "sky130A" / "tt_025C_1v80.md").is_file()
+    assert (tmp_path / "reports" / "kept.txt").read_text() == "earlier reports\n"
+    with runs.Run(tmp_path) as run:
+        with pytest.raises(runs.RunError, match="no fingerprints to publish"):
+            run.publish(["fingerprints"])
+        with pytest.raises(runs.RunError, match="not a published part"):
+            run.publish(["liberty", "netlists"])
+    print("fingerprints published alone; a run without them and an unknown part fail")

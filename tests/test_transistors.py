@@ -116,3 +116,28 @@ def test_bench_figures_need_signoff_environment(tmp_path):
                    "SIGNOFF_CORNER": "tt_025C_1v80", "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": str(tmp_path)}
     with pytest.raises(transistors.TransistorError, match="is missing"):
         transistors.bench_figures(kit, environment)
+
+
+class FakeFigures:
+    def __init__(self, vt0, n):
+        self.values = {"vt0": vt0, "n": n}
+
+    def worst(self, name):
+        return self.values[name]
+
+
+class FakeStudy:
+    def __init__(self, vt0, n):
+        self.filtered = FakeFigures(vt0, n)
+
+
+def test_filter_figure_just_inside_and_just_past_in_either_parameter():
+    inside = (sweeps_of(size())[0], FakeStudy(transistors.FILTER_LIMIT_PCT, 0.5))
+    past_vt0 = (sweeps_of(size("sky130_fd_pr__nfet_01v8", "nshort_model.48"))[0], FakeStudy(2.001, 0.5))
+    past_n = (sweeps_of(size("sky130_fd_pr__pfet_01v8_hvt", "phighvt_model.32"))[0], FakeStudy(0.5, 2.001))
+    found = transistors.filter_misses("sky130A", "tt_025C_1v80", [inside, past_vt0, past_n])
+    assert [key for key, _ in found] == ["attempcontours:fingerprint_filter:sky130A/tt_025C_1v80/nfet_01v8_b48",
+                                         "attempcontours:fingerprint_filter:sky130A/tt_025C_1v80/pfet_01v8_hvt_b32"]
+    assert transistors.filter_misses("sky130A", "tt_025C_1v80", [past_n, inside])[0][1] == 2.001
+    nan = (sweeps_of(size())[0], FakeStudy(math.nan, 0.5))
+    assert len(transistors.filter_misses("sky130A", "tt_025C_1v80", [nan])) == 1

@@ -3,9 +3,10 @@
 AtTempContours is a regression bench for sequential cells. It simulates flip-flops of
 sky130A (`sky130_fd_sc_hd`) and ihp-sg13g2 (`sg13g2_stdcell`) with ngspice in batch mode,
 reads the binary raw files with NumPy, and writes Liberty whose clock-to-Q, setup, hold and
-capacitance figures come from its own runs. The device fingerprints, the setup-hold contours
-and the baseline and candidate comparisons follow in later releases; `signoff/pending` lists
-every part that is not built yet.
+capacitance figures come from its own runs. It also fingerprints the cells' transistors: S-EKV
+VT0, slope factor, Ispec and velocity saturation fitted to ID-VG sweeps after a Z-score filter,
+at each corner and at -40 and 125 C. The setup-hold contours and the baseline and candidate
+comparisons follow in later releases; `signoff/pending` lists every part that is not built yet.
 
 ## Quick start
 
@@ -20,7 +21,7 @@ open items. CI runs exactly this:
 
     bash scripts/test
 
-Both install the Python packages the bench imports from PyPI (NumPy 2 or later, and pytest and
+Both install the Python packages the bench imports from PyPI (NumPy 2 or later, SciPy, and pytest and
 liberty-parser for the tests) and need ngspice, Yosys, OpenSTA and `signoff` on the PATH, with the
 kits in `$PDK_ROOT`.
 
@@ -39,8 +40,10 @@ paths against ngspice.
 
 | Command | Does |
 | --- | --- |
-| `python3 -m attempcontours run [BENCH]` | extracts the bench's cells with `signoff extract`, characterises them, writes Liberty and maps a register design with it |
+| `python3 -m attempcontours run [BENCH]` | extracts the bench's cells with `signoff extract`, characterises them, writes Liberty, maps a register design with it and fingerprints the cells' devices |
 | `python3 -m attempcontours characterise [BENCH]` | characterises from netlists already extracted under `build/extracted/` |
+| `python3 -m attempcontours fingerprint [BENCH]` | fingerprints the devices of the bench's cells from the extracted netlists and writes `build/fingerprints/KIT/CORNER.{md,csv,json}` |
+| `python3 -m attempcontours fingerprint-bench KIT` | prints fingerprint figures for `signoff` at the corner and temperature it sets |
 | `python3 -m attempcontours remeasure RECORD.json` | reads a kept raw file again and measures it as the run did |
 | `python3 -m attempcontours map LIB` | maps the register design with a Liberty file |
 | `python3 -m attempcontours scan KIT CORNER CELL KIND EDGE CLOCK_PS DATA_PS SKEWS_PS` | prints clock-to-Q against a setup or hold skew, for studying the push-out criterion |
