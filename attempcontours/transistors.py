@@ -200,13 +200,17 @@ def markdown(kit, corner, sizes, rows, studies, run_name):
               f"{STRONG_LIMIT_PCT:g}%. Filter: VT0 and n extraction errors of the VDD sweeps at {corner.temperature:g} C "
               f"under {NOISE}, against the clean fit, with and without the filter, as median and worst case over the "
               f"seeds that gave a fit.", "",
-              "| Device | filter | VT0 median % | VT0 worst % | n median % | n worst % | seeds without a fit |",
-              "| --- | --- | --- | --- | --- | --- | --- |"]
+              "| Device | filter | VT0 median % | VT0 worst % | n median % | n worst % | seeds without a fit | "
+              f"worst at most {FILTER_LIMIT_PCT:g}% |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for sweep, study in studies:
         for label, figures in (("with", study.filtered), ("without", study.unfiltered)):
+            worst = max(figures.worst("vt0"), figures.worst("n"))
             lines.append(f"| {figure_name(sweep.size)} | {label} | {figures.median('vt0'):.3f} | "
                          f"{figures.worst('vt0'):.3f} | {figures.median('n'):.3f} | {figures.worst('n'):.3f} | "
-                         f"{len(figures.failures)} |")
+                         f"{len(figures.failures)} | {'yes' if worst <= FILTER_LIMIT_PCT else 'no'} |")
+    lines += ["", "Medians and worst cases cover only the seeds that gave a fit, so a fit without the filter that "
+              "failed on a seed is not counted against it."]
     return "\n".join(lines) + "\n"
 
 
