@@ -33,6 +33,14 @@ N_BOUNDS = (1.0, 3.0)
 N_START_BOUNDS = (1.05, 3.0)
 LAMBDA_BOUNDS = (0.0, 2.0)
 LAMBDA_START = 0.3
+
+# Starts of a fit besides the gm and swing estimate, as (VT0 shift in V, lambda_c): where the model
+# cannot follow a device, the fit has more than one minimum and VT0 takes up the misfit
+START_OFFSETS = ((0.0, LAMBDA_START), (0.0, 0.05), (-0.15, 0.05), (-0.15, LAMBDA_START), (0.15, 1.0))
+
+# Starts whose cost lies within this share of the least must agree on VT0 within RIVAL_SPREAD
+RIVAL_COST = 0.01
+RIVAL_SPREAD = 0.005
 PARAMETERS = ("vt0", "n", "ispec", "lambda_c")
 
 
@@ -369,15 +377,23 @@ def fit_sweep(sweep: Sweep, lambda_c: float | None = None, use_filter: bool = Tr
                               f"{limit * 1e3:.2f} mV/decade", screened.floor_dropped, screened.filter_dropped,
                               used, start.swing)
 
-    # Fit ln ID
+    # Fit ln ID from several starts
     lower = [gate[0], N_BOUNDS[0], -np.inf, LAMBDA_BOUNDS[0]][:len(free)]
     upper = [gate[-1], N_BOUNDS[1], np.inf, LAMBDA_BOUNDS[1]][:len(free)]
-    initial = [float(np.clip(start.vt0, gate[0], gate[-1])), start.n, start.log_ispec, start.lambda_c][:len(free)]
     target = np.log(current_used)
-    solution = least_squares(
-        lambda parameters: _model(parameters, gate_used, sweep.drain, sweep.temperature, lambda_c) - target,
-        initial, bounds=(lower, upper), x_scale="jac", ftol=1e-14, xtol=1e-14, gtol=1e-14)
+    solutions = []
+    for shift, start_lambda in START_OFFSETS:
+        initial = [float(np.clip(start.vt0 + shift, gate[0], gate[-1])), start.n,
+                   start.log_ispec - shift / (start.n * thermal * math.log(10)), start_lambda][:len(free)]
+        solutions.append(least_squares(
+            lambda parameters: _model(parameters, gate_used, sweep.drain, sweep.temperature, lambda_c) - target,
+            initial, bounds=(lower, upper), x_scale="jac", ftol=1e-14, xtol=1e-14, gtol=1e-14))
+    solution = min(solutions, key=lambda found: found.cost)
     values = solution.x
+
+    # A VT0 that starts of nearly the least cost do not agree on is not the model's
+    rivals = [found.x[0] for found in solutions if found.cost <= solution.cost * (1 + RIVAL_COST) + 1e-300]
+    spread = max(rivals) - min(rivals)
     vt0, n, log_ispec = (float(value) for value in values[:3])
     fitted_lambda = float(values[3]) if lambda_c is None else float(lambda_c)
 
@@ -392,7 +408,11 @@ def fit_sweep(sweep: Sweep, lambda_c: float | None = None, use_filter: bool = Tr
     strong = gate_used > vt0 + STRONG_MARGIN
     weak = gate_used < vt0 - WEAK_MARGIN
     reason = None
-    if np.count_nonzero(strong) < STRONG_POINTS:
+    if spread > RIVAL_SPREAD:
+        reason = (f"starts within {RIVAL_COST:.0%} of the least cost end {spread * 1e3:.1f} mV apart in VT0, "
+                  f"expected at most {RIVAL_SPREAD * 1e3:g} mV")
+        identified = {name: False for name in free}
+    elif np.count_nonzero(strong) < STRONG_POINTS:
         reason = (f"{np.count_nonzero(strong)} points lie above VT0 + {STRONG_MARGIN} V = "
                   f"{vt0 + STRONG_MARGIN:.3f} V, expected at least {STRONG_POINTS}")
         identified = {name: False for name in free}

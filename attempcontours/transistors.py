@@ -24,6 +24,11 @@ FLOOR = 1e-10
 # Noise model of the thesis figures: seeded, and stated in every report
 NOISE = fingerprint.NoiseModel(sigma=0.02, outlier_share=0.05, outlier_factor=10.0, seeds=20)
 
+# The same noise with smaller outliers, reported beside it: outliers of 10 times fail an unfiltered
+# fit by their size alone (design review R-F5)
+NOISE_MODELS = (fingerprint.NoiseModel(sigma=0.02, outlier_share=0.05, outlier_factor=1.3, seeds=20),
+                fingerprint.NoiseModel(sigma=0.02, outlier_share=0.05, outlier_factor=3.0, seeds=20), NOISE)
+
 CSV_COLUMNS = ["kit", "corner", "temperature_c", "device", "bin", "width_um", "length_um", "vds_v", "vt0_v", "n",
                "ispec_a", "lambda_c", "identified", "reason", "strong_error_pct", "weak_error_pct",
                "floor_points", "filtered_points", "least_swing_mv_dec", "fingerprinted"]
@@ -127,9 +132,10 @@ def noise_studies(sweeps, rows):
         clean = fits[(sweep.size, sweep.temperature, sweep.drain)]
         if not clean.ok:
             continue
-        study = fingerprint.noise_study(fingerprint.Sweep(sweep.gate, sweep.current, sweep.drain, sweep.temperature),
-                                        clean, NOISE, FLOOR)
-        studies.append((sweep, study))
+        for noise in NOISE_MODELS:
+            study = fingerprint.noise_study(fingerprint.Sweep(sweep.gate, sweep.current, sweep.drain,
+                                                              sweep.temperature), clean, noise, FLOOR)
+            studies.append((sweep, study))
     return studies
 
 
@@ -161,6 +167,8 @@ def filter_misses(kit_name, corner_name, studies):
     filter figure in its worst seed."""
     found = []
     for sweep, study in studies:
+        if study.noise != NOISE:
+            continue
         worst = max(study.filtered.worst("vt0"), study.filtered.worst("n"))
         if not worst <= FILTER_LIMIT_PCT:
             found.append((f"attempcontours:fingerprint_filter:{kit_name}/{corner_name}/{figure_name(sweep.size)}", worst))
@@ -200,17 +208,19 @@ def markdown(kit, corner, sizes, rows, studies, run_name):
               f"{STRONG_LIMIT_PCT:g}%. Filter: VT0 and n extraction errors of the VDD sweeps at {corner.temperature:g} C "
               f"under {NOISE}, against the clean fit, with and without the filter, as median and worst case over the "
               f"seeds that gave a fit.", "",
-              "| Device | filter | VT0 median % | VT0 worst % | n median % | n worst % | seeds without a fit | "
-              f"worst at most {FILTER_LIMIT_PCT:g}% |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+              "| Device | outliers times | filter | VT0 median % | VT0 worst % | n median % | n worst % | "
+              f"seeds without a fit | worst at most {FILTER_LIMIT_PCT:g}% |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for sweep, study in studies:
         for label, figures in (("with", study.filtered), ("without", study.unfiltered)):
             worst = max(figures.worst("vt0"), figures.worst("n"))
-            lines.append(f"| {figure_name(sweep.size)} | {label} | {figures.median('vt0'):.3f} | "
+            lines.append(f"| {figure_name(sweep.size)} | {study.noise.outlier_factor:g} | {label} | "
+                         f"{figures.median('vt0'):.3f} | "
                          f"{figures.worst('vt0'):.3f} | {figures.median('n'):.3f} | {figures.worst('n'):.3f} | "
                          f"{len(figures.failures)} | {'yes' if worst <= FILTER_LIMIT_PCT else 'no'} |")
-    lines += ["", "Medians and worst cases cover only the seeds that gave a fit, so a fit without the filter that "
-              "failed on a seed is not counted against it."]
+    lines += ["", f"The filter figure is judged on outliers of {NOISE.outlier_factor:g} times; the smaller outliers "
+              f"are reported beside it. Medians and worst cases cover only the seeds that gave a fit, so a fit "
+              f"without the filter that failed on a seed is not counted against it."]
     return "\n".join(lines) + "\n"
 
 
@@ -226,6 +236,7 @@ def summary(rows, studies):
                           for key, worst in filter_misses(rows[0].kit if rows else "", rows[0].corner if rows else "",
                                                           studies)],
         "noise_studies": [{"device": figure_name(sweep.size), "temperature_c": sweep.temperature,
+                           "outlier_factor": study.noise.outlier_factor,
                            **{f"{label}_{name}_{kind}_pct": getattr(figures, kind)(name)
                               for label, figures in (("filtered", study.filtered), ("unfiltered", study.unfiltered))
                               for name in ("vt0", "n") for kind in ("median", "worst")}}

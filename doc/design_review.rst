@@ -692,3 +692,80 @@ each:
        leaves the sweep not identified.
      - ``tests/test_devices.py::test_slow_corner_sweeps_the_gate_to_the_rated_voltage`` and
        ``tests/test_fingerprint.py::test_strong_inversion_count``.
+
+Review of the built fingerprints
+--------------------------------
+
+A reviewer who had no part in the fingerprints read the specification and the method guide's
+section, and reimplemented the sweeps and the fit from the text in a copy, on ``dfrtp_4`` and
+``dfrbp_2`` devices at -40, 27 and 125 C, with card copies (vth0 +30 mV, ``u0`` times 0.9, ``ua``
+times 1.5 in one sky130A bin) and ideal gate offsets. A one-bin edit reached that bin's
+fingerprint within 0.2 mV of an ideal gate offset, the 100 pA floor left at least 30 subthreshold
+points in every sweep, and the filter removed no point of 72 clean sweeps. It showed five faults
+by runs and argued two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-F1
+     - Where the model cannot follow a device the fit has more than one minimum, and VT0 takes up
+       the misfit: ``pfet_01v8_hvt`` bin 48 at 125 C ended at 0.869 V from the planned start and
+       at 0.625 V with less cost from another (shown by a run).
+     - high
+     - Five starts, the least cost wins, and starts within 1% of it that end more than 5 mV apart
+       in VT0 leave the fit not identified. The bounds are stated. On the sample no fit was left
+       ambiguous, and that VT0 is now 1.011, 0.846 and 0.625 V at -40, 25 and 125 C.
+     - ``tests/test_fingerprint.py::test_rival_minima_leave_vt0_not_identified`` and
+       ``test_clean_curve_comes_back``.
+   * - R-F2
+     - VT0 is not specific to the threshold: ``ua`` times 1.5 in ``nshort_model.48`` moved VT0 by
+       20 mV and raised the strong-inversion error past 5% (shown by a run).
+     - high
+     - None in this change. The guide states the limit for the comparison, which must report a
+       shift even where the 5% figure misses.
+     - Pending row ``attempcontours:study:comparison``.
+   * - R-F3
+     - A vth0 edit of 30 mV moves the fitted VT0 by 27 to 29 mV, and the guide gave no flag limit
+       or tolerance for a fingerprint shift (shown by a run).
+     - medium
+     - The guide states the response. The flag limit (2 mV of VT0 or 1% of n per bin) and the
+       hand check belong to the comparison.
+     - Pending rows ``attempcontours:study:comparison`` and
+       ``attempcontours:fault:raised_nmos_threshold``.
+   * - R-F4
+     - Read as a least-squares slope, the filter's local slope is tilted by an outlier inside its
+       window, and the filter then removed 26 real points a sweep and hit its 10% limit on every
+       seed (shown by a run of the text as written).
+     - high
+     - The text was wrong, the code was not: the slope is the median of the window's adjacent
+       slopes. The guide now says so.
+     - ``tests/test_fingerprint.py::test_single_outlier_spares_its_neighbours``.
+   * - R-F5
+     - The noise study's outliers of 10 times fail an unfiltered fit by their size alone, and
+       noisy derivatives sent the maximum-gm start of a noisy fit to 1.51 V instead of 1.10 V
+       (shown by a run).
+     - medium
+     - Every noisy fit has the five starts of R-F1, and the study is also reported with outliers
+       of 1.3 and 3 times. The figure is still judged at 10 times.
+     - ``tests/test_transistors.py::test_filter_figure_just_inside_and_just_past_in_either_parameter``
+       (only the stated model judges); the report of every run.
+   * - R-F6
+     - Holding only devices that meet 5% at all three temperatures left the sky130A NMOS, which
+       meets it at 27 and 125 C, with no row in ``signoff`` (argued).
+     - medium
+     - A row for each device holds the temperatures at which it meets the figure, and each miss
+       stands on ``signoff/pending`` by temperature.
+     - ``signoff run signoff/sky130hd.toml`` in CI.
+   * - R-F7
+     - The guide did not say which bins the cells use, and a w of 1.0 um lies on a bin edge (bin 32
+       by ngspice).
+     - medium
+     - The guide lists every (type, bin) of ``dfrtp_4`` with its status, and the bins are checked
+       against the model names ngspice reports.
+     - ``tests/test_devices.py::test_dfrtp_4_bins`` and ``test_ngspice_takes_the_same_bins``.

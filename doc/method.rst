@@ -365,8 +365,9 @@ applications" (abstract): a Z-score filter, then the simplified EKV model.
 
 1. Currents at or below 100 pA, a hundred times ngspice's 1 pA abstol, are cut as one range from
    the start of the sweep.
-2. The filter takes log10 of the current, removes each five-point window's local slope, and takes
-   the residual from the window's running median. The z-score is centred on the median residual
+2. The filter takes log10 of the current, removes each five-point window's local slope (the median
+   of its adjacent slopes, so that one outlier does not tilt it), and takes the residual from the
+   window's running median. The z-score is centred on the median residual
    and scaled by 1.4826 times the median absolute deviation, with a floor of 0.02 decade under
    the scale. Points with |z| above 3 are removed in one pass. The two points at each end are
    judged against a line through their four inner neighbours. A filter that would remove more than
@@ -375,8 +376,12 @@ applications" (abstract): a Z-score filter, then the simplified EKV model.
    ``2q + ln q = (VG - VT0) / (n UT) - V / UT`` and the current
    ``ID = Ispec ((qs^2 + qs) - (qd^2 + qd)) / (1 + lambda_c (qs - qd))``, where velocity saturation
    keeps the drain charge at or above the charge at which the current peaks. ``ln ID`` is fitted
-   with SciPy's ``least_squares`` from VT0 by maximum-gm extrapolation, n from the least
-   subthreshold swing, Ispec from the weak-inversion intercept and ``lambda_c = 0.3``.
+   with SciPy's ``least_squares`` (n within 1 to 3, ``lambda_c`` within 0 to 2) from five starts:
+   VT0 by maximum-gm extrapolation, n from the least subthreshold swing, Ispec from the
+   weak-inversion intercept and ``lambda_c = 0.3``, and that start with VT0 moved by 150 mV either
+   way and ``lambda_c`` at 0.05 or 1. Where the model cannot follow a device the fit has more than
+   one minimum, and VT0 takes up the misfit. The least cost wins, and a fit whose starts within 1%
+   of that cost end more than 5 mV apart in VT0 is not identified (finding R-F1).
 4. The VDD sweep is fitted first. The 50 mV sweep is then fitted with ``lambda_c`` fixed, and its
    error is reported but not held to the limit.
 
@@ -392,14 +397,25 @@ The filter figure fits every VDD sweep at the corner's temperature again under a
 model (2% log-normal noise on every point and 5% of the points multiplied or divided by 10,
 seeds 0 to 19) with and without the filter, and gives the VT0 and n errors against the clean fit
 as median and worst case. A device whose worst filtered error exceeds 2% stands on the pending
-list too. ``signoff`` holds the strong-inversion figure of every device that meets it at -40, 27
-and 125 C, with the corner's models from its own header (``atc fingerprint-bench``).
+list too. The same study with outliers of 1.3 and 3 times is reported beside it, since outliers of
+10 times fail an unfiltered fit by their size alone (finding R-F5). ``signoff`` holds the
+strong-inversion figure of each device at each of -40, 27 and 125 C at which it meets it, with
+the corner's models from its own header (``atc fingerprint-bench``), so that a later change at
+any of them fails sign-off (finding R-F6).
 
-In the sample, both ihp-sg13g2 devices meet both figures at every temperature. Of the sky130A
-devices, ``pfet_01v8_hvt`` bin 48 meets the strong-inversion figure at every temperature, the
-``nfet_01v8`` bins miss it at -40 C only, and the filter figure holds for ``nfet_01v8`` bin 48 only
-(run ``atc fingerprint`` of the CI sample at the commit that added this section, listed in
-``signoff/pending``).
+Two limits stay. VT0 is not specific to the threshold: a mobility edit (``ua`` times 1.5 in one
+sky130A bin) moved the fitted VT0 by 20 mV (finding R-F2). And a threshold edit of 30 mV moves
+the fitted VT0 by 27 to 29 mV on sky130A (finding R-F3). Both are recorded for the comparison,
+which is not built yet.
+
+In the sample, both ihp-sg13g2 devices (``sg13_lv_nmos`` and ``sg13_lv_pmos``, 0.42/0.13 um)
+meet both figures at every temperature. ``dfrtp_4`` uses ``nfet_01v8`` bins 48 and 40,
+``pfet_01v8_hvt`` bins 48, 40 and 32, and ``special_nfet_01v8`` (finding R-F7). Of these,
+``pfet_01v8_hvt`` bin 48 meets the strong-inversion figure at every temperature, the ``nfet_01v8``
+bins miss it at -40 C only, ``pfet_01v8_hvt`` bins 32 and 40 miss it at 125 C and bin 32 also at
+25 C, and ``special_nfet_01v8`` misses it at every temperature by 0.1 to 1.5%. The filter figure
+holds for ``nfet_01v8`` bin 48 only (run ``atc fingerprint`` of the CI sample at the commit that
+wrote this paragraph; every miss is listed in ``signoff/pending``).
 
 Rules for parts not built yet
 -----------------------------

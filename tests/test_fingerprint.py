@@ -343,3 +343,36 @@ def test_noise_model_is_seeded():
     print(f"{noise}: {outliers} outliers in {len(current)} points")
     assert np.array_equal(first, again) and not np.array_equal(first, other)
     assert outliers == round(noise.outlier_share * len(current))
+
+
+# Rival minima
+
+class FakeSolution:
+    def __init__(self, vt0, cost, size):
+        self.x = np.array([vt0, TRUE["n"], math.log10(TRUE["ispec"]), TRUE["lambda_c"]])
+        self.cost = cost
+        self.fun = np.zeros(size)
+
+
+@pytest.mark.parametrize("costs, vt0s, identified", [
+    ((1.0, 1.009), (0.450, 0.456), False),   # 6 mV apart within 1% of the least cost
+    ((1.009, 1.0), (0.456, 0.450), False),   # the same in the other order
+    ((1.0, 1.011), (0.450, 0.456), True),    # the rival costs just past 1% more
+    ((1.0, 1.009), (0.450, 0.4549), True),   # the rival lies just inside 5 mV
+])
+def test_rival_minima_leave_vt0_not_identified(monkeypatch, costs, vt0s, identified):
+    from attempcontours import fingerprint
+
+    sweep = synthetic()
+    ends = list(zip(vt0s, costs)) + [(0.7, 50.0)] * (len(fingerprint.START_OFFSETS) - len(costs))
+    calls = iter(ends)
+
+    def fake_least_squares(function, initial, **options):
+        vt0, cost = next(calls)
+        return FakeSolution(vt0, cost, len(function(np.array(initial))))
+
+    monkeypatch.setattr(fingerprint, "least_squares", fake_least_squares)
+    fit = fit_sweep(sweep)
+    print(f"costs {costs}, VT0 {vt0s}: {fit.reason or 'identified'}")
+    assert fit.ok == identified
+    assert fit.vt0 == pytest.approx(vt0s[int(np.argmin(costs))])

@@ -127,8 +127,9 @@ class FakeFigures:
 
 
 class FakeStudy:
-    def __init__(self, vt0, n):
+    def __init__(self, vt0, n, noise=transistors.NOISE):
         self.filtered = FakeFigures(vt0, n)
+        self.noise = noise
 
 
 def test_filter_figure_just_inside_and_just_past_in_either_parameter():
@@ -141,3 +142,6 @@ def test_filter_figure_just_inside_and_just_past_in_either_parameter():
     assert transistors.filter_misses("sky130A", "tt_025C_1v80", [past_n, inside])[0][1] == 2.001
     nan = (sweeps_of(size())[0], FakeStudy(math.nan, 0.5))
     assert len(transistors.filter_misses("sky130A", "tt_025C_1v80", [nan])) == 1
+    # Only the stated noise model judges the figure
+    small = (sweeps_of(size())[0], FakeStudy(5.0, 5.0, transistors.NOISE_MODELS[0]))
+    assert transistors.filter_misses("sky130A", "tt_025C_1v80", [small]) == []
