@@ -14,6 +14,7 @@ from .decks import DeckError
 from .ngspice import SimulationError
 from .raw import RawError
 from .search import SearchError
+from .stimulus import CharacteriseError
 
 DEFAULT_BENCH = "benches/ci_sample.toml"
 
@@ -31,7 +32,7 @@ class Parser(argparse.ArgumentParser):
         sys.exit(2)
 
 
-EXPECTED = (UsageError, benches.BenchError, kits.KitError, characterise.CharacteriseError, DeckError,
+EXPECTED = (UsageError, benches.BenchError, kits.KitError, CharacteriseError, DeckError,
             SimulationError, RawError, SearchError, states.StateError, mapping.MappingError, paths.PathError,
             runs.RunError, runs.Stopped, transistors.TransistorError, fingerprint.FingerprintError,
             devices.DeviceError, OSError, ValueError)
@@ -43,10 +44,10 @@ def extract(bench, out):
         kit = kits.load_kit(job.kit)
         for cell in job.cells:
             if cell not in kit.cells:
-                raise characterise.CharacteriseError(f"{kit.path}: kit {kit.name} has no bench cell {cell!r}")
+                raise CharacteriseError(f"{kit.path}: kit {kit.name} has no bench cell {cell!r}")
         config = Path("signoff") / f"{kit.signoff_kit}.toml"
         if not config.is_file():
-            raise characterise.CharacteriseError(f"signoff configuration {config} is missing")
+            raise CharacteriseError(f"signoff configuration {config} is missing")
         # Keep the netlists and signoff's logs in the build folder
         command = ["signoff", "extract", "--to", str(Path(out) / "extracted"),
                    "--out", str(Path(out) / "signoff" / kit.signoff_kit), str(config), *job.cells]
@@ -55,10 +56,10 @@ def extract(bench, out):
         print(done.stdout, end="", flush=True)
         if done.returncode != 0:
             print(done.stderr, end="", file=sys.stderr, flush=True)
-            raise characterise.CharacteriseError(f"`{' '.join(command)}` exited with {done.returncode}")
+            raise CharacteriseError(f"`{' '.join(command)}` exited with {done.returncode}")
         for cell in job.cells:
             if not (Path(out) / "extracted" / f"{cell}.spice").is_file():
-                raise characterise.CharacteriseError(f"`signoff extract` wrote no {out}/extracted/{cell}.spice")
+                raise CharacteriseError(f"`signoff extract` wrote no {out}/extracted/{cell}.spice")
 
 
 def run_characterise(bench, run, jobs, keep_raw):
@@ -83,7 +84,7 @@ def run_fingerprints(bench, run):
         for cell in job.cells:
             netlists[cell] = Path(run.out) / "extracted" / f"{cell}.spice"
             if not netlists[cell].is_file():
-                raise characterise.CharacteriseError(f"extracted netlist {netlists[cell]} is missing; run "
+                raise CharacteriseError(f"extracted netlist {netlists[cell]} is missing; run "
                                                      f"`signoff extract signoff/{kit.signoff_kit}.toml {cell}` first")
         sizes, rows, studies = transistors.fingerprint_corner(
             kit, corner, job.cells, netlists, run.work("fingerprints", kit.name, corner.name),
@@ -110,9 +111,9 @@ def read_pending(path):
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as problem:
-        raise characterise.CharacteriseError(f"pending list {path} cannot be read ({problem.strerror})") from None
+        raise CharacteriseError(f"pending list {path} cannot be read ({problem.strerror})") from None
     except UnicodeDecodeError:
-        raise characterise.CharacteriseError(f"pending list {path} is not text") from None
+        raise CharacteriseError(f"pending list {path} is not text") from None
     rows = []
     for number, line in enumerate(lines, 1):
         text = line.strip()
@@ -120,7 +121,7 @@ def read_pending(path):
             continue
         key, *reason = text.split(None, 1)
         if not reason:
-            raise characterise.CharacteriseError(f"{path}:{number}: row {key!r} gives no reason")
+            raise CharacteriseError(f"{path}:{number}: row {key!r} gives no reason")
         rows.append((key, reason[0].strip()))
     return rows
 
@@ -130,25 +131,25 @@ def read_report(path):
     try:
         report = json.loads(Path(path).read_text())
     except OSError as problem:
-        raise characterise.CharacteriseError(f"report {path} cannot be read ({problem.strerror})") from None
+        raise CharacteriseError(f"report {path} cannot be read ({problem.strerror})") from None
     except (UnicodeDecodeError, json.JSONDecodeError) as problem:
-        raise characterise.CharacteriseError(f"report {path} is not JSON ({problem})") from None
+        raise CharacteriseError(f"report {path} is not JSON ({problem})") from None
     if not isinstance(report, dict):
-        raise characterise.CharacteriseError(f"report {path} is not a JSON object")
+        raise CharacteriseError(f"report {path} is not a JSON object")
     for key, kind in (("kit", str), ("corner", str), ("liberty", str), ("cells", list)):
         if not isinstance(report.get(key), kind):
-            raise characterise.CharacteriseError(f"report {path} has no {key}")
+            raise CharacteriseError(f"report {path} has no {key}")
 
     # Check the cells and their misses
     for number, cell in enumerate(report["cells"], 1):
         if not isinstance(cell, dict) or not isinstance(cell.get("cell"), str):
-            raise characterise.CharacteriseError(f"report {path}: cell {number} has no name")
+            raise CharacteriseError(f"report {path}: cell {number} has no name")
         misses = cell.get("misses")
         if not isinstance(misses, list) or not all(
                 isinstance(miss, dict) and isinstance(miss.get("arc"), str) and
                 all(isinstance(miss.get(key), (int, float)) for key in ("error_s", "allowed_s"))
                 for miss in misses):
-            raise characterise.CharacteriseError(f"report {path}: cell {cell['cell']} has no readable misses")
+            raise CharacteriseError(f"report {path}: cell {cell['cell']} has no readable misses")
     return report
 
 
@@ -161,7 +162,7 @@ def read_fingerprint_misses(out):
             found += [(miss["key"], float(miss["strong_error_pct"])) for miss in summary["misses"]]
             found += [(miss["key"], float(miss["worst_error_pct"])) for miss in summary["filter_misses"]]
         except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, ValueError) as problem:
-            raise characterise.CharacteriseError(f"fingerprint summary {path} cannot be read ({problem})") from None
+            raise CharacteriseError(f"fingerprint summary {path} cannot be read ({problem})") from None
     return found
 
 
@@ -172,14 +173,14 @@ def check_pending(path, reports, fingerprint_misses=()):
         print(f"{key}  {reason}")
     gates = [key for key, _ in rows if len(key.split(":")) > 1 and key.split(":")[1].lower() in GATE_CHECKS]
     if gates:
-        raise characterise.CharacteriseError(f"accuracy gates may not stand on {path}: {', '.join(gates)}")
+        raise CharacteriseError(f"accuracy gates may not stand on {path}: {', '.join(gates)}")
     keys = {key for key, _ in rows}
     for report in reports:
         for cell in report["cells"]:
             for miss in cell["misses"]:
                 key = f"attempcontours:miss:{cell['cell']}/{report['corner']}/{miss['arc'].replace(' ', '_')}"
                 if key not in keys:
-                    raise characterise.CharacteriseError(
+                    raise CharacteriseError(
                         f"{cell['cell']} at {report['corner']} misses {miss['arc']} by "
                         f"{miss['error_s'] * 1e12:.2f} ps (allowed {miss['allowed_s'] * 1e12:.2f} ps); "
                         f"it is left out of the library and needs the row {key} on {path}")
@@ -187,7 +188,7 @@ def check_pending(path, reports, fingerprint_misses=()):
         if key not in keys:
             figure = ("the filter figure", transistors.FILTER_LIMIT_PCT) if ":fingerprint_filter:" in key else \
                 ("the strong-inversion figure", transistors.STRONG_LIMIT_PCT)
-            raise characterise.CharacteriseError(
+            raise CharacteriseError(
                 f"{key.split(':', 2)[2]} misses {figure[0]} ({error:.2f}% against {figure[1]:g}%) and needs the "
                 f"row {key} on {path}")
     return rows

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import decks, kits, measure
-from .characterise import SETTLE_PER_FARAD, CellSpec, CharacteriseError
+from .stimulus import SETTLE_PER_FARAD, CellSpec, CharacteriseError
 from .ngspice import Evaluation, SimulationError, run_batch
 
 LIMIT_PCT = 10.0

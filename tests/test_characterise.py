@@ -3,8 +3,10 @@
 import numpy as np
 import pytest
 
-from attempcontours import characterise, decks, kits, measure, search, tables
-from attempcontours.characterise import CellBench, CellSpec, Characteriser, Settings, Workers
+from attempcontours import constraints, decks, kits, measure, search, stimulus, tables
+from attempcontours.characterise import Characteriser, Settings, Workers
+from attempcontours.constraints import ConstraintSearch
+from attempcontours.stimulus import CellBench, CellSpec
 
 CAPCELL = "tests/cases/cells/capcell.spice"
 ROLES = {"clock": "CLK", "data": "D", "outputs": {"Q": False}, "inactive": {"RESET_B": 1},
@@ -45,7 +47,7 @@ def test_capacitance_equals_the_known_capacitor(tmp_path):
                             settings.options, "capacitance test")
     workers = Workers(tmp_path, 1, circuit, kit.spiceinit(), settings)
     bench = CellBench(spec, corner.vdd, thresholds, settings, 20e-12)
-    characteriser = Characteriser(bench, workers, ([20e-12, 50e-12], [1e-15, 2e-15]), ([1e-11], [1e-11]), print)
+    characteriser = Characteriser(bench, workers, ([20e-12, 50e-12], [1e-15, 2e-15]), print)
     found = characteriser.capacitances(50e-12)
     for pin, farads in (("CLK", 2e-15), ("D", 3e-15), ("RESET_B", 1.5e-15)):
         assert found[pin]["rise"] == pytest.approx(farads, rel=1e-3)
@@ -89,30 +91,30 @@ def test_worst_row_in_both_orders_and_just_past_the_bound():
     assert not characteriser_bound(10e-12, 12.01e-12, settings)
     first = {"error": 3e-12, "allowed": 2e-12}
     second = {"error": 4e-12, "allowed": 5e-12}
-    assert characterise.worst_row([first, second]) is first
-    assert characterise.worst_row([second, first]) is first
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.worst_row([])
+    assert constraints.worst_row([first, second]) is first
+    assert constraints.worst_row([second, first]) is first
+    with pytest.raises(stimulus.CharacteriseError):
+        constraints.worst_row([])
 
 
 def characteriser_bound(table_value, simulated, settings):
-    return characterise.within_bound(table_value, simulated, settings)[0]
+    return constraints.within_bound(table_value, simulated, settings)[0]
 
 
 def test_cell_roles_must_be_complete():
-    with pytest.raises(characterise.CharacteriseError, match="incomplete pin roles"):
+    with pytest.raises(stimulus.CharacteriseError, match="incomplete pin roles"):
         CellSpec.from_kit("broken", {"clock": "CLK"})
 
 
 def test_split_points_follow_the_failing_axis():
     # Four failures in one clock interval split the clock axis only
     row = {(132.5, 71.2), (132.5, 193.8), (132.5, 316.2), (132.5, 438.8)}
-    assert characterise.split_points(row) == ({132.5}, set())
+    assert constraints.split_points(row) == ({132.5}, set())
     column = {(71.2, 500.0), (316.2, 500.0)}
-    assert characterise.split_points(column) == (set(), {500.0})
+    assert constraints.split_points(column) == (set(), {500.0})
     lone = {(10.0, 20.0)}
-    assert characterise.split_points(lone) == ({10.0}, {20.0})
-    assert characterise.split_points(set()) == (set(), set())
+    assert constraints.split_points(lone) == ({10.0}, {20.0})
+    assert constraints.split_points(set()) == (set(), set())
 
 
 def test_wider_edge_spacing_leaves_clock_to_q_unchanged(tmp_path):
@@ -132,21 +134,21 @@ def test_wider_edge_spacing_leaves_clock_to_q_unchanged(tmp_path):
 
 def test_split_value_is_geometric_over_wide_intervals():
     index = [10e-12, 500e-12, 1500e-12]
-    assert characterise.split_value(index, 255e-12) == pytest.approx(np.sqrt(10e-12 * 500e-12))
-    assert characterise.split_value(index, 1000e-12) == pytest.approx(1000e-12)
+    assert constraints.split_value(index, 255e-12) == pytest.approx(np.sqrt(10e-12 * 500e-12))
+    assert constraints.split_value(index, 1000e-12) == pytest.approx(1000e-12)
     # Just under a ratio of four keeps the centre
-    assert characterise.split_value([1.0, 3.99], 2.495) == pytest.approx(2.495)
-    assert characterise.split_value([1.0, 4.0], 2.5) == pytest.approx(2.0)
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.split_value(index, 2000e-12)
+    assert constraints.split_value([1.0, 3.99], 2.495) == pytest.approx(2.495)
+    assert constraints.split_value([1.0, 4.0], 2.5) == pytest.approx(2.0)
+    with pytest.raises(stimulus.CharacteriseError):
+        constraints.split_value(index, 2000e-12)
 
 
 def test_worst_row_skips_rows_bracketed_inside():
     bracketed = {"error": None, "allowed": 2e-12, "passed": True}
     measured = {"error": 1e-12, "allowed": 2e-12, "passed": True}
-    assert characterise.worst_row([bracketed, measured]) is measured
-    assert characterise.worst_row([measured, bracketed]) is measured
-    assert characterise.worst_row([bracketed]) is bracketed
+    assert constraints.worst_row([bracketed, measured]) is measured
+    assert constraints.worst_row([measured, bracketed]) is measured
+    assert constraints.worst_row([bracketed]) is bracketed
 
 
 def constraint_entry(folder, jobs, step, key, seeds=None):
@@ -155,10 +157,9 @@ def constraint_entry(folder, jobs, step, key, seeds=None):
     workers, bench = dfrtp_4(folder, settings, "constraint entry test", jobs)
     estimate = tables.Table([10e-12, 1.5e-9], [1e-15, 100e-15], [[330e-12, 330e-12], [330e-12, 330e-12]])
     delays = {("Q", "cell_rise"): estimate, ("Q", "cell_fall"): estimate}
-    characteriser = Characteriser(bench, workers, ([10e-12, 1.5e-9], [1.7e-15, 100e-15]),
-                                  ([10e-12, 500e-12], [10e-12, 500e-12]), print)
+    searches = ConstraintSearch(bench, workers, delays, 1.7e-15, print)
     try:
-        found = characteriser.constraint_points(delays, [key], settings.liberty_pushout_pct, seeds)
+        found = searches.constraint_points([key], settings.liberty_pushout_pct, seeds)
     finally:
         workers.close()
     return found[key], workers.transients
@@ -210,9 +211,8 @@ def ihp_hold_entry(folder, step):
                       float(grids["constraint"][1][0]), grids["constraint"][1], state)
     key = ("hold", "rise", 18.6e-12, 1574.1e-12)
     with Workers(folder, 2, circuit, kit.spiceinit(), settings) as workers:
-        characteriser = Characteriser(bench, workers, grids["delay"], grids["constraint"], print)
-        return characteriser.constraint_points(delays, [key], settings.liberty_pushout_pct,
-                                               {key: (-40e-12, 0.0)})[key]
+        searches = Characteriser(bench, workers, grids["delay"], print).constraint_search(delays)
+        return searches.constraint_points([key], settings.liberty_pushout_pct, {key: (-40e-12, 0.0)})[key]
 
 
 @pytest.mark.xfail(strict=False, reason="listed miss: at the bench's 5 ps step this hold lies 0.75 ps below "
@@ -226,7 +226,7 @@ def test_ihp_hold_at_a_slow_data_slew_agrees_with_one_ps_step(tmp_path):
 
 def test_check_points_hold_centres_and_edge_middles():
     grid = ([10.0, 20.0, 40.0], [1.0, 3.0])
-    points = characterise.check_points(grid)
+    points = constraints.check_points(grid)
     roles = {}
     for c, d, role in points:
         roles.setdefault(role, set()).add((c, d))
@@ -239,22 +239,22 @@ def test_check_points_hold_centres_and_edge_middles():
 
 def test_failing_edge_splits_its_own_interval():
     grid = ([10.0, 20.0, 40.0], [1.0, 3.0, 5.0])
-    assert characterise.measured_splits([(15.0, 3.0, "clock edge")], grid) == ({15.0}, set())
-    assert characterise.measured_splits([(20.0, 4.0, "data edge")], grid) == (set(), {4.0})
+    assert constraints.measured_splits([(15.0, 3.0, "clock edge")], grid) == ({15.0}, set())
+    assert constraints.measured_splits([(20.0, 4.0, "data edge")], grid) == (set(), {4.0})
     both = [(15.0, 3.0, "clock edge"), (20.0, 4.0, "data edge")]
-    assert characterise.measured_splits(both, grid) == ({15.0}, {4.0})
-    assert characterise.measured_splits(both[::-1], grid) == ({15.0}, {4.0})
+    assert constraints.measured_splits(both, grid) == ({15.0}, {4.0})
+    assert constraints.measured_splits(both[::-1], grid) == ({15.0}, {4.0})
 
 
 def test_centre_alone_splits_both_and_a_failing_edge_takes_over():
     grid = ([10.0, 20.0, 40.0], [1.0, 3.0, 5.0])
     centre = (30.0, 4.0, "centre")
-    assert characterise.measured_splits([centre], grid) == ({30.0}, {4.0})
+    assert constraints.measured_splits([centre], grid) == ({30.0}, {4.0})
     # An edge middle of the same cell that misses decides the axis
-    assert characterise.measured_splits([centre, (30.0, 5.0, "clock edge")], grid) == ({30.0}, set())
-    assert characterise.measured_splits([(40.0, 4.0, "data edge"), centre], grid) == (set(), {4.0})
+    assert constraints.measured_splits([centre, (30.0, 5.0, "clock edge")], grid) == ({30.0}, set())
+    assert constraints.measured_splits([(40.0, 4.0, "data edge"), centre], grid) == (set(), {4.0})
     # An edge middle of a neighbouring cell does not
-    assert characterise.measured_splits([centre, (15.0, 5.0, "clock edge")], grid) == ({15.0, 30.0}, {4.0})
+    assert constraints.measured_splits([centre, (15.0, 5.0, "clock edge")], grid) == ({15.0, 30.0}, {4.0})
 
 
 def test_saving_only_read_vectors_leaves_results_unchanged(tmp_path):
@@ -290,7 +290,7 @@ def test_hold_arrives_with_the_reference_slew_and_leaves_with_the_tested_slew():
     spec = CellSpec.from_kit("sky130_fd_sc_hd__dfrtp_4", kit.cell_roles("sky130_fd_sc_hd__dfrtp_4"))
     bench = CellBench(spec, corner.vdd, thresholds, Settings(), 20e-12, relaxed_slew=10e-12)
     estimate, clock_slew, data_slew = 330e-12, 500e-12, 1.5e-9
-    relaxed = characterise.relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
+    relaxed = stimulus.relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
     evaluation, timing = bench.constraint("hold", "hold", "fall", clock_slew, data_slew, 1.7e-15, relaxed,
                                           -200e-12, estimate)
     (arrive_start, arrive_end), (leave_start, leave_end) = edge_ramps(pwl_of(evaluation, "D"))
@@ -327,7 +327,7 @@ def test_relaxed_hold_gives_the_reference_clock_to_q(tmp_path):
     print("dfrtp_4 hold reference run and a hold run relaxed on both sides")
     workers, bench = dfrtp_4(tmp_path, Settings(), "relaxed hold test")
     estimate, clock_slew, data_slew = 330e-12, 500e-12, 1.5e-9
-    relaxed = characterise.relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
+    relaxed = stimulus.relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
     reference, reference_timing = bench.constraint("reference", "hold", "rise", clock_slew, data_slew, 1.7e-15,
                                                    relaxed, None, estimate)
     hold, hold_timing = bench.constraint("hold", "hold", "rise", clock_slew, data_slew, 1.7e-15, relaxed,
@@ -347,19 +347,19 @@ class BoundaryBench:
         self.boundaries = boundaries
         self.rounds = []
 
-    def outcomes(self, delays, requests, pushout_pct):
+    def outcomes(self, requests, pushout_pct):
         self.rounds.append(list(requests))
         return [search.Outcome(skew >= self.boundaries[key] - 1e-18, 300e-12) for key, skew in requests]
 
 
 def checked(boundaries, values, probes=None):
-    characteriser = Characteriser.__new__(Characteriser)
-    characteriser.bench = CellBench(CellSpec.from_kit("cell", ROLES), 1.8, None, Settings(), 10e-12)
-    characteriser.workers = Workers.__new__(Workers)
-    characteriser.probes = dict(probes or {})
+    searches = ConstraintSearch.__new__(ConstraintSearch)
+    searches.bench = CellBench(CellSpec.from_kit("cell", ROLES), 1.8, None, Settings(), 10e-12)
+    searches.workers = Workers.__new__(Workers)
+    searches.probes = dict(probes or {})
     fake = BoundaryBench(boundaries)
-    characteriser.constraint_outcomes = fake.outcomes
-    return characteriser.bound_checks({}, values, 2.0), fake.rounds
+    searches.constraint_outcomes = fake.outcomes
+    return searches.bound_checks(values, 2.0), fake.rounds
 
 
 def test_own_check_runs_the_lower_side_first_and_stops_at_a_pass():
@@ -407,28 +407,28 @@ def test_own_check_bound_takes_the_magnitude_of_a_negative_value():
 
 
 def test_new_entry_starts_from_the_runs_of_its_check():
-    characteriser = Characteriser.__new__(Characteriser)
+    searches = ConstraintSearch.__new__(ConstraintSearch)
     passed, failed = search.Outcome(True, 300e-12), search.Outcome(False, 300e-12)
     margin = 5e-12
-    characteriser.probes = {"pass only": [(113.75e-12, passed)],
+    searches.probes = {"pass only": [(113.75e-12, passed)],
                             "fail only": [(90e-12, failed)],
                             "both": [(104.75e-12, passed), (95.25e-12, failed), (99e-12, failed)],
                             "both reversed": [(99e-12, failed), (95.25e-12, failed), (104.75e-12, passed)]}
-    assert characteriser.seed_from_probes("pass only", 120e-12, margin) == pytest.approx((103.75e-12, 113.75e-12))
-    assert characteriser.seed_from_probes("fail only", 80e-12, margin) == pytest.approx((90e-12, 100e-12))
-    assert characteriser.seed_from_probes("both", 100e-12, margin) == pytest.approx((99e-12, 104.75e-12))
-    assert characteriser.seed_from_probes("both reversed", 100e-12, margin) == pytest.approx((99e-12, 104.75e-12))
-    assert characteriser.seed_from_probes("none", 100e-12, margin) == pytest.approx((95e-12, 105e-12))
+    assert searches.seed_from_probes("pass only", 120e-12, margin) == pytest.approx((103.75e-12, 113.75e-12))
+    assert searches.seed_from_probes("fail only", 80e-12, margin) == pytest.approx((90e-12, 100e-12))
+    assert searches.seed_from_probes("both", 100e-12, margin) == pytest.approx((99e-12, 104.75e-12))
+    assert searches.seed_from_probes("both reversed", 100e-12, margin) == pytest.approx((99e-12, 104.75e-12))
+    assert searches.seed_from_probes("none", 100e-12, margin) == pytest.approx((95e-12, 105e-12))
 
 
 def test_run_too_short_to_judge_the_limit_fails():
     # The limit at 2% of a 300 ps reference is 306 ps, and Q needs 100 ps more
     timing = {"clock": 1e-9, "stop": 1e-9 + 406e-12}
-    characterise.check_judgeable(timing, 300e-12, 2.0)
-    with pytest.raises(characterise.CharacteriseError, match="too soon"):
-        characterise.check_judgeable(dict(timing, stop=1e-9 + 405.9e-12), 300e-12, 2.0)
-    with pytest.raises(characterise.CharacteriseError, match="too soon"):
-        characterise.check_judgeable(timing, 300e-12, 10.0)
+    stimulus.check_judgeable(timing, 300e-12, 2.0)
+    with pytest.raises(stimulus.CharacteriseError, match="too soon"):
+        stimulus.check_judgeable(dict(timing, stop=1e-9 + 405.9e-12), 300e-12, 2.0)
+    with pytest.raises(stimulus.CharacteriseError, match="too soon"):
+        stimulus.check_judgeable(timing, 300e-12, 10.0)
 
 
 def test_hold_clock_falls_a_settle_time_before_a_slow_leaving_ramp_starts():
@@ -438,7 +438,7 @@ def test_hold_clock_falls_a_settle_time_before_a_slow_leaving_ramp_starts():
     spec = CellSpec.from_kit("sky130_fd_sc_hd__dfrtp_4", kit.cell_roles("sky130_fd_sc_hd__dfrtp_4"))
     bench = CellBench(spec, corner.vdd, thresholds, Settings(), 10e-12)
     estimate, clock_slew, data_slew = 370e-12, 10e-12, 1.5e-9
-    relaxed = characterise.relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
+    relaxed = stimulus.relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
     hold = -bench.ramp(data_slew) / 2
     evaluation, _ = bench.constraint("hold", "hold", "fall", clock_slew, data_slew, 1.7e-15, relaxed, hold,
                                      estimate)
@@ -449,10 +449,10 @@ def test_hold_clock_falls_a_settle_time_before_a_slow_leaving_ramp_starts():
 
 
 def test_setup_entries_share_a_reference_and_hold_entries_share_one_by_low_phase():
-    characteriser = Characteriser.__new__(Characteriser)
-    characteriser.bench = CellBench(CellSpec.from_kit("cell", ROLES), 1.8, None, Settings(), 10e-12,
-                                    hold_slews=[500e-12, 10e-12, 1.5e-9])
-    key = characteriser.reference_key
+    searches = ConstraintSearch.__new__(ConstraintSearch)
+    searches.bench = CellBench(CellSpec.from_kit("cell", ROLES), 1.8, None, Settings(), 10e-12,
+                               hold_slews=[500e-12, 10e-12, 1.5e-9])
+    key = searches.reference_key
     assert key(("setup", "rise", 500e-12, 10e-12)) == key(("setup", "rise", 500e-12, 1.5e-9)) == (True, 500e-12)
     assert key(("setup", "fall", 500e-12, 10e-12)) == (False, 500e-12)
     assert key(("hold", "fall", 500e-12, 10e-12)) == (True, 500e-12, 10e-12)
@@ -468,14 +468,13 @@ def test_holds_that_share_a_low_phase_differ_only_by_the_leaving_edge():
     kit, corner, thresholds = sky130()
     spec = CellSpec.from_kit("sky130_fd_sc_hd__dfrtp_4", kit.cell_roles("sky130_fd_sc_hd__dfrtp_4"))
     bench = CellBench(spec, corner.vdd, thresholds, Settings(), 10e-12, hold_slews=[10e-12, 500e-12, 1.5e-9])
-    characteriser = Characteriser.__new__(Characteriser)
-    characteriser.bench = bench
-    characteriser.entries = {}
-    characteriser.constraint_load = lambda: 1.7e-15
-    characteriser.clock_to_q_estimate = lambda delays, slew, load: 330e-12
+    searches = ConstraintSearch.__new__(ConstraintSearch)
+    searches.bench = bench
+    searches.entries = {}
+    searches.clock_to_q_estimate = lambda slew: 330e-12
     waves = []
     for data_slew in (200e-12, 500e-12):
-        relaxed = characteriser.entry_info({}, ("hold", "rise", 500e-12, data_slew))["relaxed"]
+        relaxed = searches.entry_info(("hold", "rise", 500e-12, data_slew))["relaxed"]
         evaluation, _ = bench.constraint("hold", "hold", "rise", 500e-12, data_slew, 1.7e-15, relaxed, 40e-12,
                                          330e-12)
         waves.append((pwl_of(evaluation, "CLK"), edge_ramps(pwl_of(evaluation, "D"))))

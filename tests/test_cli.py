@@ -46,10 +46,10 @@ def test_pending_list_refuses_an_accuracy_gate(tmp_path):
     pending.write_text("attempcontours:cell:flop  not built yet\n")
     assert cli.check_pending(pending, [report([])])
     pending.write_text("attempcontours:paths:flop  the path is 11% off\n")
-    with pytest.raises(cli.characterise.CharacteriseError, match="accuracy gates"):
+    with pytest.raises(cli.CharacteriseError, match="accuracy gates"):
         cli.check_pending(pending, [report([])])
     pending.write_text("sky130hd:reference  median 12%\n")
-    with pytest.raises(cli.characterise.CharacteriseError, match="accuracy gates"):
+    with pytest.raises(cli.CharacteriseError, match="accuracy gates"):
         cli.check_pending(pending, [report([])])
 
 
@@ -57,7 +57,7 @@ def test_a_miss_must_stand_on_the_pending_list(tmp_path):
     miss = {"arc": "hold rise", "error_s": 3e-12, "allowed_s": 2e-12}
     pending = tmp_path / "pending"
     pending.write_text("attempcontours:cell:other  not built yet\n")
-    with pytest.raises(cli.characterise.CharacteriseError, match="attempcontours:miss:flop/tt_025C_1v80/hold_rise"):
+    with pytest.raises(cli.CharacteriseError, match="attempcontours:miss:flop/tt_025C_1v80/hold_rise"):
         cli.check_pending(pending, [report([miss])])
     pending.write_text("attempcontours:miss:flop/tt_025C_1v80/hold_rise  3.0 ps against 2.0 ps\n")
     assert cli.check_pending(pending, [report([miss])])
@@ -66,5 +66,5 @@ def test_a_miss_must_stand_on_the_pending_list(tmp_path):
 def test_garbled_pending_row_fails(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("attempcontours:cell:flop\n")
-    with pytest.raises(cli.characterise.CharacteriseError, match="gives no reason"):
+    with pytest.raises(cli.CharacteriseError, match="gives no reason"):
         cli.check_pending(pending, [])

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from attempcontours import characterise, cli
+from attempcontours.stimulus import CharacteriseError
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "errors"
@@ -126,7 +127,7 @@ def test_accuracy_gate_in_other_case_is_refused(tmp_path):
     print("checking the pending row attempcontours:Paths:x")
     pending = tmp_path / "pending"
     pending.write_text("attempcontours:Paths:x  the path is 11% off\n")
-    with pytest.raises(characterise.CharacteriseError, match="accuracy gates.*attempcontours:Paths:x"):
+    with pytest.raises(CharacteriseError, match="accuracy gates.*attempcontours:Paths:x"):
         cli.check_pending(pending, [])
 
 

@@ -13,8 +13,9 @@ from pathlib import Path
 import pytest
 
 from attempcontours import cli, decks, kits, runs
-from attempcontours.characterise import TRANSIENT, CharacteriseError, Settings, Workers
+from attempcontours.characterise import Settings, Workers
 from attempcontours.ngspice import Evaluation, SimulationError
+from attempcontours.stimulus import TRANSIENT, CharacteriseError
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CAPCELL = REPOSITORY / "tests" / "cases" / "cells" / "capcell.spice"

@@ -6,8 +6,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from attempcontours import characterise, decks, kits, measure, states
-from attempcontours.characterise import CellBench, CellSpec, Characteriser, Settings, Workers
+from attempcontours import decks, kits, measure, states
+from attempcontours.characterise import Settings, Workers
+from attempcontours.constraints import ConstraintSearch
+from attempcontours.stimulus import CellBench, CellSpec, CharacteriseError, relaxed_skew
 from attempcontours.ngspice import Evaluation, SimulationError, run_batch
 
 
@@ -327,15 +329,14 @@ def test_entry_is_identical_with_and_without_stored_states(tmp_path):
     for holders in (True, False):
         settings = Settings()
         workers, bench = dfrtp_4_bench(tmp_path / f"holders{holders}", settings, holders)
-        characteriser = Characteriser(bench, workers, ([10e-12, 1.5e-9], [1.7e-15, 100e-15]),
-                                      ([10e-12, 500e-12], [10e-12, 500e-12]), print)
+        searches = ConstraintSearch(bench, workers, delays, 1.7e-15, print)
         try:
-            found[holders] = characteriser.constraint_points(delays, [key], settings.liberty_pushout_pct,
-                                                             {key: (-100e-12, 100e-12)})[key]
+            found[holders] = searches.constraint_points([key], settings.liberty_pushout_pct,
+                                                        {key: (-100e-12, 100e-12)})[key]
         finally:
             workers.close()
-        print(f"holders {holders}: hold {found[holders] * 1e12:.2f} ps, {characteriser.restarts} restarted runs")
-        assert (characteriser.restarts > 0) == holders
+        print(f"holders {holders}: hold {found[holders] * 1e12:.2f} ps, {searches.restarts} restarted runs")
+        assert (searches.restarts > 0) == holders
     assert found[True] == found[False]
 
 
@@ -363,7 +364,7 @@ def test_setup_runs_part_from_the_conditioning_run_at_their_data_ramp_or_its_fal
                                                        estimate, arrives=False)
             donor_fall = ramp_starts(donor_stimulus.waves["CLK"])[1]
             for data_slew in (10e-12, 500e-12, 1.5e-9):
-                relaxed = characterise.relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
+                relaxed = relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(data_slew))
                 for setup in (-100e-12, 0.0, 200e-12, relaxed / 2, relaxed, 2 * relaxed):
                     stimulus = bench.constraint_stimulus("setup", "fall", clock_slew, data_slew, load, setup, None,
                                                          estimate)
@@ -386,5 +387,5 @@ def test_judge_refuses_a_run_that_starts_inside_the_test_clock_ramp():
     clock = stimulus.timing["clock"]
     time = np.linspace(clock - 0.1e-9, stimulus.stop, 50)
     raw = FakeRaw(time, {"v(clk)": np.full(50, VDD), "v(q)": np.full(50, VDD)})
-    with pytest.raises(characterise.CharacteriseError, match="after the test clock ramp"):
+    with pytest.raises(CharacteriseError, match="after the test clock ramp"):
         bench.judge(raw, stimulus.timing, None, None)

@@ -93,7 +93,7 @@ def test_pending_needs_a_row_for_every_fingerprint_miss(tmp_path):
     pending.write_text(f"{key}  misses the strong-inversion figure by 0.2%\n")
     assert cli.check_pending(pending, [], [(key, 5.2)])
     pending.write_text("attempcontours:study:other  not built\n")
-    with pytest.raises(cli.characterise.CharacteriseError, match="needs the row"):
+    with pytest.raises(cli.CharacteriseError, match="needs the row"):
         cli.check_pending(pending, [], [(key, 5.2)])
 
 
@@ -101,10 +101,10 @@ def test_garbled_fingerprint_summary_fails(tmp_path):
     folder = tmp_path / "fingerprints" / "sky130A"
     folder.mkdir(parents=True)
     (folder / "tt_025C_1v80.json").write_text('{"misses": [{"key": "x"}]}')
-    with pytest.raises(cli.characterise.CharacteriseError, match="cannot be read"):
+    with pytest.raises(cli.CharacteriseError, match="cannot be read"):
         cli.read_fingerprint_misses(tmp_path)
     (folder / "tt_025C_1v80.json").write_text("{not json")
-    with pytest.raises(cli.characterise.CharacteriseError, match="cannot be read"):
+    with pytest.raises(cli.CharacteriseError, match="cannot be read"):
         cli.read_fingerprint_misses(tmp_path)
 
 
