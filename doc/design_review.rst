@@ -769,3 +769,30 @@ by runs and argued two.
      - The guide lists every (type, bin) of ``dfrtp_4`` with its status, and the bins are checked
        against the model names ngspice reports.
      - ``tests/test_devices.py::test_dfrtp_4_bins`` and ``test_ngspice_takes_the_same_bins``.
+
+Findings of the contour plan
+----------------------------
+
+The contours are not built yet (pending row ``attempcontours:study:contours``). One finding of
+their plan bears on the stimulus that the tables use too, and is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Near the knee, setup plus hold is far shorter than one data ramp (about 45 ps against an
+       833 ps ramp at 0.5 ns slews on ``dfrtp_4``). A pulse drawn as two whole ramps has
+       non-increasing PWL times, and ngspice only warns and runs on with another stimulus, which
+       can pass where the cell fails.
+     - high
+     - The pulse is the two full ramps clipped where they meet, and ngspice's warning about
+       non-increasing PWL time points is an error of the batch.
+     - ``tests/test_characterise.py::test_knee_pulse_crosses_at_the_requested_skews`` (crossings
+       within 0.05 ps of the skews and the peak at the ramps' intersection in the raw file) and
+       ``tests/test_ngspice.py::test_non_increasing_pwl_times_are_an_error``.

@@ -481,3 +481,26 @@ def test_holds_that_share_a_low_phase_differ_only_by_the_leaving_edge():
     (clock_a, (arrive_a, _)), (clock_b, (arrive_b, _)) = waves
     assert clock_a[:-1] == clock_b[:-1]
     assert arrive_a == arrive_b
+
+
+def test_knee_pulse_crosses_at_the_requested_skews(tmp_path):
+    # Finding R14: near the contour's knee setup plus hold is far shorter than a data ramp, so the
+    # pulse is the two full ramps clipped where they meet; its crossings in the simulated source
+    # must be the requested skews and its peak the ramps' intersection
+    workers, bench = dfrtp_4(tmp_path, Settings(), "knee pulse test")
+    setup, hold, clock_slew, data_slew = 20e-12, 25e-12, 500e-12, 500e-12
+    stimulus_run = bench.constraint_stimulus("setup", "rise", clock_slew, data_slew, 1.7e-15, setup, hold, 330e-12)
+    evaluation = bench.evaluation("knee", stimulus_run.waves, stimulus_run.loads, stimulus_run.stop)
+    raw = workers.run([evaluation])["knee"]
+    time, data = raw["time"], raw["v(d)"]
+    clock = stimulus_run.timing["clock"]
+    rise = measure.first_crossing(time, data, bench.vdd * bench.thresholds.input_rise, True, clock - 1e-9)
+    fall = measure.first_crossing(time, data, bench.vdd * bench.thresholds.input_fall, False, rise)
+    peak = float(np.max(data))
+    ramp = bench.thresholds.ramp_time(data_slew, True)
+    expected_peak = bench.vdd * bench.thresholds.input_rise + bench.vdd * (setup + hold) / 2 / ramp
+    print(f"setup {(clock - rise) * 1e12:.3f} ps, hold {(fall - clock) * 1e12:.3f} ps, peak {peak:.4f} V "
+          f"against {expected_peak:.4f} V, ramp {ramp * 1e12:.0f} ps")
+    assert clock - rise == pytest.approx(setup, abs=0.05e-12)
+    assert fall - clock == pytest.approx(hold, abs=0.05e-12)
+    assert peak == pytest.approx(expected_peak, abs=1e-3)

@@ -195,3 +195,12 @@ def test_deck_load_error_is_an_error(tmp_path):
     circuit = RC_CIRCUIT + ".include no_such_models.spice\n"
     error = batch_error(tmp_path, circuit, [rc("first")], SECONDS)
     assert error.evaluation is None and "no_such_models" in error.reason, str(error)
+
+
+def test_non_increasing_pwl_times_are_an_error(tmp_path):
+    # Finding R14: ngspice only warns and runs on with another stimulus, which can pass where the
+    # cell fails
+    setup = ["alter @v1[pwl] = [ 0 0 1e-09 0 9e-10 1 2e-09 1 ]"]
+    error = batch_error(tmp_path, RC_CIRCUIT, [rc("first"), rc("backwards", setup=setup)], SECONDS)
+    print(f"{error.evaluation}: {error.reason}")
+    assert error.evaluation == "backwards" and "non-increasing" in error.reason.lower()
