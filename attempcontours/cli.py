@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from . import bench as benches
-from . import characterise, devices, fingerprint, kits, mapping, paths, runs, states, transistors
+from . import characterise, contour, devices, fingerprint, kits, mapping, paths, runs, states, transistors
 from .decks import DeckError
 from .ngspice import SimulationError
 from .raw import RawError
@@ -94,6 +94,34 @@ def run_fingerprints(bench, run):
         print(f"wrote {written}", flush=True)
         found += transistors.misses(rows)
     return found
+
+
+def run_contours(bench, run, jobs):
+    """Trace the contours of every bench cell and both data edges; returns the failed checks."""
+    failed, totals = [], {"transients": 0, "worker_seconds": 0.0}
+    for job in bench.jobs:
+        kit = kits.load_kit(job.kit)
+        corner = kit.corner(job.corner)
+        for cell in job.cells:
+            print(f"{kit.name} {corner.name} {cell}: contours", flush=True)
+            traced, checks, cost = contour.trace_cell(kit, corner, cell, bench.settings, run, jobs,
+                                                      log=lambda text: print(text, flush=True))
+            written = contour.write_contour(run.staged(Path(run.out) / "contours"), traced, checks, cost, bench.name)
+            for edge, part in traced.edges.items():
+                print(f"  D {edge}: setup asymptote {part.asymptotes[0] * 1e12:.2f} ps, hold asymptote "
+                      f"{part.asymptotes[1] * 1e12:.2f} ps, knee {part.knee_distance * 1e12:.2f} ps from the corner",
+                      flush=True)
+            for row in checks:
+                print(f"  {'PASS' if row['passed'] else 'FAIL'} D {row['edge']} {row['check']}: {row['value']:.3f} "
+                      f"{row['unit']} against {row['limit']:g} {row['unit']}", flush=True)
+                if not row["passed"]:
+                    failed.append(f"{cell} D {row['edge']} {row['check']}")
+            print(f"  {cost['transients']} transients, {cost['worker_seconds']:.1f} worker seconds on "
+                  f"{cost['jobs']} workers; wrote {written}", flush=True)
+            totals["transients"] += cost["transients"]
+            totals["worker_seconds"] += cost["worker_seconds"]
+    print(f"contours: {totals['transients']} transients, {totals['worker_seconds']:.1f} worker seconds", flush=True)
+    return failed
 
 
 def run_mapping(reports, run):
@@ -239,6 +267,8 @@ def dispatch(argv):
     run_characterise_command.add_argument("--keep-raw", action="store_true", help="keep one raw file per cell")
     fingerprint_command = commands.add_parser("fingerprint", help="fingerprint the devices of the bench's cells")
     bench_arguments(fingerprint_command)
+    contours_command = commands.add_parser("contours", help="trace the setup-hold contours of the bench's cells")
+    bench_arguments(contours_command)
     fingerprint_bench_command = commands.add_parser(
         "fingerprint-bench", help="print fingerprint figures for signoff at its corner and temperature")
     fingerprint_bench_command.add_argument("kit")
@@ -316,6 +346,15 @@ def dispatch(argv):
             for row in found:
                 print(f"MISS fingerprint {row.label} at {row.corner} {row.temperature:g} C: strong-inversion error "
                       f"{row.fit.strong_error:.2f}% against {transistors.STRONG_LIMIT_PCT:g}%; not fingerprinted")
+        elif arguments.command == "contours":
+            bench = benches.load_bench(arguments.bench)
+            with runs.Run(arguments.out) as run:
+                print(f"run {run.id} in {run.folder}", flush=True)
+                failed = run_contours(bench, run, arguments.jobs)
+                if failed:
+                    raise contour.ContourError(f"{len(failed)} contour checks failed: {', '.join(failed)}")
+                run.publish(["contours"])
+                print(f"published the contours of run {run.id} under {arguments.out}", flush=True)
         elif arguments.command == "fingerprint-bench":
             for line in transistors.bench_figures(kits.load_kit(arguments.kit), os.environ):
                 print(line, flush=True)

@@ -174,11 +174,11 @@ class ConstraintSearch:
         return [("hold", captured, clock_slew, self.bench.hold_slew(data_slew)), ("setup", captured, clock_slew)]
 
     def constraint_run(self, prefix, kind, edge, clock_slew, data_slew, setup, hold, estimate, groups,
-                       donor=False, arrives=True):
+                       donor=False, arrives=True, arriving_slew=None):
         """Evaluation and stimulus of one constraint run, started from the stored state of `groups`
         that agrees with its stimulus longest; (None, None) where no data pulse exists."""
         stimulus = self.bench.constraint_stimulus(kind, edge, clock_slew, data_slew, self.load,
-                                                  setup, hold, estimate, arrives)
+                                                  setup, hold, estimate, arrives, arriving_slew)
         if stimulus is None:
             return None, None
         # The judge reads the run from the start of the test clock ramp on

@@ -13,7 +13,7 @@ from pathlib import Path
 
 # Published parts in the order they are put in place. The reports go last, so that a set cut short
 # while it is being published has no reports and every reader refuses it.
-PUBLISHED = ("keep", "liberty", "fingerprints", "reports")
+PUBLISHED = ("keep", "liberty", "fingerprints", "contours", "reports")
 MANIFEST = "run.json"
 SIGNALS = (signal.SIGINT, signal.SIGTERM)
 
@@ -93,8 +93,9 @@ class Run:
             if not reports:
                 raise RunError(f"run {self.id} has no reports to publish")
             (self.folder / "reports" / MANIFEST).write_text(json.dumps({"run_id": self.id, "reports": reports}) + "\n")
-        if parts == ["fingerprints"] and not (self.folder / "fingerprints").exists():
-            raise RunError(f"run {self.id} has no fingerprints to publish")
+        for part in ("fingerprints", "contours"):
+            if parts == [part] and not (self.folder / part).exists():
+                raise RunError(f"run {self.id} has no {part} to publish")
 
         # Retire the old set, reports first
         retired = self.folder / "retired"
@@ -193,8 +194,8 @@ def read_reports(out):
 def clear_incomplete(out, log=print):
     """Remove a published set that is not one whole run, so that a failed run leaves a whole one or none."""
     out = Path(out)
-    # Fingerprints are published on their own too, so they are not part of the whole set
-    parts = [part for part in PUBLISHED if part != "fingerprints"]
+    # Fingerprints and contours are published on their own too, so they are not part of the whole set
+    parts = [part for part in PUBLISHED if part not in ("fingerprints", "contours")]
     if not any((out / part).exists() for part in parts):
         return
     try:

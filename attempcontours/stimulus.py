@@ -182,7 +182,8 @@ class CellBench:
             return None, None
         return self.evaluation(name, stimulus.waves, stimulus.loads, stimulus.stop), stimulus.timing
 
-    def constraint_stimulus(self, kind, edge, clock_slew, data_slew, load, setup, hold, estimate, arrives=True):
+    def constraint_stimulus(self, kind, edge, clock_slew, data_slew, load, setup, hold, estimate, arrives=True,
+                            arriving_slew=None):
         """Waveforms of a setup or hold skew; None when no data pulse exists (a fail).
 
         The conditioning pulse has sharp edges, and only the test edges have the slews under test:
@@ -193,12 +194,13 @@ class CellBench:
         ramp starts `margin` after the conditioning edge, and the run ends when Q has had time to
         settle after the test edge and after a leaving data ramp. With `arrives` false the data
         never takes the captured level: such a run of a setup stores the state that every setup
-        test of its clock slew passes through before its data edge (states.py)."""
+        test of its clock slew passes through before its data edge (states.py). A contour run of
+        the hold kind gives its arriving edge the tested slew through `arriving_slew`."""
         captured = self.captured_high(kind, edge)
         sharp = self.data_slew
         sharp_ramp = self.ramp(sharp)
         clock_ramp = self.ramp(clock_slew)
-        setup_slew = self.setup_slew(kind, data_slew)
+        setup_slew = self.setup_slew(kind, data_slew) if arriving_slew is None else arriving_slew
         # The arriving edge makes the captured level, and the leaving edge the other one
         arriving = decks.ramp_before(setup_slew, captured, self.thresholds)
         leaving = self.thresholds.ramp_time(data_slew, not captured) - decks.ramp_before(

@@ -1,0 +1,616 @@
+"""Setup-hold contours."""
+
+import csv
+import io
+import math
+import shutil
+import time as clock
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, kits, measure, search
+from .characterise import Characteriser, Workers
+from .constraints import ConstraintSearch
+from .stimulus import CellBench, CellSpec, CharacteriseError, check_judgeable
+
+EDGES = ("rise", "fall")
+
+# Aim points on each asymptote, in reference clock-to-Q delays from the corner
+FRACTIONS = (0.05, 0.1, 0.2, 0.4, 0.8)
+
+# Far end of a ray, beyond the first asymptote it crosses
+FAR_MARGIN = 10e-12
+
+# Near end of a ray, before the corner box, in reference clock-to-Q delays
+NEAR_SHARE = 0.5
+
+# Own checks
+AXIS_TOLERANCE = 0.5e-12
+CHECK_STEP = 1e-12
+CHECK_TOLERANCE_PCT = 0.5
+
+FORMAT = "attempcontours contour 1"
+META_KEYS = ("format", "kit", "corner", "cell", "pushout_pct", "resolution_ps", "clock_slew_ps", "data_slew_ps",
+             "load_ff", "estimate_ps", "rows")
+COLUMNS = ("edge", "ray", "setup_direction", "hold_direction", "near_ps", "far_ps", "length_ps", "setup_ps",
+           "hold_ps", "clock_to_q_ps", "reference_ps", "evaluations")
+SPECIAL_ROWS = ("anchor", "setup_asymptote", "hold_asymptote")
+
+
+class ContourError(CharacteriseError):
+    pass
+
+
+def ray_names():
+    names = ["setup_axis"] + [f"setup_{fraction:g}" for fraction in reversed(FRACTIONS)] + ["corner"]
+    return names + [f"hold_{fraction:g}" for fraction in FRACTIONS] + ["hold_axis"]
+
+
+def hold_edge(edge):
+    """Edge of a hold test that leaves the level a data edge arrives at."""
+    return "fall" if edge == "rise" else "rise"
+
+
+@dataclass(frozen=True)
+class Ray:
+    name: str
+    direction: tuple
+    near: float
+    far: float
+
+    def point(self, anchor, length):
+        return anchor[0] + length * self.direction[0], anchor[1] + length * self.direction[1]
+
+
+@dataclass
+class Point:
+    length: float
+    setup: float
+    hold: float
+    clock_to_q: float
+    evaluations: int
+
+
+@dataclass
+class EdgeContour:
+    edge: str
+    anchor: tuple
+    anchor_clock_to_q: float
+    reference: float
+    asymptotes: tuple
+    rays: list
+    points: dict = field(default_factory=dict)
+    asymptote_evaluations: tuple = (0, 0)
+
+    @property
+    def knee(self):
+        return self.points["corner"]
+
+    @property
+    def knee_distance(self):
+        """Distance of the knee from the asymptotes' corner."""
+        return math.hypot(self.knee.setup - self.asymptotes[0], self.knee.hold - self.asymptotes[1])
+
+
+@dataclass
+class Contour:
+    kit: str
+    corner: str
+    cell: str
+    pushout_pct: float
+    resolution: float
+    clock_slew: float
+    data_slew: float
+    load: float
+    estimate: float
+    edges: dict = field(default_factory=dict)
+
+
+def crossing_length(anchor, direction, lines):
+    """Least length along a ray from `anchor` at which it reaches one of the lines (setup, hold)."""
+    lengths = [(anchor[axis] - lines[axis]) / -direction[axis] for axis in (0, 1) if direction[axis] < 0]
+    if not lengths:
+        raise ContourError(f"a ray with direction {direction} never reaches the asymptotes")
+    return min(lengths)
+
+
+def plan_rays(anchor, asymptotes, reference, resolution, margin=FAR_MARGIN, near_share=NEAR_SHARE):
+    """The 13 rays from the anchor, each with a near end that is expected to pass and a far end
+    `margin` beyond the first asymptote it crosses, both on the lattice of ray lengths."""
+    corner = tuple(asymptotes)
+    if not (anchor[0] > corner[0] and anchor[1] > corner[1]):
+        raise ContourError(f"anchor at setup {anchor[0] * 1e12:.2f} ps, hold {anchor[1] * 1e12:.2f} ps does not lie "
+                           f"above the asymptotes' corner at {corner[0] * 1e12:.2f} ps, {corner[1] * 1e12:.2f} ps")
+    targets = {"setup_axis": (corner[0], anchor[1]), "hold_axis": (anchor[0], corner[1]), "corner": corner}
+    for fraction in FRACTIONS:
+        targets[f"setup_{fraction:g}"] = (corner[0], corner[1] + fraction * reference)
+        targets[f"hold_{fraction:g}"] = (corner[0] + fraction * reference, corner[1])
+    rays = []
+    for name in ray_names():
+        offset = (targets[name][0] - anchor[0], targets[name][1] - anchor[1])
+        length = math.hypot(*offset)
+        direction = (offset[0] / length, offset[1] / length)
+        box = crossing_length(anchor, direction, corner)
+        far = math.ceil(crossing_length(anchor, direction, (corner[0] - margin, corner[1] - margin))
+                        / resolution - 1e-9) * resolution
+        near = max(0.0, math.floor((box - near_share * reference) / resolution + 1e-9) * resolution)
+        rays.append(Ray(name, direction, near, far))
+    return rays
+
+
+def last_passing(history, resolution):
+    """Greatest passing length of a ray search, confirmed by a fail one lattice step further."""
+    passes = [length for length, outcome in history if outcome.passed]
+    fails = [length for length, outcome in history if not outcome.passed]
+    if not passes:
+        raise ContourError("a ray search has no passing length")
+    best = max(passes)
+    beyond = [length for length in fails if length > best]
+    if not beyond or min(beyond) - best > resolution * (1 + 1e-6):
+        raise ContourError(f"the last passing length {best * 1e12:.2f} ps of a ray has no fail one step further")
+    return best
+
+
+def axis_check(found, asymptote, tolerance=AXIS_TOLERANCE):
+    """An axis ray meets its asymptote within the tolerance; returns (passed, difference)."""
+    difference = abs(found - asymptote)
+    return difference <= tolerance * (1 + 1e-9), difference
+
+
+def step_check(fine, searched, limit, tolerance_pct=CHECK_TOLERANCE_PCT):
+    """A run at the fine step gives the clock-to-Q of the search's run within the tolerance, as a
+    share of the limit; returns (passed, difference in percent). A run without a clock-to-Q fails.
+
+    The difference is taken from the search's own clock-to-Q and not from the limit, because near
+    the knee one lattice step of the ray moves clock-to-Q by about 1.2% of the limit, so the last
+    passing point can lie that far below it at any step."""
+    if fine is None:
+        return False, math.inf
+    difference = abs(fine - searched) / limit * 100
+    return difference <= tolerance_pct * (1 + 1e-9), difference
+
+
+class ContourSearch(ConstraintSearch):
+    """Constraint searches whose clock-to-Q estimates come from runs at the contour's clock slew."""
+
+    def __init__(self, bench, workers, estimates, load, log=print, naming=None):
+        super().__init__(bench, workers, {}, load, log, naming)
+        self.estimates = dict(estimates)
+
+    def clock_to_q_estimate(self, clock_slew):
+        if clock_slew not in self.estimates:
+            raise ContourError(f"no clock-to-Q estimate at clock slew {clock_slew * 1e12:.1f} ps")
+        return self.estimates[clock_slew]
+
+
+class Tracer:
+    """Contours of one cell at one corner, at one clock slew, data slew and load."""
+
+    def __init__(self, bench, workers, searches, clock_slew, data_slew, log=print):
+        self.bench = bench
+        self.workers = workers
+        self.searches = searches
+        self.clock_slew = clock_slew
+        self.data_slew = data_slew
+        self.log = log
+        self.settings = bench.settings
+        self.pushout = bench.settings.pushout_pct
+        self.estimate = searches.clock_to_q_estimate(clock_slew)
+        self.checks = []
+
+    def keys(self, edge):
+        return (("setup", edge, self.clock_slew, self.data_slew),
+                ("hold", hold_edge(edge), self.clock_slew, self.data_slew))
+
+    def reference(self, edge):
+        """Reference of a data edge: the hold reference of its level, whose stimulus shares the
+        contour runs' low phase."""
+        return self.searches.references[self.searches.reference_key(self.keys(edge)[1])].value
+
+    def stimulus(self, edge, setup, hold, bench=None):
+        bench = bench or self.bench
+        return bench.constraint_stimulus("hold", hold_edge(edge), self.clock_slew, self.data_slew,
+                                         self.searches.load, setup, hold, self.estimate,
+                                         arriving_slew=self.data_slew)
+
+    def outcomes(self, requests):
+        """Outcome and capture of each (edge, setup, hold), all in one round. Every run has both
+        skews and the low phase of a hold test, and starts from a stored state where one fits."""
+        searches = self.searches
+        evaluations, order, found = [], [], {}
+        for position, (edge, setup, hold) in enumerate(requests):
+            key = self.keys(edge)[1]
+            evaluation, stimulus = searches.constraint_run("k", "hold", key[1], self.clock_slew, self.data_slew,
+                                                           setup, hold, self.estimate, searches.state_groups(key),
+                                                           arriving_slew=self.data_slew)
+            if evaluation is None:
+                found[position] = measure.Capture(False, None, "no pulse")
+                continue
+            check_judgeable(stimulus.timing, self.reference(edge), self.pushout)
+            evaluations.append(evaluation)
+            order.append((position, evaluation.name, stimulus.timing, edge))
+        raws = self.workers.run(evaluations)
+        for position, name, timing, edge in order:
+            found[position] = self.bench.judge(raws[name], timing, self.reference(edge), self.pushout)
+        return [found[position] for position in range(len(requests))]
+
+    def trace(self, edges=EDGES):
+        cell = self.bench.spec.name
+        searches = self.searches
+
+        # Settle the references
+        keys = [key for edge in edges for key in self.keys(edge)]
+        searches.settle(keys)
+
+        # Run the anchors, which must capture. Each sits on the skew lattice, so that an axis ray
+        # meets the lattice points of its asymptote's search
+        anchors = {}
+        step = self.settings.resolution
+        for edge in edges:
+            anchors[edge] = tuple(math.ceil(searches.entry_info(key)["relaxed"] / step - 1e-9) * step
+                                  for key in self.keys(edge))
+        self.workers.part = "anchors"
+        captures = self.outcomes([(edge, *anchors[edge]) for edge in edges])
+        for edge, capture in zip(edges, captures):
+            if not capture.passed:
+                raise ContourError(
+                    f"{cell} D {edge}: the anchor at setup {anchors[edge][0] * 1e12:.2f} ps, hold "
+                    f"{anchors[edge][1] * 1e12:.2f} ps does not capture ({capture.reason}); no contour without it")
+        self.log(f"  contours: anchors capture at {', '.join(f'{c.clock_to_q * 1e12:.2f}' for c in captures)} ps")
+
+        # Search the asymptotes as table entries from a wide bracket, with the other skew relaxed away
+        self.log("  contours: asymptotes")
+        brackets = []
+        for key in keys:
+            relaxed = searches.entry_info(key)["relaxed"]
+            brackets.append(search.Bracket(key, -relaxed, relaxed, *searches.limit(key, self.pushout)))
+        found = searches.run_searches(brackets, self.pushout, "asymptotes")
+        contours = {}
+        for edge, capture in zip(edges, captures):
+            setup_key, hold_key = self.keys(edge)
+            asymptotes = (found[setup_key].skew, found[hold_key].skew)
+            rays = plan_rays(anchors[edge], asymptotes, self.reference(edge), self.settings.resolution)
+            contours[edge] = EdgeContour(edge, anchors[edge], capture.clock_to_q, self.reference(edge), asymptotes,
+                                         rays, asymptote_evaluations=(found[setup_key].evaluations,
+                                                                      found[hold_key].evaluations))
+            self.log(f"  contours: D {edge} asymptotes setup {asymptotes[0] * 1e12:.2f} ps, hold "
+                     f"{asymptotes[1] * 1e12:.2f} ps, reference {self.reference(edge) * 1e12:.2f} ps")
+        self.search_rays(contours)
+        self.run_checks(contours)
+        return contours
+
+    def search_rays(self, contours):
+        """Last passing length of every ray on the lattice, confirmed by a fail one step further.
+        The far ends run first, and one that passes is an error."""
+        cell = self.bench.spec.name
+        resolution = self.settings.resolution
+        rays = {(edge, ray.name): (contour, ray) for edge, contour in contours.items() for ray in contour.rays}
+
+        def point(key, length):
+            contour, ray = rays[key]
+            return (key[0], *ray.point(contour.anchor, length))
+
+        # Run the far ends
+        self.workers.part = "rays"
+        keys = list(rays)
+        captures = self.outcomes([point(key, rays[key][1].far) for key in keys])
+        known = {}
+        for key, capture in zip(keys, captures):
+            contour, ray = rays[key]
+            if capture.passed:
+                setup, hold = ray.point(contour.anchor, ray.far)
+                raise ContourError(f"{cell} D {key[0]} ray {ray.name}: its far end at setup {setup * 1e12:.2f} ps, "
+                                   f"hold {hold * 1e12:.2f} ps still passes, so the ray does not cross the contour")
+            known[key] = [(0.0, search.Outcome(True, contour.anchor_clock_to_q)),
+                          (ray.far, search.Outcome(False, capture.clock_to_q))]
+
+        def evaluate(requests):
+            captures = self.outcomes([point(key, length) for key, length in requests])
+            return [search.Outcome(capture.passed, capture.clock_to_q) for capture in captures]
+
+        def progress(round_number, open_searches, count):
+            self.log(f"  contours: ray round {round_number}, {open_searches} open searches, {count} evaluations")
+
+        brackets = []
+        for key, (contour, ray) in rays.items():
+            reference = contour.reference
+            brackets.append(search.Bracket(key, ray.far, ray.near, reference, (1 + self.pushout / 100) * reference))
+        try:
+            results = search.lockstep(brackets, evaluate, resolution=resolution,
+                                      max_doublings=self.settings.max_doublings, slots=self.workers.jobs,
+                                      known=known, progress=progress)
+        except search.SearchError as problem:
+            raise ContourError(f"{cell}: ray searches failed\n{problem}") from None
+
+        for key, result in results.items():
+            contour, ray = rays[key]
+            history = known[key] + result.history
+            length = last_passing(history, resolution)
+            setup, hold = ray.point(contour.anchor, length)
+            delay = next(outcome.clock_to_q for skew, outcome in history if skew == length and outcome.passed)
+            contour.points[ray.name] = Point(length, setup, hold, delay, result.evaluations + 1)
+
+    def run_checks(self, contours):
+        """Axis rays against the asymptotes, and the knee of each data edge again at the fine step."""
+        for edge, contour in contours.items():
+            for axis, name in ((0, "setup_axis"), (1, "hold_axis")):
+                found = (contour.points[name].setup, contour.points[name].hold)[axis]
+                passed, difference = axis_check(found, contour.asymptotes[axis])
+                self.checks.append({"edge": edge, "check": f"{name} meets the asymptote", "value": difference * 1e12,
+                                    "limit": AXIS_TOLERANCE * 1e12, "unit": "ps", "passed": passed})
+
+        # Run each knee from time zero at the fine step
+        fine = CellBench(self.bench.spec, self.bench.vdd, self.bench.thresholds,
+                         replace(self.settings, options=replace(self.settings.options, step=CHECK_STEP)),
+                         self.bench.data_slew, self.bench.relaxed_slew, self.bench.hold_slews, self.bench.state)
+        evaluations, order = [], []
+        for edge, contour in contours.items():
+            stimulus = self.stimulus(edge, contour.knee.setup, contour.knee.hold, fine)
+            if stimulus is None:
+                raise ContourError(f"{self.bench.spec.name} D {edge}: the knee has no data pulse")
+            name = self.searches.name("fine")
+            evaluations.append(fine.evaluation(name, stimulus.waves, stimulus.loads, stimulus.stop))
+            order.append((edge, name, stimulus.timing))
+        self.workers.part = "checks"
+        raws = self.workers.run(evaluations)
+        for edge, name, timing in order:
+            contour = contours[edge]
+            capture = fine.judge(raws[name], timing, None, None)
+            limit = (1 + self.pushout / 100) * contour.reference
+            passed, difference = step_check(capture.clock_to_q, contour.knee.clock_to_q, limit)
+            fine_text = f"{capture.clock_to_q * 1e12:.2f} ps" if capture.clock_to_q else "none"
+            self.checks.append({"edge": edge, "check": f"knee clock-to-Q at a {CHECK_STEP * 1e12:g} ps step "
+                                f"({fine_text}, {capture.reason}) against the search's "
+                                f"({contour.knee.clock_to_q * 1e12:.2f} ps), share of the limit "
+                                f"({limit * 1e12:.2f} ps)",
+                                "value": difference, "limit": CHECK_TOLERANCE_PCT, "unit": "%", "passed": passed})
+
+
+def middle(index):
+    """Middle of an index; the lower of the two middles of an even one."""
+    return float(index[(len(index) - 1) // 2])
+
+
+def trace_cell(kit, corner, cell, settings, run, jobs, log=print):
+    """Contours of both data edges of one cell, with their checks and cost."""
+    header = kits.read_liberty_header(corner.liberty)
+    if cell not in kit.cells:
+        raise ContourError(f"{kit.path}: kit {kit.name} has no bench cell {cell!r}")
+    spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
+    extracted = run.out / "extracted" / f"{cell}.spice"
+    if not extracted.is_file():
+        raise ContourError(f"extracted netlist {extracted} is missing; "
+                           f"run `signoff extract signoff/{kit.signoff_kit}.toml {cell}` first")
+    decks.subckt_ports(extracted, cell)
+    netlist = run.folder / "netlists" / kit.name / f"{cell}.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(extracted, netlist)
+
+    # Build the bench as the tables do
+    grids = kits.read_kit_grids(corner.liberty, cell)
+    if grids["constraint_variables"][0] == "constrained_pin_transition":
+        grids["constraint"] = grids["constraint"][::-1]
+    thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
+    state = decks.state_nodes(netlist, cell, list(spec.outputs))
+    bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]),
+                      float(grids["constraint"][1][0]), grids["constraint"][1], state)
+    folder = run.work("contours", kit.name, corner.name, cell)
+    circuit = decks.circuit(kit, corner, cell, netlist, folder, spec.inputs, list(spec.outputs), settings.options,
+                            f"AtTempContours contours of {cell} at {corner.name}, run {run.id}",
+                            source=extracted, state=state)
+    clock_slew, data_slew = middle(grids["constraint"][0]), middle(grids["constraint"][1])
+    load = float(grids["delay"][1][0])
+
+    started = clock.monotonic()
+    with Workers(folder, jobs, circuit, kit.spiceinit(), settings, log) as workers:
+        # Take the clock-to-Q estimate from one run at the clock slew and load
+        characteriser = Characteriser(bench, workers, grids["delay"], log)
+        workers.part = "estimate"
+        delays = characteriser.simulate_delay_points([(clock_slew, load)])[(clock_slew, load)]
+        estimate = max(value for (pin, name), value in delays.items() if name.startswith("cell_"))
+        searches = ContourSearch(bench, workers, {clock_slew: estimate}, load, log, characteriser.name)
+        tracer = Tracer(bench, workers, searches, clock_slew, data_slew, log)
+        edges = tracer.trace()
+    contour = Contour(kit.name, corner.name, cell, settings.pushout_pct, settings.resolution, clock_slew, data_slew,
+                      load, estimate, edges)
+    cost = {"transients": workers.transients, "worker_seconds": workers.worker_seconds, "jobs": workers.jobs,
+            "wall_seconds": clock.monotonic() - started, "restarts": searches.restarts, "parts": workers.parts}
+    return contour, tracer.checks, cost
+
+
+# Files
+
+def fixed(value, digits=6):
+    return "inf" if value == math.inf else f"{value:.{digits}f}"
+
+
+def contour_csv(contour):
+    rows = []
+    for edge, part in contour.edges.items():
+        reference = fixed(part.reference * 1e12)
+        rows.append([edge, "anchor", "0", "0", "0", "0", "0", fixed(part.anchor[0] * 1e12),
+                     fixed(part.anchor[1] * 1e12), fixed(part.anchor_clock_to_q * 1e12), reference, "1"])
+        rows.append([edge, "setup_asymptote", "0", "0", "0", "0", "0", fixed(part.asymptotes[0] * 1e12), "inf",
+                     "0", reference, str(part.asymptote_evaluations[0])])
+        rows.append([edge, "hold_asymptote", "0", "0", "0", "0", "0", "inf", fixed(part.asymptotes[1] * 1e12),
+                     "0", reference, str(part.asymptote_evaluations[1])])
+        for ray in part.rays:
+            found = part.points[ray.name]
+            rows.append([edge, ray.name, repr(ray.direction[0]), repr(ray.direction[1]), fixed(ray.near * 1e12),
+                         fixed(ray.far * 1e12), fixed(found.length * 1e12), fixed(found.setup * 1e12),
+                         fixed(found.hold * 1e12), fixed(found.clock_to_q * 1e12), reference,
+                         str(found.evaluations)])
+    meta = {"format": FORMAT, "kit": contour.kit, "corner": contour.corner, "cell": contour.cell,
+            "pushout_pct": f"{contour.pushout_pct:g}", "resolution_ps": f"{contour.resolution * 1e12:g}",
+            "clock_slew_ps": fixed(contour.clock_slew * 1e12), "data_slew_ps": fixed(contour.data_slew * 1e12),
+            "load_ff": fixed(contour.load * 1e15), "estimate_ps": fixed(contour.estimate * 1e12),
+            "rows": str(len(rows))}
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    for key in META_KEYS:
+        writer.writerow([key, meta[key]])
+    writer.writerow([])
+    writer.writerow(COLUMNS)
+    writer.writerows(rows)
+    return text.getvalue()
+
+
+def read_contour(path):
+    """A contour file, refused unless its header, every ray of both data edges and its row count
+    are all there and readable."""
+    path = Path(path)
+    try:
+        lines = list(csv.reader(io.StringIO(path.read_text())))
+    except OSError as problem:
+        raise ContourError(f"contour {path} cannot be read ({problem.strerror})") from None
+    except (UnicodeDecodeError, csv.Error) as problem:
+        raise ContourError(f"contour {path} is not CSV text ({problem})") from None
+
+    # Read the header
+    meta = {}
+    for position, key in enumerate(META_KEYS):
+        if position >= len(lines) or len(lines[position]) != 2 or lines[position][0] != key:
+            found = lines[position] if position < len(lines) else "the end of the file"
+            raise ContourError(f"{path}:{position + 1}: expected the header row {key!r}, found {found!r}")
+        meta[key] = lines[position][1]
+    if meta["format"] != FORMAT:
+        raise ContourError(f"{path}: format {meta['format']!r}, expected {FORMAT!r}")
+    start = len(META_KEYS)
+    if lines[start:start + 2] != [[], list(COLUMNS)]:
+        raise ContourError(f"{path}:{start + 1}: expected a blank row and the columns {','.join(COLUMNS)}")
+    try:
+        count = int(meta["rows"])
+        values = {key: float(meta[key]) for key in META_KEYS[4:10]}
+    except ValueError as problem:
+        raise ContourError(f"{path}: header value is not a number ({problem})") from None
+
+    # Read the rows
+    rows = lines[start + 2:]
+    if len(rows) != count:
+        raise ContourError(f"{path}: {len(rows)} rows, expected {count}; the file is truncated or has extra rows")
+    contour = Contour(meta["kit"], meta["corner"], meta["cell"], values["pushout_pct"], values["resolution_ps"] * 1e-12,
+                      values["clock_slew_ps"] * 1e-12, values["data_slew_ps"] * 1e-12, values["load_ff"] * 1e-15,
+                      values["estimate_ps"] * 1e-12)
+    by_edge = {}
+    for line_number, row in enumerate(rows, start + 3):
+        if len(row) != len(COLUMNS):
+            raise ContourError(f"{path}:{line_number}: {len(row)} fields, expected {len(COLUMNS)}")
+        edge, name = row[0], row[1]
+        if edge not in EDGES or name not in (*SPECIAL_ROWS, *ray_names()):
+            raise ContourError(f"{path}:{line_number}: edge {edge!r} and ray {name!r}, expected a data edge and a ray")
+        try:
+            fields = [float(value) for value in row[2:11]]
+            evaluations = int(row[11])
+        except ValueError as problem:
+            raise ContourError(f"{path}:{line_number}: {problem}") from None
+        if any(math.isnan(value) for value in fields) or evaluations < 0:
+            raise ContourError(f"{path}:{line_number}: a value is not a number or a count is negative")
+        if name in by_edge.setdefault(edge, {}):
+            raise ContourError(f"{path}:{line_number}: ray {name} of D {edge} is given twice")
+        by_edge[edge][name] = (fields, evaluations)
+
+    # Check that both data edges are whole
+    for edge in EDGES:
+        missing = [name for name in (*SPECIAL_ROWS, *ray_names()) if name not in by_edge.get(edge, {})]
+        if missing:
+            raise ContourError(f"{path}: D {edge} has no {', '.join(missing)}")
+        rows_of = by_edge[edge]
+        anchor = (rows_of["anchor"][0][5] * 1e-12, rows_of["anchor"][0][6] * 1e-12)
+        part = EdgeContour(edge, anchor, rows_of["anchor"][0][7] * 1e-12, rows_of["anchor"][0][8] * 1e-12,
+                           (rows_of["setup_asymptote"][0][5] * 1e-12, rows_of["hold_asymptote"][0][6] * 1e-12), [],
+                           asymptote_evaluations=(rows_of["setup_asymptote"][1], rows_of["hold_asymptote"][1]))
+        for name in ray_names():
+            (setup_direction, hold_direction, near, far, length, setup, hold, delay, _), evaluations = rows_of[name]
+            if not math.isclose(math.hypot(setup_direction, hold_direction), 1.0, rel_tol=1e-9):
+                raise ContourError(f"{path}: ray {name} of D {edge} has direction ({setup_direction}, "
+                                   f"{hold_direction}), expected a unit vector")
+            if not 0 <= length < far:
+                raise ContourError(f"{path}: ray {name} of D {edge} has length {length} ps, expected 0 up to its "
+                                   f"far end {far} ps")
+            part.rays.append(Ray(name, (setup_direction, hold_direction), near * 1e-12, far * 1e-12))
+            part.points[name] = Point(length * 1e-12, setup * 1e-12, hold * 1e-12, delay * 1e-12, evaluations)
+        contour.edges[edge] = part
+    return contour
+
+
+def draw(contour, path):
+    """Both data edges with their asymptotes and knees."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(7, 6))
+    colours = {"rise": "tab:blue", "fall": "tab:red"}
+    reach = max(part.reference for part in contour.edges.values())
+    low_setup = min(part.asymptotes[0] for part in contour.edges.values()) - 0.2 * reach
+    low_hold = min(part.asymptotes[1] for part in contour.edges.values()) - 0.2 * reach
+    high_setup = max(part.asymptotes[0] for part in contour.edges.values()) + 1.2 * reach
+    high_hold = max(part.asymptotes[1] for part in contour.edges.values()) + 1.2 * reach
+    for edge, part in contour.edges.items():
+        colour = colours[edge]
+        setups = [part.points[name].setup * 1e12 for name in ray_names()]
+        holds = [part.points[name].hold * 1e12 for name in ray_names()]
+        axes.plot(setups, holds, "o-", color=colour, markersize=3, label=f"D {edge} contour")
+        axes.axvline(part.asymptotes[0] * 1e12, color=colour, linestyle="--", linewidth=0.8,
+                     label=f"D {edge} asymptotes")
+        axes.axhline(part.asymptotes[1] * 1e12, color=colour, linestyle="--", linewidth=0.8)
+        axes.plot([part.knee.setup * 1e12], [part.knee.hold * 1e12], "*", color=colour, markersize=12,
+                  label=f"D {edge} knee, {part.knee_distance * 1e12:.1f} ps from the corner")
+    axes.set_xlim(low_setup * 1e12, high_setup * 1e12)
+    axes.set_ylim(low_hold * 1e12, high_hold * 1e12)
+    axes.set_xlabel("setup skew (ps)")
+    axes.set_ylabel("hold skew (ps)")
+    references = ", ".join(f"D {edge} {part.reference * 1e12:.1f} ps" for edge, part in contour.edges.items())
+    axes.set_title(f"{contour.cell} at {contour.corner}\n{contour.pushout_pct:g}% clock-to-Q push-out over the "
+                   f"reference ({references})\nclock {contour.clock_slew * 1e12:.1f} ps, data "
+                   f"{contour.data_slew * 1e12:.1f} ps, load {contour.load * 1e15:.2f} fF", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    pyplot.close(figure)
+
+
+def markdown(contour, checks, cost, run_name):
+    lines = [f"# Contours of {contour.cell} at {contour.corner}", ""]
+    lines.append(f"Run {run_name}. Criterion: clock-to-Q pushed out {contour.pushout_pct:g}% over the reference. "
+                 f"Clock slew {contour.clock_slew * 1e12:.1f} ps, data slew {contour.data_slew * 1e12:.1f} ps, load "
+                 f"{contour.load * 1e15:.2f} fF, clock-to-Q estimate {contour.estimate * 1e12:.2f} ps, search lattice "
+                 f"{contour.resolution * 1e12:g} ps.")
+    lines += ["", "| D edge | reference ps | anchor setup ps | anchor hold ps | setup asymptote ps | hold asymptote ps "
+                  "| knee setup ps | knee hold ps | knee distance ps | evaluations |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for edge, part in contour.edges.items():
+        evaluations = sum(point.evaluations for point in part.points.values())
+        lines.append(f"| {edge} | {part.reference * 1e12:.2f} | {part.anchor[0] * 1e12:.2f} | "
+                     f"{part.anchor[1] * 1e12:.2f} | {part.asymptotes[0] * 1e12:.2f} | {part.asymptotes[1] * 1e12:.2f} | "
+                     f"{part.knee.setup * 1e12:.2f} | {part.knee.hold * 1e12:.2f} | {part.knee_distance * 1e12:.2f} | "
+                     f"{evaluations} |")
+    lines += ["", "## Checks", "", "| D edge | check | value | limit | verdict |", "|---|---|---|---|---|"]
+    for row in checks:
+        lines.append(f"| {row['edge']} | {row['check']} | {row['value']:.3f} {row['unit']} | {row['limit']:g} "
+                     f"{row['unit']} | {'pass' if row['passed'] else 'FAIL'} |")
+    lines += ["", "## Cost", "",
+              f"{cost['transients']} transients ({cost['restarts']} started from a stored state), "
+              f"{cost['worker_seconds']:.1f} worker seconds on {cost['jobs']} workers, "
+              f"{cost['wall_seconds']:.1f} s wall time.", "",
+              "| part | transients | worker seconds |", "|---|---|---|"]
+    for part, figures in cost["parts"].items():
+        lines.append(f"| {part} | {figures['transients']} | {figures['worker_seconds']:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_contour(folder, contour, checks, cost, run_name):
+    folder = Path(folder) / contour.kit / contour.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{contour.cell}.csv").write_text(contour_csv(contour))
+    draw(contour, folder / f"{contour.cell}.png")
+    (folder / f"{contour.cell}.md").write_text(markdown(contour, checks, cost, run_name))
+
+    # Read the written file back, so that what was written is what a candidate will read
+    again = read_contour(folder / f"{contour.cell}.csv")
+    if contour_csv(again) != contour_csv(contour):
+        raise ContourError(f"{folder / contour.cell}.csv does not read back as written")
+    return folder / f"{contour.cell}.md"

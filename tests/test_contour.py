@@ -1,0 +1,276 @@
+"""Setup-hold contours: rays, searches, checks and files."""
+
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from attempcontours import contour, measure, search, stimulus
+from attempcontours.characterise import Settings
+from attempcontours.contour import ContourError, EdgeContour, Tracer
+
+PS = 1e-12
+STEP = 0.25 * PS
+REFERENCE = 400 * PS
+ANCHOR = (2000 * PS, 2000 * PS)
+CORNER = (100 * PS, -50 * PS)
+# Setup times hold margin of the synthetic cell near its knee
+KNEE_PRODUCT = (60 * PS) ** 2
+
+
+def synthetic_capture(setup, hold):
+    """A cell that captures where both skews clear their asymptotes and their product clears the knee."""
+    passed = setup > CORNER[0] and hold > CORNER[1] and (setup - CORNER[0]) * (hold - CORNER[1]) >= KNEE_PRODUCT
+    return measure.Capture(passed, 1.05 * REFERENCE if passed else None, "captured" if passed else "no crossing")
+
+
+class FakeSearches:
+    def __init__(self):
+        self.load = 1e-15
+        self.counter = 0
+
+    def clock_to_q_estimate(self, clock_slew):
+        return REFERENCE
+
+    def settle(self, keys):
+        pass
+
+    def entry_info(self, key):
+        return {"estimate": REFERENCE, "relaxed": ANCHOR[0]}
+
+    def name(self, prefix):
+        self.counter += 1
+        return f"{prefix}{self.counter}"
+
+
+class SyntheticTracer(Tracer):
+    def __init__(self, capture=synthetic_capture):
+        bench = SimpleNamespace(settings=Settings(), spec=SimpleNamespace(name="synthetic_dff"))
+        workers = SimpleNamespace(jobs=4, part="other")
+        super().__init__(bench, workers, FakeSearches(), 500 * PS, 500 * PS, log=lambda text: None)
+        self.capture = capture
+        self.runs = 0
+
+    def reference(self, edge):
+        return REFERENCE
+
+    def outcomes(self, requests):
+        self.runs += len(requests)
+        return [self.capture(setup, hold) for _, setup, hold in requests]
+
+
+def edge_contour(edge="rise"):
+    rays = contour.plan_rays(ANCHOR, CORNER, REFERENCE, STEP)
+    return EdgeContour(edge, ANCHOR, 1.05 * REFERENCE, REFERENCE, CORNER, rays)
+
+
+def test_rays_aim_at_the_axes_the_corner_and_the_asymptote_points():
+    rays = {ray.name: ray for ray in contour.plan_rays(ANCHOR, CORNER, REFERENCE, STEP)}
+    assert list(rays) == contour.ray_names() and len(rays) == 13
+    assert rays["setup_axis"].direction == (-1.0, 0.0) and rays["hold_axis"].direction == (0.0, -1.0)
+    for ray in rays.values():
+        assert math.hypot(*ray.direction) == pytest.approx(1.0, abs=1e-12)
+        assert ray.far / STEP == pytest.approx(round(ray.far / STEP), abs=1e-6)
+        assert ray.near / STEP == pytest.approx(round(ray.near / STEP), abs=1e-6)
+        assert 0 <= ray.near < ray.far
+
+    # The corner ray and an asymptote ray pass through their aim points
+    for name, target in (("corner", CORNER), ("setup_0.4", (CORNER[0], CORNER[1] + 0.4 * REFERENCE)),
+                         ("hold_0.05", (CORNER[0] + 0.05 * REFERENCE, CORNER[1]))):
+        length = math.hypot(target[0] - ANCHOR[0], target[1] - ANCHOR[1])
+        point = rays[name].point(ANCHOR, length)
+        assert point == pytest.approx(target, abs=1e-18)
+        print(f"{name}: aims at {target[0] / PS:.2f}, {target[1] / PS:.2f} ps; far end {rays[name].far / PS:.2f} ps")
+
+    # The far end lies the margin beyond the first asymptote crossed
+    setup, hold = rays["setup_0.8"].point(ANCHOR, rays["setup_0.8"].far)
+    assert CORNER[0] - contour.FAR_MARGIN - STEP < setup <= CORNER[0] - contour.FAR_MARGIN + 1e-18
+    assert hold > CORNER[1]
+
+
+def test_crossing_length_takes_the_nearer_line_in_both_orders():
+    direction = (-0.6, -0.8)
+    nearer_setup = contour.crossing_length((100 * PS, 100 * PS), direction, (70 * PS, 0.0))
+    nearer_hold = contour.crossing_length((100 * PS, 100 * PS), direction, (0.0, 60 * PS))
+    assert nearer_setup == pytest.approx(50 * PS) and nearer_hold == pytest.approx(50 * PS)
+    assert contour.crossing_length((100 * PS, 100 * PS), direction, (70 * PS, 60 * PS)) == pytest.approx(50 * PS)
+    assert contour.crossing_length((100 * PS, 100 * PS), direction, (40 * PS, 84 * PS)) == pytest.approx(20 * PS)
+    print("crossing length: the nearer of the setup and hold lines in both orders")
+
+
+def test_anchor_below_the_corner_is_an_error():
+    with pytest.raises(ContourError, match="does not lie above the asymptotes"):
+        contour.plan_rays((90 * PS, 2000 * PS), CORNER, REFERENCE, STEP)
+    print("an anchor left of the setup asymptote is refused")
+
+
+def test_last_passing_length_in_both_orders():
+    passing = search.Outcome(True, 1.0)
+    failing = search.Outcome(False, None)
+    history = [(10 * STEP, passing), (11 * STEP, failing), (4 * STEP, passing), (20 * STEP, failing)]
+    for order in (history, history[::-1]):
+        assert contour.last_passing(order, STEP) == 10 * STEP
+
+    # A fail two steps further does not confirm the point
+    with pytest.raises(ContourError, match="no fail one step further"):
+        contour.last_passing([(10 * STEP, passing), (12 * STEP, failing)], STEP)
+    with pytest.raises(ContourError, match="no passing length"):
+        contour.last_passing([(12 * STEP, failing)], STEP)
+    print("last passing length: greatest pass, confirmed one step further, in both orders")
+
+
+def test_axis_check_just_inside_and_just_past_its_limit():
+    assert contour.axis_check(100.5 * PS, 100 * PS) == (True, pytest.approx(0.5 * PS))
+    assert contour.axis_check(99.5 * PS, 100 * PS)[0]
+    assert not contour.axis_check(100.51 * PS, 100 * PS)[0]
+    assert not contour.axis_check(99.49 * PS, 100 * PS)[0]
+    print("axis check: 0.5 ps passes, 0.51 ps on either side fails")
+
+
+def test_step_check_just_inside_and_just_past_its_limit():
+    limit, searched = 440 * PS, 436 * PS
+    for sign in (1, -1):
+        assert contour.step_check(searched + sign * 0.005 * limit, searched, limit)[0]
+        assert not contour.step_check(searched + sign * 0.0051 * limit, searched, limit)[0]
+    assert contour.step_check(None, searched, limit) == (False, math.inf)
+
+    # The limit only scales the difference, so a 2-times limit cannot hide a swapped value
+    assert not contour.step_check(searched * 2, searched, limit)[0]
+    print("step check: 0.5% of the limit passes, 0.51% on either side fails, no clock-to-Q fails")
+
+
+def test_middle_of_odd_and_even_indexes():
+    assert contour.middle([1, 2, 3]) == 2 and contour.middle([1, 2, 3, 4]) == 2
+    print("middle: the centre of an odd index and the lower middle of an even one")
+
+
+def test_failing_anchor_names_the_cell_and_edge():
+    def fails_at_fall(setup, hold):
+        return measure.Capture(False, None, "no crossing")
+
+    tracer = SyntheticTracer(fails_at_fall)
+    with pytest.raises(ContourError, match=r"synthetic_dff D rise: the anchor .* does not capture"):
+        tracer.trace()
+    print("a failing anchor stops the contour with the cell and edge named")
+
+
+def test_rays_end_on_the_synthetic_contour():
+    tracer = SyntheticTracer()
+    edges = {"rise": edge_contour("rise")}
+    tracer.search_rays(edges)
+    part = edges["rise"]
+    for ray in part.rays:
+        found = part.points[ray.name]
+        assert synthetic_capture(found.setup, found.hold).passed, ray.name
+        assert not synthetic_capture(*ray.point(ANCHOR, found.length + STEP)).passed, ray.name
+
+    # The knee of the hyperbola lies on the diagonal through the corner
+    knee = part.knee
+    expected = math.sqrt(KNEE_PRODUCT) * math.sqrt(2)
+    print(f"synthetic knee at {knee.setup / PS:.2f}, {knee.hold / PS:.2f} ps, {part.knee_distance / PS:.2f} ps from "
+          f"the corner (expected about {expected / PS:.2f} ps); {tracer.runs} runs")
+    assert part.knee_distance == pytest.approx(math.hypot(knee.setup - CORNER[0], knee.hold - CORNER[1]))
+    assert 60 * PS < part.knee_distance < 120 * PS
+    # The setup axis ray ends on the first lattice point that clears the hyperbola at the anchor's hold
+    least = CORNER[0] + KNEE_PRODUCT / (ANCHOR[1] - CORNER[1])
+    assert part.points["setup_axis"].setup == pytest.approx(math.ceil(least / STEP) * STEP, abs=1e-17)
+
+
+def test_ray_whose_far_end_passes_is_an_error():
+    def passes_everywhere(setup, hold):
+        return measure.Capture(True, 1.05 * REFERENCE, "captured")
+
+    tracer = SyntheticTracer(passes_everywhere)
+    with pytest.raises(ContourError, match=r"synthetic_dff D rise ray setup_axis: its far end .* still passes"):
+        tracer.search_rays({"rise": edge_contour("rise")})
+    print("a ray whose far end passes stops with an error, not a point at its end")
+
+
+def synthetic_file(tmp_path):
+    tracer = SyntheticTracer()
+    edges = {edge: edge_contour(edge) for edge in contour.EDGES}
+    tracer.search_rays(edges)
+    traced = contour.Contour("sky130A", "tt_025C_1v80", "synthetic_dff", 10.0, STEP, 500 * PS, 500 * PS, 0.5e-15,
+                             REFERENCE, edges)
+    path = tmp_path / "synthetic_dff.csv"
+    path.write_text(contour.contour_csv(traced))
+    return traced, path
+
+
+def test_contour_file_reads_back_with_the_same_rays(tmp_path):
+    traced, path = synthetic_file(tmp_path)
+    again = contour.read_contour(path)
+    assert contour.contour_csv(again) == path.read_text()
+    for edge in contour.EDGES:
+        for ray, read in zip(traced.edges[edge].rays, again.edges[edge].rays):
+            assert read.direction == ray.direction and read.name == ray.name
+    print(f"contour file of {len(path.read_text().splitlines())} lines reads back with the same rays")
+
+
+def test_truncated_or_garbled_contour_file_fails(tmp_path):
+    _, path = synthetic_file(tmp_path)
+    text = path.read_text()
+    lines = text.splitlines(keepends=True)
+    cases = {
+        "last row dropped": "".join(lines[:-1]),
+        "cut inside a row": text[:len(text) - 40],
+        "header only": "".join(lines[:5]),
+        "garbled number": text.replace("0.250000", "0.2x0000", 1) if "0.250000" in text else text.replace(",1.", ",x.", 1),
+        "unknown ray": text.replace(",corner,", ",elbow,", 1),
+        "empty": "",
+        "not text": None,
+    }
+    for name, broken in cases.items():
+        target = tmp_path / f"{name.replace(' ', '_')}.csv"
+        if broken is None:
+            target.write_bytes(b"\xff\xfe\x00garbage")
+        else:
+            target.write_text(broken)
+        with pytest.raises(ContourError) as raised:
+            contour.read_contour(target)
+        print(f"{name}: {str(raised.value).splitlines()[0]}")
+    with pytest.raises(ContourError, match="cannot be read"):
+        contour.read_contour(tmp_path / "missing.csv")
+
+
+def test_contour_stimulus_arrives_with_the_tested_slew_and_tables_keep_theirs():
+    from attempcontours import kits
+
+    kit = kits.load_kit("sky130A")
+    corner = kit.corner("tt_025C_1v80")
+    header = kits.read_liberty_header(corner.liberty)
+    thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
+    cell = "sky130_fd_sc_hd__dfrtp_4"
+    spec = stimulus.CellSpec.from_kit(cell, kit.cell_roles(cell))
+    bench = stimulus.CellBench(spec, corner.vdd, thresholds, Settings(), 10e-12, relaxed_slew=10e-12,
+                               hold_slews=[10e-12, 500e-12, 1.5e-9])
+    arguments = ("hold", "fall", 500e-12, 500e-12, 0.5e-15, 1500e-12, 1000e-12, 590e-12)
+    table = bench.constraint_stimulus(*arguments)
+    same = bench.constraint_stimulus(*arguments, arriving_slew=None)
+    traced = bench.constraint_stimulus(*arguments, arriving_slew=500e-12)
+    assert table.waves == same.waves and table.stop == same.stop
+
+    # Give the contour's arriving ramp the tested slew
+    def ramps(points):
+        return [(t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+
+    data = spec.data
+    assert ramps(traced.waves[data])[0] == pytest.approx(thresholds.ramp_time(500e-12, True), rel=1e-9)
+    assert ramps(table.waves[data])[0] == pytest.approx(thresholds.ramp_time(10e-12, True), rel=1e-9)
+    print(f"arriving ramps: contour {ramps(traced.waves[data])[0] / PS:.1f} ps, table "
+          f"{ramps(table.waves[data])[0] / PS:.1f} ps")
+
+
+def test_contours_publish_alone(tmp_path):
+    from attempcontours import runs
+
+    with runs.Run(tmp_path) as run:
+        (run.folder / "contours" / "sky130A" / "tt_025C_1v80").mkdir(parents=True)
+        (run.folder / "contours" / "sky130A" / "tt_025C_1v80" / "synthetic_dff.md").write_text("# contours\n")
+        run.publish(["contours"])
+    assert (tmp_path / "contours" / "sky130A" / "tt_025C_1v80" / "synthetic_dff.md").is_file()
+    assert not (tmp_path / "reports").exists()
+    with runs.Run(tmp_path) as run:
+        with pytest.raises(runs.RunError, match="no contours to publish"):
+            run.publish(["contours"])
+    print("contours published alone; a run without them fails to publish them")
