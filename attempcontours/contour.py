@@ -8,8 +8,6 @@ import time as clock
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-import numpy as np
-
 from . import decks, kits, measure, search
 from .characterise import Characteriser, Workers
 from .constraints import ConstraintSearch

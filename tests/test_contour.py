@@ -215,7 +215,7 @@ def test_truncated_or_garbled_contour_file_fails(tmp_path):
         "last row dropped": "".join(lines[:-1]),
         "cut inside a row": text[:len(text) - 40],
         "header only": "".join(lines[:5]),
-        "garbled number": text.replace("0.250000", "0.2x0000", 1) if "0.250000" in text else text.replace(",1.", ",x.", 1),
+        "garbled number": text.replace("rise,corner,-", "rise,corner,x-", 1),
         "unknown ray": text.replace(",corner,", ",elbow,", 1),
         "empty": "",
         "not text": None,
