@@ -115,7 +115,7 @@ def run_contours(bench, run, jobs):
                 print(f"  {'PASS' if row['passed'] else 'FAIL'} D {row['edge']} {row['check']}: {row['value']:.3f} "
                       f"{row['unit']} against {row['limit']:g} {row['unit']}", flush=True)
                 if not row["passed"]:
-                    failed.append(f"{cell} D {row['edge']} {row['check']}")
+                    failed.append((contour.miss_key(traced, row), row))
             print(f"  {cost['transients']} transients, {cost['worker_seconds']:.1f} worker seconds on "
                   f"{cost['jobs']} workers; wrote {written}", flush=True)
             totals["transients"] += cost["transients"]
@@ -182,7 +182,7 @@ def read_report(path):
 
 
 def read_fingerprint_misses(out):
-    """Pending keys and errors of the devices that the published fingerprints left out."""
+    """Pending keys and values of the fingerprints left out and of the contour checks that failed."""
     found = []
     for path in sorted(Path(out).glob("fingerprints/*/*.json")):
         try:
@@ -191,6 +191,12 @@ def read_fingerprint_misses(out):
             found += [(miss["key"], float(miss["worst_error_pct"])) for miss in summary["filter_misses"]]
         except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, ValueError) as problem:
             raise CharacteriseError(f"fingerprint summary {path} cannot be read ({problem})") from None
+    for path in sorted(Path(out).glob("contours/*/*/*.json")):
+        try:
+            summary = json.loads(path.read_text())
+            found += [(miss["key"], float(miss["value"])) for miss in summary["misses"]]
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, ValueError) as problem:
+            raise CharacteriseError(f"contour summary {path} cannot be read ({problem})") from None
     return found
 
 
@@ -214,6 +220,9 @@ def check_pending(path, reports, fingerprint_misses=()):
                         f"it is left out of the library and needs the row {key} on {path}")
     for key, error in fingerprint_misses:
         if key not in keys:
+            if ":contour:" in key:
+                raise CharacteriseError(f"contour check {key.split(':', 2)[2]} failed ({error:.3f}) and needs the "
+                                        f"row {key} on {path}")
             figure = ("the filter figure", transistors.FILTER_LIMIT_PCT) if ":fingerprint_filter:" in key else \
                 ("the strong-inversion figure", transistors.STRONG_LIMIT_PCT)
             raise CharacteriseError(
@@ -320,13 +329,17 @@ def dispatch(argv):
                     extract(bench, arguments.out)
                 keep_raw = arguments.command == "run" or arguments.keep_raw
                 reports = run_characterise(bench, run, arguments.jobs, keep_raw)
-                fingerprint_misses = []
+                fingerprint_misses, contour_misses = [], []
                 if arguments.command == "run":
                     run_mapping(reports, run)
                     run_paths(reports, run)
                     fingerprint_misses = run_fingerprints(bench, run)
+                    contour_misses = run_contours(bench, run, arguments.jobs)
                 run.publish()
                 print(f"published run {run.id} under {arguments.out}", flush=True)
+            for key, row in contour_misses:
+                print(f"MISS {key}: {row['value']:.3f} {row['unit']} against {row['limit']:g} {row['unit']}",
+                      flush=True)
             for row in fingerprint_misses:
                 print(f"MISS fingerprint {row.label} at {row.corner} {row.temperature:g} C: strong-inversion error "
                       f"{row.fit.strong_error:.2f}% against {transistors.STRONG_LIMIT_PCT:g}%; not fingerprinted",
@@ -351,10 +364,10 @@ def dispatch(argv):
             with runs.Run(arguments.out) as run:
                 print(f"run {run.id} in {run.folder}", flush=True)
                 failed = run_contours(bench, run, arguments.jobs)
-                if failed:
-                    raise contour.ContourError(f"{len(failed)} contour checks failed: {', '.join(failed)}")
                 run.publish(["contours"])
                 print(f"published the contours of run {run.id} under {arguments.out}", flush=True)
+            for key, row in failed:
+                print(f"MISS {key}: {row['value']:.3f} {row['unit']} against {row['limit']:g} {row['unit']}")
         elif arguments.command == "fingerprint-bench":
             for line in transistors.bench_figures(kits.load_kit(arguments.kit), os.environ):
                 print(line, flush=True)

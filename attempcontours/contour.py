@@ -2,6 +2,7 @@
 
 import csv
 import io
+import json
 import math
 import shutil
 import time as clock
@@ -170,6 +171,21 @@ def step_check(fine, searched, limit, tolerance_pct=CHECK_TOLERANCE_PCT):
     return difference <= tolerance_pct * (1 + 1e-9), difference
 
 
+def limit_check(fine, limit, tolerance_pct=CHECK_TOLERANCE_PCT):
+    """A run at the fine step gives a clock-to-Q within the tolerance of the limit, as a share of it;
+    returns (passed, distance in percent). A run without a clock-to-Q fails. The written point is
+    the last passing lattice point, so where one lattice step moves clock-to-Q by more than the
+    tolerance this can miss at any step."""
+    if fine is None:
+        return False, math.inf
+    distance = abs(fine - limit) / limit * 100
+    return distance <= tolerance_pct * (1 + 1e-9), distance
+
+
+def miss_key(contour, row):
+    return f"attempcontours:contour:{contour.kit}/{contour.corner}/{contour.cell}/{row['edge']}/{row['key']}"
+
+
 class ContourSearch(ConstraintSearch):
     """Constraint searches whose clock-to-Q estimates come from runs at the contour's clock slew."""
 
@@ -336,8 +352,9 @@ class Tracer:
             for axis, name in ((0, "setup_axis"), (1, "hold_axis")):
                 found = (contour.points[name].setup, contour.points[name].hold)[axis]
                 passed, difference = axis_check(found, contour.asymptotes[axis])
-                self.checks.append({"edge": edge, "check": f"{name} meets the asymptote", "value": difference * 1e12,
-                                    "limit": AXIS_TOLERANCE * 1e12, "unit": "ps", "passed": passed})
+                self.checks.append({"edge": edge, "key": name, "check": f"{name} meets the asymptote",
+                                    "value": difference * 1e12, "limit": AXIS_TOLERANCE * 1e12, "unit": "ps",
+                                    "passed": passed})
 
         # Run each knee from time zero at the fine step
         fine = CellBench(self.bench.spec, self.bench.vdd, self.bench.thresholds,
@@ -359,11 +376,19 @@ class Tracer:
             limit = (1 + self.pushout / 100) * contour.reference
             passed, difference = step_check(capture.clock_to_q, contour.knee.clock_to_q, limit)
             fine_text = f"{capture.clock_to_q * 1e12:.2f} ps" if capture.clock_to_q else "none"
-            self.checks.append({"edge": edge, "check": f"knee clock-to-Q at a {CHECK_STEP * 1e12:g} ps step "
+            self.checks.append({"edge": edge, "key": "knee_fine_step",
+                                "check": f"knee clock-to-Q at a {CHECK_STEP * 1e12:g} ps step "
                                 f"({fine_text}, {capture.reason}) against the search's "
                                 f"({contour.knee.clock_to_q * 1e12:.2f} ps), share of the limit "
                                 f"({limit * 1e12:.2f} ps)",
                                 "value": difference, "limit": CHECK_TOLERANCE_PCT, "unit": "%", "passed": passed})
+
+            # The issue's own figure: the knee's clock-to-Q at the fine step lies at the limit
+            passed, distance = limit_check(capture.clock_to_q, limit)
+            self.checks.append({"edge": edge, "key": "knee_at_limit",
+                                "check": f"knee clock-to-Q at a {CHECK_STEP * 1e12:g} ps step ({fine_text}) against "
+                                f"the limit ({limit * 1e12:.2f} ps)",
+                                "value": distance, "limit": CHECK_TOLERANCE_PCT, "unit": "%", "passed": passed})
 
 
 def middle(index):
@@ -606,6 +631,11 @@ def write_contour(folder, contour, checks, cost, run_name):
     (folder / f"{contour.cell}.csv").write_text(contour_csv(contour))
     draw(contour, folder / f"{contour.cell}.png")
     (folder / f"{contour.cell}.md").write_text(markdown(contour, checks, cost, run_name))
+    summary = {"misses": [{"key": miss_key(contour, row), "value": row["value"], "limit": row["limit"],
+                           "unit": row["unit"]} for row in checks if not row["passed"]],
+               "cost": {key: value for key, value in cost.items() if key != "parts"},
+               "parts": cost["parts"]}
+    (folder / f"{contour.cell}.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
 
     # Read the written file back, so that what was written is what a candidate will read
     again = read_contour(folder / f"{contour.cell}.csv")

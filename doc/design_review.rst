@@ -45,7 +45,10 @@ First review of the plan
        brackets.
      - high
      - Rays from a common anchor at fixed angles.
-     - Not built: pending row ``attempcontours:study:contours``.
+     - ``tests/test_contour.py::test_rays_aim_at_the_axes_the_corner_and_the_asymptote_points`` and
+       ``test_contour_file_reads_back_with_the_same_rays`` (the anchor and rays are written with
+       the contour for a candidate to reuse; the candidate is not built, pending row
+       ``attempcontours:study:comparison``).
    * - R4
      - A three-parameter S-EKV fit of ``nfet_01v8`` missed the thesis's 5%
        strong-inversion figure by about 20%.
@@ -160,7 +163,8 @@ These cases came from reading the plan and the specification.
      - high
      - Find the asymptotes first and aim most rays at points close to their
        corner.
-     - Not built: pending row ``attempcontours:study:contours``.
+     - ``tests/test_contour.py::test_rays_aim_at_the_axes_the_corner_and_the_asymptote_points``
+       and ``test_rays_end_on_the_synthetic_contour``.
    * - 4
      - One off-grid point per arc kind could pass while another interval
        interpolated 10% optimistic.
@@ -270,7 +274,8 @@ Review of the revised changes
        itself, so a candidate shift of 1 ps fails every point of them.
      - low
      - The two outer rays leave the anchor parallel to the axes.
-     - Not built: pending row ``attempcontours:study:contours``.
+     - ``tests/test_contour.py::test_rays_aim_at_the_axes_the_corner_and_the_asymptote_points``
+       and ``test_axis_check_just_inside_and_just_past_its_limit``.
    * - Q4
      - "Charge over one rising and one falling ramp, divided by the supply"
        gives twice the capacitance, or zero.
@@ -773,8 +778,7 @@ by runs and argued two.
 Findings of the contour plan
 ----------------------------
 
-The contours are not built yet (pending row ``attempcontours:study:contours``). One finding of
-their plan bears on the stimulus that the tables use too, and is built.
+One finding of the contour plan bears on the stimulus that the tables use too.
 
 .. list-table::
    :header-rows: 1

@@ -417,6 +417,42 @@ bins miss it at -40 C only, ``pfet_01v8_hvt`` bins 32 and 40 miss it at 125 C an
 holds for ``nfet_01v8`` bin 48 only (run ``atc fingerprint`` of the CI sample at the commit that
 wrote this paragraph; every miss is listed in ``signoff/pending``).
 
+Setup-hold contours
+-------------------
+
+For each cell and data edge, ``atc contours`` (part of ``atc run``) traces the set of setup and
+hold skew pairs at which clock-to-Q is pushed out by exactly 10% over the reference
+(``pushout_pct``), at the middle clock and data slews of the kit's constraint index (the lower of
+the two middle ones for an even count) and the first load. The clock-to-Q estimate comes from one
+clock-to-Q run at that clock slew and load.
+
+1. The setup asymptote (hold relaxed) and the hold asymptote (setup relaxed) are the tables'
+   searches at 10%. The reference is the tables' hold reference.
+2. The anchor has both skews relaxed, rounded up onto the 0.25 ps lattice, and must capture;
+   an anchor that fails is an error naming the cell and edge.
+3. Thirteen rays leave the anchor: two parallel to the axes, which meet the asymptotes, one toward
+   the asymptotes' corner, and five toward points on each asymptote at 0.05, 0.1, 0.2, 0.4 and 0.8
+   reference clock-to-Q delays from the corner. Each ray's far end lies 10 ps past the first
+   asymptote it crosses and must fail; a far end that passes is an error, never a point at the
+   ray's end.
+4. Each ray is searched on a 0.25 ps lattice of its length with the bench's own search. The written
+   point is the last passing lattice point, confirmed by a fail one step further.
+5. Runs with both skews given take the hold test's conditioning and low phase, with the arriving
+   data edge at the tested slew, and start from stored states as the tables' runs do.
+
+The knee is the crossing of the ray toward the corner, and the report gives its distance from the
+corner. ``build/contours/KIT/CORNER/CELL`` holds a CSV (the anchor, ray directions, reference and
+every point, which a candidate reads back to use the same rays), a PNG of both data edges with
+their asymptotes and knees, and a report with the checks and the cost.
+
+Two checks use a second simulation. The axis rays must meet the asymptote searches within 0.5 ps.
+The knee of each data edge is run again from time zero at a 1 ps step, and its clock-to-Q must lie
+within 0.5% of the limit; beside it the report gives its distance from the 5 ps search's own
+clock-to-Q. A failed check is listed and needs its row on ``signoff/pending``. On ``dfrtp_4`` with
+a falling D the knee's clock-to-Q is 0.77% below the limit, because one 0.25 ps lattice step along
+that ray moves clock-to-Q by about 1.2% of the limit, while the 1 ps and 5 ps runs agree within
+0.15% (run of ``atc contours`` on the CI sample at the commit that added this section).
+
 Rules for parts not built yet
 -----------------------------
 
@@ -426,13 +462,6 @@ Enable arcs
   For arcs whose correct result is an unchanged ``Q`` (``edfxtp_1`` with ``DE`` inactive), a pass
   is ``Q`` staying within 10% of its stored rail until the stop time. Both ``DE`` cases are
   tested.
-
-Contour rays
-  The baseline's setup and hold asymptotes are found first, with the other skew relaxed. Of the
-  13 rays, two leave the anchor parallel to the axes (their crossings with the contour are the
-  asymptotes), one aims at their corner, and five aim at points on each asymptote at 0.05, 0.1,
-  0.2, 0.4 and 0.8 reference clock-to-Q delays from the corner. The candidate uses the same
-  anchor and rays.
 
 Contour flag limit
   The limit of a contour point is the larger of 2 ps and 2% of the smaller magnitude of the

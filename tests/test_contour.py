@@ -274,3 +274,35 @@ def test_contours_publish_alone(tmp_path):
         with pytest.raises(runs.RunError, match="no contours to publish"):
             run.publish(["contours"])
     print("contours published alone; a run without them fails to publish them")
+
+
+def test_limit_check_just_inside_and_just_past_in_both_senses():
+    limit = 550e-12
+    assert contour.limit_check(limit * 1.005, limit)[0]
+    assert contour.limit_check(limit * 0.995, limit)[0]
+    assert not contour.limit_check(limit * 1.0051, limit)[0]
+    assert not contour.limit_check(limit * 0.9949, limit)[0]
+    passed, distance = contour.limit_check(None, limit)
+    assert not passed and distance == math.inf
+    print(f"1.0051 of the limit is {contour.limit_check(limit * 1.0051, limit)[1]:.3f}% away")
+
+
+def test_failed_contour_check_needs_a_pending_row(tmp_path):
+    from attempcontours import cli
+
+    key = "attempcontours:contour:sky130A/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4/fall/knee_at_limit"
+    folder = tmp_path / "contours" / "sky130A" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    (folder / "sky130_fd_sc_hd__dfrtp_4.json").write_text(
+        '{"misses": [{"key": "%s", "value": 0.77, "limit": 0.5, "unit": "%%"}], "cost": {}, "parts": {}}' % key)
+    found = cli.read_fingerprint_misses(tmp_path)
+    assert found == [(key, 0.77)]
+    pending = tmp_path / "pending"
+    pending.write_text(f"{key}  the lattice step moves clock-to-Q by more than the tolerance\n")
+    assert cli.check_pending(pending, [], found)
+    pending.write_text("attempcontours:study:other  not built\n")
+    with pytest.raises(cli.CharacteriseError, match="needs the row"):
+        cli.check_pending(pending, [], found)
+    (folder / "sky130_fd_sc_hd__dfrtp_4.json").write_text('{"misses": [{"key": 1}]}')
+    with pytest.raises(cli.CharacteriseError, match="cannot be read"):
+        cli.read_fingerprint_misses(tmp_path)

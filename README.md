@@ -5,8 +5,9 @@ sky130A (`sky130_fd_sc_hd`) and ihp-sg13g2 (`sg13g2_stdcell`) with ngspice in ba
 reads the binary raw files with NumPy, and writes Liberty whose clock-to-Q, setup, hold and
 capacitance figures come from its own runs. It also fingerprints the cells' transistors: S-EKV
 VT0, slope factor, Ispec and velocity saturation fitted to ID-VG sweeps after a Z-score filter,
-at each corner and at -40 and 125 C. The setup-hold contours and the baseline and candidate
-comparisons follow in later releases; `signoff/pending` lists every part that is not built yet.
+at each corner and at -40 and 125 C, and traces the interdependent setup-hold contour of each cell
+and data edge along 13 rays from a common anchor. The baseline and candidate comparisons follow in
+a later release; `signoff/pending` lists every part that is not built yet.
 
 ## Quick start
 
@@ -21,7 +22,7 @@ open items. CI runs exactly this:
 
     bash scripts/test
 
-Both install the Python packages the bench imports from PyPI (NumPy 2 or later, SciPy, and pytest and
+Both install the Python packages the bench imports from PyPI (NumPy 2 or later, SciPy, Matplotlib, and pytest and
 liberty-parser for the tests) and need ngspice, Yosys, OpenSTA and `signoff` on the PATH, with the
 kits in `$PDK_ROOT`.
 
@@ -40,9 +41,10 @@ paths against ngspice.
 
 | Command | Does |
 | --- | --- |
-| `python3 -m attempcontours run [BENCH]` | extracts the bench's cells with `signoff extract`, characterises them, writes Liberty, maps a register design with it and fingerprints the cells' devices |
+| `python3 -m attempcontours run [BENCH]` | extracts the bench's cells with `signoff extract`, characterises them, writes Liberty, maps a register design with it, fingerprints the cells' devices and traces their contours |
 | `python3 -m attempcontours characterise [BENCH]` | characterises from netlists already extracted under `build/extracted/` |
 | `python3 -m attempcontours fingerprint [BENCH]` | fingerprints the devices of the bench's cells from the extracted netlists and writes `build/fingerprints/KIT/CORNER.{md,csv,json}` |
+| `python3 -m attempcontours contours [BENCH]` | traces the setup-hold contours of the bench's cells and writes `build/contours/KIT/CORNER/CELL.{csv,png,md,json}` |
 | `python3 -m attempcontours fingerprint-bench KIT` | prints fingerprint figures for `signoff` at the corner and temperature it sets |
 | `python3 -m attempcontours remeasure RECORD.json` | reads a kept raw file again and measures it as the run did |
 | `python3 -m attempcontours map LIB` | maps the register design with a Liberty file |
