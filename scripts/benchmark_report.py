@@ -1,6 +1,7 @@
 """Benchmark report writer."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -206,6 +207,29 @@ def main(argv):
                  "so this is a lower estimate.\n")
     lines += table(["Kit", "Cells", "Corners", "Cell-corners", "Worker s each", "Worker hours"], body)
     lines.append(f"In all about {full / 3600:.1f} worker hours, {full / 8 / 3600:.1f} hours on 8 cores.\n")
+
+    # Contours of the same run
+    summaries = sorted(Path(arguments.out).glob("contours/*/*/*.json"))
+    if not summaries:
+        print(f"benchmark report: no contour summaries under {arguments.out}/contours", file=sys.stderr)
+        return 1
+    lines.append("Contours\n--------\n")
+    lines.append("The same run traced the setup-hold contours of both cells and both data edges. Their budget is\n"
+                 "5 minutes on 2 cores.\n")
+    body, contour_seconds = [], 0.0
+    for path in summaries:
+        try:
+            cost = json.loads(path.read_text())["cost"]
+            figures = [int(cost["transients"]), int(cost["restarts"]), int(cost["jobs"]),
+                       float(cost["wall_seconds"]), float(cost["worker_seconds"])]
+        except (OSError, ValueError, KeyError, TypeError) as problem:
+            print(f"benchmark report: contour summary {path} cannot be read ({problem})", file=sys.stderr)
+            return 1
+        contour_seconds += figures[4]
+        body.append([path.parent.parent.name, path.stem, *figures[:3], f"{figures[3]:.0f}", f"{figures[4]:.0f}"])
+    lines += table(["Kit", "Cell", "Transients", "Started from a stored state", "Workers", "Wall s", "Worker s"], body)
+    lines.append(f"The contours took {contour_seconds:.0f} worker seconds in all, about "
+                 f"{contour_seconds / 2 / 60:.1f} minutes on 2 cores.\n")
 
     lines.append(EARLIER)
     lines.append(BEFORE)
