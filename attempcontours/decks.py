@@ -69,22 +69,26 @@ ELEMENT_NODES = {"m": 4, "r": 2, "c": 2, "l": 2, "d": 2}
 STATE_GAIN = 1e3
 
 
-def _subckt_body(lines, cell):
-    """Element lines of `cell`, with continuation lines joined, and the names of all subcircuits
-    of the file."""
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    names = {words[1] for words in (line.split() for line in joined)
-             if len(words) >= 2 and words[0].lower() == ".subckt"}
-    body, inside = [], False
-    for line in joined:
-        words = line.split()
-        if not words or words[0].startswith("*"):
+def logical_lines(text: str) -> list[str]:
+    """Lines of a SPICE file with continuation lines joined, and blank and comment lines dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
             continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return [line for line in lines if line.strip("+ \t")]
+
+
+def _subckt_body(text, cell):
+    """Element lines of `cell`, split into words, and the names of all subcircuits of the file."""
+    joined = [line.split() for line in logical_lines(text)]
+    names = {words[1] for words in joined if len(words) >= 2 and words[0].lower() == ".subckt"}
+    body, inside = [], False
+    for words in joined:
         if words[0].lower() == ".subckt":
             inside = len(words) >= 2 and words[1] == cell
             continue
@@ -102,7 +106,7 @@ def state_nodes(netlist, cell, outputs):
     all of them; the nodes inside the device models are solved again at its operating point."""
     path = Path(netlist)
     ports = {port.lower() for port in subckt_ports(path, cell)}
-    body, subckts = _subckt_body(path.read_text().splitlines(), cell)
+    body, subckts = _subckt_body(path.read_text(), cell)
     if not body:
         raise DeckError(f"{path}: subcircuit {cell} has no elements")
     nets = []

@@ -50,19 +50,6 @@ def _count(text: str, where: str) -> int:
     return int(value)
 
 
-def logical_lines(text: str) -> list[str]:
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return [line for line in lines if line.strip("+ \t")]
-
-
 # Cell transistors
 
 @dataclass(frozen=True)
@@ -85,7 +72,7 @@ def cell_devices(netlist, cell: str, scale: float) -> list[Device]:
     """Every transistor of `cell`, with drawn sizes in metres."""
     path = Path(netlist)
     try:
-        lines = logical_lines(path.read_text())
+        lines = decks.logical_lines(path.read_text())
     except (OSError, UnicodeDecodeError) as error:
         raise DeviceError(f"{path}: expected a netlist, found none readable ({error})") from None
 
@@ -217,7 +204,7 @@ def read_bins(lines: list[str], model: str, where: str) -> list[Bin]:
 @functools.lru_cache(maxsize=None)
 def _file_lines(path: Path) -> tuple[str, ...]:
     try:
-        return tuple(logical_lines(path.read_text(errors="replace")))
+        return tuple(decks.logical_lines(path.read_text(errors="replace")))
     except OSError as error:
         raise DeviceError(f"{path}: expected a model file, found none readable ({error.strerror})") from None
 

@@ -662,8 +662,8 @@ fault. It showed one fault by a run and argued four.
 Review of the fingerprint change
 --------------------------------
 
-The fingerprint change was reviewed before it was filed. Its findings, with the test that covers
-each:
+Issue 8, which asked for the fingerprints, listed three findings of a review made before it was
+filed. They stand below with the test that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -695,7 +695,7 @@ each:
      - medium
      - The gate goes to the larger of the rated voltage and the supply; fewer than 20 points
        leaves the sweep not identified.
-     - ``tests/test_devices.py::test_slow_corner_sweeps_the_gate_to_the_rated_voltage`` and
+     - ``tests/test_devices.py::test_gate_reaches_the_larger_of_the_rated_voltage_and_the_supply`` and
        ``tests/test_fingerprint.py::test_strong_inversion_count``.
 
 Review of the built fingerprints

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from attempcontours import devices
+from attempcontours import decks, devices
 from attempcontours.devices import Device, DeviceError
 from attempcontours.kits import KitError, load_kit
 
@@ -173,7 +173,7 @@ def test_device_keys_are_read(kits):
 # Model bins
 
 def case_bins(name):
-    lines = devices.logical_lines((CASES / name).read_text())
+    lines = decks.logical_lines((CASES / name).read_text())
     return {"case_nmos": devices.read_bins(lines, "case_model", name)}
 
 
@@ -337,29 +337,23 @@ def test_cold_pmos_current_is_not_quantised(kits, sky130_sizes, tmp_path):
     assert np.all(np.diff(sweep.current) > 0) and 0 < sweep.current[0] < 2.0 ** -62 * 100
 
 
-def test_sweeps_reach_the_supply_above_the_rated_voltage(kits, tmp_path):
-    kit = kits["ihp-sg13g2"]
-    corner = kit.corner("fast_1p65V_m40C")
-    size = devices.Size("sg13_lv_nmos", None, 0.42e-6, 0.13e-6, 1, None, 1, 1)
-    evaluations = devices.idvg_evaluations(kit, corner, size)
+# The gate goes to the larger of the rated voltage and the supply, the drain to the supply. At
+# ss_n40C_1v28 a gate swept to the supply leaves pfet_01v8_hvt almost no strong inversion (R19).
+@pytest.mark.parametrize("kit_name, corner, device, bin_name, length, stop, points, drains", [
+    ("ihp-sg13g2", "fast_1p65V_m40C", "sg13_lv_nmos", None, 0.13e-6, "1.65 0.01", 166, ("1.65", "0.05")),
+    ("sky130A", "ss_n40C_1v28", "sky130_fd_pr__pfet_01v8_hvt", "phighvt_model.48", 0.15e-6, "-1.8 -0.01", 181,
+     ("-1.28", "-0.05")),
+])
+def test_gate_reaches_the_larger_of_the_rated_voltage_and_the_supply(kits, kit_name, corner, device, bin_name,
+                                                                      length, stop, points, drains):
+    kit = kits[kit_name]
+    size = devices.Size(device, bin_name, 0.42e-6, length, 1, None, 1, 1)
+    evaluations = devices.idvg_evaluations(kit, kit.corner(corner), size)
     for evaluation in evaluations:
         print(f"{evaluation.name}: {evaluation.setup[0]}; {evaluation.analysis}, {evaluation.sweep_points} points")
-    assert [evaluation.analysis for evaluation in evaluations] == ["dc vgate 0 1.65 0.01"] * 2
-    assert [evaluation.sweep_points for evaluation in evaluations] == [166, 166]
-    assert [evaluation.setup for evaluation in evaluations] == [["alter vdrain dc = 1.65"], ["alter vdrain dc = 0.05"]]
-
-
-def test_slow_corner_sweeps_the_gate_to_the_rated_voltage(kits):
-    # Finding R19: at ss_n40C_1v28 a gate swept to the supply leaves pfet_01v8_hvt almost no
-    # strong inversion, so the gate goes to the rated 1.8 V while the drain stays at the supply
-    kit = kits["sky130A"]
-    size = devices.Size("sky130_fd_pr__pfet_01v8_hvt", "phighvt_model.48", 0.42e-6, 0.15e-6, 1, None, 1, 1)
-    evaluations = devices.idvg_evaluations(kit, kit.corner("ss_n40C_1v28"), size)
-    for evaluation in evaluations:
-        print(f"{evaluation.name}: {evaluation.setup[0]}; {evaluation.analysis}, {evaluation.sweep_points} points")
-    assert [evaluation.analysis for evaluation in evaluations] == ["dc vgate 0 -1.8 -0.01"] * 2
-    assert [evaluation.sweep_points for evaluation in evaluations] == [181, 181]
-    assert [evaluation.setup for evaluation in evaluations] == [["alter vdrain dc = -1.28"], ["alter vdrain dc = -0.05"]]
+    assert [evaluation.analysis for evaluation in evaluations] == [f"dc vgate 0 {stop}"] * 2
+    assert [evaluation.sweep_points for evaluation in evaluations] == [points, points]
+    assert [evaluation.setup for evaluation in evaluations] == [[f"alter vdrain dc = {drain}"] for drain in drains]
 
 
 def test_sweep_temperatures(kits):

@@ -147,7 +147,7 @@ def test_swing_under_thermal_limit_is_not_identified():
     assert fit.swing == pytest.approx(1.05 * thermal_voltage(ROOM) * math.log(10), rel=1e-3)
 
 
-# Start values by hand
+# Start values against closed-form figures
 
 def test_n_from_least_swing():
     thermal = thermal_voltage(ROOM)

@@ -1,4 +1,4 @@
-* Copied from /work/main/build/extracted/sg13g2_dfrbp_2.spice, transistor lines only
+* Copied from build/extracted/sg13g2_dfrbp_2.spice as `signoff extract` wrote it, transistor lines only
 * sg13g2_dfrbp_2, extracted by Magic
 .subckt sg13g2_dfrbp_2 Q Q_N CLK D RESET_B VDD VSS
 X0 VSS RESET_B net10 VSS sg13_lv_nmos ad=0.1626p pd=1.415u as=60.89999f ps=0.71u w=0.42u l=0.13u pre_layout=0

@@ -1,4 +1,4 @@
-* Copied from /work/main/build/extracted/sky130_fd_sc_hd__dfrtp_4.spice, transistor lines only
+* Copied from build/extracted/sky130_fd_sc_hd__dfrtp_4.spice as `signoff extract` wrote it, transistor lines only
 * sky130_fd_sc_hd__dfrtp_4, extracted by Magic
 .subckt sky130_fd_sc_hd__dfrtp_4 CLK D RESET_B VGND VNB VPB VPWR Q
 X0 a_805_47 a_761_289 a_639_47 VNB sky130_fd_pr__nfet_01v8 ad=0.0441 pd=0.63 as=0.1401 ps=1.1 w=0.42 l=0.15
