@@ -1,11 +1,8 @@
 """Flip-flop characterisation."""
 
 import json
-import os
 import shutil
-import signal
 import time as clock
-from concurrent.futures import FIRST_EXCEPTION, BrokenExecutor, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,7 +11,7 @@ import numpy as np
 from . import decks, measure, runs, tables
 from .constraints import ConstraintSearch, interval_centres, split_points, split_value, within_bound, worst_row
 from .model import CellResult
-from .ngspice import die_with_parent, run_batch
+from .ngspice import Workers
 from .stimulus import CellBench, CellSpec, CharacteriseError, SettleError, relaxed_skew
 
 # Times the settling part of the clock-to-Q edge spacing may double after a settle error
@@ -36,106 +33,6 @@ class Settings:
     seconds_per_evaluation: float = 3.0
     seconds_per_load: float = 3.0
     options: decks.SimOptions = field(default_factory=decks.SimOptions)
-
-
-def start_worker(parent):
-    """Pool worker set-up: end with the run, and leave SIGINT and SIGTERM to the run."""
-    die_with_parent(parent)
-    signal.signal(signal.SIGINT, signal.SIG_IGN)
-    signal.signal(signal.SIGTERM, signal.SIG_DFL)
-
-
-def timed_batch(*arguments):
-    """One batch in a worker, with its own wall time."""
-    started = clock.monotonic()
-    results = run_batch(*arguments)
-    return results, clock.monotonic() - started
-
-
-class Workers:
-    """Splits the evaluations of one round evenly over one run folder per worker."""
-
-    def __init__(self, folder, jobs, circuit, spiceinit, settings, log=print):
-        self.folder = Path(folder)
-        self.jobs = max(1, int(jobs))
-        self.circuit = circuit
-        self.spiceinit = spiceinit
-        self.settings = settings
-        self.log = log
-        self.transients = 0
-        self.batches = 0
-        self.seconds = 0.0
-        self.worker_seconds = 0.0
-        self.part = "other"
-        self.parts = {}
-        self.pool = None
-        if self.jobs > 1:
-            self.pool = ProcessPoolExecutor(max_workers=self.jobs, initializer=start_worker,
-                                            initargs=(os.getpid(),))
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, trace):
-        self.close(abort=kind is not None)
-
-    def close(self, abort=False):
-        """End the pool. An abort kills the workers, and with them their ngspice, because a plain
-        shutdown waits for every running batch."""
-        if self.pool is None:
-            return
-        if abort:
-            for process in list(self.pool._processes.values()):
-                process.kill()
-        self.pool.shutdown(cancel_futures=abort)
-        self.pool = None
-
-    def run(self, evaluations, keep=()):
-        if not evaluations:
-            return {}
-        names = [evaluation.name for evaluation in evaluations]
-        if len(set(names)) != len(names):
-            raise CharacteriseError("two evaluations of one round share a name")
-        shares = [evaluations[k::self.jobs] for k in range(self.jobs)]
-        shares = [share for share in shares if share]
-        started = clock.monotonic()
-        futures = []
-        for number, share in enumerate(shares):
-            folder = self.folder / f"worker{number}"
-            folder.mkdir(parents=True, exist_ok=True)
-            expected = self.settings.seconds_per_load + len(share) * self.settings.seconds_per_evaluation
-            wanted = [name for name in keep if name in {e.name for e in share}]
-            arguments = (folder, self.circuit, share, expected, self.spiceinit, wanted)
-            futures.append(self.pool.submit(timed_batch, *arguments) if self.pool else timed_batch(*arguments))
-        # Raise the first batch error at once, so that the run ends without waiting for the others
-        if self.pool:
-            wait(futures, return_when=FIRST_EXCEPTION)
-            failed = [future for future in futures if future.done() and future.exception() is not None]
-            futures = failed + [future for future in futures if future not in failed]
-        results = {}
-        round_seconds = 0.0
-        for future in futures:
-            try:
-                found, seconds = future if isinstance(future, tuple) else future.result()
-            except BrokenExecutor:
-                raise CharacteriseError(f"a worker under {self.folder} ended before its batch did") from None
-            results.update(found)
-            round_seconds += seconds
-        wall = clock.monotonic() - started
-        self.worker_seconds += round_seconds
-        self.transients += len(evaluations)
-        self.batches += len(shares)
-        self.seconds += wall
-
-        # Book the round to the part of the work that asked for it
-        part = self.parts.setdefault(self.part, {"transients": 0, "batches": 0, "rounds": 0,
-                                                 "worker_seconds": 0.0, "wall_seconds": 0.0})
-        part["transients"] += len(evaluations)
-        part["batches"] += len(shares)
-        part["rounds"] += 1
-        part["worker_seconds"] += round_seconds
-        part["wall_seconds"] += wall
-        return results
 
 
 class Characteriser:

@@ -11,7 +11,7 @@ from pathlib import Path
 from . import bench as benches
 from . import characterise, contour, devices, fingerprint, kits, mapping, paths, runs, states, transistors
 from .decks import DeckError
-from .ngspice import SimulationError
+from .ngspice import SimulationError, WorkerError
 from .raw import RawError
 from .search import SearchError
 from .stimulus import CharacteriseError
@@ -33,8 +33,8 @@ class Parser(argparse.ArgumentParser):
 
 
 EXPECTED = (UsageError, benches.BenchError, kits.KitError, CharacteriseError, DeckError,
-            SimulationError, RawError, SearchError, states.StateError, mapping.MappingError, paths.PathError,
-            runs.RunError, runs.Stopped, transistors.TransistorError, fingerprint.FingerprintError,
+            SimulationError, WorkerError, RawError, SearchError, states.StateError, mapping.MappingError,
+            paths.PathError, runs.RunError, runs.Stopped, transistors.TransistorError, fingerprint.FingerprintError,
             devices.DeviceError, OSError, ValueError)
 
 

@@ -10,8 +10,9 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import decks, kits, measure, search
-from .characterise import Characteriser, Workers
+from .characterise import Characteriser
 from .constraints import ConstraintSearch
+from .ngspice import Workers
 from .stimulus import CellBench, CellSpec, CharacteriseError, check_judgeable
 
 EDGES = ("rise", "fall")

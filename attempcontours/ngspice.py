@@ -12,6 +12,7 @@ import select
 import signal
 import subprocess
 import time
+from concurrent.futures import FIRST_EXCEPTION, BrokenExecutor, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -61,6 +62,10 @@ class SimulationError(Exception):
     def __str__(self) -> str:
         name = "none" if self.evaluation is None else repr(self.evaluation)
         return f"batch {self.folder}, deck {self.deck}, evaluation {name}: {self.reason}"
+
+
+class WorkerError(Exception):
+    """A round that the worker pool could not run."""
 
 
 @dataclass
@@ -318,3 +323,103 @@ def run_batch(folder, circuit: str, evaluations, expected_seconds: float,
         if name not in keep:
             (folder / f"{name}.raw").unlink()
     return results
+
+
+def start_worker(parent):
+    """Pool worker set-up: end with the run, and leave SIGINT and SIGTERM to the run."""
+    die_with_parent(parent)
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+
+def timed_batch(*arguments):
+    """One batch in a worker, with its own wall time."""
+    started = time.monotonic()
+    results = run_batch(*arguments)
+    return results, time.monotonic() - started
+
+
+class Workers:
+    """Splits the evaluations of one round evenly over one run folder per worker."""
+
+    def __init__(self, folder, jobs, circuit, spiceinit, settings, log=print):
+        self.folder = Path(folder)
+        self.jobs = max(1, int(jobs))
+        self.circuit = circuit
+        self.spiceinit = spiceinit
+        self.settings = settings
+        self.log = log
+        self.transients = 0
+        self.batches = 0
+        self.seconds = 0.0
+        self.worker_seconds = 0.0
+        self.part = "other"
+        self.parts = {}
+        self.pool = None
+        if self.jobs > 1:
+            self.pool = ProcessPoolExecutor(max_workers=self.jobs, initializer=start_worker,
+                                            initargs=(os.getpid(),))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close(abort=kind is not None)
+
+    def close(self, abort=False):
+        """End the pool. An abort kills the workers, and with them their ngspice, because a plain
+        shutdown waits for every running batch."""
+        if self.pool is None:
+            return
+        if abort:
+            for process in list(self.pool._processes.values()):
+                process.kill()
+        self.pool.shutdown(cancel_futures=abort)
+        self.pool = None
+
+    def run(self, evaluations, keep=()):
+        if not evaluations:
+            return {}
+        names = [evaluation.name for evaluation in evaluations]
+        if len(set(names)) != len(names):
+            raise WorkerError("two evaluations of one round share a name")
+        shares = [evaluations[k::self.jobs] for k in range(self.jobs)]
+        shares = [share for share in shares if share]
+        started = time.monotonic()
+        futures = []
+        for number, share in enumerate(shares):
+            folder = self.folder / f"worker{number}"
+            folder.mkdir(parents=True, exist_ok=True)
+            expected = self.settings.seconds_per_load + len(share) * self.settings.seconds_per_evaluation
+            wanted = [name for name in keep if name in {e.name for e in share}]
+            arguments = (folder, self.circuit, share, expected, self.spiceinit, wanted)
+            futures.append(self.pool.submit(timed_batch, *arguments) if self.pool else timed_batch(*arguments))
+        # Raise the first batch error at once, so that the run ends without waiting for the others
+        if self.pool:
+            wait(futures, return_when=FIRST_EXCEPTION)
+            failed = [future for future in futures if future.done() and future.exception() is not None]
+            futures = failed + [future for future in futures if future not in failed]
+        results = {}
+        round_seconds = 0.0
+        for future in futures:
+            try:
+                found, seconds = future if isinstance(future, tuple) else future.result()
+            except BrokenExecutor:
+                raise WorkerError(f"a worker under {self.folder} ended before its batch did") from None
+            results.update(found)
+            round_seconds += seconds
+        wall = time.monotonic() - started
+        self.worker_seconds += round_seconds
+        self.transients += len(evaluations)
+        self.batches += len(shares)
+        self.seconds += wall
+
+        # Book the round to the part of the work that asked for it
+        part = self.parts.setdefault(self.part, {"transients": 0, "batches": 0, "rounds": 0,
+                                                 "worker_seconds": 0.0, "wall_seconds": 0.0})
+        part["transients"] += len(evaluations)
+        part["batches"] += len(shares)
+        part["rounds"] += 1
+        part["worker_seconds"] += round_seconds
+        part["wall_seconds"] += wall
+        return results

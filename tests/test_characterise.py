@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from attempcontours import constraints, decks, kits, measure, search, stimulus, tables
-from attempcontours.characterise import Characteriser, Settings, Workers
+from attempcontours.characterise import Characteriser, Settings
+from attempcontours.ngspice import Workers
 from attempcontours.constraints import ConstraintSearch
 from attempcontours.stimulus import CellBench, CellSpec
 

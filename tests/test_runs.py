@@ -13,9 +13,9 @@ from pathlib import Path
 import pytest
 
 from attempcontours import cli, decks, kits, runs
-from attempcontours.characterise import Settings, Workers
-from attempcontours.ngspice import Evaluation, SimulationError
-from attempcontours.stimulus import TRANSIENT, CharacteriseError
+from attempcontours.characterise import Settings
+from attempcontours.ngspice import Evaluation, SimulationError, WorkerError, Workers
+from attempcontours.stimulus import TRANSIENT
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CAPCELL = REPOSITORY / "tests" / "cases" / "cells" / "capcell.spice"
@@ -314,7 +314,7 @@ def test_worker_killed_from_outside_is_one_error(tmp_path):
     slow = [Evaluation(name=f"slow{number}", setup=[], analysis="tran 1f 1m 0 1f",
                        vectors=[f"v({decks.node('Q')})"], plot=TRANSIENT, stop_time=1e-3) for number in range(2)]
     started = time.monotonic()
-    with pytest.raises(CharacteriseError, match="ended before its batch did"):
+    with pytest.raises(WorkerError, match="ended before its batch did"):
         with Workers(tmp_path, 2, circuit, kit.spiceinit(), settings) as workers:
             def kill_one():
                 time.sleep(1.0)

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from attempcontours import decks, kits, measure, states
-from attempcontours.characterise import Settings, Workers
+from attempcontours.characterise import Settings
+from attempcontours.ngspice import Workers
 from attempcontours.constraints import ConstraintSearch
 from attempcontours.stimulus import CellBench, CellSpec, CharacteriseError, relaxed_skew
 from attempcontours.ngspice import Evaluation, SimulationError, run_batch
