@@ -109,8 +109,8 @@ def run_contours(bench, run, jobs):
             written = contour.write_contour(run.staged(Path(run.out) / "contours"), traced, checks, cost, bench.name)
             for edge, part in traced.edges.items():
                 print(f"  D {edge}: setup asymptote {part.asymptotes[0] * 1e12:.2f} ps, hold asymptote "
-                      f"{part.asymptotes[1] * 1e12:.2f} ps, knee {part.knee_distance * 1e12:.2f} ps from the corner",
-                      flush=True)
+                      f"{part.asymptotes[1] * 1e12:.2f} ps (D leaves {contour.hold_edge(edge)}), knee "
+                      f"{part.knee_distance * 1e12:.2f} ps from the corner", flush=True)
             for row in checks:
                 print(f"  {'PASS' if row['passed'] else 'FAIL'} D {row['edge']} {row['check']}: {row['value']:.3f} "
                       f"{row['unit']} against {row['limit']:g} {row['unit']}", flush=True)
@@ -131,8 +131,10 @@ def run_mapping(reports, run):
         print(f"mapped with {library}: {counts}", flush=True)
 
 
-# Checks of the pending list's keys that are accuracy gates, which may never stand open
-GATE_CHECKS = {"reference", "paths", "unseen", "own_check"}
+# Checks of the pending list's keys that are accuracy gates, which may never stand open: the kit
+# median (signoff's reference), the timed paths, unseen points, the own constraint check and the
+# contour checks
+GATE_CHECKS = {"reference", "paths", "unseen", "own_check", "contour"}
 
 
 def read_pending(path):
@@ -200,14 +202,19 @@ def read_fingerprint_misses(out):
     return found
 
 
+def check_gates(path, rows):
+    """Fail on a row of an accuracy gate."""
+    gates = [key for key, _ in rows if len(key.split(":")) > 1 and key.split(":")[1].lower() in GATE_CHECKS]
+    if gates:
+        raise CharacteriseError(f"accuracy gates may not stand on {path}: {', '.join(gates)}")
+
+
 def check_pending(path, reports, fingerprint_misses=()):
     """Print the open items; fail on an accuracy gate among them or a miss not among them."""
     rows = read_pending(path)
     for key, reason in rows:
         print(f"{key}  {reason}")
-    gates = [key for key, _ in rows if len(key.split(":")) > 1 and key.split(":")[1].lower() in GATE_CHECKS]
-    if gates:
-        raise CharacteriseError(f"accuracy gates may not stand on {path}: {', '.join(gates)}")
+    check_gates(path, rows)
     keys = {key for key, _ in rows}
     for report in reports:
         for cell in report["cells"]:
@@ -221,8 +228,8 @@ def check_pending(path, reports, fingerprint_misses=()):
     for key, error in fingerprint_misses:
         if key not in keys:
             if ":contour:" in key:
-                raise CharacteriseError(f"contour check {key.split(':', 2)[2]} failed ({error:.3f}) and needs the "
-                                        f"row {key} on {path}")
+                raise CharacteriseError(f"contour check {key.split(':', 2)[2]} failed ({error:.3f}); it is an "
+                                        f"accuracy gate, which may not stand on {path}")
             figure = ("the filter figure", transistors.FILTER_LIMIT_PCT) if ":fingerprint_filter:" in key else \
                 ("the strong-inversion figure", transistors.STRONG_LIMIT_PCT)
             raise CharacteriseError(
@@ -389,7 +396,7 @@ def dispatch(argv):
                 print(f"{skew * 1e12:9.1f}  {reason:<12} {shown}")
         elif arguments.command == "pending":
             # Read the list and each report, then check that the reports are one whole run
-            read_pending(arguments.list)
+            check_gates(arguments.list, read_pending(arguments.list))
             reports = [read_report(path) for path in sorted(Path(arguments.out).glob("reports/*/*.json"))]
             runs.read_reports(arguments.out)
             check_pending(arguments.list, reports, read_fingerprint_misses(arguments.out))

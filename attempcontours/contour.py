@@ -31,11 +31,14 @@ AXIS_TOLERANCE = 0.5e-12
 CHECK_STEP = 1e-12
 CHECK_TOLERANCE_PCT = 0.5
 
-FORMAT = "attempcontours contour 1"
+# Least lattice step of a ray whose point lies short of the limit
+LEAST_STEP = 0.25e-12 / 64
+
+FORMAT = "attempcontours contour 2"
 META_KEYS = ("format", "kit", "corner", "cell", "pushout_pct", "resolution_ps", "clock_slew_ps", "data_slew_ps",
              "load_ff", "estimate_ps", "rows")
-COLUMNS = ("edge", "ray", "setup_direction", "hold_direction", "near_ps", "far_ps", "length_ps", "setup_ps",
-           "hold_ps", "clock_to_q_ps", "reference_ps", "evaluations")
+COLUMNS = ("edge", "ray", "setup_direction", "hold_direction", "near_ps", "far_ps", "length_ps", "step_ps",
+           "setup_ps", "hold_ps", "clock_to_q_ps", "reference_ps", "evaluations")
 SPECIAL_ROWS = ("anchor", "setup_asymptote", "hold_asymptote")
 
 
@@ -71,6 +74,7 @@ class Point:
     hold: float
     clock_to_q: float
     evaluations: int
+    step: float = 0.25e-12
 
 
 @dataclass
@@ -345,7 +349,51 @@ class Tracer:
             length = last_passing(history, resolution)
             setup, hold = ray.point(contour.anchor, length)
             delay = next(outcome.clock_to_q for skew, outcome in history if skew == length and outcome.passed)
-            contour.points[ray.name] = Point(length, setup, hold, delay, result.evaluations + 1)
+            contour.points[ray.name] = Point(length, setup, hold, delay, result.evaluations + 1, resolution)
+        self.halve_steps(contours)
+
+    def halve_steps(self, contours):
+        """Halve the lattice step along every ray whose point lies more than the tolerance below
+        the limit, until it lies within, all open rays in one round. The fail one step further stays
+        the confirming fail of the point."""
+        cell = self.bench.spec.name
+        limits = {edge: (1 + self.pushout / 100) * contour.reference for edge, contour in contours.items()}
+
+        def short(edge, found):
+            return not limit_check(found.clock_to_q, limits[edge])[0]
+
+        self.workers.part = "ray_halving"
+        while True:
+            open_rays = [(edge, ray) for edge, contour in contours.items() for ray in contour.rays
+                         if short(edge, contour.points[ray.name])]
+            if not open_rays:
+                return
+            too_fine = [(edge, ray) for edge, ray in open_rays
+                        if contours[edge].points[ray.name].step / 2 < LEAST_STEP * (1 - 1e-9)]
+            if too_fine:
+                shown = "; ".join(
+                    f"D {edge} ray {ray.name} at {contours[edge].points[ray.name].length * 1e12:.4f} ps, clock-to-Q "
+                    f"{limit_check(contours[edge].points[ray.name].clock_to_q, limits[edge])[1]:.3f}% from the limit"
+                    for edge, ray in too_fine)
+                raise ContourError(f"{cell}: no lattice step down to {LEAST_STEP * 1e12:g} ps brings the point within "
+                                   f"{CHECK_TOLERANCE_PCT:g}% of the clock-to-Q limit: {shown}")
+            requests = []
+            for edge, ray in open_rays:
+                found = contours[edge].points[ray.name]
+                requests.append((edge, *ray.point(contours[edge].anchor, found.length + found.step / 2)))
+            self.log(f"  contours: halving the step of {len(open_rays)} rays")
+            captures = self.outcomes(requests)
+            for (edge, ray), capture in zip(open_rays, captures):
+                contour = contours[edge]
+                found = contour.points[ray.name]
+                step = found.step / 2
+                if capture.passed:
+                    length = found.length + step
+                    setup, hold = ray.point(contour.anchor, length)
+                    found = Point(length, setup, hold, capture.clock_to_q, found.evaluations + 1, step)
+                else:
+                    found = replace(found, evaluations=found.evaluations + 1, step=step)
+                contour.points[ray.name] = found
 
     def run_checks(self, contours):
         """Axis rays against the asymptotes, and the knee of each data edge again at the fine step."""
@@ -454,18 +502,19 @@ def contour_csv(contour):
     rows = []
     for edge, part in contour.edges.items():
         reference = fixed(part.reference * 1e12)
-        rows.append([edge, "anchor", "0", "0", "0", "0", "0", fixed(part.anchor[0] * 1e12),
+        step = fixed(contour.resolution * 1e12)
+        rows.append([edge, "anchor", "0", "0", "0", "0", "0", step, fixed(part.anchor[0] * 1e12),
                      fixed(part.anchor[1] * 1e12), fixed(part.anchor_clock_to_q * 1e12), reference, "1"])
-        rows.append([edge, "setup_asymptote", "0", "0", "0", "0", "0", fixed(part.asymptotes[0] * 1e12), "inf",
+        rows.append([edge, "setup_asymptote", "0", "0", "0", "0", "0", step, fixed(part.asymptotes[0] * 1e12), "inf",
                      "0", reference, str(part.asymptote_evaluations[0])])
-        rows.append([edge, "hold_asymptote", "0", "0", "0", "0", "0", "inf", fixed(part.asymptotes[1] * 1e12),
+        rows.append([edge, "hold_asymptote", "0", "0", "0", "0", "0", step, "inf", fixed(part.asymptotes[1] * 1e12),
                      "0", reference, str(part.asymptote_evaluations[1])])
         for ray in part.rays:
             found = part.points[ray.name]
             rows.append([edge, ray.name, repr(ray.direction[0]), repr(ray.direction[1]), fixed(ray.near * 1e12),
-                         fixed(ray.far * 1e12), fixed(found.length * 1e12), fixed(found.setup * 1e12),
-                         fixed(found.hold * 1e12), fixed(found.clock_to_q * 1e12), reference,
-                         str(found.evaluations)])
+                         fixed(ray.far * 1e12), fixed(found.length * 1e12), fixed(found.step * 1e12),
+                         fixed(found.setup * 1e12), fixed(found.hold * 1e12), fixed(found.clock_to_q * 1e12),
+                         reference, str(found.evaluations)])
     meta = {"format": FORMAT, "kit": contour.kit, "corner": contour.corner, "cell": contour.cell,
             "pushout_pct": f"{contour.pushout_pct:g}", "resolution_ps": f"{contour.resolution * 1e12:g}",
             "clock_slew_ps": fixed(contour.clock_slew * 1e12), "data_slew_ps": fixed(contour.data_slew * 1e12),
@@ -525,8 +574,8 @@ def read_contour(path):
         if edge not in EDGES or name not in (*SPECIAL_ROWS, *ray_names()):
             raise ContourError(f"{path}:{line_number}: edge {edge!r} and ray {name!r}, expected a data edge and a ray")
         try:
-            fields = [float(value) for value in row[2:11]]
-            evaluations = int(row[11])
+            fields = [float(value) for value in row[2:12]]
+            evaluations = int(row[12])
         except ValueError as problem:
             raise ContourError(f"{path}:{line_number}: {problem}") from None
         if any(math.isnan(value) for value in fields) or evaluations < 0:
@@ -541,20 +590,25 @@ def read_contour(path):
         if missing:
             raise ContourError(f"{path}: D {edge} has no {', '.join(missing)}")
         rows_of = by_edge[edge]
-        anchor = (rows_of["anchor"][0][5] * 1e-12, rows_of["anchor"][0][6] * 1e-12)
-        part = EdgeContour(edge, anchor, rows_of["anchor"][0][7] * 1e-12, rows_of["anchor"][0][8] * 1e-12,
-                           (rows_of["setup_asymptote"][0][5] * 1e-12, rows_of["hold_asymptote"][0][6] * 1e-12), [],
+        anchor = (rows_of["anchor"][0][6] * 1e-12, rows_of["anchor"][0][7] * 1e-12)
+        part = EdgeContour(edge, anchor, rows_of["anchor"][0][8] * 1e-12, rows_of["anchor"][0][9] * 1e-12,
+                           (rows_of["setup_asymptote"][0][6] * 1e-12, rows_of["hold_asymptote"][0][7] * 1e-12), [],
                            asymptote_evaluations=(rows_of["setup_asymptote"][1], rows_of["hold_asymptote"][1]))
         for name in ray_names():
-            (setup_direction, hold_direction, near, far, length, setup, hold, delay, _), evaluations = rows_of[name]
+            (setup_direction, hold_direction, near, far, length, step, setup, hold, delay, _), evaluations = \
+                rows_of[name]
             if not math.isclose(math.hypot(setup_direction, hold_direction), 1.0, rel_tol=1e-9):
                 raise ContourError(f"{path}: ray {name} of D {edge} has direction ({setup_direction}, "
                                    f"{hold_direction}), expected a unit vector")
             if not 0 <= length < far:
                 raise ContourError(f"{path}: ray {name} of D {edge} has length {length} ps, expected 0 up to its "
                                    f"far end {far} ps")
+            if not 0 < step <= values["resolution_ps"]:
+                raise ContourError(f"{path}: ray {name} of D {edge} has step {step} ps, expected above 0 and at "
+                                   f"most the lattice of {values['resolution_ps']:g} ps")
             part.rays.append(Ray(name, (setup_direction, hold_direction), near * 1e-12, far * 1e-12))
-            part.points[name] = Point(length * 1e-12, setup * 1e-12, hold * 1e-12, delay * 1e-12, evaluations)
+            part.points[name] = Point(length * 1e-12, setup * 1e-12, hold * 1e-12, delay * 1e-12, evaluations,
+                                      step * 1e-12)
         contour.edges[edge] = part
     return contour
 
@@ -578,7 +632,7 @@ def draw(contour, path):
         holds = [part.points[name].hold * 1e12 for name in ray_names()]
         axes.plot(setups, holds, "o-", color=colour, markersize=3, label=f"D {edge} contour")
         axes.axvline(part.asymptotes[0] * 1e12, color=colour, linestyle="--", linewidth=0.8,
-                     label=f"D {edge} asymptotes")
+                     label=f"D {edge} asymptotes (hold: D {hold_edge(edge)}s after the clock)")
         axes.axhline(part.asymptotes[1] * 1e12, color=colour, linestyle="--", linewidth=0.8)
         axes.plot([part.knee.setup * 1e12], [part.knee.hold * 1e12], "*", color=colour, markersize=12,
                   label=f"D {edge} knee, {part.knee_distance * 1e12:.1f} ps from the corner")
@@ -597,22 +651,46 @@ def draw(contour, path):
     pyplot.close(figure)
 
 
+def constraint_names(edge):
+    """Liberty tables that a contour of a data edge meets: the setup of the arriving edge and the
+    hold of the leaving one."""
+    return f"{edge}_constraint", f"{hold_edge(edge)}_constraint"
+
+
 def markdown(contour, checks, cost, run_name):
     lines = [f"# Contours of {contour.cell} at {contour.corner}", ""]
     lines.append(f"Run {run_name}. Criterion: clock-to-Q pushed out {contour.pushout_pct:g}% over the reference. "
                  f"Clock slew {contour.clock_slew * 1e12:.1f} ps, data slew {contour.data_slew * 1e12:.1f} ps, load "
                  f"{contour.load * 1e15:.2f} fF, clock-to-Q estimate {contour.estimate * 1e12:.2f} ps, search lattice "
-                 f"{contour.resolution * 1e12:g} ps.")
-    lines += ["", "| D edge | reference ps | anchor setup ps | anchor hold ps | setup asymptote ps | hold asymptote ps "
-                  "| knee setup ps | knee hold ps | knee distance ps | evaluations |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+                 f"{contour.resolution * 1e12:g} ps, halved along a ray until its point lies within "
+                 f"{CHECK_TOLERANCE_PCT:g}% of the limit.")
+    lines += ["", "A contour is named by the data edge that arrives before the clock. Its setup side is the setup "
+                  "of that edge, and its hold side is the hold of the opposite edge, with which the data leaves "
+                  "after the clock.", "",
+              "| D arrives | setup table | D leaves | hold table | reference ps | anchor setup ps | anchor hold ps "
+              "| setup asymptote ps | hold asymptote ps | knee setup ps | knee hold ps | knee distance ps | "
+              "evaluations |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for edge, part in contour.edges.items():
         evaluations = sum(point.evaluations for point in part.points.values())
-        lines.append(f"| {edge} | {part.reference * 1e12:.2f} | {part.anchor[0] * 1e12:.2f} | "
-                     f"{part.anchor[1] * 1e12:.2f} | {part.asymptotes[0] * 1e12:.2f} | {part.asymptotes[1] * 1e12:.2f} | "
-                     f"{part.knee.setup * 1e12:.2f} | {part.knee.hold * 1e12:.2f} | {part.knee_distance * 1e12:.2f} | "
-                     f"{evaluations} |")
-    lines += ["", "## Checks", "", "| D edge | check | value | limit | verdict |", "|---|---|---|---|---|"]
+        setup_table, hold_table = constraint_names(edge)
+        lines.append(f"| {edge} | {setup_table} | {hold_edge(edge)} | {hold_table} | {part.reference * 1e12:.2f} | "
+                     f"{part.anchor[0] * 1e12:.2f} | {part.anchor[1] * 1e12:.2f} | {part.asymptotes[0] * 1e12:.2f} | "
+                     f"{part.asymptotes[1] * 1e12:.2f} | {part.knee.setup * 1e12:.2f} | {part.knee.hold * 1e12:.2f} | "
+                     f"{part.knee_distance * 1e12:.2f} | {evaluations} |")
+    lines += ["", "## Points", "",
+              "| D arrives | ray | length ps | step ps | setup ps | hold ps (D leaves) | clock-to-Q ps | below the "
+              "limit % | evaluations |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for edge, part in contour.edges.items():
+        limit = (1 + contour.pushout_pct / 100) * part.reference
+        for name in ray_names():
+            point = part.points[name]
+            lines.append(f"| {edge} | {name} | {point.length * 1e12:.3f} | {point.step * 1e12:g} | "
+                         f"{point.setup * 1e12:.3f} | {point.hold * 1e12:.3f} ({hold_edge(edge)}) | "
+                         f"{point.clock_to_q * 1e12:.2f} | {(limit - point.clock_to_q) / limit * 100:.3f} | "
+                         f"{point.evaluations} |")
+    lines += ["", "## Checks", "", "| D arrives | check | value | limit | verdict |", "|---|---|---|---|---|"]
     for row in checks:
         lines.append(f"| {row['edge']} | {row['check']} | {row['value']:.3f} {row['unit']} | {row['limit']:g} "
                      f"{row['unit']} | {'pass' if row['passed'] else 'FAIL'} |")

@@ -437,8 +437,21 @@ clock-to-Q run at that clock slew and load.
    ray's end.
 4. Each ray is searched on a 0.25 ps lattice of its length with the bench's own search. The written
    point is the last passing lattice point, confirmed by a fail one step further.
-5. Runs with both skews given take the hold test's conditioning and low phase, with the arriving
+5. Near the knee one 0.25 ps step along a ray can move clock-to-Q by more than 1% of the limit, so
+   the last passing lattice point can lie well below it. While a point's clock-to-Q lies more than
+   0.5% below the limit, the step along that ray is halved: the run half a step past the point
+   either passes and becomes the point, or fails and becomes its confirming fail. All such rays
+   halve together, one run each a round. A ray still short of the limit at a step of 1/64 of the
+   lattice (0.0039 ps) is an error that names the cell, edge and ray, because its clock-to-Q does
+   not rise continuously to the limit there. The CSV gives each point's final step.
+6. Runs with both skews given take the hold test's conditioning and low phase, with the arriving
    data edge at the tested slew, and start from stored states as the tables' runs do.
+
+A contour is named by the data edge that arrives before the clock. Its setup side belongs to the
+setup table of that edge, and its hold side to the hold table of the opposite edge, because the
+data that arrived rising leaves falling after the clock. The contour of a rising ``D`` is therefore
+compared with the kit's setup ``rise_constraint`` and hold ``fall_constraint``, and the report
+names the leaving edge in its hold columns.
 
 The knee is the crossing of the ray toward the corner, and the report gives its distance from the
 corner. ``build/contours/KIT/CORNER/CELL`` holds a CSV (the anchor, ray directions, reference and

@@ -216,20 +216,26 @@ def main(argv):
     lines.append("Contours\n--------\n")
     lines.append("The same run traced the setup-hold contours of both cells and both data edges. Their budget is\n"
                  "5 minutes on 2 cores.\n")
-    body, contour_seconds = [], 0.0
+    body, part_body, contour_seconds = [], [], 0.0
     for path in summaries:
         try:
-            cost = json.loads(path.read_text())["cost"]
+            summary = json.loads(path.read_text())
+            cost = summary["cost"]
             figures = [int(cost["transients"]), int(cost["restarts"]), int(cost["jobs"]),
                        float(cost["wall_seconds"]), float(cost["worker_seconds"])]
-        except (OSError, ValueError, KeyError, TypeError) as problem:
+            parts = [(name, int(part["transients"]), float(part["worker_seconds"]))
+                     for name, part in summary["parts"].items()]
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as problem:
             print(f"benchmark report: contour summary {path} cannot be read ({problem})", file=sys.stderr)
             return 1
         contour_seconds += figures[4]
         body.append([path.parent.parent.name, path.stem, *figures[:3], f"{figures[3]:.0f}", f"{figures[4]:.0f}"])
+        part_body += [[path.stem, name, count, f"{seconds:.0f}"] for name, count, seconds in parts]
     lines += table(["Kit", "Cell", "Transients", "Started from a stored state", "Workers", "Wall s", "Worker s"], body)
     lines.append(f"The contours took {contour_seconds:.0f} worker seconds in all, about "
-                 f"{contour_seconds / 2 / 60:.1f} minutes on 2 cores.\n")
+                 f"{contour_seconds / 2 / 60:.1f} minutes on 2 cores. By part of the work (``ray_halving`` is\n"
+                 f"the halving of the lattice step along rays whose point lay short of the limit):\n")
+    lines += table(["Cell", "Part", "Transients", "Worker s"], part_body)
 
     lines.append(EARLIER)
     lines.append(BEFORE)

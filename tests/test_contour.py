@@ -16,12 +16,23 @@ ANCHOR = (2000 * PS, 2000 * PS)
 CORNER = (100 * PS, -50 * PS)
 # Setup times hold margin of the synthetic cell near its knee
 KNEE_PRODUCT = (60 * PS) ** 2
+# Margin over which the synthetic push-out decays by e
+PUSHOUT_SCALE = (20 * PS) ** 2
+LIMIT = 1.1 * REFERENCE
+
+
+def synthetic_delay(setup, hold):
+    """Clock-to-Q of the synthetic cell: at the 10% limit on the hyperbola, less inside it."""
+    margin = (setup - CORNER[0]) * (hold - CORNER[1]) - KNEE_PRODUCT
+    return REFERENCE * (1 + 0.1 * math.exp(min(-margin / PUSHOUT_SCALE, 50.0)))
 
 
 def synthetic_capture(setup, hold):
-    """A cell that captures where both skews clear their asymptotes and their product clears the knee."""
+    """A cell that captures where both skews clear their asymptotes and their product clears the knee,
+    with a clock-to-Q that reaches the limit on the boundary."""
     passed = setup > CORNER[0] and hold > CORNER[1] and (setup - CORNER[0]) * (hold - CORNER[1]) >= KNEE_PRODUCT
-    return measure.Capture(passed, 1.05 * REFERENCE if passed else None, "captured" if passed else "no crossing")
+    return measure.Capture(passed, synthetic_delay(setup, hold) if passed else None,
+                           "captured" if passed else "no crossing")
 
 
 class FakeSearches:
@@ -159,10 +170,16 @@ def test_rays_end_on_the_synthetic_contour():
     edges = {"rise": edge_contour("rise")}
     tracer.search_rays(edges)
     part = edges["rise"]
+    halved = 0
     for ray in part.rays:
         found = part.points[ray.name]
         assert synthetic_capture(found.setup, found.hold).passed, ray.name
-        assert not synthetic_capture(*ray.point(ANCHOR, found.length + STEP)).passed, ray.name
+        assert not synthetic_capture(*ray.point(ANCHOR, found.length + found.step)).passed, ray.name
+        assert (LIMIT - found.clock_to_q) / LIMIT <= contour.CHECK_TOLERANCE_PCT / 100, ray.name
+        assert contour.LEAST_STEP <= found.step <= STEP
+        halved += found.step < STEP
+    assert halved > 0
+    print(f"every ray ends within {contour.CHECK_TOLERANCE_PCT:g}% of the limit; {halved} of 13 rays halved their step")
 
     # The knee of the hyperbola lies on the diagonal through the corner
     knee = part.knee
@@ -171,9 +188,11 @@ def test_rays_end_on_the_synthetic_contour():
           f"the corner (expected about {expected / PS:.2f} ps); {tracer.runs} runs")
     assert part.knee_distance == pytest.approx(math.hypot(knee.setup - CORNER[0], knee.hold - CORNER[1]))
     assert 60 * PS < part.knee_distance < 120 * PS
-    # The setup axis ray ends on the first lattice point that clears the hyperbola at the anchor's hold
+    # The setup axis ray ends on a lattice point that clears the hyperbola at the anchor's hold
     least = CORNER[0] + KNEE_PRODUCT / (ANCHOR[1] - CORNER[1])
-    assert part.points["setup_axis"].setup == pytest.approx(math.ceil(least / STEP) * STEP, abs=1e-17)
+    axis = part.points["setup_axis"]
+    assert least <= axis.setup < least + axis.step
+    assert (ANCHOR[0] - axis.setup) / axis.step == pytest.approx(round((ANCHOR[0] - axis.setup) / axis.step), abs=1e-6)
 
 
 def test_ray_whose_far_end_passes_is_an_error():
@@ -287,7 +306,7 @@ def test_limit_check_just_inside_and_just_past_in_both_senses():
     print(f"1.0051 of the limit is {contour.limit_check(limit * 1.0051, limit)[1]:.3f}% away")
 
 
-def test_failed_contour_check_needs_a_pending_row(tmp_path):
+def test_failed_contour_check_fails_with_or_without_a_pending_row(tmp_path):
     from attempcontours import cli
 
     key = "attempcontours:contour:sky130A/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4/fall/knee_at_limit"
@@ -299,10 +318,98 @@ def test_failed_contour_check_needs_a_pending_row(tmp_path):
     assert found == [(key, 0.77)]
     pending = tmp_path / "pending"
     pending.write_text(f"{key}  the lattice step moves clock-to-Q by more than the tolerance\n")
-    assert cli.check_pending(pending, [], found)
-    pending.write_text("attempcontours:study:other  not built\n")
-    with pytest.raises(cli.CharacteriseError, match="needs the row"):
+    with pytest.raises(cli.CharacteriseError, match="accuracy gates may not stand"):
         cli.check_pending(pending, [], found)
+    pending.write_text("attempcontours:study:other  not built\n")
+    with pytest.raises(cli.CharacteriseError, match="it is an accuracy gate"):
+        cli.check_pending(pending, [], found)
+    assert cli.check_pending(pending, [], [])
+    print("a failed contour check fails the pending check with its row and without it")
     (folder / "sky130_fd_sc_hd__dfrtp_4.json").write_text('{"misses": [{"key": 1}]}')
     with pytest.raises(cli.CharacteriseError, match="cannot be read"):
         cli.read_fingerprint_misses(tmp_path)
+
+
+def halving_tracer(delay, boundary=0.45 * STEP):
+    """A tracer on a straight boundary across the corner ray, `boundary` past the lattice point at
+    110 ps beyond the ray's near end, whose clock-to-Q follows `delay` of the length past that point."""
+    part = edge_contour("rise")
+    ray = next(ray for ray in part.rays if ray.name == "corner")
+    base = ray.near + 110 * PS
+
+    def capture(setup, hold):
+        offset = math.hypot(setup - ANCHOR[0], hold - ANCHOR[1]) - base
+        passed = offset <= boundary + 1e-18
+        return measure.Capture(passed, max(delay(offset), 1.01 * REFERENCE) if passed else None,
+                               "captured" if passed else "no crossing")
+
+    part.rays = [ray]
+    return SyntheticTracer(capture), part, base
+
+
+def test_ray_point_short_of_the_limit_halves_its_step_until_within():
+    # One 0.25 ps step moves clock-to-Q by 1.2% of the limit; the boundary lies 0.45 steps past a lattice point
+    def delay(offset):
+        return LIMIT * (1 + 0.012 * (offset - 0.45 * STEP) / STEP)
+
+    tracer, part, base = halving_tracer(delay)
+    tracer.search_rays({"rise": part})
+    found = part.points["corner"]
+    short = (LIMIT - found.clock_to_q) / LIMIT * 100
+    print(f"corner ray: step {found.step / PS:g} ps, clock-to-Q {short:.3f}% below the limit, "
+          f"{found.evaluations} evaluations")
+    assert found.step == STEP / 4 and 0 <= short <= contour.CHECK_TOLERANCE_PCT
+    assert found.length == pytest.approx(base + STEP / 4, abs=1e-18)
+
+
+def test_ray_point_within_the_limit_keeps_its_lattice_step():
+    def delay(offset):
+        return LIMIT * (1 + 0.004 * (offset - 0.45 * STEP) / STEP)
+
+    tracer, part, base = halving_tracer(delay)
+    tracer.search_rays({"rise": part})
+    found = part.points["corner"]
+    assert found.step == STEP and found.length == pytest.approx(base, abs=1e-18)
+    print(f"corner ray within the limit at the lattice: {found.evaluations} evaluations, no halving")
+
+
+def test_ray_that_stays_short_at_the_least_step_is_an_error():
+    # Clock-to-Q jumps from 5% to a fail, so no step brings the point to the limit
+    tracer, part, base = halving_tracer(lambda offset: 1.05 * REFERENCE)
+    with pytest.raises(ContourError, match=r"synthetic_dff: no lattice step down to 0.00390625 ps .* D rise ray "
+                                           r"corner .* 4.545% from the limit"):
+        tracer.search_rays({"rise": part})
+    print("a ray whose point stays 4.5% short at the least step is an error naming the ray")
+
+
+def test_halving_limit_just_inside_and_just_past():
+    for short, halves in ((0.5, False), (0.5001, True)):
+        def delay(offset, short=short):
+            return LIMIT * (1 - short / 100) if offset <= 1e-18 else 0.999 * LIMIT
+
+        tracer, part, base = halving_tracer(delay)
+        tracer.search_rays({"rise": part})
+        found = part.points["corner"]
+        assert (found.step < STEP) == halves
+        print(f"{short}% below the limit: step {found.step / PS:g} ps")
+
+
+def test_contour_file_keeps_each_point_step_and_refuses_one_out_of_range(tmp_path):
+    traced, path = synthetic_file(tmp_path)
+    again = contour.read_contour(path)
+    steps = {name: point.step for name, point in again.edges["rise"].points.items()}
+    assert steps == {name: point.step for name, point in traced.edges["rise"].points.items()}
+    assert min(steps.values()) < STEP
+    print(f"steps read back: {sorted(set(value / PS for value in steps.values()))} ps")
+
+    # A step of zero or above the lattice is refused
+    lines = path.read_text().splitlines(keepends=True)
+    row = next(number for number, line in enumerate(lines) if line.startswith("rise,corner,"))
+    for bad in ("0.000000", "0.500000"):
+        fields = lines[row].split(",")
+        fields[7] = bad
+        broken = tmp_path / f"step_{bad}.csv"
+        broken.write_text("".join(lines[:row] + [",".join(fields)] + lines[row + 1:]))
+        with pytest.raises(ContourError, match=r"ray corner of D rise has step"):
+            contour.read_contour(broken)
+        print(f"step {bad} ps: refused")
