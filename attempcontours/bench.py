@@ -32,21 +32,35 @@ class Bench:
 SETTING_NAMES = {f.name for f in fields(Settings)} - {"options"}
 OPTION_NAMES = {f.name for f in fields(SimOptions)}
 
-# Kind and lowest value of each number; a strict limit refuses the lowest value itself
+# Kind, least and greatest value of each setting and simulator option. An end without a reason
+# guards against a value in the wrong unit.
 LIMITS = {
-    "liberty_pushout_pct": (float, 0.0, True),
-    "pushout_pct": (float, 0.0, True),
-    "resolution": (float, 0.0, True),
-    "max_doublings": (int, 0, False),
-    "reference_tolerance": (float, 0.0, True),
-    "bound_pct": (float, 0.0, False),
-    "bound_abs": (float, 0.0, False),
-    "max_refinements": (int, 0, False),
-    "seconds_per_evaluation": (float, 0.0, True),
-    "seconds_per_load": (float, 0.0, False),
-    "reltol": (float, 0.0, True),
-    "step": (float, 0.0, True),
-    "trtol": (float, 0.0, True),
+    # The least keeps the search's floor, a hundredth of the push-out margin, at or above the 0.01 ps
+    # within which a restarted run agrees with a whole one, for a clock-to-Q of 100 ps or more. A run
+    # stops 1.5 clock-to-Q estimates plus 0.2 ns after the test clock, which still judges a 50%
+    # push-out of a reference equal to the estimate, and the greatest leaves room for a larger reference
+    "liberty_pushout_pct": (float, 1.0, 40.0),
+    "pushout_pct": (float, 1.0, 40.0),
+    # The least is the agreement of a restarted run with a whole one
+    "resolution": (float, 0.01e-12, 1e-12),
+    # Every doubling doubles the bracket, and the longest transient with it
+    "max_doublings": (int, 0, 8),
+    # The least is the agreement of a restarted run with a whole one at a clock-to-Q of 100 ps
+    "reference_tolerance": (float, 1e-4, 0.01),
+    "bound_pct": (float, 0.0, 25.0),
+    "bound_abs": (float, 0.1e-12, 20e-12),
+    "max_refinements": (int, 0, 10),
+    # Twenty times the expected cost stops a hung batch, so the least keeps that well above the
+    # 2.3 worker seconds of a clock-to-Q transient of sg13g2_dfrbp_2
+    "seconds_per_evaluation": (float, 0.5, 600.0),
+    "seconds_per_load": (float, 0.0, 600.0),
+    # Below the least, ngspice's voltage tolerance vntol (1 uV) governs instead
+    "reltol": (float, 1e-6, 1e-2),
+    # The greatest is half the 0.1 ns that a run keeps after the latest passing crossing, in which
+    # the judge must see Q settle
+    "step": (float, 0.1e-12, 50e-12),
+    # The greatest is ngspice's own default
+    "trtol": (float, 0.01, 7.0),
 }
 METHODS = ("gear", "trap", "trapezoidal")
 
@@ -57,14 +71,33 @@ def checked_value(key, value, where):
         if value not in METHODS:
             raise BenchError(f"{where}: method = {value!r} is not one of {', '.join(METHODS)}")
         return value
-    kind, low, strict = LIMITS[key]
+    kind, least, greatest = LIMITS[key]
     if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
         raise BenchError(f"{where}: {key} = {value!r} is not a whole number")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise BenchError(f"{where}: {key} = {value!r} is not a finite number")
-    if value < low or (strict and value == low):
-        raise BenchError(f"{where}: {key} = {value!r} must be {'above' if strict else 'at least'} {low:g}")
+    if not least <= value <= greatest:
+        raise BenchError(f"{where}: {key} = {value!r} lies outside its range of {least:g} to {greatest:g}")
     return kind(value)
+
+
+def check_settings(settings, where):
+    """Refuse settings that are each in range but do not fit together."""
+    # Keep the written constraints outside the contours, which are traced at the larger push-out
+    if not settings.liberty_pushout_pct < settings.pushout_pct:
+        raise BenchError(f"{where}: liberty_pushout_pct = {settings.liberty_pushout_pct:g} must lie below "
+                         f"pushout_pct = {settings.pushout_pct:g}")
+
+    # An accepted reference can be pushed out by up to its tolerance (finding P3), which may take
+    # at most a quarter of the Liberty push-out
+    if not settings.reference_tolerance * 100 * 4 <= settings.liberty_pushout_pct:
+        raise BenchError(f"{where}: reference_tolerance = {settings.reference_tolerance:g} must be at most a "
+                         f"quarter of liberty_pushout_pct = {settings.liberty_pushout_pct:g} percent")
+
+    # The own check rounds its runs toward the value onto the lattice, which must leave most of the bound
+    if not settings.resolution * 4 <= settings.bound_abs:
+        raise BenchError(f"{where}: resolution = {settings.resolution:g} must be at most a quarter of "
+                         f"bound_abs = {settings.bound_abs:g}")
 
 
 def load_bench(path):
@@ -118,6 +151,7 @@ def load_bench(path):
                             for key, value in options_table.items()})
     settings = Settings(**{key: checked_value(key, value, f"bench file {path} [settings]")
                            for key, value in settings_table.items()}, options=options)
+    check_settings(settings, f"bench file {path} [settings]")
 
     name = data.get("name", path.stem)
     if not isinstance(name, str) or not name:

@@ -1,8 +1,10 @@
 """Flip-flop characterisation."""
 
 import json
+import math
 import shutil
 import time as clock
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,11 +13,27 @@ import numpy as np
 from . import decks, measure, runs, tables
 from .constraints import ConstraintSearch, interval_centres, split_points, split_value, within_bound, worst_row
 from .model import CellResult
-from .ngspice import Workers
+from .ngspice import SimulationError, WorkerError, Workers
+from .raw import RawError
+from .search import SearchError
+from .states import StateError
 from .stimulus import CellBench, CellSpec, CharacteriseError, SettleError, relaxed_skew
 
 # Times the settling part of the clock-to-Q edge spacing may double after a settle error
 SETTLE_RETRIES = 2
+
+# Errors of one cell's simulation and measurement, which a caller prefixes with the cell it was
+CELL_ERRORS = (CharacteriseError, SearchError, measure.MeasureError, RawError, SimulationError, WorkerError,
+               decks.DeckError, StateError, tables.TableError)
+
+
+@contextmanager
+def naming(where):
+    """Raise an error of CELL_ERRORS as a CharacteriseError that begins with `where`."""
+    try:
+        yield
+    except CELL_ERRORS as problem:
+        raise CharacteriseError(f"{where}: {problem}") from problem
 
 
 @dataclass
@@ -255,7 +273,7 @@ def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw
                                 list(spec.outputs), settings.options,
                                 f"AtTempContours {spec.name} at {corner.name}, run {run.id}",
                                 source=out / "extracted" / f"{spec.name}.spice", state=state)
-        with Workers(folder, jobs, circuit, kit.spiceinit(), settings, log) as workers:
+        with naming(f"cell {spec.name}"), Workers(folder, jobs, circuit, kit.spiceinit(), settings, log) as workers:
             characteriser = Characteriser(bench, workers, grids["delay"], log)
             cell_started = clock.monotonic()
             capacitances = characteriser.capacitances(float(grids["delay"][0][1]))
@@ -307,7 +325,8 @@ TIMING_KEYS = {"edges": list, "settle": (int, float), "slew": (int, float), "loa
 
 
 def read_record(record_path):
-    """A kept record, refused unless it has every key and names a raw file beside it."""
+    """A kept record, refused unless it has every key, sensible times and supply, and names a raw
+    file beside it."""
     try:
         record = json.loads(record_path.read_text())
     except OSError as problem:
@@ -324,9 +343,21 @@ def read_record(record_path):
                 raise CharacteriseError(f"kept record {record_path} has no {where}{key}")
             if isinstance(table[key], bool) or not isinstance(table[key], kind):
                 raise CharacteriseError(f"kept record {record_path}: {where}{key} is {table[key]!r}")
-    edges = record["timing"]["edges"]
+
+    # Check the values; JSON lets NaN and infinity through
+    timing = record["timing"]
+    for name, value, least in (("stop_time", record["stop_time"], 0.0), ("vdd", record["vdd"], 0.0),
+                               *((f"timing {key}", timing[key], 0.0) for key in ("settle", "slew", "ramp"))):
+        if not (math.isfinite(value) and value > least):
+            raise CharacteriseError(f"kept record {record_path}: {name} is {value!r}, expected a positive number")
+    if not (math.isfinite(timing["load"]) and timing["load"] >= 0):
+        raise CharacteriseError(f"kept record {record_path}: timing load is {timing['load']!r}, expected a load in F")
+    edges = timing["edges"]
     if len(edges) != 3 or not all(isinstance(edge, (int, float)) and not isinstance(edge, bool) for edge in edges):
         raise CharacteriseError(f"kept record {record_path}: timing edges must hold three clock edge times")
+    if not (all(math.isfinite(edge) for edge in edges) and 0 < edges[0] < edges[1] < edges[2] < record["stop_time"]):
+        raise CharacteriseError(f"kept record {record_path}: timing edges {edges!r} must rise in time between 0 and "
+                                f"the stop time {record['stop_time']!r} s")
 
     # Refuse a raw file outside the record's folder, which the record does not own
     folder = record_path.parent.resolve()
@@ -342,14 +373,27 @@ def remeasure(record_path):
 
     record_path = Path(record_path)
     record, raw_path = read_record(record_path)
-    raw = read_raw(raw_path, record["plot"], record["names"], record["stop_time"])
-    spec = CellSpec.from_kit(record["cell"], record["roles"])
     try:
+        raw = read_raw(raw_path, record["plot"], record["names"], record["stop_time"])
+    except RawError as problem:
+        raise CharacteriseError(f"kept record {record_path}: {problem}") from None
+    try:
+        spec = CellSpec.from_kit(record["cell"], record["roles"])
         thresholds = measure.Thresholds(**record["thresholds"])
     except TypeError as problem:
         raise CharacteriseError(f"kept record {record_path}: thresholds do not fit ({problem})") from None
+    except (CharacteriseError, measure.MeasureError) as problem:
+        raise CharacteriseError(f"kept record {record_path}: {problem}") from None
+
+    # Measure as the run did, naming the record in every failure
     bench = CellBench(spec, record["vdd"], thresholds, Settings(), 0.0)
-    measured = {f"{pin} {name}": value for (pin, name), value in bench.measure_clock_to_q(raw, record["timing"]).items()}
+    try:
+        figures = bench.measure_clock_to_q(raw, record["timing"])
+    except KeyError as missing:
+        raise CharacteriseError(f"kept record {record_path}: {missing.args[0]}") from None
+    except (CharacteriseError, measure.MeasureError) as problem:
+        raise CharacteriseError(f"kept record {record_path}: {problem}") from None
+    measured = {f"{pin} {name}": value for (pin, name), value in figures.items()}
     if measured != record["measured"]:
         raise CharacteriseError(f"{record_path}: measured {measured}, the run recorded {record['measured']}")
     return measured

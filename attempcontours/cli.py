@@ -11,6 +11,7 @@ from pathlib import Path
 from . import bench as benches
 from . import characterise, contour, devices, fingerprint, kits, mapping, paths, runs, states, transistors
 from .decks import DeckError
+from .measure import MeasureError
 from .ngspice import SimulationError, WorkerError
 from .raw import RawError
 from .search import SearchError
@@ -35,7 +36,7 @@ class Parser(argparse.ArgumentParser):
 EXPECTED = (UsageError, benches.BenchError, kits.KitError, CharacteriseError, DeckError,
             SimulationError, WorkerError, RawError, SearchError, states.StateError, mapping.MappingError,
             paths.PathError, runs.RunError, runs.Stopped, transistors.TransistorError, fingerprint.FingerprintError,
-            devices.DeviceError, OSError, ValueError)
+            devices.DeviceError, MeasureError, OSError, ValueError)
 
 
 def extract(bench, out):
@@ -62,14 +63,20 @@ def extract(bench, out):
                 raise CharacteriseError(f"`signoff extract` wrote no {out}/extracted/{cell}.spice")
 
 
+def bench_job(bench, kit, corner):
+    """Words that name one job of a bench in its errors."""
+    return f"bench {bench.name} ({bench.path}), kit {kit.name}, corner {corner.name}"
+
+
 def run_characterise(bench, run, jobs, keep_raw):
     reports = []
     for job in bench.jobs:
         kit = kits.load_kit(job.kit)
         corner = kit.corner(job.corner)
-        reports.append(characterise.characterise_job(kit, corner, job.cells, bench.settings, run, jobs,
-                                                     bench.name, keep_raw=keep_raw,
-                                                     log=lambda text: print(text, flush=True)))
+        with characterise.naming(bench_job(bench, kit, corner)):
+            reports.append(characterise.characterise_job(kit, corner, job.cells, bench.settings, run, jobs,
+                                                         bench.name, keep_raw=keep_raw,
+                                                         log=lambda text: print(text, flush=True)))
     return reports
 
 
@@ -104,8 +111,9 @@ def run_contours(bench, run, jobs):
         corner = kit.corner(job.corner)
         for cell in job.cells:
             print(f"{kit.name} {corner.name} {cell}: contours", flush=True)
-            traced, checks, cost = contour.trace_cell(kit, corner, cell, bench.settings, run, jobs,
-                                                      log=lambda text: print(text, flush=True))
+            with characterise.naming(f"{bench_job(bench, kit, corner)}, cell {cell}, contours"):
+                traced, checks, cost = contour.trace_cell(kit, corner, cell, bench.settings, run, jobs,
+                                                          log=lambda text: print(text, flush=True))
             written = contour.write_contour(run.staged(Path(run.out) / "contours"), traced, checks, cost, bench.name)
             for edge, part in traced.edges.items():
                 print(f"  D {edge}: setup asymptote {part.asymptotes[0] * 1e12:.2f} ps, hold asymptote "

@@ -1,14 +1,66 @@
 """Constraint searches."""
 
 import math
+from contextlib import contextmanager
 
 import numpy as np
 
 from . import search, states, tables
+from .decks import DeckError
+from .measure import MeasureError
 from .stimulus import CharacteriseError, check_judgeable, relaxed_skew
 
 # Constraint arcs, in the order of the tables and the report
 ARCS = [(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
+
+
+def entry_words(key):
+    """An entry (kind, data edge, clock slew, data slew) as its errors name it."""
+    try:
+        kind, edge, clock_slew, data_slew = key
+        return f"{kind} arc, D {edge}, clock slew {clock_slew * 1e12:.1f} ps, data slew {data_slew * 1e12:.1f} ps"
+    except (TypeError, ValueError):
+        return f"search {key!r}"
+
+
+def reference_words(ref_key):
+    """A reference key, (captured level, clock slew) of a setup or (captured level, clock slew,
+    hold slew) of a hold, as its errors name it."""
+    try:
+        if len(ref_key) == 2:
+            captured, clock_slew = ref_key
+            return f"setup reference, D {'rise' if captured else 'fall'}, clock slew {clock_slew * 1e12:.1f} ps"
+        captured, clock_slew, hold_slew = ref_key
+        return (f"hold reference, D {'fall' if captured else 'rise'}, clock slew {clock_slew * 1e12:.1f} ps, "
+                f"data slew {hold_slew * 1e12:.1f} ps")
+    except (TypeError, ValueError):
+        return f"reference {ref_key!r}"
+
+
+def named_failures(problem, words, what):
+    """The SearchError `problem` again, with every failed search named by `words` instead of its key."""
+    def named(key, error):
+        text = str(error)
+        for prefix in (f"search {key!r}: ", f"reference {key!r}: "):
+            text = text.removeprefix(prefix)
+        return f"{words(key)}: {text}"
+
+    if not problem.failures:
+        if problem.key is None:
+            return problem
+        return search.SearchError(named(problem.key, problem), key=problem.key)
+    lines = [f"{len(problem.failures)} of {len(problem.failures) + len(problem.results)} {what} failed"]
+    lines += [f"  {named(key, error)}" for key, error in problem.failures.items()]
+    return search.SearchError("\n".join(lines), failures=problem.failures, results=problem.results)
+
+
+@contextmanager
+def about(words):
+    """Raise an error of one run as a CharacteriseError that begins with `words`."""
+    try:
+        yield
+    except (CharacteriseError, DeckError, MeasureError) as problem:
+        raise CharacteriseError(f"{words}: {problem}") from None
 
 
 def split_points(failing):
@@ -236,16 +288,20 @@ class ConstraintSearch:
                 edge = "rise" if captured == (kind == "setup") else "fall"
                 estimate = self.clock_to_q_estimate(clock_slew)
                 # A hold reference is also the donor of the hold tests that share it
-                evaluation, stimulus = self.constraint_run("r", kind, edge, clock_slew, slew, skew, None, estimate,
-                                                           [("setup", captured, clock_slew)], donor=kind == "hold")
+                with about(reference_words(ref_key)):
+                    evaluation, stimulus = self.constraint_run("r", kind, edge, clock_slew, slew, skew, None,
+                                                               estimate, [("setup", captured, clock_slew)],
+                                                               donor=kind == "hold")
                 evaluations.append(evaluation)
                 order.append((evaluation.name, stimulus, ref_key, skew))
             raws = self.workers.run(evaluations)
             values = []
             for name, stimulus, ref_key, skew in order:
-                capture = bench.judge(raws[name], stimulus.timing, None, None)
+                with about(reference_words(ref_key)):
+                    capture = bench.judge(raws[name], stimulus.timing, None, None)
                 if not capture.passed:
-                    raise CharacteriseError(f"reference run of {ref_key} at setup {skew:.4g} s: {capture.reason}")
+                    raise CharacteriseError(f"{reference_words(ref_key)}: the run at setup skew {skew * 1e12:.2f} ps "
+                                            f"does not capture ({capture.reason})")
                 values.append(capture.clock_to_q)
                 if len(ref_key) == 3 and self.states is not None:
                     self.states.add(("hold", *ref_key), name, stimulus.waves, stimulus.loads, raws[name],
@@ -271,9 +327,12 @@ class ConstraintSearch:
         try:
             if setups:
                 items = {ref_key: (relaxed(ref_key), relaxed(ref_key), 1) for ref_key in sorted(setups)}
-                self.references.update(search.settle_references(items, run_references,
-                                                                bench.settings.reference_tolerance,
-                                                                bench.settings.max_doublings))
+                try:
+                    self.references.update(search.settle_references(items, run_references,
+                                                                    bench.settings.reference_tolerance,
+                                                                    bench.settings.max_doublings))
+                except search.SearchError as problem:
+                    raise named_failures(problem, reference_words, "setup references") from None
             if holds:
                 requests = [(ref_key, relaxed(ref_key)) for ref_key in holds]
                 for (ref_key, skew), value in zip(requests, run_references(requests)):
@@ -295,19 +354,20 @@ class ConstraintSearch:
             kind, edge, clock_slew, data_slew = key
             entry = self.entry_info(key)
             setup, hold = (skew, None) if kind == "setup" else (entry["relaxed"], skew)
-            evaluation, stimulus = self.constraint_run("c", kind, edge, clock_slew, data_slew, setup, hold,
-                                                       entry["estimate"], self.state_groups(key))
-            if evaluation is None:
-                outcomes[position] = search.Outcome(False, None)
-                continue
-            timing = stimulus.timing
-            check_judgeable(timing, self.limit(key, pushout_pct)[0], pushout_pct)
+            with about(f"{entry_words(key)}, skew {skew * 1e12:.2f} ps"):
+                evaluation, stimulus = self.constraint_run("c", kind, edge, clock_slew, data_slew, setup, hold,
+                                                           entry["estimate"], self.state_groups(key))
+                if evaluation is None:
+                    outcomes[position] = search.Outcome(False, None)
+                    continue
+                check_judgeable(stimulus.timing, self.limit(key, pushout_pct)[0], pushout_pct)
             evaluations.append(evaluation)
-            order.append((position, evaluation.name, timing, key))
+            order.append((position, evaluation.name, stimulus.timing, key, skew))
         raws = self.workers.run(evaluations)
-        for position, name, timing, key in order:
+        for position, name, timing, key, skew in order:
             reference, _ = self.limit(key, pushout_pct)
-            capture = bench.judge(raws[name], timing, reference, pushout_pct)
+            with about(f"{entry_words(key)}, skew {skew * 1e12:.2f} ps"):
+                capture = bench.judge(raws[name], timing, reference, pushout_pct)
             outcomes[position] = search.Outcome(capture.passed, capture.clock_to_q)
         return [outcomes[position] for position in range(len(requests))]
 
@@ -326,9 +386,12 @@ class ConstraintSearch:
 
         known = {bracket.key: self.probes[bracket.key] for bracket in brackets if bracket.key in self.probes}
         self.workers.part = part
-        results = search.lockstep(brackets, evaluate, resolution=settings.resolution,
-                                  max_doublings=settings.max_doublings, slots=self.workers.jobs,
-                                  known=known, progress=progress)
+        try:
+            results = search.lockstep(brackets, evaluate, resolution=settings.resolution,
+                                      max_doublings=settings.max_doublings, slots=self.workers.jobs,
+                                      known=known, progress=progress)
+        except search.SearchError as problem:
+            raise named_failures(problem, entry_words, f"{part.replace('_', ' ')} searches") from None
         self.evaluations.setdefault(part, []).extend(result.evaluations for result in results.values())
         return results
 
@@ -343,7 +406,10 @@ class ConstraintSearch:
         self.settle(entries)
 
         def bracket(key, fail_end, pass_end):
-            return search.Bracket(key, fail_end, pass_end, *self.limit(key, pushout_pct))
+            try:
+                return search.Bracket(key, fail_end, pass_end, *self.limit(key, pushout_pct))
+            except search.SearchError as problem:
+                raise named_failures(problem, entry_words, f"{part.replace('_', ' ')} searches") from None
 
         groups = {}
         for key in entries:

@@ -698,13 +698,27 @@ def read_liberty_header(path) -> LibertyHeader:
                 key: _number(group.attribute(key), f"{key} of {group.arguments[0]}", path)
                 for key in ("process", "voltage", "temperature") if group.attribute(key) is not None}
 
+    # Check the switching points, which must lie off the rails for a waveform to cross them
+    thresholds = {name: _number(required(name), name, path) for name in THRESHOLDS}
+    for name, value in thresholds.items():
+        if not 0 < value < 100:
+            raise KitError(f"{path}: {name} is {value:g}, expected a percentage between 0 and 100")
+    for sense in ("rise", "fall"):
+        lower, upper = (thresholds[f"slew_{end}_threshold_pct_{sense}"] for end in ("lower", "upper"))
+        if not lower < upper:
+            raise KitError(f"{path}: slew_lower_threshold_pct_{sense} ({lower:g}) is not below "
+                           f"slew_upper_threshold_pct_{sense} ({upper:g})")
+    slew_derate = _number(required("slew_derate_from_library"), "slew_derate_from_library", path)
+    if not 0 < slew_derate <= 1:
+        raise KitError(f"{path}: slew_derate_from_library is {slew_derate:g}, expected a factor above 0 and at most 1")
+
     return LibertyHeader(
         library_attributes=copied,
         time_unit=_unit(required("time_unit"), "s", "time_unit", path),
         capacitance_unit=capacitance_unit,
         voltage_unit=_unit(required("voltage_unit"), "V", "voltage_unit", path),
-        thresholds={name: _number(required(name), name, path) for name in THRESHOLDS},
-        slew_derate=_number(required("slew_derate_from_library"), "slew_derate_from_library", path),
+        thresholds=thresholds,
+        slew_derate=slew_derate,
         nominal={name: _number(required(name), name, path) for name in NOMINAL},
         voltage_maps=voltage_maps,
         current_unit=optional_units["current_unit"],

@@ -1,6 +1,7 @@
 """Waveform measurements."""
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, fields
 
 import numpy as np
 
@@ -23,6 +24,22 @@ class Thresholds:
     slew_upper_fall: float
     slew_derate: float = 1.0
 
+    def __post_init__(self):
+        # Keep every switching point off the rails, because a waveform that settles on a rail never crosses it
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise MeasureError(f"threshold {item.name} is {value!r}, not a finite number")
+            if item.name != "slew_derate" and not 0 < value < 1:
+                raise MeasureError(f"threshold {item.name} is {value:g}, not a fraction between 0 and 1")
+        for sense in ("rise", "fall"):
+            lower, upper = getattr(self, f"slew_lower_{sense}"), getattr(self, f"slew_upper_{sense}")
+            if not lower < upper:
+                raise MeasureError(f"threshold slew_lower_{sense} ({lower:g}) is not below slew_upper_{sense} "
+                                   f"({upper:g})")
+        if not 0 < self.slew_derate <= 1:
+            raise MeasureError(f"threshold slew_derate is {self.slew_derate:g}, not above 0 and at most 1")
+
     @classmethod
     def from_header(cls, thresholds, slew_derate):
         try:
@@ -39,6 +56,8 @@ class Thresholds:
             )
         except KeyError as missing:
             raise MeasureError(f"the Liberty header gives no {missing.args[0]}") from None
+        except TypeError:
+            raise MeasureError(f"the Liberty header gives thresholds that are not numbers ({thresholds!r})") from None
 
     def ramp_time(self, slew, rising):
         """Full-swing duration of a straight ramp whose measured slew equals `slew`."""
@@ -84,7 +103,9 @@ def delay(time, stimulus, response, vdd, thresholds, stimulus_rising, response_r
     level_out = vdd * (thresholds.output_rise if response_rising else thresholds.output_fall)
     t_in = first_crossing(time, stimulus, level_in, stimulus_rising, start)
     if t_in is None:
-        raise MeasureError("the stimulus edge has no threshold crossing")
+        after = f" after {start:.6g} s" if start is not None else ""
+        raise MeasureError(f"the stimulus has no {'rising' if stimulus_rising else 'falling'} crossing of "
+                           f"{level_in:.4g} V{after}")
     t_out = first_crossing(time, response, level_out, response_rising, t_in)
     if t_out is None:
         return t_in, None

@@ -141,22 +141,28 @@ class CellBench:
         time = raw["time"]
         clock_wave = raw["v(" + decks.node(self.spec.clock) + ")"]
         edges = timing["edges"]
+        where = f"{raw.path}: " if getattr(raw, "path", None) else ""
         result = {}
         for pin, inverted in self.spec.outputs.items():
             wave = raw["v(" + decks.node(pin) + ")"]
             for number, stored in ((1, 1), (2, 0)):
                 rising = bool(stored) != inverted
                 start = edges[number] - self.ramp(timing["slew"])
-                t_clock, delay = measure.delay(time, clock_wave, wave, self.vdd, self.thresholds, True, rising, start)
-                slew = measure.transition(time, wave, self.vdd, self.thresholds, rising, t_clock)
+                try:
+                    t_clock, delay = measure.delay(time, clock_wave, wave, self.vdd, self.thresholds, True, rising,
+                                                   start)
+                    slew = measure.transition(time, wave, self.vdd, self.thresholds, rising, t_clock)
+                except measure.MeasureError as problem:
+                    raise CharacteriseError(f"{where}clock {self.spec.clock} edge {number + 1} at "
+                                            f"{edges[number]:.6g} s, output {pin}: {problem}") from None
                 if delay is None or slew is None:
-                    raise CharacteriseError(f"{pin} shows no complete edge after clock edge {number + 1}")
+                    raise CharacteriseError(f"{where}{pin} shows no complete edge after clock edge {number + 1}")
                 before_next = edges[number] + 2 * timing["settle"] - timing["ramp"]
                 settled = np.interp(before_next, time, wave)
                 target = self.vdd if rising else 0.0
                 if abs(settled - target) > 0.02 * self.vdd:
                     raise SettleError(
-                        f"{pin} is at {settled:.3f} V, not settled to {target:.3f} V before the next edge "
+                        f"{where}{pin} is at {settled:.3f} V, not settled to {target:.3f} V before the next edge "
                         f"(slew {timing['slew']:.3g} s, load {timing['load']:.3g} F)")
                 edge = "rise" if rising else "fall"
                 result[(pin, "cell_" + edge)] = delay

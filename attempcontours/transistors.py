@@ -271,7 +271,10 @@ def bench_figures(kit, environment):
         raise TransistorError(f"fingerprint bench: SIGNOFF_TEMP is {environment['SIGNOFF_TEMP']!r}, expected degrees C") from None
 
     # Sweep and fit the devices of every kit cell in the netlist
-    text = netlist.read_text()
+    try:
+        text = netlist.read_text()
+    except UnicodeDecodeError:
+        raise TransistorError(f"fingerprint bench: SIGNOFF_NETLIST {netlist} is not text") from None
     cells = [cell for cell in kit.cells if f".subckt {cell} ".lower() in text.lower()]
     if not cells:
         raise TransistorError(f"fingerprint bench: {netlist} holds none of the cells of kit {kit.name}")

@@ -219,6 +219,11 @@ rounds than halving plus two.
 While fewer searches are open than there are workers, each search runs several skews a round.
 These are the interpolated point, its lattice neighbour and points spread over the bracket.
 
+A search that finds no boundary, or a reference that does not settle, stops the run once the
+searches that run beside it have ended. The error names the bench, kit, corner and cell, and
+every failed entry by its arc, data edge and slews (``setup arc, D fall, clock slew 18.6 ps, data
+slew 18.6 ps``). A failed contour search names its bench, kit, corner and cell in the same way.
+
 Own check of constraint tables
 ------------------------------
 
@@ -282,7 +287,9 @@ Bench settings
 --------------
 
 You can change these values in the ``[settings]`` and ``[options]`` tables of a bench file. The
-CI sample (``benches/ci_sample.toml``) uses the defaults.
+CI sample (``benches/ci_sample.toml``) uses the defaults. Every value must lie in its range, ends
+included, and a bench file that breaks a range or a rule below is refused when it is read, before
+any run starts. The error names the file, the setting and its range.
 
 .. list-table::
    :header-rows: 1
@@ -290,59 +297,124 @@ CI sample (``benches/ci_sample.toml``) uses the defaults.
    * - Table
      - Key
      - Default
+     - Least
+     - Greatest
      - Sets
    * - ``settings``
      - ``liberty_pushout_pct``
      - 2.0
-     - push-out criterion of the Liberty constraints
+     - 1
+     - below ``pushout_pct``
+     - push-out criterion of the Liberty constraints, in percent
    * - ``settings``
      - ``pushout_pct``
      - 10.0
-     - push-out criterion of the contours
+     - above ``liberty_pushout_pct``
+     - 40
+     - push-out criterion of the contours, in percent
    * - ``settings``
      - ``resolution``
      - 0.25e-12
+     - 0.01e-12
+     - 1e-12, and a quarter of ``bound_abs``
      - search lattice in seconds
    * - ``settings``
      - ``max_doublings``
      - 4
+     - 0
+     - 8
      - doublings of a bracket that does not straddle the boundary
    * - ``settings``
      - ``reference_tolerance``
      - 0.0025
+     - 1e-4
+     - 0.01, and a quarter of ``liberty_pushout_pct`` / 100
      - move of a reference, as a fraction, below which it is accepted
    * - ``settings``
      - ``bound_pct``
      - 5.0
+     - 0
+     - 25
      - relative bound of the own check, in percent
    * - ``settings``
      - ``bound_abs``
      - 2e-12
+     - 0.1e-12, and four times ``resolution``
+     - 20e-12
      - absolute bound of the own check in seconds
    * - ``settings``
      - ``max_refinements``
      - 6
+     - 0
+     - 10
      - rounds of added grid points per arc
    * - ``settings``
-     - ``seconds_per_evaluation`` and ``seconds_per_load``
-     - 3.0 and 3.0
-     - expected batch cost, of which twenty times stops a hung ngspice (finding R6)
+     - ``seconds_per_evaluation``
+     - 3.0
+     - 0.5
+     - 600
+     - expected cost of one transient in a batch, in seconds
+   * - ``settings``
+     - ``seconds_per_load``
+     - 3.0
+     - 0
+     - 600
+     - expected cost of loading a batch's models, in seconds
    * - ``options``
      - ``method``
      - ``gear``
-     - integration method
+     - -
+     - -
+     - integration method, ``gear``, ``trap`` or ``trapezoidal``
    * - ``options``
      - ``reltol``
      - 1e-3
+     - 1e-6
+     - 1e-2
      - relative tolerance
    * - ``options``
      - ``step``
      - 5e-12
+     - 0.1e-12
+     - 50e-12
      - maximum step in seconds
    * - ``options``
      - ``trtol``
      - 0.15
+     - 0.01
+     - 7
      - truncation error factor
+
+The ends of most ranges only catch a value in the wrong unit. The others have these reasons.
+
+* The push-out criteria must be at least 1%. The search interpolates on clock-to-Q above a floor of
+  a hundredth of the push-out margin, and at 1% that floor is still 0.01 ps for a clock-to-Q of
+  100 ps. That is the agreement of a restarted run with a whole one, so a smaller push-out lets
+  the search follow numerical noise. A Liberty push-out of 1% is still a poor choice (see
+  Push-out criterion).
+* ``pushout_pct`` must be at most 40%. A constraint run stops 1.5 clock-to-Q estimates plus
+  0.2 ns after the test clock and must still see a capture at the limit settle, which holds a
+  50% push-out of a reference equal to the estimate. The limit of 40% leaves room for a reference
+  above the estimate.
+* ``liberty_pushout_pct`` must lie below ``pushout_pct``, so that every written setup and hold time
+  lies on the safe side of the contour of its cell.
+* ``reference_tolerance`` must be at least 1e-4, the agreement of a restarted run with a whole one
+  at a clock-to-Q of 100 ps. It may be at most a quarter of the Liberty push-out (0.5% at the
+  default 2%), because an accepted reference can already be pushed out by up to its tolerance
+  (finding P3).
+* ``resolution`` must be at least 0.01 ps, for the same reason as the push-out. It may be at most a
+  quarter of ``bound_abs``, because the own check rounds its runs toward the table value onto the
+  lattice and must keep most of its bound.
+* ``max_doublings`` may be at most 8. Every doubling doubles the bracket, and the longest transient
+  with it.
+* ``seconds_per_evaluation`` must be at least 0.5 s. Twenty times the expected cost of a batch
+  stops a hung ngspice (finding R6), and at 0.5 s that limit stays well above the 2.3 worker seconds
+  of a clock-to-Q transient of ``sg13g2_dfrbp_2`` (CI run of bd47c90 in ``benchmark.rst``).
+* ``reltol`` must be at least 1e-6, because below it ngspice's voltage tolerance ``vntol`` (1 uV)
+  governs instead.
+* ``step`` may be at most 50 ps, half of the 0.1 ns that a run keeps after the latest passing
+  crossing, in which the judge must see Q settle.
+* ``trtol`` may be at most 7, ngspice's own default.
 
 Transistor fingerprints
 -----------------------

@@ -68,3 +68,23 @@ def test_garbled_pending_row_fails(tmp_path):
     pending.write_text("attempcontours:cell:flop\n")
     with pytest.raises(cli.CharacteriseError, match="gives no reason"):
         cli.check_pending(pending, [])
+
+
+def test_contour_failure_names_the_bench_and_cell(tmp_path, monkeypatch):
+    bench_file = tmp_path / "bench.toml"
+    bench_file.write_text('name = "contour-failure"\n[[run]]\nkit = "sky130A"\ncorner = "tt_025C_1v80"\n'
+                          'cells = ["sky130_fd_sc_hd__dfrtp_4"]\n')
+    bench = cli.benches.load_bench(bench_file)
+
+    def trace_cell(kit, corner, cell, settings, run, jobs, log=print):
+        raise cli.contour.ContourError(f"{cell}: ray searches failed\n  search ('rise', 'knee'): no boundary")
+
+    monkeypatch.setattr(cli.contour, "trace_cell", trace_cell)
+    print("tracing contours with a tracer whose ray searches fail")
+    with pytest.raises(cli.CharacteriseError) as failed:
+        cli.run_contours(bench, None, 1)
+    first, *detail = str(failed.value).splitlines()
+    print(first)
+    assert first == (f"bench contour-failure ({bench_file}), kit sky130A, corner tt_025C_1v80, "
+                     "cell sky130_fd_sc_hd__dfrtp_4, contours: sky130_fd_sc_hd__dfrtp_4: ray searches failed"), first
+    assert detail == ["  search ('rise', 'knee'): no boundary"]

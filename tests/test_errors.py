@@ -6,11 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from attempcontours import characterise, cli
+from attempcontours import characterise, cli, constraints, kits, measure, search, stimulus
 from attempcontours.stimulus import CharacteriseError
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "errors"
+RAW_CASES = Path(__file__).parent / "cases" / "raw"
 CELL = "sky130_fd_sc_hd__dfrtp_4"
 BENCH = f'[[run]]\nkit = "sky130A"\ncorner = "tt_025C_1v80"\ncells = ["{CELL}"]\n'
 
@@ -36,8 +37,8 @@ def write_bench(tmp_path, settings=""):
     ("max_refinements = 2.7", "is not a whole number"),
     ("max_doublings = true", "is not a whole number"),
     ('resolution = "1e-12"', "is not a finite number"),
-    ("max_refinements = -1", "must be at least 0"),
-    ("resolution = 0", "must be above 0"),
+    ("max_refinements = -1", "lies outside its range of 0 to 10"),
+    ("resolution = 0", "lies outside its range of 1e-14 to 1e-12"),
 ])
 def test_bench_value_of_wrong_type_or_range_stops_before_simulation(setting, detail, tmp_path, capsys):
     print(f"characterising a bench with {setting}")
@@ -168,6 +169,146 @@ def test_remeasure_refuses_a_raw_file_outside_the_record_folder(tmp_path, capsys
     record.write_text(json.dumps(kept_record(f"{CELL}.raw")))
     _, raw_path = characterise.read_record(record)
     assert raw_path == tmp_path.resolve() / f"{CELL}.raw"
+
+
+def test_remeasure_of_the_good_kept_run_passes(capsys):
+    print("remeasuring tests/cases/raw/kept.json")
+    assert cli.main(["remeasure", str(RAW_CASES / "kept.json")]) == 0
+    assert "4 figures measured again" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case, words", [
+    ("flat_clock", ["flat_clock.raw", "clock CLK edge 2", "no rising crossing of 0.9 V"]),
+    ("no_q_edge", ["no_q_edge.raw", "Q shows no complete edge after clock edge 3"]),
+    ("equal_slew_thresholds", ["threshold slew_lower_rise (0.5) is not below slew_upper_rise (0.5)"]),
+    ("zero_vdd", ["vdd is 0.0, expected a positive number"]),
+    ("nan_vdd", ["vdd is nan, expected a positive number"]),
+    ("edges_backwards", ["timing edges", "must rise in time"]),
+    ("edge_after_stop", ["timing edges", "the stop time 5.3375e-09 s"]),
+    ("negative_settle", ["timing settle is -1e-09"]),
+])
+def test_remeasure_of_a_bad_kept_run_is_one_error(case, words, capsys):
+    record = RAW_CASES / f"{case}.json"
+    print(f"remeasuring {record}")
+    status = cli.main(["remeasure", str(record)])
+    error = one_error(capsys)
+    assert status == 1
+    assert str(record) in error and all(word in error for word in words), error
+
+
+@pytest.mark.parametrize("change, read", [
+    ({"edges": "stop"}, False), ({"edges": "just before stop"}, True),
+    ({"edges": "first at zero"}, False), ({"edges": "first just after zero"}, True),
+    ({"edges": "two equal"}, False), ({"load": -1e-18}, False), ({"load": 0.0}, True),
+    ({"ramp": 0.0}, False), ({"ramp": 1e-15}, True),
+], ids=lambda value: str(value))
+def test_record_times_just_inside_and_outside(change, read, tmp_path):
+    record = json.loads((RAW_CASES / "kept.json").read_text())
+    timing, stop = record["timing"], record["stop_time"]
+    edges = {"stop": [*timing["edges"][:2], stop], "just before stop": [*timing["edges"][:2], stop * (1 - 1e-9)],
+             "first at zero": [0.0, *timing["edges"][1:]], "first just after zero": [1e-15, *timing["edges"][1:]],
+             "two equal": [timing["edges"][0], timing["edges"][0], timing["edges"][2]]}
+    for key, value in change.items():
+        timing[key] = edges[value] if key == "edges" else value
+    path = tmp_path / "kept.json"
+    path.write_text(json.dumps(record))
+    print(f"reading a record with {change}")
+    if read:
+        characterise.read_record(path)
+        return
+    with pytest.raises(CharacteriseError) as refused:
+        characterise.read_record(path)
+    message = str(refused.value)
+    assert str(path) in message and f"timing {next(iter(change))}" in message, message
+
+
+# Fingerprint bench
+
+def test_binary_signoff_netlist_is_one_error(tmp_path, monkeypatch, capsys):
+    print("printing fingerprint figures for a binary SIGNOFF_NETLIST")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_bytes(bytes(range(128, 256)) * 4)
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_CORNER", "tt_025C_1v80"),
+                        ("SIGNOFF_TEMP", "25"), ("SIGNOFF_DIR", tmp_path)):
+        monkeypatch.setenv(name, str(value))
+    status = cli.main(["fingerprint-bench", "sky130A"])
+    error = one_error(capsys)
+    assert status == 1
+    assert "SIGNOFF_NETLIST" in error and str(netlist) in error and "not text" in error, error
+
+
+# Failed searches
+
+def test_failed_constraint_search_names_bench_cell_and_edge(tmp_path, monkeypatch, capsys):
+    cell = "sg13g2_dfrbp_2"
+    extracted = tmp_path / "extracted" / f"{cell}.spice"
+    extracted.parent.mkdir()
+    shutil.copy(REPOSITORY / "tests" / "cases" / "cells" / f"{cell}.extracted.spice", extracted)
+    bench = tmp_path / "failing.toml"
+    bench.write_text(f'name = "failing-search"\n[[run]]\nkit = "ihp-sg13g2"\ncorner = "typ_1p20V_25C"\n'
+                     f'cells = ["{cell}"]\n')
+
+    # Skip the clock-to-Q and capacitance runs, and take every reference as 300 ps
+    monkeypatch.setattr(characterise.Characteriser, "capacitances", lambda self, slew: {})
+    monkeypatch.setattr(characterise.Characteriser, "delay_tables", lambda self: {})
+    monkeypatch.setattr(constraints.ConstraintSearch, "clock_to_q_estimate", lambda self, clock_slew: 300e-12)
+
+    def settle(self, keys):
+        for key in keys:
+            self.references[self.reference_key(key)] = search.Reference(self.reference_key(key), 1e-9, 300e-12, 1)
+
+    # Judge every setup of a falling D a fail, and any other entry a pass from 50 ps on
+    def outcomes(self, requests, pushout_pct):
+        return [search.Outcome(False, None) if key[:2] == ("setup", "fall") or skew < 50e-12
+                else search.Outcome(True, 301e-12) for key, skew in requests]
+
+    monkeypatch.setattr(constraints.ConstraintSearch, "settle", settle)
+    monkeypatch.setattr(constraints.ConstraintSearch, "constraint_outcomes", outcomes)
+    print(f"characterising {cell} with a judge that fails every setup of a falling D")
+    status = cli.main(["characterise", str(bench), "--out", str(tmp_path), "--jobs", "1"])
+    err = capsys.readouterr().err
+    print(err)
+    first, *details = err.splitlines()
+    assert status == 1 and first.startswith("atc: error:") and "Traceback" not in err, err
+    for words in (f"bench failing-search ({bench})", "kit ihp-sg13g2", "corner typ_1p20V_25C", f"cell {cell}",
+                  "grid searches failed"):
+        assert words in first, first
+    assert details and all("setup arc, D fall, clock slew" in line and "no boundary" in line for line in details), err
+    assert not list(tmp_path.glob("liberty/**/*.lib"))
+
+
+class Workers:
+    """Workers that run nothing, for a bench whose judge is stubbed."""
+
+    part, jobs, circuit = "other", 1, ""
+
+    def run(self, evaluations, keep=()):
+        return {evaluation.name: None for evaluation in evaluations}
+
+
+def test_reference_that_does_not_settle_names_its_edge(monkeypatch):
+    kit = kits.load_kit("sky130A")
+    corner = kit.corner("tt_025C_1v80")
+    header = kits.read_liberty_header(corner.liberty)
+    thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
+    spec = stimulus.CellSpec.from_kit(CELL, kit.cell_roles(CELL))
+    bench = stimulus.CellBench(spec, corner.vdd, thresholds, characterise.Settings(), 10e-12)
+
+    # Every reference run comes out 1% slower than the one before, so that none settles
+    delays = iter(300e-12 * 1.01 ** number for number in range(1000))
+    monkeypatch.setattr(bench, "judge", lambda raw, timing, reference, pushout: measure.Capture(
+        True, next(delays), "captured"))
+    searches = constraints.ConstraintSearch(bench, Workers(), {}, 1e-15)
+    monkeypatch.setattr(searches, "clock_to_q_estimate", lambda clock_slew: 300e-12)
+    print("settling a setup reference of a falling D whose clock-to-Q keeps moving")
+    with pytest.raises(search.SearchError) as failed:
+        searches.settle([("setup", "fall", 50e-12, 20e-12)])
+    message = str(failed.value)
+    print(message)
+    assert message.startswith("1 of 1 setup references failed"), message
+    assert "setup reference, D fall, clock slew 50.0 ps: not settled" in message, message
 
 
 # Output folder

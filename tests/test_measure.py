@@ -88,6 +88,19 @@ def test_garbled_waveforms_fail():
         measure.crossings([0, 1, 2], [0, np.nan, 2], 0.5)
     with pytest.raises(measure.MeasureError):
         measure.Thresholds.from_header({"input_threshold_pct_rise": 50}, 1.0)
+    with pytest.raises(measure.MeasureError, match="not numbers"):
+        measure.Thresholds.from_header({name: "50" for name in UNEQUAL_HEADER}, 1.0)
+
+
+def test_missing_stimulus_edge_names_its_sense_level_and_start():
+    time = np.linspace(0, 10e-9, 2001)
+    flat = np.zeros_like(time)
+    _, q = ramp(2e-9, 1e-9, True)
+    print("delay from a clock that never rises")
+    with pytest.raises(measure.MeasureError, match=r"no rising crossing of 0\.9 V after 1e-09 s"):
+        measure.delay(time, flat, q, VDD, THRESHOLDS, True, True, 1e-9)
+    with pytest.raises(measure.MeasureError, match=r"no falling crossing of 0\.9 V$"):
+        measure.delay(time, flat, q, VDD, THRESHOLDS, False, True)
 
 
 # Unequal switching points, 30% rising and 70% falling at the input

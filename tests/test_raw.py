@@ -134,4 +134,5 @@ def test_generator_reproduces_cases(tmp_path):
             assert line_list[1].startswith(b"Date:") and line_list[2].startswith(b"Command:"), committed.name
             del line_list[1:3]
         assert lines[0] == lines[1], f"{committed.name} differs from a fresh run of make_cases.py"
-    assert (tmp_path / "README.md").read_text() == (CASES / "README.md").read_text()
+    for committed in [*sorted(CASES.glob("*.json")), CASES / "README.md"]:
+        assert (tmp_path / committed.name).read_text() == committed.read_text(), committed.name

@@ -9,6 +9,8 @@ None of them describes a real kit or cell.
 | no_index.lib | Cell `case_dff` has a clocked table with no index anywhere, which is refused |
 | no_header.lib | A cell with no library header, which is refused |
 | garbled_unit.lib | A time unit of `1nq`, which is refused |
+| equal_slew.lib | units.lib with lower and upper rising slew thresholds both at 81%, which is refused |
+| nan_threshold.lib | units.lib with a rising input threshold of `nan`, which is refused |
 | no_macro.lef | A LEF without the requested macro, which is refused |
 | garbled.toml | Broken TOML syntax, which is refused |
 | incomplete.toml | A kit description without its LEF path, which is refused |
