@@ -186,7 +186,7 @@ def test_constraint_entry_agrees_with_one_ps_step(tmp_path):
     assert abs(coarse - fine) <= 0.25e-12 + 1e-18
 
 
-IHP_EXTRACTED = "tests/cases/cells/sg13g2_dfrbp_2.extracted.spice"
+IHP_EXTRACTED = "tests/fixtures/cells/sg13g2_dfrbp_2.extracted.spice"
 
 
 def ihp_hold_entry(folder, step):

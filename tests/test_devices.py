@@ -13,6 +13,7 @@ from attempcontours.devices import Device, DeviceError
 from attempcontours.kits import KitError, load_kit
 
 CASES = Path(__file__).parent / "cases" / "devices"
+EXTRACTED = Path(__file__).parent / "fixtures" / "devices"
 KITS = Path(__file__).parent.parent / "kits"
 SKY130_CELL = "sky130_fd_sc_hd__dfrtp_4"
 IHP_CELL = "sg13g2_dfrbp_2"
@@ -30,7 +31,7 @@ def kits():
 @pytest.fixture(scope="module")
 def sky130_sizes(kits):
     kit = kits["sky130A"]
-    found = devices.characterised_devices(kit, {SKY130_CELL: CASES / f"{SKY130_CELL}.spice"})
+    found = devices.characterised_devices(kit, {SKY130_CELL: EXTRACTED / f"{SKY130_CELL}.spice"})
     return devices.device_sizes(found[SKY130_CELL], kit)
 
 
@@ -88,14 +89,14 @@ def test_bad_lines_fail(cell, detail):
 
 def test_extracted_cells_use_the_listed_types(kits):
     for kit, cell in ((kits["sky130A"], SKY130_CELL), (kits["ihp-sg13g2"], IHP_CELL)):
-        found = devices.characterised_devices(kit, {cell: CASES / f"{cell}.spice"})[cell]
+        found = devices.characterised_devices(kit, {cell: EXTRACTED / f"{cell}.spice"})[cell]
         print(f"{cell}: {len(found)} transistors of {sorted({device.device_type for device in found})}")
         assert len(found) == {SKY130_CELL: 34, IHP_CELL: 38}[cell]
 
 
 def test_unlisted_type_fails(kits):
     kit = kits["sky130A"]
-    found = devices.cell_devices(CASES / f"{SKY130_CELL}.spice", SKY130_CELL, kit.netlist_scale)
+    found = devices.cell_devices(EXTRACTED / f"{SKY130_CELL}.spice", SKY130_CELL, kit.netlist_scale)
     extra = dataclasses.replace(found[0], name="X99", device_type="sky130_fd_pr__nfet_01v8_lvt")
     with pytest.raises(DeviceError) as failure:
         devices.check_device_types(kit, {SKY130_CELL: found + [extra]})
@@ -106,7 +107,7 @@ def test_unlisted_type_fails(kits):
 
 def test_listed_type_that_no_cell_uses_fails(kits):
     kit = kits["sky130A"]
-    found = devices.cell_devices(CASES / f"{SKY130_CELL}.spice", SKY130_CELL, kit.netlist_scale)
+    found = devices.cell_devices(EXTRACTED / f"{SKY130_CELL}.spice", SKY130_CELL, kit.netlist_scale)
     kept = [device for device in found if device.device_type != SPECIAL_NFET]
     with pytest.raises(DeviceError) as failure:
         devices.check_device_types(kit, {SKY130_CELL: kept})
@@ -236,7 +237,7 @@ def test_kit_cells_use_the_bins_of_the_trial(kits):
 
 def test_ihp_sizes_are_unbinned(kits):
     kit = kits["ihp-sg13g2"]
-    found = devices.characterised_devices(kit, {IHP_CELL: CASES / f"{IHP_CELL}.spice"})
+    found = devices.characterised_devices(kit, {IHP_CELL: EXTRACTED / f"{IHP_CELL}.spice"})
     sizes = devices.device_sizes(found[IHP_CELL], kit)
     show(sizes)
     assert [(size.device_type, size.bin, size.width, size.length) for size in sizes] == \
@@ -314,7 +315,7 @@ def test_sky130_nfet_sweep(kits, sky130_sizes, tmp_path):
 
 def test_ihp_pmos_sweep(kits, tmp_path):
     kit = kits["ihp-sg13g2"]
-    found = devices.characterised_devices(kit, {IHP_CELL: CASES / f"{IHP_CELL}.spice"})
+    found = devices.characterised_devices(kit, {IHP_CELL: EXTRACTED / f"{IHP_CELL}.spice"})
     size = next(size for size in devices.device_sizes(found[IHP_CELL], kit) if size.device_type == "sg13_lv_pmos")
     sweeps = devices.run_sweeps(kit, "typ_1p20V_25C", [size], 25.0, tmp_path)
     for sweep in sweeps:
