@@ -1,6 +1,7 @@
 """Yosys mapping check tests."""
 
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -70,9 +71,16 @@ def test_missing_yosys_fails(tmp_path, monkeypatch):
         check_mapping(CASES / "clear_flop.lib", tmp_path)
 
 
-def test_yosys_time_out_fails(tmp_path):
+def test_yosys_time_out_fails(tmp_path, monkeypatch):
+    # Put a yosys that never finishes first on PATH, so that only the time-out can end it
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "yosys").write_text("#!/bin/sh\nexec sleep 3600\n")
+    (tools / "yosys").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(MappingError, match="did not finish"):
-        check_mapping(CASES / "clear_flop.lib", tmp_path, timeout=0.001)
+        check_mapping(CASES / "clear_flop.lib", tmp_path / "work", timeout=1.0)
+    print("a yosys that never finishes is ended by the time-out")
 
 
 def test_unmapped_flop_fails():

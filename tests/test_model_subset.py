@@ -12,6 +12,7 @@ from attempcontours.kits import INCLUDE, KitError, load_kit, write_model_subset
 
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09"
 PRINTED = ("trise", "tfall", "vq", "points", "vmid")
+HANG_GUARD = 1800
 ERRORS = re.compile(r"error|aborted|timestep too small|singular", re.IGNORECASE)
 
 
@@ -148,16 +149,17 @@ def test_subset_matches_full_section(kit, tmp_path):
         runs[name] = (folder, log, subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                                                     stdout=log, stderr=subprocess.STDOUT))
 
-    # Wait for both runs
+    # Wait for both runs. The guard only ends a hang, since both runs take some 40 s on two free
+    # cores and several times that on loaded ones
     start, seconds = time.monotonic(), {}
     while len(seconds) < len(runs):
         for name, (_, _, process) in runs.items():
             if name not in seconds and process.poll() is not None:
                 seconds[name] = time.monotonic() - start
-        if time.monotonic() - start > 300:
+        if time.monotonic() - start > HANG_GUARD:
             for _, _, process in runs.values():
                 process.kill()
-            pytest.fail("ngspice ran longer than 300 s")
+            pytest.fail(f"ngspice ran longer than the {HANG_GUARD} s hang guard")
         time.sleep(0.02)
 
     printed = {}

@@ -22,6 +22,13 @@ CAPCELL = REPOSITORY / "tests" / "cases" / "cells" / "capcell.spice"
 SKY130 = ("sky130A", "tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4")
 IHP = ("ihp-sg13g2", "typ_1p20V_25C", "sg13g2_dfrbp_2")
 
+# Guards against a hang, in seconds. Each test waits for an event (a process's exit, an ngspice
+# process, a log line), and a guard only ends a wait that would never end. A run on cores that
+# other runs load takes several times its usual time, so every guard lies far beyond that.
+START_GUARD = 1800
+STOP_GUARD = 900
+EXIT_GUARD = 300
+
 
 def publish_earlier(out, jobs):
     """Publish a whole set of made-up results, as an earlier run would leave it."""
@@ -144,9 +151,13 @@ def test_error_in_one_worker_ends_the_others(tmp_path, order):
         with Workers(tmp_path, 2, circuit, kit.spiceinit(), settings) as workers:
             workers.run([failing, slow] if order == "failing first" else [slow, failing])
     print(f"the failing batch ended the run after {time.monotonic() - started:.1f} s")
-    assert time.monotonic() - started < 30
     assert (tmp_path / "worker0" / "deck.sp").is_file() and (tmp_path / "worker1" / "deck.sp").is_file()
     assert survivors(tmp_path) == []
+
+    # A batch writes its log once ngspice has ended, and the watchdog would end the slow one after
+    # 260 s, so a slow batch without a log was ended by the error
+    slow_folder = tmp_path / ("worker1" if order == "failing first" else "worker0")
+    assert not (slow_folder / "deck.log").exists(), "the slow batch ran to its end"
 
 
 def processes_of(folder):
@@ -166,8 +177,9 @@ def processes_of(folder):
     return found
 
 
-def survivors(folder, seconds=5.0):
-    """Processes of `folder` still alive after a short grace time for the kernel to end them."""
+def survivors(folder, seconds=EXIT_GUARD):
+    """Processes of `folder` still alive once the kernel has had time to end them. The wait ends as
+    soon as none is left."""
     deadline = time.monotonic() + seconds
     while True:
         found = processes_of(folder)
@@ -178,14 +190,15 @@ def survivors(folder, seconds=5.0):
 
 def start(bench, out, log):
     command = [sys.executable, "-m", "attempcontours", "characterise", str(bench), "--out", str(out), "--jobs", "2"]
-    environment = dict(os.environ, PYTHONPATH=str(REPOSITORY))
+    # Write the run's log lines at once, so that a test can wait for them
+    environment = dict(os.environ, PYTHONPATH=str(REPOSITORY), PYTHONUNBUFFERED="1")
     with open(log, "w") as stream:
         return subprocess.Popen(command, cwd=REPOSITORY, env=environment, stdout=stream, stderr=subprocess.STDOUT)
 
 
 def wait_for_batch(process, out, log, kit):
     """Folder of the run once an ngspice process of it simulates a cell of `kit`."""
-    deadline = time.monotonic() + 120
+    deadline = time.monotonic() + START_GUARD
     while time.monotonic() < deadline:
         assert process.poll() is None, f"the run ended before its first batch:\n{Path(log).read_text()}"
         for _, where, command in processes_of(out / "runs"):
@@ -193,18 +206,31 @@ def wait_for_batch(process, out, log, kit):
                 return Path(where.split("/work/")[0])
         time.sleep(0.2)
     process.kill()
-    pytest.fail(f"no ngspice batch started within 120 s:\n{Path(log).read_text()}")
+    pytest.fail(f"no ngspice batch started within the {START_GUARD} s hang guard:\n{Path(log).read_text()}")
+
+
+def wait_for_line(process, log, text):
+    """Wait until the run's log holds `text`."""
+    deadline = time.monotonic() + START_GUARD
+    while time.monotonic() < deadline:
+        if text in Path(log).read_text():
+            return
+        assert process.poll() is None, f"the run ended before it logged {text!r}:\n{Path(log).read_text()}"
+        time.sleep(0.2)
+    process.kill()
+    pytest.fail(f"the run did not log {text!r} within the {START_GUARD} s hang guard:\n{Path(log).read_text()}")
 
 
 def stop(process, number, log):
+    sent = time.monotonic()
     process.send_signal(number)
     try:
-        code = process.wait(timeout=60)
+        code = process.wait(timeout=STOP_GUARD)
     except subprocess.TimeoutExpired:
         process.kill()
-        pytest.fail(f"the run did not end within 60 s of {signal.Signals(number).name}")
+        pytest.fail(f"the run did not end within the {STOP_GUARD} s hang guard after {signal.Signals(number).name}")
     text = Path(log).read_text()
-    print(text.strip().splitlines()[-1])
+    print(f"{text.strip().splitlines()[-1]}, {time.monotonic() - sent:.1f} s after the signal")
     assert code == 1, text
     assert f"stopped by {signal.Signals(number).name}" in text
 
@@ -243,12 +269,12 @@ def test_second_run_never_sees_a_file_of_a_killed_run(tmp_path):
     stop(process, signal.SIGTERM, tmp_path / "first.log")
     assert survivors(out) == []
 
-    print("second run, stopped by SIGINT a few seconds into its batches")
+    print("second run, stopped by SIGINT once its capacitance batch has ended")
     started = time.time()
     process = start(bench, out, tmp_path / "second.log")
     second = wait_for_batch(process, out, tmp_path / "second.log", "sky130A")
     assert second != first and second.parent == first.parent
-    time.sleep(3)
+    wait_for_line(process, tmp_path / "second.log", "clock-to-Q:")
     stop(process, signal.SIGINT, tmp_path / "second.log")
     assert survivors(out) == []
 
@@ -317,14 +343,22 @@ def test_worker_killed_from_outside_is_one_error(tmp_path):
     with pytest.raises(WorkerError, match="ended before its batch did"):
         with Workers(tmp_path, 2, circuit, kit.spiceinit(), settings) as workers:
             def kill_one():
-                time.sleep(1.0)
-                os.kill(next(iter(workers.pool._processes)), signal.SIGKILL)
+                # Kill a worker once both batches simulate
+                deadline = time.monotonic() + START_GUARD
+                while time.monotonic() < deadline:
+                    running = [command for _, _, command in processes_of(tmp_path) if command.startswith("ngspice")]
+                    if len(running) == 2:
+                        os.kill(next(iter(workers.pool._processes)), signal.SIGKILL)
+                        return
+                    time.sleep(0.2)
 
             threading.Thread(target=kill_one, daemon=True).start()
             workers.run(slow)
     print(f"the run ended {time.monotonic() - started:.1f} s after it started")
-    assert time.monotonic() - started < 30
     assert survivors(tmp_path) == []
+
+    # Neither batch ran to its end, which the watchdog would give only after 260 s
+    assert not list(tmp_path.glob("worker*/deck.log")), "a batch ran to its end"
 
 
 RACE = """
@@ -348,7 +382,8 @@ def test_runs_started_at_once_keep_their_folders(tmp_path):
     starts = [subprocess.Popen([sys.executable, "-c", RACE, str(out), "200"], cwd=REPOSITORY, text=True,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE) for _ in range(2)]
     for process in starts:
-        stdout, stderr = process.communicate(timeout=120)
+        # Guard against a hang only; 200 runs take seconds even on loaded cores
+        stdout, stderr = process.communicate(timeout=STOP_GUARD)
         assert process.returncode == 0, stderr
         assert stdout.strip() == "0", f"{stdout.strip()} live run folders were removed by the other process"
 

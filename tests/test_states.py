@@ -76,7 +76,8 @@ def test_state_nodes_are_every_node_ngspice_solves_outside_the_models(tmp_path, 
     (tmp_path / "op.sp").write_text("\n".join([*lines, ".control", "op", "set filetype=ascii", "write op.raw all",
                                                ".endc", ".end", ""]))
     (tmp_path / ".spiceinit").write_text(kit.spiceinit() or "")
-    subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=120)
+    # Guard against a hang only, far beyond the seconds this run takes on loaded cores
+    subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=900)
     header = (tmp_path / "op.raw").read_text().split("Values:")[0]
     names = [line.split()[1] for line in header.split("\nVariables:")[1].splitlines() if len(line.split()) >= 3]
     driven = {decks.node(port) for port in [*spec.inputs, *kit.port_voltages(corner)]}
