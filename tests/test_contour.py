@@ -306,3 +306,276 @@ def test_failed_contour_check_needs_a_pending_row(tmp_path):
     (folder / "sky130_fd_sc_hd__dfrtp_4.json").write_text('{"misses": [{"key": 1}]}')
     with pytest.raises(cli.CharacteriseError, match="cannot be read"):
         cli.read_fingerprint_misses(tmp_path)
+
+
+# Anchors off the diagonal
+
+SLANTED_ANCHOR = (1500 * PS, 700 * PS)
+
+
+def aim_points(anchor):
+    targets = {"setup_axis": (CORNER[0], anchor[1]), "hold_axis": (anchor[0], CORNER[1]), "corner": CORNER}
+    for fraction in contour.FRACTIONS:
+        targets[f"setup_{fraction:g}"] = (CORNER[0], CORNER[1] + fraction * REFERENCE)
+        targets[f"hold_{fraction:g}"] = (CORNER[0] + fraction * REFERENCE, CORNER[1])
+    return targets
+
+
+def test_rays_from_an_anchor_whose_setup_and_hold_differ():
+    rays = {ray.name: ray for ray in contour.plan_rays(SLANTED_ANCHOR, CORNER, REFERENCE, STEP)}
+    assert rays["setup_axis"].direction == (-1.0, 0.0) and rays["hold_axis"].direction == (0.0, -1.0)
+
+    # Check that each ray passes through its aim point
+    for name, target in aim_points(SLANTED_ANCHOR).items():
+        length = math.hypot(target[0] - SLANTED_ANCHOR[0], target[1] - SLANTED_ANCHOR[1])
+        assert rays[name].point(SLANTED_ANCHOR, length) == pytest.approx(target, abs=1e-18), name
+
+    # Check the ends of the axis rays against the asymptotes they cross
+    setup_axis, hold_axis = rays["setup_axis"], rays["hold_axis"]
+    assert setup_axis.far == pytest.approx(SLANTED_ANCHOR[0] - CORNER[0] + contour.FAR_MARGIN, abs=1e-18)
+    assert hold_axis.far == pytest.approx(SLANTED_ANCHOR[1] - CORNER[1] + contour.FAR_MARGIN, abs=1e-18)
+    assert setup_axis.near == pytest.approx(SLANTED_ANCHOR[0] - CORNER[0] - contour.NEAR_SHARE * REFERENCE,
+                                            abs=1e-18)
+    assert hold_axis.near == pytest.approx(SLANTED_ANCHOR[1] - CORNER[1] - contour.NEAR_SHARE * REFERENCE,
+                                           abs=1e-18)
+    print(f"axis rays from {SLANTED_ANCHOR[0] / PS:g}, {SLANTED_ANCHOR[1] / PS:g} ps end at "
+          f"{setup_axis.far / PS:.2f} and {hold_axis.far / PS:.2f} ps")
+
+
+def test_anchor_is_refused_on_either_asymptote_and_accepted_one_step_inside():
+    for anchor in ((CORNER[0], 2000 * PS), (90 * PS, 2000 * PS), (2000 * PS, CORNER[1]), (2000 * PS, -60 * PS)):
+        with pytest.raises(ContourError, match="does not lie above the asymptotes"):
+            contour.plan_rays(anchor, CORNER, REFERENCE, STEP)
+    for anchor in ((CORNER[0] + STEP, 2000 * PS), (2000 * PS, CORNER[1] + STEP)):
+        assert len(contour.plan_rays(anchor, CORNER, REFERENCE, STEP)) == 13
+    print("anchors on or past either asymptote are refused, one lattice step inside they are taken")
+
+
+# Rounds of contour runs
+
+class RecordingSearches:
+    """Constraint runs that record their arguments, with a reference per hold key."""
+
+    def __init__(self, references, no_pulse=()):
+        self.load = 1.5e-15
+        self.references = {key: SimpleNamespace(value=value) for key, value in references.items()}
+        self.no_pulse = set(no_pulse)
+        self.run_length = 2e-9
+        self.runs = []
+        self.counter = 0
+
+    def clock_to_q_estimate(self, clock_slew):
+        return 350 * PS
+
+    def reference_key(self, key):
+        return key
+
+    def state_groups(self, key):
+        return [("groups of", key)]
+
+    def name(self, prefix):
+        self.counter += 1
+        return f"{prefix}{self.counter}"
+
+    def constraint_run(self, prefix, kind, edge, clock_slew, data_slew, setup, hold, estimate, groups,
+                       arriving_slew=None):
+        self.runs.append({"prefix": prefix, "kind": kind, "edge": edge, "clock_slew": clock_slew,
+                          "data_slew": data_slew, "setup": setup, "hold": hold, "estimate": estimate,
+                          "groups": groups, "arriving_slew": arriving_slew})
+        if setup in self.no_pulse:
+            return None, None
+        name = self.name(prefix)
+        timing = {"clock": 1e-9, "stop": 1e-9 + self.run_length, "run": name}
+        return SimpleNamespace(name=name), SimpleNamespace(timing=timing)
+
+
+class JudgingBench:
+    def __init__(self):
+        self.settings = Settings()
+        self.spec = SimpleNamespace(name="synthetic_dff")
+        self.judged = []
+
+    def judge(self, raw, timing, reference, pushout_pct):
+        self.judged.append((raw, timing["run"], reference, pushout_pct))
+        return measure.Capture(raw is not None, raw, "captured" if raw else "no crossing")
+
+
+class RoundWorkers:
+    def __init__(self, delays):
+        self.delays = delays
+        self.part = "other"
+        self.rounds = []
+
+    def run(self, evaluations):
+        self.rounds.append([evaluation.name for evaluation in evaluations])
+        return {evaluation.name: self.delays[evaluation.name] for evaluation in evaluations}
+
+
+CLOCK_SLEW, DATA_SLEW = 500 * PS, 200 * PS
+
+
+def recording_tracer(no_pulse=()):
+    references = {("hold", "fall", CLOCK_SLEW, DATA_SLEW): 400 * PS, ("hold", "rise", CLOCK_SLEW, DATA_SLEW): 420 * PS}
+    searches = RecordingSearches(references, no_pulse)
+    workers = RoundWorkers({"k1": 430 * PS, "k2": None})
+    tracer = Tracer(JudgingBench(), workers, searches, CLOCK_SLEW, DATA_SLEW, log=lambda text: None)
+    return tracer, searches, workers
+
+
+def test_contour_round_runs_the_hold_edge_at_both_slews_and_judges_each_edge():
+    tracer, searches, workers = recording_tracer(no_pulse={30 * PS})
+    requests = [("rise", 120 * PS, 80 * PS), ("fall", 150 * PS, 60 * PS), ("rise", 30 * PS, 10 * PS)]
+    found = tracer.outcomes(requests)
+
+    # Check every run's arguments: a hold test of the edge that leaves the data level
+    for run, (edge, setup, hold) in zip(searches.runs, requests):
+        key = ("hold", contour.hold_edge(edge), CLOCK_SLEW, DATA_SLEW)
+        print(f"D {edge}: {run['kind']} run of D {run['edge']} at clock {run['clock_slew'] / PS:g} ps, "
+              f"data {run['data_slew'] / PS:g} ps")
+        assert run == {"prefix": "k", "kind": "hold", "edge": contour.hold_edge(edge), "clock_slew": CLOCK_SLEW,
+                       "data_slew": DATA_SLEW, "setup": setup, "hold": hold, "estimate": 350 * PS,
+                       "groups": [("groups of", key)], "arriving_slew": DATA_SLEW}
+    assert len(searches.runs) == 3
+
+    # Check that one round ran both pulses and each was judged against its own edge's reference
+    assert workers.rounds == [["k1", "k2"]]
+    assert tracer.bench.judged == [(430 * PS, "k1", 400 * PS, 10.0), (None, "k2", 420 * PS, 10.0)]
+    assert [capture.passed for capture in found] == [True, False, False]
+    assert found[0].clock_to_q == 430 * PS
+    assert found[2] == measure.Capture(False, None, "no pulse")
+
+
+def test_contour_run_that_stops_too_soon_to_judge_fails():
+    tracer, searches, _ = recording_tracer()
+    searches.run_length = 300 * PS
+    with pytest.raises(stimulus.CharacteriseError, match="too soon"):
+        tracer.outcomes([("rise", 120 * PS, 80 * PS)])
+    print("a contour run too short to judge the limit stops the round")
+
+
+# Own checks of a traced contour
+
+FINE_DELAYS = {"rise": 1.085 * REFERENCE, "fall": 1.097 * REFERENCE}
+EDGE_CORNERS = {"rise": (100 * PS, -50 * PS), "fall": (140 * PS, -20 * PS)}
+
+
+class FineBench:
+    """The fine-step bench that run_checks builds, with its stimulus requests recorded."""
+
+    made = []
+    no_pulse = False
+
+    def __init__(self, spec, vdd, thresholds, settings, data_slew, relaxed_slew, hold_slews, state):
+        self.settings = settings
+        self.requests = []
+        FineBench.made.append(self)
+
+    def constraint_stimulus(self, kind, edge, clock_slew, data_slew, load, setup, hold, estimate, arrives=True,
+                            arriving_slew=None):
+        self.requests.append((kind, edge, clock_slew, data_slew, load, setup, hold, estimate, arriving_slew))
+        if FineBench.no_pulse:
+            return None
+        return SimpleNamespace(waves={}, loads={}, stop=3e-9, timing={})
+
+    def evaluation(self, name, waves, loads, stop):
+        return SimpleNamespace(name=name)
+
+    def judge(self, raw, timing, reference, pushout_pct):
+        assert reference is None and pushout_pct is None
+        return raw
+
+
+class FineWorkers:
+    def __init__(self):
+        self.part = "other"
+        self.names = []
+        self.no_delay = False
+
+    def run(self, evaluations):
+        self.names += [evaluation.name for evaluation in evaluations]
+        edges = list(contour.EDGES)
+        found = {}
+        for position, evaluation in enumerate(evaluations):
+            delay = None if self.no_delay else FINE_DELAYS[edges[position]]
+            found[evaluation.name] = measure.Capture(delay is not None, delay, "captured" if delay else "no crossing")
+        return found
+
+
+def traced_edge(edge):
+    """An edge contour whose every ray has its own point and clock-to-Q, and whose axis rays lie
+    0.4 ps (setup) and 0.7 ps (hold) from their asymptotes."""
+    corner = EDGE_CORNERS[edge]
+    part = EdgeContour(edge, ANCHOR, 1.05 * REFERENCE, REFERENCE, corner,
+                       contour.plan_rays(ANCHOR, corner, REFERENCE, STEP))
+    for position, ray in enumerate(part.rays):
+        setup, hold = corner[0] + (30 + 7 * position) * PS, corner[1] + (200 - 11 * position) * PS
+        part.points[ray.name] = contour.Point(position * STEP, setup, hold, (1.06 + 0.001 * position) * REFERENCE, 5)
+    part.points["setup_axis"] = contour.Point(1 * STEP, corner[0] + 0.4 * PS, ANCHOR[1], 1.071 * REFERENCE, 6)
+    part.points["hold_axis"] = contour.Point(2 * STEP, ANCHOR[0], corner[1] + 0.7 * PS, 1.072 * REFERENCE, 7)
+    part.points["corner"] = contour.Point(3 * STEP, corner[0] + 45 * PS, corner[1] + 50 * PS, 1.08 * REFERENCE, 8)
+    return part
+
+
+def checking_tracer(monkeypatch, no_pulse=False):
+    FineBench.made = []
+    FineBench.no_pulse = no_pulse
+    monkeypatch.setattr(contour, "CellBench", FineBench)
+    bench = SimpleNamespace(settings=Settings(), spec=SimpleNamespace(name="synthetic_dff"), vdd=1.8,
+                            thresholds=None, data_slew=10 * PS, relaxed_slew=10 * PS, hold_slews=[], state=[])
+    return Tracer(bench, FineWorkers(), FakeSearches(), CLOCK_SLEW, DATA_SLEW, log=lambda text: None)
+
+
+def test_own_checks_take_the_axis_rays_and_run_the_knee_at_the_fine_step(monkeypatch):
+    tracer = checking_tracer(monkeypatch)
+    contours = {edge: traced_edge(edge) for edge in contour.EDGES}
+    tracer.run_checks(contours)
+    rows = {(row["edge"], row["key"]): row for row in tracer.checks}
+    for row in tracer.checks:
+        print(f"D {row['edge']} {row['key']}: {row['value']:.3f} {row['unit']}, "
+              f"{'pass' if row['passed'] else 'FAIL'}")
+    assert len(tracer.checks) == 8
+
+    # Check the axis rays against their own asymptotes
+    for edge in contour.EDGES:
+        assert rows[(edge, "setup_axis")]["value"] == pytest.approx(0.4, abs=1e-9)
+        assert rows[(edge, "setup_axis")]["passed"]
+        assert rows[(edge, "hold_axis")]["value"] == pytest.approx(0.7, abs=1e-9)
+        assert not rows[(edge, "hold_axis")]["passed"]
+
+    # Check that the fine runs are hold tests at each edge's knee, at a 1 ps step
+    (fine,) = FineBench.made
+    assert fine.settings.options.step == contour.CHECK_STEP
+    expected = []
+    for edge in contour.EDGES:
+        knee = contours[edge].points["corner"]
+        expected.append(("hold", contour.hold_edge(edge), CLOCK_SLEW, DATA_SLEW, 1e-15, knee.setup, knee.hold,
+                         REFERENCE, DATA_SLEW))
+    assert fine.requests == expected
+    assert tracer.workers.part == "checks" and len(tracer.workers.names) == 2
+
+    # Check the fine clock-to-Q against the knee's and against the limit
+    limit = 1.1 * REFERENCE
+    for edge in contour.EDGES:
+        step = abs(FINE_DELAYS[edge] - 1.08 * REFERENCE) / limit * 100
+        distance = abs(FINE_DELAYS[edge] - limit) / limit * 100
+        assert rows[(edge, "knee_fine_step")]["value"] == pytest.approx(step, abs=1e-9)
+        assert rows[(edge, "knee_at_limit")]["value"] == pytest.approx(distance, abs=1e-9)
+    assert [rows[(edge, "knee_fine_step")]["passed"] for edge in contour.EDGES] == [True, False]
+    assert [rows[(edge, "knee_at_limit")]["passed"] for edge in contour.EDGES] == [False, True]
+
+
+def test_fine_knee_run_without_a_clock_to_q_fails_both_checks(monkeypatch):
+    tracer = checking_tracer(monkeypatch)
+    tracer.workers.no_delay = True
+    tracer.run_checks({edge: traced_edge(edge) for edge in contour.EDGES})
+    fine_rows = [row for row in tracer.checks if row["key"] in ("knee_fine_step", "knee_at_limit")]
+    assert len(fine_rows) == 4
+    assert all(not row["passed"] and row["value"] == math.inf for row in fine_rows)
+    print("a knee run without a clock-to-Q fails both fine checks")
+
+
+def test_knee_without_a_data_pulse_is_an_error(monkeypatch):
+    tracer = checking_tracer(monkeypatch, no_pulse=True)
+    with pytest.raises(ContourError, match="synthetic_dff D rise: the knee has no data pulse"):
+        tracer.run_checks({edge: traced_edge(edge) for edge in contour.EDGES})
+    print("a knee without a data pulse stops the checks")
