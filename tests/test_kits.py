@@ -322,3 +322,23 @@ def test_pin_roles_and_supply_kinds():
         kit.cell_roles("sky130_fd_sc_hd__sdfxtp_1")
     with pytest.raises(KitError, match="no bench cell"):
         kit.cell_roles("nocell")
+
+
+@pytest.mark.parametrize("name, given, position, first", [("index_1", "15, 150", 0, 15e-12),
+                                                          ("index_2", "16, 160", 1, 16e-12)])
+def test_one_point_index_is_read_and_an_empty_one_fails(tmp_path, name, given, position, first):
+    text = (CASES / "units.lib").read_text()
+    line = f'{name} ("{given}");'
+    assert line in text
+    one = tmp_path / "one_point.lib"
+    one.write_text(text.replace(line, f'{name} ("{given.split(",")[0]}");'))
+    grids = read_kit_grids(one, "case_dff")
+    print(f"setup table with a one-point {name}: {grids['constraint']}")
+    assert np.allclose(grids["constraint"][position], [first], rtol=1e-12, atol=0)
+    assert len(grids["constraint"][1 - position]) == 2
+
+    # Refuse the same index with no value
+    empty = tmp_path / "empty.lib"
+    empty.write_text(text.replace(line, f'{name} ("");'))
+    with pytest.raises(KitError, match=rf"empty\.lib: {name} of cell case_dff D setup_rising is empty"):
+        read_kit_grids(empty, "case_dff")

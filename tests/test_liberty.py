@@ -464,3 +464,29 @@ def test_refusal_keeps_the_previous_file(tmp_path):
         write(tmp_path, cells=[cell])
     assert path.read_text() == before
     assert [item.name for item in tmp_path.iterdir()] == ["out.lib"]
+
+
+def recovery_table(cell):
+    return cell.pins[2].arcs[0].tables["rise_constraint"]
+
+
+@pytest.mark.parametrize("index_name", ["index_1", "index_2"])
+def test_one_point_index_is_written_and_an_empty_one_is_refused(tmp_path, index_name):
+    cell = make_cell()
+    table = recovery_table(cell)
+    setattr(table, index_name, getattr(table, index_name)[:1])
+    table.values = table.values[:1, :] if index_name == "index_1" else table.values[:, :1]
+    library = parse(write(tmp_path, cells=[cell]))
+    group = timing(library, "test_dfrtp", "RESET_B", "CLK", "recovery_rising").get_groups("rise_constraint")[0]
+    print(f"one-point {index_name}: {group.get_array(index_name).tolist()}, values {group.get_array('values').shape}")
+    assert group.get_array(index_name).tolist() == [[pytest.approx(getattr(table, index_name)[0] / 1e-9)]]
+    assert group.get_array("values").shape == table.values.shape
+
+    # Refuse the same index with no value, with values shaped to match it
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    cell = make_cell()
+    table = recovery_table(cell)
+    setattr(table, index_name, getattr(table, index_name)[:0])
+    table.values = table.values[:0, :] if index_name == "index_1" else table.values[:, :0]
+    assert_refused(empty, f"rise_constraint: {index_name} is not a non-empty list", cells=[cell])
