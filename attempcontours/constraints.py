@@ -611,7 +611,11 @@ class ConstraintSearch:
                 table_value = tables.interpolate(built[arc], c, d)
                 row = {"arc": f"{arc[0]} {arc[1]}", "point": role, "clock_slew": c, "data_slew": d,
                        "table": table_value, "verdict": verdicts[key][1], "gates": True}
-                if key in measured:
+                if verdicts[key][1] != "inside":
+                    if key not in measured:
+                        raise CharacteriseError(
+                            f"{self.bench.spec.name}: the own check of the {arc[0]} arc, D {arc[1]}, {role} at clock "
+                            f"{c * 1e12:.1f} ps, data {d * 1e12:.1f} ps lies outside the bound and was not measured")
                     ok, allowed = within_bound(table_value, measured[key], settings)
                     row.update(simulated=measured[key], error=abs(table_value - measured[key]),
                                allowed=allowed, passed=ok)

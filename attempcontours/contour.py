@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import decks, kits, measure, search
 from .characterise import Characteriser
-from .constraints import ConstraintSearch
+from .constraints import ConstraintSearch, about, named_failures
 from .ngspice import Workers
 from .stimulus import CellBench, CellSpec, CharacteriseError, check_judgeable
 
@@ -31,8 +31,13 @@ AXIS_TOLERANCE = 0.5e-12
 CHECK_STEP = 1e-12
 CHECK_TOLERANCE_PCT = 0.5
 
-# Least lattice step of a ray whose point lies short of the limit
-LEAST_STEP = 0.25e-12 / 64
+# Halve the step along a ray until its point lies within half the check's tolerance of the limit,
+# leaving the other half to the difference between the search's step and the check's 1 ps step
+# (0.16% of the limit at the knee of dfrtp_4 with a falling D)
+HALVING_TOLERANCE_PCT = CHECK_TOLERANCE_PCT / 2
+
+# Least lattice step of a ray whose point lies short of the limit, as a share of the lattice
+LEAST_STEP_SHARE = 1 / 64
 
 FORMAT = "attempcontours contour 2"
 META_KEYS = ("format", "kit", "corner", "cell", "pushout_pct", "resolution_ps", "clock_slew_ps", "data_slew_ps",
@@ -74,7 +79,7 @@ class Point:
     hold: float
     clock_to_q: float
     evaluations: int
-    step: float = 0.25e-12
+    step: float
 
 
 @dataclass
@@ -200,7 +205,8 @@ class ContourSearch(ConstraintSearch):
 
     def clock_to_q_estimate(self, clock_slew):
         if clock_slew not in self.estimates:
-            raise ContourError(f"no clock-to-Q estimate at clock slew {clock_slew * 1e12:.1f} ps")
+            raise ContourError(f"{self.bench.spec.name}: no clock-to-Q estimate at clock slew "
+                               f"{clock_slew * 1e12:.1f} ps")
         return self.estimates[clock_slew]
 
 
@@ -247,12 +253,16 @@ class Tracer:
             if evaluation is None:
                 found[position] = measure.Capture(False, None, "no pulse")
                 continue
-            check_judgeable(stimulus.timing, self.reference(edge), self.pushout)
+            words = (f"{self.bench.spec.name} D {edge} contour run at setup {setup * 1e12:.3f} ps, hold "
+                     f"{hold * 1e12:.3f} ps")
+            with about(words):
+                check_judgeable(stimulus.timing, self.reference(edge), self.pushout)
             evaluations.append(evaluation)
-            order.append((position, evaluation.name, stimulus.timing, edge))
+            order.append((position, evaluation.name, stimulus.timing, edge, words))
         raws = self.workers.run(evaluations)
-        for position, name, timing, edge in order:
-            found[position] = self.bench.judge(raws[name], timing, self.reference(edge), self.pushout)
+        for position, name, timing, edge, words in order:
+            with about(words):
+                found[position] = self.bench.judge(raws[name], timing, self.reference(edge), self.pushout)
         return [found[position] for position in range(len(requests))]
 
     def trace(self, edges=EDGES):
@@ -341,7 +351,8 @@ class Tracer:
                                       max_doublings=self.settings.max_doublings, slots=self.workers.jobs,
                                       known=known, progress=progress)
         except search.SearchError as problem:
-            raise ContourError(f"{cell}: ray searches failed\n{problem}") from None
+            named = named_failures(problem, lambda key: f"D {key[0]} ray {key[1]}", "ray searches")
+            raise ContourError(f"{cell}: ray searches failed\n{named}") from None
 
         for key, result in results.items():
             contour, ray = rays[key]
@@ -353,14 +364,15 @@ class Tracer:
         self.halve_steps(contours)
 
     def halve_steps(self, contours):
-        """Halve the lattice step along every ray whose point lies more than the tolerance below
-        the limit, until it lies within, all open rays in one round. The fail one step further stays
-        the confirming fail of the point."""
+        """Halve the lattice step along every ray whose point lies more than the halving tolerance
+        below the limit, until it lies within, all open rays in one round. The fail one step further
+        stays the confirming fail of the point."""
         cell = self.bench.spec.name
         limits = {edge: (1 + self.pushout / 100) * contour.reference for edge, contour in contours.items()}
+        least = self.settings.resolution * LEAST_STEP_SHARE
 
         def short(edge, found):
-            return not limit_check(found.clock_to_q, limits[edge])[0]
+            return not limit_check(found.clock_to_q, limits[edge], HALVING_TOLERANCE_PCT)[0]
 
         self.workers.part = "ray_halving"
         while True:
@@ -369,14 +381,14 @@ class Tracer:
             if not open_rays:
                 return
             too_fine = [(edge, ray) for edge, ray in open_rays
-                        if contours[edge].points[ray.name].step / 2 < LEAST_STEP * (1 - 1e-9)]
+                        if contours[edge].points[ray.name].step / 2 < least * (1 - 1e-9)]
             if too_fine:
                 shown = "; ".join(
                     f"D {edge} ray {ray.name} at {contours[edge].points[ray.name].length * 1e12:.4f} ps, clock-to-Q "
                     f"{limit_check(contours[edge].points[ray.name].clock_to_q, limits[edge])[1]:.3f}% from the limit"
                     for edge, ray in too_fine)
-                raise ContourError(f"{cell}: no lattice step down to {LEAST_STEP * 1e12:g} ps brings the point within "
-                                   f"{CHECK_TOLERANCE_PCT:g}% of the clock-to-Q limit: {shown}")
+                raise ContourError(f"{cell}: no lattice step down to {least * 1e12:g} ps brings the point within "
+                                   f"{HALVING_TOLERANCE_PCT:g}% of the clock-to-Q limit: {shown}")
             requests = []
             for edge, ray in open_rays:
                 found = contours[edge].points[ray.name]
@@ -512,7 +524,7 @@ def contour_csv(contour):
         for ray in part.rays:
             found = part.points[ray.name]
             rows.append([edge, ray.name, repr(ray.direction[0]), repr(ray.direction[1]), fixed(ray.near * 1e12),
-                         fixed(ray.far * 1e12), fixed(found.length * 1e12), fixed(found.step * 1e12),
+                         fixed(ray.far * 1e12), fixed(found.length * 1e12, 8), fixed(found.step * 1e12, 8),
                          fixed(found.setup * 1e12), fixed(found.hold * 1e12), fixed(found.clock_to_q * 1e12),
                          reference, str(found.evaluations)])
     meta = {"format": FORMAT, "kit": contour.kit, "corner": contour.corner, "cell": contour.cell,
@@ -663,7 +675,7 @@ def markdown(contour, checks, cost, run_name):
                  f"Clock slew {contour.clock_slew * 1e12:.1f} ps, data slew {contour.data_slew * 1e12:.1f} ps, load "
                  f"{contour.load * 1e15:.2f} fF, clock-to-Q estimate {contour.estimate * 1e12:.2f} ps, search lattice "
                  f"{contour.resolution * 1e12:g} ps, halved along a ray until its point lies within "
-                 f"{CHECK_TOLERANCE_PCT:g}% of the limit.")
+                 f"{HALVING_TOLERANCE_PCT:g}% of the limit.")
     lines += ["", "A contour is named by the data edge that arrives before the clock. Its setup side is the setup "
                   "of that edge, and its hold side is the hold of the opposite edge, with which the data leaves "
                   "after the clock.", "",
@@ -686,7 +698,7 @@ def markdown(contour, checks, cost, run_name):
         limit = (1 + contour.pushout_pct / 100) * part.reference
         for name in ray_names():
             point = part.points[name]
-            lines.append(f"| {edge} | {name} | {point.length * 1e12:.3f} | {point.step * 1e12:g} | "
+            lines.append(f"| {edge} | {name} | {point.length * 1e12:.4f} | {point.step * 1e12:g} | "
                          f"{point.setup * 1e12:.3f} | {point.hold * 1e12:.3f} ({hold_edge(edge)}) | "
                          f"{point.clock_to_q * 1e12:.2f} | {(limit - point.clock_to_q) / limit * 100:.3f} | "
                          f"{point.evaluations} |")

@@ -623,9 +623,12 @@ def _unit(text: str, base: str, name: str, path: Path) -> float:
 
 def _number(text: str, name: str, path: Path) -> float:
     try:
-        return float(_unquote(text))
+        value = float(_unquote(text))
     except ValueError:
         raise KitError(f"{path}: {name} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise KitError(f"{path}: {name} is {_unquote(text)}, not a finite number")
+    return value
 
 
 def _header_text(path: Path) -> str:

@@ -511,11 +511,13 @@ clock-to-Q run at that clock slew and load.
    point is the last passing lattice point, confirmed by a fail one step further.
 5. Near the knee one 0.25 ps step along a ray can move clock-to-Q by more than 1% of the limit, so
    the last passing lattice point can lie well below it. While a point's clock-to-Q lies more than
-   0.5% below the limit, the step along that ray is halved: the run half a step past the point
+   0.25% below the limit, the step along that ray is halved: the run half a step past the point
    either passes and becomes the point, or fails and becomes its confirming fail. All such rays
-   halve together, one run each a round. A ray still short of the limit at a step of 1/64 of the
-   lattice (0.0039 ps) is an error that names the cell, edge and ray, because its clock-to-Q does
-   not rise continuously to the limit there. The CSV gives each point's final step.
+   halve together, one run each a round. The 0.25% is half the tolerance of the 1 ps check below,
+   and the other half is left to the difference between the 5 ps and 1 ps steps. A ray still
+   short of the limit at 1/64 of the lattice step (0.0039 ps) is an error that names the cell,
+   edge and ray, because its clock-to-Q does not rise continuously to the limit there. The CSV
+   gives each point's final step.
 6. Runs with both skews given take the hold test's conditioning and low phase, with the arriving
    data edge at the tested slew, and start from stored states as the tables' runs do.
 
@@ -533,10 +535,13 @@ their asymptotes and knees, and a report with the checks and the cost.
 Two checks use a second simulation. The axis rays must meet the asymptote searches within 0.5 ps.
 The knee of each data edge is run again from time zero at a 1 ps step, and its clock-to-Q must lie
 within 0.5% of the limit; beside it the report gives its distance from the 5 ps search's own
-clock-to-Q. A failed check is listed and needs its row on ``signoff/pending``. On ``dfrtp_4`` with
-a falling D the knee's clock-to-Q is 0.77% below the limit, because one 0.25 ps lattice step along
-that ray moves clock-to-Q by about 1.2% of the limit, while the 1 ps and 5 ps runs agree within
-0.15% (run of ``atc contours`` on the CI sample at the commit that added this section).
+clock-to-Q. Both checks are accuracy gates: a failed one fails ``atc pending`` and may not stand
+on ``signoff/pending``. On the CI sample the knees lie 0.004% and 0.129% (``dfrtp_4``, rising and
+falling ``D``) and 0.063% and 0.031% (``dfrbp_2``) from the limit at the 1 ps step, and the 1 ps
+and 5 ps runs differ by at most 0.169%. Halving the step took 11 transients of the 636 of both
+cells (run of ``atc contours`` on the CI sample at the commit that wrote this paragraph). Before
+the step was halved, the knee of ``dfrtp_4`` with a falling ``D`` lay 0.77% below the limit,
+because one 0.25 ps lattice step along that ray moves clock-to-Q by about 1.2% of the limit.
 
 Rules for parts not built yet
 -----------------------------

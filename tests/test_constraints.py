@@ -36,7 +36,7 @@ class TableSearch(ConstraintSearch):
     outside the bound lies `offsets` away from the table."""
 
     def __init__(self, verdicts, offsets, drop=()):
-        self.bench = SimpleNamespace(settings=Settings(max_refinements=0))
+        self.bench = SimpleNamespace(settings=Settings(max_refinements=0), spec=SimpleNamespace(name="synthetic_dff"))
         self.log = print
         self.probes = {}
         self.refinements = {}
@@ -169,14 +169,8 @@ def test_missing_verdict_fails():
     print("a check point without a verdict stops the tables")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a point outside the bound whose search gives no value is "
-                                       "written as a row bracketed inside its bound and passes")
 def test_point_outside_the_bound_without_a_measured_value_fails():
-    try:
-        searches, _ = traced(drop={(("setup", "rise"), DATA_EDGE)})
-    except CharacteriseError as problem:
-        print(f"refused: {problem}")
-        return
-    row = next(row for row in searches.checks if row["arc"] == "setup rise" and row["point"] == "data edge")
-    print(f"row without a measured value: verdict {row['verdict']}, error {row['error']}, passed {row['passed']}")
-    assert not row["passed"]
+    with pytest.raises(CharacteriseError, match=r"synthetic_dff: the own check of the setup arc, D rise, data edge .* outside the bound and was not "
+                                                r"measured"):
+        traced(drop={(("setup", "rise"), DATA_EDGE)})
+    print("a point outside the bound whose search gives no value stops the tables")

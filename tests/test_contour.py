@@ -175,11 +175,12 @@ def test_rays_end_on_the_synthetic_contour():
         found = part.points[ray.name]
         assert synthetic_capture(found.setup, found.hold).passed, ray.name
         assert not synthetic_capture(*ray.point(ANCHOR, found.length + found.step)).passed, ray.name
-        assert (LIMIT - found.clock_to_q) / LIMIT <= contour.CHECK_TOLERANCE_PCT / 100, ray.name
-        assert contour.LEAST_STEP <= found.step <= STEP
+        assert (LIMIT - found.clock_to_q) / LIMIT <= contour.HALVING_TOLERANCE_PCT / 100, ray.name
+        assert STEP * contour.LEAST_STEP_SHARE <= found.step <= STEP
         halved += found.step < STEP
     assert halved > 0
-    print(f"every ray ends within {contour.CHECK_TOLERANCE_PCT:g}% of the limit; {halved} of 13 rays halved their step")
+    print(f"every ray ends within {contour.HALVING_TOLERANCE_PCT:g}% of the limit; {halved} of 13 rays halved their "
+          f"step")
 
     # The knee of the hyperbola lies on the diagonal through the corner
     knee = part.knee
@@ -358,7 +359,7 @@ def test_ray_point_short_of_the_limit_halves_its_step_until_within():
     short = (LIMIT - found.clock_to_q) / LIMIT * 100
     print(f"corner ray: step {found.step / PS:g} ps, clock-to-Q {short:.3f}% below the limit, "
           f"{found.evaluations} evaluations")
-    assert found.step == STEP / 4 and 0 <= short <= contour.CHECK_TOLERANCE_PCT
+    assert found.step == STEP / 4 and 0 <= short <= contour.HALVING_TOLERANCE_PCT
     assert found.length == pytest.approx(base + STEP / 4, abs=1e-18)
 
 
@@ -376,14 +377,15 @@ def test_ray_point_within_the_limit_keeps_its_lattice_step():
 def test_ray_that_stays_short_at_the_least_step_is_an_error():
     # Clock-to-Q jumps from 5% to a fail, so no step brings the point to the limit
     tracer, part, base = halving_tracer(lambda offset: 1.05 * REFERENCE)
-    with pytest.raises(ContourError, match=r"synthetic_dff: no lattice step down to 0.00390625 ps .* D rise ray "
-                                           r"corner .* 4.545% from the limit"):
+    with pytest.raises(ContourError, match=r"synthetic_dff: no lattice step down to 0.00390625 ps brings the point "
+                                           r"within 0.25% .* D rise ray corner .* 4.545% from the limit"):
         tracer.search_rays({"rise": part})
     print("a ray whose point stays 4.5% short at the least step is an error naming the ray")
 
 
 def test_halving_limit_just_inside_and_just_past():
-    for short, halves in ((0.5, False), (0.5001, True)):
+    tolerance = contour.HALVING_TOLERANCE_PCT
+    for short, halves in ((tolerance, False), (tolerance + 0.0001, True)):
         def delay(offset, short=short):
             return LIMIT * (1 - short / 100) if offset <= 1e-18 else 0.999 * LIMIT
 
@@ -616,10 +618,12 @@ def traced_edge(edge):
                        contour.plan_rays(ANCHOR, corner, REFERENCE, STEP))
     for position, ray in enumerate(part.rays):
         setup, hold = corner[0] + (30 + 7 * position) * PS, corner[1] + (200 - 11 * position) * PS
-        part.points[ray.name] = contour.Point(position * STEP, setup, hold, (1.06 + 0.001 * position) * REFERENCE, 5)
-    part.points["setup_axis"] = contour.Point(1 * STEP, corner[0] + 0.4 * PS, ANCHOR[1], 1.071 * REFERENCE, 6)
-    part.points["hold_axis"] = contour.Point(2 * STEP, ANCHOR[0], corner[1] + 0.7 * PS, 1.072 * REFERENCE, 7)
-    part.points["corner"] = contour.Point(3 * STEP, corner[0] + 45 * PS, corner[1] + 50 * PS, 1.08 * REFERENCE, 8)
+        part.points[ray.name] = contour.Point(position * STEP, setup, hold, (1.06 + 0.001 * position) * REFERENCE, 5,
+                                              STEP)
+    part.points["setup_axis"] = contour.Point(1 * STEP, corner[0] + 0.4 * PS, ANCHOR[1], 1.071 * REFERENCE, 6, STEP)
+    part.points["hold_axis"] = contour.Point(2 * STEP, ANCHOR[0], corner[1] + 0.7 * PS, 1.072 * REFERENCE, 7, STEP)
+    part.points["corner"] = contour.Point(3 * STEP, corner[0] + 45 * PS, corner[1] + 50 * PS, 1.08 * REFERENCE, 8,
+                                          STEP)
     return part
 
 

@@ -106,3 +106,15 @@ def test_kit_headers_pass():
             header = kits.read_liberty_header(corner.liberty)
             measure.Thresholds.from_header(header.thresholds, header.slew_derate)
         print(f"{name}: every corner's thresholds are read")
+
+
+@pytest.mark.parametrize("line, replacement, words", [
+    ("nom_voltage : 1500;", "nom_voltage : inf;", "nom_voltage is inf, not a finite number"),
+    ("voltage_map (PWR, 1500);", "voltage_map (PWR, nan);", "voltage_map PWR is nan, not a finite number"),
+])
+def test_header_numbers_that_are_not_finite_name_the_file_and_the_item(line, replacement, words, tmp_path):
+    case = header_with(tmp_path, line, replacement)
+    print(f"reading a header with {replacement}")
+    with pytest.raises(kits.KitError) as caught:
+        kits.read_liberty_header(case)
+    assert str(case) in str(caught.value) and words in str(caught.value), str(caught.value)

@@ -81,5 +81,5 @@ last run.
 | `benches/` | bench files |
 | `liberty/` | committed Liberty samples, compared with a fresh build by `signoff` |
 | `signoff/` | `signoff` configurations and the pending list |
-| `tests/` | tests; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
+| `tests/` | tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere (the kits' extracted cells), `tests/faults/` the planted faults |
 | `doc/` | the method guide (`method.rst`), design review, benchmark report, step, stimulus and restart studies |
