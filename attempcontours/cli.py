@@ -74,7 +74,8 @@ def run_characterise(bench, run, jobs, keep_raw):
 
 
 def run_fingerprints(bench, run):
-    """Fingerprint every device of the bench's cells at each corner and at -40 and 125 C."""
+    """Fingerprint every device of the bench's cells at each corner and at -40 and 125 C; returns the
+    rows that miss the strong-inversion figure or are not identified."""
     found = []
     for job in bench.jobs:
         kit = kits.load_kit(job.kit)
@@ -92,7 +93,7 @@ def run_fingerprints(bench, run):
         written = transistors.write_reports(run.staged(Path(run.out) / "fingerprints"), kit, corner, sizes, rows,
                                             studies, bench.name)
         print(f"wrote {written}", flush=True)
-        found += transistors.misses(rows)
+        found += transistors.misses(rows) + transistors.unidentified(rows)
     return found
 
 
@@ -189,6 +190,8 @@ def read_fingerprint_misses(out):
             summary = json.loads(path.read_text())
             found += [(miss["key"], float(miss["strong_error_pct"])) for miss in summary["misses"]]
             found += [(miss["key"], float(miss["worst_error_pct"])) for miss in summary["filter_misses"]]
+            found += [(miss["key"], f"the {float(miss['vds_v']):g} V sweep is not identified: {miss['reason']}")
+                      for miss in summary["not_identified"]]
         except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, ValueError) as problem:
             raise CharacteriseError(f"fingerprint summary {path} cannot be read ({problem})") from None
     for path in sorted(Path(out).glob("contours/*/*/*.json")):
@@ -223,6 +226,9 @@ def check_pending(path, reports, fingerprint_misses=()):
             if ":contour:" in key:
                 raise CharacteriseError(f"contour check {key.split(':', 2)[2]} failed ({error:.3f}) and needs the "
                                         f"row {key} on {path}")
+            if isinstance(error, str):
+                raise CharacteriseError(f"{key.split(':', 2)[2]} has no fingerprint ({error}) and needs the row "
+                                        f"{key} on {path}")
             figure = ("the filter figure", transistors.FILTER_LIMIT_PCT) if ":fingerprint_filter:" in key else \
                 ("the strong-inversion figure", transistors.STRONG_LIMIT_PCT)
             raise CharacteriseError(
@@ -341,9 +347,7 @@ def dispatch(argv):
                 print(f"MISS {key}: {row['value']:.3f} {row['unit']} against {row['limit']:g} {row['unit']}",
                       flush=True)
             for row in fingerprint_misses:
-                print(f"MISS fingerprint {row.label} at {row.corner} {row.temperature:g} C: strong-inversion error "
-                      f"{row.fit.strong_error:.2f}% against {transistors.STRONG_LIMIT_PCT:g}%; not fingerprinted",
-                      flush=True)
+                print(transistors.miss_line(row), flush=True)
             missed = [(report["kit"], report["corner"], cell["cell"], miss)
                       for report in reports for cell in report["cells"] for miss in cell["misses"]]
             for kit, corner, cell, miss in missed:
@@ -357,8 +361,7 @@ def dispatch(argv):
                 run.publish(["fingerprints"])
                 print(f"published the fingerprints of run {run.id} under {arguments.out}", flush=True)
             for row in found:
-                print(f"MISS fingerprint {row.label} at {row.corner} {row.temperature:g} C: strong-inversion error "
-                      f"{row.fit.strong_error:.2f}% against {transistors.STRONG_LIMIT_PCT:g}%; not fingerprinted")
+                print(transistors.miss_line(row))
         elif arguments.command == "contours":
             bench = benches.load_bench(arguments.bench)
             with runs.Run(arguments.out) as run:

@@ -21,6 +21,16 @@ Z_LIMIT = 3.0
 MAD_SCALE = 1.4826
 SCALE_FLOOR = 0.02
 
+# The points at each end that are judged against a line through the next WINDOW - 1 points inward,
+# rather than by a window: the point beside the two end points shares every window with both of them
+END_POINTS = WINDOW // 2 + 1
+
+# Leakage plateau at the low end: the current there rises by at most the noise (the filter's
+# scale floor, in decades per point), and the cut goes on to where the plateau's current makes up
+# no more than the noise of a point's log current, 4.5 % of it
+PLATEAU_NOISE = SCALE_FLOOR
+PLATEAU_FACTOR = 1 / (1 - 10**-PLATEAU_NOISE)
+
 # Above about 11 % outliers start to hide each other in the five-point windows, so a filter
 # that wants to remove more than this share raises instead of trusting its own z-scores
 FILTER_SHARE_LIMIT = 0.10
@@ -167,12 +177,54 @@ class FilterResult:
     floor_dropped: np.ndarray
     filter_dropped: np.ndarray
     z: np.ndarray
+    plateau: float = math.nan
 
 
 def floor_cut(current, floor: float = CURRENT_FLOOR) -> int:
     """Number of leading points to cut so that no kept point lies at or below `floor`."""
     low = np.flatnonzero(np.asarray(current) <= floor)
     return int(low[-1]) + 1 if len(low) else 0
+
+
+def plateau_level(current, start: int) -> float:
+    """Current of a leakage plateau at the low end, NaN when there is none.
+
+    The low end is a plateau when the median step of log10 ID over the WINDOW points from `start`
+    is at most PLATEAU_NOISE, so that the current there does not rise by more than the noise; its
+    level is their median current, which one outlier does not move.
+    """
+    head = np.asarray(current, dtype=float)[start:start + WINDOW]
+    if len(head) < WINDOW or np.any(head <= 0):
+        return math.nan
+    if np.median(np.diff(np.log10(head))) > PLATEAU_NOISE:
+        return math.nan
+    return float(np.median(head))
+
+
+@dataclass(frozen=True)
+class LowCut:
+    """Leading points cut by the floor, raised over a leakage plateau, as one range."""
+
+    count: int
+    floor: float
+    plateau: float = math.nan
+
+    def describe(self) -> str:
+        if math.isnan(self.plateau):
+            return f"the {self.floor:g} A floor"
+        return f"the {self.floor:.3g} A floor ({PLATEAU_FACTOR:.3g} times the {self.plateau:.3g} A plateau)"
+
+
+def low_cut(current, floor: float = CURRENT_FLOOR) -> LowCut:
+    """The floor cut, and where the current above the floor starts on a plateau, the cut raised to
+    PLATEAU_FACTOR times the plateau, so that no kept point carries more of the plateau's current
+    than the noise."""
+    cut = floor_cut(current, floor)
+    plateau = plateau_level(current, cut)
+    if math.isnan(plateau):
+        return LowCut(cut, floor)
+    raised = max(floor, plateau * PLATEAU_FACTOR)
+    return LowCut(floor_cut(current, raised), raised, plateau)
 
 
 def _robust_slope(x, y):
@@ -188,7 +240,7 @@ def _residuals(gate, level):
     # Judge inner points by median
     # The window's local slope is taken out first, since one weak-inversion step can exceed the
     # z limit and an outlier would otherwise shift its neighbours' plain median by a step
-    for index in range(half, count - half):
+    for index in range(END_POINTS, count - END_POINTS):
         window = slice(index - half, index + half + 1)
         slope = _robust_slope(gate[window], level[window])
         detrended = level[window] - slope * (gate[window] - gate[index])
@@ -196,9 +248,9 @@ def _residuals(gate, level):
 
     # Judge ends by a line
     # Four neighbours with a median slope and level keep one outlier among them from spoiling the line
-    for index in list(range(half)) + list(range(count - half, count)):
-        step = 1 if index < half else -1
-        start = half if step == 1 else count - half - 1
+    for index in list(range(END_POINTS)) + list(range(count - END_POINTS, count)):
+        step = 1 if index < END_POINTS else -1
+        start = END_POINTS if step == 1 else count - END_POINTS - 1
         neighbours = np.arange(start, start + step * (WINDOW - 1), step)
         order = np.sort(neighbours)
         slope = _robust_slope(gate[order], level[order])
@@ -208,15 +260,16 @@ def _residuals(gate, level):
 
 
 def z_filter(gate, current, floor: float = CURRENT_FLOOR) -> FilterResult:
-    """Cut the leading points at or below `floor`, then remove log-current outliers in one pass."""
+    """Cut the leading points at or below `floor` and a leakage plateau above it (low_cut), then
+    remove log-current outliers in one pass."""
     gate, current = _check_arrays(gate, current)
 
     # Cut the low end
-    cut = floor_cut(current, floor)
-    floor_dropped = np.arange(cut)
-    judged = np.arange(cut, len(current))
+    cut = low_cut(current, floor)
+    floor_dropped = np.arange(cut.count)
+    judged = np.arange(cut.count, len(current))
     if len(judged) < 2 * WINDOW - 1:
-        raise FingerprintError(f"{len(judged)} points lie above the {floor:g} A floor, expected at least "
+        raise FingerprintError(f"{len(judged)} points lie above {cut.describe()}, expected at least "
                                f"{2 * WINDOW - 1} for the filter")
 
     # Score the rest
@@ -232,7 +285,7 @@ def z_filter(gate, current, floor: float = CURRENT_FLOOR) -> FilterResult:
         raise FingerprintError(f"filter would remove {len(outlying)} of {len(judged)} points, expected at most "
                                f"{FILTER_SHARE_LIMIT:.0%}")
     kept = np.setdiff1d(judged, outlying)
-    return FilterResult(kept, floor_dropped, outlying, z)
+    return FilterResult(kept, floor_dropped, outlying, z, cut.plateau)
 
 
 # Start values
@@ -301,8 +354,9 @@ class Fit:
     """S-EKV parameters of one sweep.
 
     `identified` covers the free parameters only; lambda_c is absent when it was fixed. `reason`
-    says why the sweep as a whole is not identified, and is None when it is. Errors are median
-    relative errors of ID in percent.
+    says why the sweep as a whole is not identified, and is None when it is: a fit with any
+    parameter on its bound is not identified. Errors are median relative errors of ID in percent.
+    `plateau` is the current of a leakage plateau cut at the low end, NaN when there was none.
     """
 
     vt0: float
@@ -318,6 +372,7 @@ class Fit:
     swing: float
     lambda_fixed: bool = False
     reason: str | None = None
+    plateau: float = math.nan
 
     @property
     def ok(self) -> bool:
@@ -351,18 +406,19 @@ def fit_sweep(sweep: Sweep, lambda_c: float | None = None, use_filter: bool = Tr
     def not_identified(reason, floor_dropped, filter_dropped, used, swing=math.nan):
         return Fit(math.nan, math.nan, math.nan, math.nan if lambda_c is None else lambda_c,
                    {name: False for name in free}, used, floor_dropped, filter_dropped, math.nan, math.nan,
-                   swing, lambda_c is not None, reason)
+                   swing, lambda_c is not None, reason, cut.plateau)
 
     # Cut and filter
-    cut = floor_cut(current, floor)
-    if len(current) - cut < STRONG_POINTS:
-        return not_identified(f"{len(current) - cut} points lie above the {floor:g} A floor, expected at least "
-                              f"{STRONG_POINTS}", np.arange(cut), np.arange(0), np.arange(cut, len(current)))
+    cut = low_cut(current, floor)
+    if len(current) - cut.count < STRONG_POINTS:
+        return not_identified(f"{len(current) - cut.count} points lie above {cut.describe()}, expected at least "
+                              f"{STRONG_POINTS}", np.arange(cut.count), np.arange(0),
+                              np.arange(cut.count, len(current)))
     if use_filter:
         screened = z_filter(gate, current, floor)
     else:
-        screened = FilterResult(np.arange(cut, len(current)), np.arange(cut), np.arange(0), np.full(len(current),
-                                                                                                    math.nan))
+        screened = FilterResult(np.arange(cut.count, len(current)), np.arange(cut.count), np.arange(0),
+                                np.full(len(current), math.nan), cut.plateau)
     used = screened.kept
     gate_used, current_used = gate[used], current[used]
 
@@ -398,10 +454,13 @@ def fit_sweep(sweep: Sweep, lambda_c: float | None = None, use_filter: bool = Tr
     fitted_lambda = float(values[3]) if lambda_c is None else float(lambda_c)
 
     # Flag parameters on bounds
-    identified = {}
+    identified, bounded = {}, []
     for name, value, low, high in zip(free, values, lower, upper):
         tolerance = 1e-6 * (high - low) if math.isfinite(high - low) else 0.0
         identified[name] = bool(value - low > tolerance and high - value > tolerance)
+        if not identified[name]:
+            side, bound = ("lower", low) if value - low <= tolerance else ("upper", high)
+            bounded.append(f"{name} {value:.4g} on its {side} bound {bound:g}")
 
     # Measure errors by region
     relative = np.abs(np.expm1(solution.fun))
@@ -412,13 +471,15 @@ def fit_sweep(sweep: Sweep, lambda_c: float | None = None, use_filter: bool = Tr
         reason = (f"starts within {RIVAL_COST:.0%} of the least cost end {spread * 1e3:.1f} mV apart in VT0, "
                   f"expected at most {RIVAL_SPREAD * 1e3:g} mV")
         identified = {name: False for name in free}
+    elif bounded:
+        reason = f"{', '.join(bounded)}, expected every parameter inside its bounds"
     elif np.count_nonzero(strong) < STRONG_POINTS:
         reason = (f"{np.count_nonzero(strong)} points lie above VT0 + {STRONG_MARGIN} V = "
                   f"{vt0 + STRONG_MARGIN:.3f} V, expected at least {STRONG_POINTS}")
         identified = {name: False for name in free}
     return Fit(vt0, n, 10**log_ispec, fitted_lambda, identified, used, screened.floor_dropped,
                screened.filter_dropped, _median_error(relative, strong), _median_error(relative, weak),
-               start.swing, lambda_c is not None, reason)
+               start.swing, lambda_c is not None, reason, screened.plateau)
 
 
 # Noise study

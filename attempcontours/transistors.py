@@ -31,7 +31,7 @@ NOISE_MODELS = (fingerprint.NoiseModel(sigma=0.02, outlier_share=0.05, outlier_f
 
 CSV_COLUMNS = ["kit", "corner", "temperature_c", "device", "bin", "width_um", "length_um", "vds_v", "vt0_v", "n",
                "ispec_a", "lambda_c", "identified", "reason", "strong_error_pct", "weak_error_pct",
-               "floor_points", "filtered_points", "least_swing_mv_dec", "fingerprinted"]
+               "floor_points", "plateau_a", "filtered_points", "least_swing_mv_dec", "fingerprinted"]
 
 
 class TransistorError(Exception):
@@ -76,7 +76,8 @@ class Row:
             "ispec_a": number(fit.ispec, ".4e"), "lambda_c": number(fit.lambda_c, ".4f"),
             "identified": identified, "reason": fit.reason or "",
             "strong_error_pct": number(fit.strong_error, ".3f"), "weak_error_pct": number(fit.weak_error, ".3f"),
-            "floor_points": len(fit.floor_dropped), "filtered_points": len(fit.filter_dropped),
+            "floor_points": len(fit.floor_dropped), "plateau_a": number(fit.plateau, ".4e"),
+            "filtered_points": len(fit.filter_dropped),
             "least_swing_mv_dec": number(fit.swing * 1e3, ".2f"), "fingerprinted": "yes" if self.fingerprinted else "no",
         }
 
@@ -99,7 +100,9 @@ def figure_name(size):
 
 
 def fit_sweeps(kit_name, sweeps):
-    """Fit the VDD sweep of every size first, then its 50 mV sweep with lambda_c fixed."""
+    """Fit the VDD sweep of every size first, then its 50 mV sweep with lambda_c fixed to the VDD
+    sweep's fitted value; a VDD fit that is not identified, or whose lambda_c ended on a bound,
+    fixes nothing and leaves the 50 mV sweep unfitted."""
     rows = []
     by_size = {}
     for sweep in sweeps:
@@ -112,11 +115,11 @@ def fit_sweeps(kit_name, sweeps):
         fit_high = fingerprint.fit_sweep(fingerprint.Sweep(high.gate, high.current, high.drain, temperature),
                                          floor=FLOOR)
         rows.append(Row(kit_name, high.corner, temperature, size, high.drain, fit_high))
-        if fit_high.ok:
+        if fit_high.ok and fit_high.identified.get("lambda_c"):
             fit_low = fingerprint.fit_sweep(fingerprint.Sweep(low.gate, low.current, low.drain, temperature),
                                             lambda_c=fit_high.lambda_c, floor=FLOOR)
         else:
-            fit_low = unfitted(f"the VDD sweep gave no lambda_c ({fit_high.reason})")
+            fit_low = unfitted(f"the VDD sweep gave no lambda_c ({fit_high.reason or 'lambda_c on its bound'})")
         rows.append(Row(kit_name, low.corner, temperature, size, low.drain, fit_low))
     return rows
 
@@ -158,8 +161,27 @@ def misses(rows):
     return [row for row in rows if row.saturated and row.fit.ok and not row.fingerprinted]
 
 
+def unidentified(rows):
+    """Sweeps whose fit is not identified: every such VDD sweep, and a 50 mV sweep whose VDD sweep
+    is identified (one whose VDD sweep is not is left unfitted for that reason, which the VDD row
+    gives). Either leaves its (device, bin) without a fingerprint at that corner and temperature,
+    since the 50 mV sweep carries VT0 at low drain bias."""
+    failed = {(row.kit, row.corner, row.size, row.temperature) for row in rows if row.saturated and not row.fit.ok}
+    return [row for row in rows if not row.fit.ok
+            and (row.saturated or (row.kit, row.corner, row.size, row.temperature) not in failed)]
+
+
 def pending_key(row):
     return f"attempcontours:fingerprint:{row.kit}/{row.corner}/{row.label}/{row.temperature:g}C"
+
+
+def miss_line(row):
+    """The MISS line that `atc fingerprint` and `atc run` print for a row of misses() or unidentified()."""
+    where = f"MISS fingerprint {row.label} at {row.corner} {row.temperature:g} C"
+    if row.fit.ok:
+        return (f"{where}: strong-inversion error {row.fit.strong_error:.2f}% against {STRONG_LIMIT_PCT:g}%; "
+                f"not fingerprinted")
+    return f"{where}: the {row.drain:g} V sweep is not identified ({row.fit.reason}); not fingerprinted"
 
 
 def filter_misses(kit_name, corner_name, studies):
@@ -187,11 +209,15 @@ def csv_text(rows):
 def markdown(kit, corner, sizes, rows, studies, run_name):
     lines = [f"# Transistor fingerprints: {kit.name} {corner.name}", "",
              f"Run {run_name}. S-EKV fits to ngspice ID-VG sweeps of the source current, 10 mV gate steps, "
-             f"source and bulk at 0 V, current floor {FLOOR:g} A cut as one range from the "
-             f"start of the sweep, then a one-pass Z-score filter. A VDD sweep is fingerprinted when its fit is "
-             f"identified and its median error in strong inversion (VG > VT0 + {fingerprint.STRONG_MARGIN} V) is at "
-             f"most {STRONG_LIMIT_PCT:g}%. The 50 mV sweep is fitted with lambda_c fixed to the VDD sweep's value, "
-             f"and its error is reported, not held to the limit.", "",
+             f"source and bulk at 0 V, current floor {FLOOR:g} A, raised to {fingerprint.PLATEAU_FACTOR:.3g} times "
+             f"a leakage plateau at the low end, cut as one range from the start of the sweep, then a one-pass "
+             f"Z-score filter. A PMOS is swept with negative gate and drain voltages, and its VDS, VT0 and ID are "
+             f"given here as positive magnitudes. A VDD sweep is fingerprinted when its fit is identified (no "
+             f"parameter on its bound) and its median error in strong inversion (VG > VT0 + "
+             f"{fingerprint.STRONG_MARGIN} V) is at most {STRONG_LIMIT_PCT:g}%. The 50 mV sweep is fitted with "
+             f"lambda_c fixed to the VDD sweep's value, and its error is reported, not held to the limit. A "
+             f"device whose VDD or 50 mV sweep is not identified, or that misses the limit, has no fingerprint at "
+             f"that temperature and must stand on the pending list.", "",
              "| Device | Bin | W um | L um | Cells' count |", "| --- | --- | --- | --- | --- |"]
     for size in sizes:
         lines.append(f"| {size.device_type} | {size.bin or '-'} | {size.width * 1e6:.4g} | {size.length * 1e6:.4g} | "
@@ -231,6 +257,8 @@ def summary(rows, studies):
         "noise": str(NOISE),
         "rows": [row.record() for row in rows],
         "misses": [{"key": pending_key(row), "strong_error_pct": row.fit.strong_error} for row in misses(rows)],
+        "not_identified": [{"key": pending_key(row), "vds_v": row.drain, "reason": row.fit.reason}
+                           for row in unidentified(rows)],
         "filter_limit_pct": FILTER_LIMIT_PCT,
         "filter_misses": [{"key": key, "worst_error_pct": worst}
                           for key, worst in filter_misses(rows[0].kit if rows else "", rows[0].corner if rows else "",

@@ -9,6 +9,7 @@ from attempcontours.fingerprint import (
     CURRENT_FLOOR,
     FILTER_SHARE_LIMIT,
     SCALE_FLOOR,
+    Z_LIMIT,
     FingerprintError,
     NoiseModel,
     Sweep,
@@ -118,12 +119,13 @@ def test_low_drain_fit_with_lambda_fixed():
         assert getattr(low, name) == pytest.approx(TRUE[name], rel=1e-3), name
 
 
-def test_lambda_on_its_bound_is_not_identified():
-    fit = fit_sweep(synthetic(lambda_c=0.0))
-    print(f"long-channel curve: {report(fit)}, identified {fit.identified}")
-    assert fit.ok
+@pytest.mark.parametrize("lambda_c, side", [(0.0, "lower bound 0"), (3.0, "upper bound 2")])
+def test_lambda_on_its_bound_leaves_the_fit_not_identified(lambda_c, side):
+    # A long-channel curve runs lambda_c to 0, and a curve made with lambda_c 3 runs it to 2
+    fit = fit_sweep(synthetic(lambda_c=lambda_c))
+    print(f"curve made with lambda_c {lambda_c}: {report(fit)}, identified {fit.identified}, reason {fit.reason}")
+    assert not fit.ok and f"lambda_c {fit.lambda_c:.4g} on its {side}" in fit.reason
     assert fit.identified == {"vt0": True, "n": True, "ispec": True, "lambda_c": False}
-    assert fit.vt0 == pytest.approx(TRUE["vt0"], rel=1e-3)
 
 
 @pytest.mark.parametrize("last, strong, identified", [(0.835, 19, False), (0.845, 20, True)])
@@ -182,6 +184,22 @@ def test_largest_gm_in_either_order(heights):
     _, peak = extrapolated_threshold(GATE, current)
     print(f"bump heights {heights}: largest gm at {GATE[peak]:.2f} V")
     assert GATE[peak] == pytest.approx(0.5 if heights[0] > heights[1] else 1.2)
+
+
+@pytest.mark.parametrize("curvature, below, centre", [
+    (5.0, 40, 37),     # swing falls with the gate: the last window wholly below `below` wins
+    (5.0, 41, 38),     # one point more admits one more window
+    (-5.0, 40, 2),     # swing rises with the gate: the first window wins
+])
+def test_least_swing_window_edge_and_centre(curvature, below, centre):
+    # log10 ID = a VG + b VG^2: the median of a five-point window's pairwise slopes is the slope
+    # a + 2 b VG at its centre, so each window's swing is known in closed form
+    slope = 10.0
+    swing, found = least_swing(GATE, 1e-12 * 10 ** (slope * GATE + curvature * GATE**2), GATE[below])
+    print(f"curvature {curvature}, below {GATE[below]:.2f} V: least swing {swing * 1e3:.4f} mV/decade "
+          f"at point {found}")
+    assert found == centre
+    assert swing == pytest.approx(1 / (slope + 2 * curvature * GATE[centre]), rel=1e-9)
 
 
 @pytest.mark.parametrize("swings", [(0.07, 0.09), (0.09, 0.07)])
@@ -243,6 +261,53 @@ def test_end_point_outliers_are_caught():
     clean = z_filter(GATE, synthetic().current)
     print(f"clean end z-scores {np.round(clean.z[[0, 1, 179, 180]], 4).tolist()}")
     assert len(clean.filter_dropped) == 0 and np.max(np.abs(clean.z)) < 0.5
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_three_outliers_at_an_end_are_removed(end):
+    # The point beside the two end points shares every window with them, so the end line judges it too
+    indices = [0, 1, 2] if end == "low" else [len(GATE) - 3, len(GATE) - 2, len(GATE) - 1]
+    result = z_filter(GATE, planted({index: 10.0 for index in indices}))
+    print(f"x10 on points {indices}: z {np.round(result.z[indices], 2).tolist()}, "
+          f"removed {result.filter_dropped.tolist()}")
+    assert result.filter_dropped.tolist() == indices
+    assert np.all(result.z[indices] > Z_LIMIT)
+
+
+def leaky(drain, leakage):
+    return Sweep(GATE, synthetic(drain).current + leakage, drain, ROOM)
+
+
+def test_leakage_plateau_is_cut_with_the_floor():
+    # A 0.3 nA plateau from 0 V, well above the 100 pA floor of the bench
+    leakage, floor = 3e-10, 1e-10
+    clean = fit_sweep(leaky(HIGH, 0.0), floor=floor)
+    fit = fit_sweep(leaky(HIGH, leakage), floor=floor)
+    print(f"without leakage: {report(clean)}")
+    print(f"with {leakage:g} A: {report(fit)}, plateau {fit.plateau:.4e} A, first point used {fit.used[0]}, "
+          f"filtered {fit.filter_dropped.tolist()}")
+    assert fit.ok and all(fit.identified.values())
+    assert abs(fit.vt0 - clean.vt0) < 0.005 and abs(fit.n / clean.n - 1) < 0.02
+    assert fit.plateau == pytest.approx(leakage, rel=0.05)
+
+    # The first point whose current carries at most the noise (0.02 decade, 4.5%) of leakage is the
+    # first point kept, and the filter leaves it and every point after it
+    share = leakage / leaky(HIGH, leakage).current
+    bend = int(np.flatnonzero(share <= 1 - 10**-SCALE_FLOOR)[0])
+    assert fit.floor_dropped.tolist() == list(range(bend))
+    assert fit.used.tolist() == list(range(bend, len(GATE))) and len(fit.filter_dropped) == 0
+
+    # The 50 mV sweep with lambda_c fixed comes back too, with no reversed DIBL
+    low = fit_sweep(leaky(LOW, leakage), lambda_c=fit.lambda_c, floor=floor)
+    low_clean = fit_sweep(leaky(LOW, 0.0), lambda_c=clean.lambda_c, floor=floor)
+    print(f"50 mV with leakage: {report(low)}")
+    assert low.ok and abs(low.vt0 - low_clean.vt0) < 0.005 and abs(low.n / low_clean.n - 1) < 0.02
+
+
+def test_a_sweep_that_rises_from_its_first_point_has_no_plateau():
+    # 0.125 decade per point in weak inversion, far above the 0.02 decade of noise
+    result = z_filter(GATE, synthetic().current)
+    assert math.isnan(result.plateau) and len(result.floor_dropped) == 0
 
 
 def test_floor_drops_non_positive_currents_without_holes():

@@ -16,11 +16,11 @@ def size(device="sky130_fd_pr__nfet_01v8", bin_name="nshort_model.40"):
     return devices.Size(device, bin_name, 0.65e-6, 0.15e-6, 1, None, 4, 20)
 
 
-def sweeps_of(item, temperature=27.0, scale=1.0, vt0=TRUE["vt0"]):
+def sweeps_of(item, temperature=27.0, scale=1.0, vt0=TRUE["vt0"], lambda_c=TRUE["lambda_c"]):
     found = []
     for drain in (1.8, devices.LINEAR_DRAIN):
         current = scale * fingerprint.drain_current(GATE, drain, temperature, vt0, TRUE["n"], TRUE["ispec"],
-                                                    TRUE["lambda_c"])
+                                                    lambda_c)
         found.append(devices.Sweep(item, "tt_025C_1v80", temperature, drain, GATE, current))
     return found
 
@@ -65,6 +65,37 @@ def test_a_not_identified_vdd_sweep_leaves_the_50_mv_sweep_unfitted():
     assert not rows[0].fit.ok and not rows[1].fit.ok
     assert "VDD sweep gave no lambda_c" in rows[1].fit.reason
     assert not rows[0].fingerprinted and not transistors.misses(rows)
+    assert transistors.unidentified(rows) == [rows[0]]
+
+
+def test_lambda_on_its_bound_leaves_the_device_not_identified():
+    # Made with lambda_c 3, the VDD sweep runs lambda_c to its bound of 2 with a strong-inversion
+    # error well inside the figure
+    rows = transistors.fit_sweeps("sky130A", sweeps_of(size(), lambda_c=3.0))
+    high, low = rows
+    print(f"VDD sweep: lambda_c {high.fit.lambda_c:.4f}, strong error {high.fit.strong_error:.3f}%, {high.fit.reason}")
+    print(f"50 mV sweep: {low.fit.reason}")
+    assert high.fit.strong_error < transistors.STRONG_LIMIT_PCT
+    assert not high.fit.ok and "on its upper bound 2" in high.fit.reason and not high.fingerprinted
+    assert not low.fit.ok and math.isnan(low.fit.lambda_c) and "VDD sweep gave no lambda_c" in low.fit.reason
+    assert transistors.unidentified(rows) == [high] and transistors.misses(rows) == []
+    listed = transistors.summary(rows, [])["not_identified"]
+    assert listed == [{"key": "attempcontours:fingerprint:sky130A/tt_025C_1v80/nfet_01v8_b40/27C", "vds_v": 1.8,
+                       "reason": high.fit.reason}]
+    line = transistors.miss_line(high)
+    print(line)
+    assert line.startswith("MISS fingerprint nfet_01v8_b40 at tt_025C_1v80 27 C: the 1.8 V sweep is not identified")
+
+
+def test_a_not_identified_50_mv_sweep_leaves_the_device_without_a_fingerprint():
+    high, low = sweeps_of(size())
+    below = devices.Sweep(low.size, low.corner, low.temperature, low.drain, low.gate, np.full(len(GATE), 1e-12))
+    rows = transistors.fit_sweeps("sky130A", [high, below])
+    print(f"50 mV sweep: {rows[1].fit.reason}")
+    assert rows[0].fingerprinted and not rows[1].fit.ok
+    assert transistors.unidentified(rows) == [rows[1]] and transistors.misses(rows) == []
+    assert transistors.summary(rows, [])["not_identified"][0]["key"] == transistors.pending_key(rows[0])
+    assert "the 0.05 V sweep is not identified" in transistors.miss_line(rows[1])
 
 
 def test_reports_hold_every_row_and_the_noise_model(tmp_path):
@@ -84,7 +115,8 @@ def test_reports_hold_every_row_and_the_noise_model(tmp_path):
     print(text)
     assert csv_lines[0].split(",") == transistors.CSV_COLUMNS and len(csv_lines) == 1 + len(rows)
     assert "nfet_01v8_b40" in text and "pfet_01v8_hvt_b32" in text and str(transistors.NOISE) in text
-    assert summary["misses"] == [] and len(summary["rows"]) == len(rows)
+    assert summary["misses"] == [] and summary["not_identified"] == [] and len(summary["rows"]) == len(rows)
+    assert "its VDS, VT0 and ID are given here as positive magnitudes" in text
 
 
 def test_pending_needs_a_row_for_every_fingerprint_miss(tmp_path):
