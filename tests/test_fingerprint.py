@@ -278,7 +278,7 @@ def leaky(drain, leakage):
     return Sweep(GATE, synthetic(drain).current + leakage, drain, ROOM)
 
 
-def test_leakage_plateau_is_cut_with_the_floor():
+def test_leakage_plateau_is_cut_with_the_floor(monkeypatch):
     # A 0.3 nA plateau from 0 V, well above the 100 pA floor of the bench
     leakage, floor = 3e-10, 1e-10
     clean = fit_sweep(leaky(HIGH, 0.0), floor=floor)
@@ -286,6 +286,20 @@ def test_leakage_plateau_is_cut_with_the_floor():
     print(f"without leakage: {report(clean)}")
     print(f"with {leakage:g} A: {report(fit)}, plateau {fit.plateau:.4e} A, first point used {fit.used[0]}, "
           f"filtered {fit.filter_dropped.tolist()}")
+
+    # Keeping the points from where the current has doubled over the plateau, or the whole plateau,
+    # is far off (zeros below a point cut the sweep there, and above them it rises too fast for a plateau)
+    doubled = leaky(HIGH, leakage).current.copy()
+    start = int(np.flatnonzero(doubled >= 2 * leakage)[0])
+    doubled[:start] = 0.0
+    from_double = fit_sweep(Sweep(GATE, doubled, HIGH, ROOM), floor=floor)
+    monkeypatch.setattr("attempcontours.fingerprint.plateau_level", lambda current, start: math.nan)
+    uncut = fit_sweep(leaky(HIGH, leakage), floor=floor)
+    monkeypatch.undo()
+    for label, other in (("from the doubled current", from_double), ("without the plateau cut", uncut)):
+        print(f"{label}: VT0 {(other.vt0 - clean.vt0) * 1e3:+.1f} mV, n {(other.n / clean.n - 1) * 100:+.1f}%, "
+              f"lambda_c {other.lambda_c:.3f}, weak error {other.weak_error:.1f}%")
+        assert abs(other.vt0 - clean.vt0) > 0.02
     assert fit.ok and all(fit.identified.values())
     assert abs(fit.vt0 - clean.vt0) < 0.005 and abs(fit.n / clean.n - 1) < 0.02
     assert fit.plateau == pytest.approx(leakage, rel=0.05)
