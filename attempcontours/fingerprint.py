@@ -26,7 +26,7 @@ SCALE_FLOOR = 0.02
 END_POINTS = WINDOW // 2 + 1
 
 # Leakage plateau at the low end: the current there rises by at most the noise (the filter's
-# scale floor, in decades per point), and the cut goes on to where the plateau's current makes up
+# scale floor, in decades a point), and the cut goes on to where the plateau's current makes up
 # no more than the noise of a point's log current, 4.5 % of it
 PLATEAU_NOISE = SCALE_FLOOR
 PLATEAU_FACTOR = 1 / (1 - 10**-PLATEAU_NOISE)
@@ -186,19 +186,25 @@ def floor_cut(current, floor: float = CURRENT_FLOOR) -> int:
     return int(low[-1]) + 1 if len(low) else 0
 
 
-def plateau_level(current, start: int) -> float:
+def plateau_level(current, floor: float = CURRENT_FLOOR) -> float:
     """Current of a leakage plateau at the low end, NaN when there is none.
 
-    The low end is a plateau when the median step of log10 ID over the WINDOW points from `start`
-    is at most PLATEAU_NOISE, so that the current there does not rise by more than the noise; its
-    level is their median current, which one outlier does not move.
+    The low end is a plateau when the median of the pairwise slopes of log10 ID over the first
+    2 WINDOW points above `floor` is at most PLATEAU_NOISE a point, so that the current there does
+    not rise by more than the noise; its level is the median current of the first WINDOW of them.
+    Three outliers among them leave most pairs between clean points or between outliers of the
+    same size, so they neither make nor hide a plateau, and an outlier that falls below the floor
+    is passed over rather than taken for the start.
     """
-    head = np.asarray(current, dtype=float)[start:start + WINDOW]
-    if len(head) < WINDOW or np.any(head <= 0):
+    current = np.asarray(current, dtype=float)
+    index = np.flatnonzero(current > max(floor, 0.0))[:2 * WINDOW]
+    if len(index) < 2 * WINDOW:
         return math.nan
-    if np.median(np.diff(np.log10(head))) > PLATEAU_NOISE:
+    first, second = np.triu_indices(len(index), 1)
+    level = np.log10(current[index])
+    if np.median((level[second] - level[first]) / (index[second] - index[first])) > PLATEAU_NOISE:
         return math.nan
-    return float(np.median(head))
+    return float(np.median(current[index[:WINDOW]]))
 
 
 @dataclass(frozen=True)
@@ -220,7 +226,7 @@ def low_cut(current, floor: float = CURRENT_FLOOR) -> LowCut:
     PLATEAU_FACTOR times the plateau, so that no kept point carries more of the plateau's current
     than the noise."""
     cut = floor_cut(current, floor)
-    plateau = plateau_level(current, cut)
+    plateau = plateau_level(current, floor)
     if math.isnan(plateau):
         return LowCut(cut, floor)
     raised = max(floor, plateau * PLATEAU_FACTOR)

@@ -318,10 +318,32 @@ def test_leakage_plateau_is_cut_with_the_floor(monkeypatch):
     assert low.ok and abs(low.vt0 - low_clean.vt0) < 0.005 and abs(low.n / low_clean.n - 1) < 0.02
 
 
+def test_plateau_outlier_below_the_floor_does_not_hide_the_plateau():
+    # Divided by 10, a point of the 0.3 nA plateau falls below the 100 pA floor; the floor alone
+    # would cut up to it, and the rest would start on the bend
+    sweep = leaky(HIGH, 3e-10)
+    current = sweep.current.copy()
+    current[12] /= 10
+    fit = fit_sweep(Sweep(GATE, current, HIGH, ROOM), floor=1e-10)
+    clean = fit_sweep(sweep, floor=1e-10)
+    print(f"plateau {fit.plateau:.4e} A, first point used {fit.used[0]}, {report(fit)}")
+    assert fit.plateau == pytest.approx(clean.plateau, rel=0.05) and fit.used[0] == clean.used[0]
+
+
 def test_a_sweep_that_rises_from_its_first_point_has_no_plateau():
     # 0.125 decade per point in weak inversion, far above the 0.02 decade of noise
     result = z_filter(GATE, synthetic().current)
     assert math.isnan(result.plateau) and len(result.floor_dropped) == 0
+
+
+def test_two_outliers_at_the_low_end_make_no_plateau():
+    # Outliers on the first and third points make the median of the first four steps fall, but
+    # not the median of the pairwise slopes over the first ten points
+    result = z_filter(GATE, planted({0: 10.0, 2: 10.0}))
+    print(f"plateau {result.plateau}, floor dropped {result.floor_dropped.tolist()}, "
+          f"filtered {result.filter_dropped.tolist()}")
+    assert math.isnan(result.plateau) and len(result.floor_dropped) == 0
+    assert result.filter_dropped.tolist() == [0, 2]
 
 
 def test_floor_drops_non_positive_currents_without_holes():
