@@ -358,20 +358,38 @@ Each size is swept at a drain voltage of the corner's supply and of 50 mV, with 
 to the larger of the device's rated voltage and the supply in 10 mV steps (finding R19). Source
 and bulk sit at 0 V, and a PMOS takes negative gate and drain voltages (finding R18). The sweep
 reads the source current, because the sky130 models send gmin times VDB from drain to bulk
-(finding R7).
+(finding R7). The fit and the report take a PMOS's gate and drain voltages, its VT0 and its current
+as positive magnitudes, so a PMOS VT0 of 0.45 V is a threshold at a gate voltage of -0.45 V.
 
 The fit follows the thesis "Cryo-CMOS modelling and calibration at 4 Kelvin: tools, methods, and
 applications" (abstract): a Z-score filter, then the simplified EKV model.
 
 1. Currents at or below 100 pA, a hundred times ngspice's 1 pA abstol, are cut as one range from
-   the start of the sweep.
+   the start of the sweep. Where the current above that floor starts on a plateau, the floor is
+   raised over it, and the cut stays one range from the start. The current stops rising by more
+   than the noise when the median of the pairwise slopes of log10 ID over the first ten points
+   above the floor is at most 0.02 decade a point (the filter's noise floor below); three outliers
+   among them neither make nor hide a plateau, and a plateau point that an outlier takes below the
+   floor is passed over. The plateau is the median current of the first five of them, and every
+   point up to the last at or below 22.2 times it is cut. At 22.2 times, a constant leakage makes
+   up at most 4.5% of a kept point's current, 0.02 decade of its log. A leaky device when hot, or a
+   measured sweep whose off current lies above the floor, would otherwise keep its plateau, which
+   the fit reads as weak inversion. On an S-EKV sweep (VT0 0.45 V, n 1.3) with 0.3 nA added, the
+   fit without the plateau cut ran ``lambda_c`` to its bound and moved VT0 by 158 mV and n by 49%,
+   and a cut that kept the points from where the current has doubled over the plateau still moved
+   VT0 by 23 mV and n by 7%. With the cut VT0 moves by 2.0 mV and n by 0.9%, and the first point
+   kept, the first to carry at most 4.5% of leakage, is not filtered (the printout of
+   ``python3 -m pytest -s tests/test_fingerprint.py -k leakage`` at commit 1871021). A sweep that
+   rises from its first point, as weak inversion does by about 0.1 decade a point, has no plateau.
 2. The filter takes log10 of the current, removes each five-point window's local slope (the median
    of its adjacent slopes, so that one outlier does not tilt it), and takes the residual from the
    window's running median. The z-score is centred on the median residual
    and scaled by 1.4826 times the median absolute deviation, with a floor of 0.02 decade under
-   the scale. Points with |z| above 3 are removed in one pass. The two points at each end are
-   judged against a line through their four inner neighbours. A filter that would remove more than
-   10% of a sweep is an error, since above about 11% outliers hide each other.
+   the scale. Points with |z| above 3 are removed in one pass. The three points at each end are
+   judged against a line through the four points inside them (median slope and level): the third
+   shares each of its windows with the two end points, so outliers on all three would be the
+   window's majority. A filter that would remove more than 10% of a sweep is an error, since above
+   about 11% outliers hide each other.
 3. The S-EKV model gives the normalised charge at each end of the channel from
    ``2q + ln q = (VG - VT0) / (n UT) - V / UT`` and the current
    ``ID = Ispec ((qs^2 + qs) - (qd^2 + qd)) / (1 + lambda_c (qs - qd))``, where velocity saturation
@@ -382,14 +400,20 @@ applications" (abstract): a Z-score filter, then the simplified EKV model.
    way and ``lambda_c`` at 0.05 or 1. Where the model cannot follow a device the fit has more than
    one minimum, and VT0 takes up the misfit. The least cost wins, and a fit whose starts within 1%
    of that cost end more than 5 mV apart in VT0 is not identified (finding R-F1).
-4. The VDD sweep is fitted first. The 50 mV sweep is then fitted with ``lambda_c`` fixed, and its
-   error is reported but not held to the limit.
+4. The VDD sweep is fitted first. The 50 mV sweep is then fitted with ``lambda_c`` fixed to the
+   VDD sweep's value, and its error is reported but not held to the limit. A VDD fit that is not
+   identified fixes nothing, and its 50 mV sweep is left unfitted.
 
-A parameter that ends on its bound is not identified. So is a sweep with fewer than 20 points in
-strong inversion (VG above VT0 + 0.2 V) or with a least swing below ``UT ln 10``. A VDD sweep is
-a fingerprint when its fit is identified and its median error of ID in strong inversion is at
-most 5%. A device that misses is left out and stands on ``signoff/pending`` with its error, and
-``atc pending`` fails when such a row is missing.
+A fit with any parameter on its bound (VT0 at either end of the sweep, n at 1 or 3, ``lambda_c``
+at 0 or 2) is not identified, and so a bound value is never fixed in the 50 mV fit. So is a sweep
+with fewer than 20 points in strong inversion (VG above VT0 + 0.2 V) or above the cut, or with a
+least swing below ``UT ln 10``. A device has a fingerprint at a corner and temperature when its
+VDD fit is identified with a median error of ID in strong inversion of at most 5%, and its 50 mV
+fit is identified too, since that fit gives VT0 at low drain bias. A device without one is a failed
+check: ``atc fingerprint`` and ``atc run`` print it as a MISS with its error or the reason its fit
+is not identified, the JSON summary lists it (``misses`` and ``not_identified``), and it must stand
+on ``signoff/pending`` under ``attempcontours:fingerprint:KIT/CORNER/DEVICE/TC``, one row for
+either cause. ``atc pending`` fails when such a row is missing.
 
 The report (``build/fingerprints/KIT/CORNER.md``, with a CSV and a JSON summary) also recomputes the
 thesis's figures. The strong-inversion figure is the median error of every VDD sweep against 5%.
@@ -408,14 +432,18 @@ sky130A bin) moved the fitted VT0 by 20 mV (finding R-F2). And a threshold edit 
 the fitted VT0 by 27 to 29 mV on sky130A (finding R-F3). Both are recorded for the comparison,
 which is not built yet.
 
-In the sample, both ihp-sg13g2 devices (``sg13_lv_nmos`` and ``sg13_lv_pmos``, 0.42/0.13 um)
-meet both figures at every temperature. ``dfrtp_4`` uses ``nfet_01v8`` bins 48 and 40,
-``pfet_01v8_hvt`` bins 48, 40 and 32, and ``special_nfet_01v8`` (finding R-F7). Of these,
-``pfet_01v8_hvt`` bin 48 meets the strong-inversion figure at every temperature, the ``nfet_01v8``
-bins miss it at -40 C only, ``pfet_01v8_hvt`` bins 32 and 40 miss it at 125 C and bin 32 also at
-25 C, and ``special_nfet_01v8`` misses it at every temperature by 0.1 to 1.5%. The filter figure
-holds for ``nfet_01v8`` bin 48 only (run ``atc fingerprint`` of the CI sample at the commit that
-wrote this paragraph; every miss is listed in ``signoff/pending``).
+In the sample run (``taskset -c 2,3 python3 -m attempcontours fingerprint benches/ci_sample.toml``
+at commit 1871021), no sweep has a leakage plateau above the 100 pA floor and the filter removes
+no point of any clean sweep. The ihp-sg13g2 devices (``sg13_lv_nmos`` and ``sg13_lv_pmos``,
+0.42/0.13 um) meet both figures, except that the ``sg13_lv_nmos`` fit at -40 C ends with
+``lambda_c`` on its bound of 0 and so is not identified (its strong-inversion error there is
+2.29%). ``dfrtp_4`` uses ``nfet_01v8`` bins 48 and 40, ``pfet_01v8_hvt`` bins 48, 40 and 32, and
+``special_nfet_01v8`` (finding R-F7). Of these, ``pfet_01v8_hvt`` bin 48 meets the
+strong-inversion figure at every temperature, the ``nfet_01v8`` bins miss it at -40 C only,
+``pfet_01v8_hvt`` bin 40 misses it at 125 C, bin 32 misses it at 25 C and is not identified at
+125 C (``lambda_c`` on its bound of 0), and ``special_nfet_01v8`` misses it at every temperature
+by 0.07 to 1.5%. The filter figure holds for ``nfet_01v8`` bin 48 and both ihp-sg13g2 devices
+only. Every device without a fingerprint and every filter miss is listed in ``signoff/pending``.
 
 Setup-hold contours
 -------------------
