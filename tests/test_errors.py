@@ -245,7 +245,7 @@ def test_failed_constraint_search_names_bench_cell_and_edge(tmp_path, monkeypatc
     cell = "sg13g2_dfrbp_2"
     extracted = tmp_path / "extracted" / f"{cell}.spice"
     extracted.parent.mkdir()
-    shutil.copy(REPOSITORY / "tests" / "cases" / "cells" / f"{cell}.extracted.spice", extracted)
+    shutil.copy(REPOSITORY / "tests" / "fixtures" / "cells" / f"{cell}.extracted.spice", extracted)
     bench = tmp_path / "failing.toml"
     bench.write_text(f'name = "failing-search"\n[[run]]\nkit = "ihp-sg13g2"\ncorner = "typ_1p20V_25C"\n'
                      f'cells = ["{cell}"]\n')

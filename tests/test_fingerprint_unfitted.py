@@ -32,7 +32,7 @@ def fingerprint_run(tmp_path, current):
     bench.write_text(f'name = "unfitted"\n\n[[run]]\nkit = "{KIT}"\ncorner = "{CORNER}"\ncells = ["{CELL}"]\n')
     out = tmp_path / "build"
     (out / "extracted").mkdir(parents=True)
-    shutil.copyfile(CASES / "devices" / f"{CELL}.spice", out / "extracted" / f"{CELL}.spice")
+    shutil.copyfile(ROOT / "tests" / "fixtures" / "devices" / f"{CELL}.spice", out / "extracted" / f"{CELL}.spice")
     environment = dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}", FAKE_NGSPICE_CURRENT=current)
     done = subprocess.run([sys.executable, "-m", "attempcontours", "fingerprint", str(bench), "--out", str(out)],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
