@@ -56,9 +56,9 @@ LIMITS = {
     "seconds_per_load": (float, 0.0, 600.0),
     # Below the least, ngspice's voltage tolerance vntol (1 uV) governs instead
     "reltol": (float, 1e-6, 1e-2),
-    # The greatest is half the 0.1 ns that a run keeps after the latest passing crossing, in which
-    # the judge must see Q settle
-    "step": (float, 0.1e-12, 50e-12),
+    # The greatest is the step whose clock-to-Q was measured against a 1 ps step: 6 to 10 ps moved
+    # table entries by 0.5 to 1 ps, and 50 ps left a contour point 1% below its limit (R-B1)
+    "step": (float, 0.1e-12, 5e-12),
     # The greatest is ngspice's own default
     "trtol": (float, 0.01, 7.0),
 }

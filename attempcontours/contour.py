@@ -150,12 +150,16 @@ def plan_rays(anchor, asymptotes, reference, resolution, margin=FAR_MARGIN, near
 
 
 def last_passing(history, resolution):
-    """Greatest passing length of a ray search, confirmed by a fail one lattice step further."""
+    """Greatest passing length of a ray search, confirmed by a fail one lattice step further. A pass
+    beyond a fail is an error, because the point found would then depend on the search's path."""
     passes = [length for length, outcome in history if outcome.passed]
     fails = [length for length, outcome in history if not outcome.passed]
     if not passes:
         raise ContourError("a ray search has no passing length")
     best = max(passes)
+    if fails and best > min(fails):
+        raise ContourError(f"a pass at {best * 1e12:.2f} ps lies beyond a fail at {min(fails) * 1e12:.2f} ps, so "
+                           f"the ray crosses the contour more than once")
     beyond = [length for length in fails if length > best]
     if not beyond or min(beyond) - best > resolution * (1 + 1e-6):
         raise ContourError(f"the last passing length {best * 1e12:.2f} ps of a ray has no fail one step further")
@@ -357,7 +361,10 @@ class Tracer:
         for key, result in results.items():
             contour, ray = rays[key]
             history = known[key] + result.history
-            length = last_passing(history, resolution)
+            try:
+                length = last_passing(history, resolution)
+            except ContourError as problem:
+                raise ContourError(f"{cell} D {key[0]} ray {ray.name}: {problem}") from None
             setup, hold = ray.point(contour.anchor, length)
             delay = next(outcome.clock_to_q for skew, outcome in history if skew == length and outcome.passed)
             contour.points[ray.name] = Point(length, setup, hold, delay, result.evaluations + 1, resolution)

@@ -800,3 +800,97 @@ One finding of the contour plan bears on the stimulus that the tables use too.
      - ``tests/test_characterise.py::test_knee_pulse_crosses_at_the_requested_skews`` (crossings
        within 0.05 ps of the skews and the peak at the ramps' intersection in the raw file) and
        ``tests/test_ngspice.py::test_non_increasing_pwl_times_are_an_error``.
+
+Review of the repairs to contours, fingerprints and settings
+-------------------------------------------------------------
+
+The repair of the landed contours and fingerprints changed the plan in three places: the contour
+search halves its lattice step along a ray until the point lies within 0.25% of the limit, the
+fingerprint cuts a leakage plateau with the floor, judges three end points and leaves a fit with
+a parameter on its bound not identified, and every bench setting has a range. A reviewer who had
+no part in the changes read the specification, the architecture and the changed sections of the
+guide, and ran its own ngspice probes of the kits' schematic ``dfrtp_4`` and single devices, with
+its own S-EKV fit written from the guide's formulas. The project's code was not run in the review.
+It showed eight faults. The contour halving held at the default settings (one 0.25 ps step on the
+setup axis moved clock-to-Q by 0.34% of the limit, monotonic on a 0.5 ps grid, and the 5 ps and
+1 ps steps differed by 0.12% of the limit), and the three-end-point rule never judged a clean
+sweep's end an outlier on 24 sweeps of four devices at tt, ff and ss, -40 and 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-C1
+     - With a 50 ps step, the setup axis of ``dfrtp_4`` (0.1 ns slews) passed and failed three
+       times between -24 and -27 ps, so the last passing lattice point confirmed by a fail had
+       three answers, which one depending on the bracket and the worker count (shown by a run).
+     - medium
+     - A pass beyond a fail on a ray is an error that names the cell, edge and ray, and the step
+       may be at most 5 ps (R-B1).
+     - ``tests/test_contour.py::test_pass_beyond_a_fail_on_a_ray_is_an_error_in_both_orders`` and
+       ``test_ray_that_crosses_the_contour_twice_names_the_ray``.
+   * - R-B1
+     - The step range up to 50 ps and ``trtol`` up to 7 accepted benches whose contour point lay
+       1.0% (``trtol`` 0.15) and 6.9% (``trtol`` 7) below the limit at a 1 ps step, so an accepted
+       bench failed the knee check (shown by a run).
+     - medium
+     - The greatest ``step`` is 5 ps, the step measured against 1 ps. At 5 ps ``trtol`` 7 and 0.15
+       gave the same clock-to-Q in the review, so its range stays.
+     - ``tests/test_bench.py::test_each_end_of_a_range`` (``step`` at 5 ps and just above).
+   * - R-P1
+     - ``sg13_lv_nmos`` at -40 C ends with ``lambda_c`` at 1.6e-16 and a 2.29% strong-inversion
+       error, and its VT0 follows a shifted gate within 0.1 mV, yet the bound rule leaves it
+       without a fingerprint at the temperature the group works at. A raised threshold of 70 mV
+       takes ``lambda_c`` to its bound at 27 C, so a candidate can lose a fingerprint that its
+       baseline has (shown by a run). The guide did not say how near a bound counts as on it.
+     - medium
+     - None for the rule, which the plan states (a parameter that ends at its bound is not
+       identified): ``lambda_c`` at 0 means the model's saturation form cannot follow the device,
+       and a value that the fit could not place is not a fingerprint. The guide now defines on
+       the bound as within a millionth of the range. The comparison must report a device that is
+       identified in one run only.
+     - ``tests/test_fingerprint.py::test_lambda_on_its_bound_leaves_the_fit_not_identified``; the
+       pending rows of ``sg13_lv_nmos`` at -40 C and ``attempcontours:study:comparison``.
+   * - R-P2
+     - A constant leakage of 1 to 5 times a hot device's own current at VG = 0 (``sg13_lv_nmos``,
+       125 C, 0.55 nA) leaves a leading slope of 0.065 to 0.031 decade a point, above the 0.02 of
+       the plateau rule, so nothing is cut, VT0 moves by 29 to 113 mV and the device is still
+       fingerprinted (shown by a run).
+     - medium
+     - None in this change. The suggested rule (cut leading points whose slope is below a share of
+       the sweep's steepest subthreshold slope, or fit a leakage term) changes every fingerprint
+       and needs its own study.
+     - Pending row ``attempcontours:finding:fingerprint_leaky_rise``.
+   * - R-P3
+     - On a kit's own PSP sweep the fitted VT0 depends on the first point kept (0, 25, 59 and
+       144 mV for fits of ``sg13_lv_nmos`` at 125 C from 0, 0.27, 0.32 and 0.38 V), so a baseline
+       and a candidate that differ in leakage alone would cross the 2 mV flag (shown by a run).
+     - medium
+     - The guide's rules for the comparison now fit both runs from the same current, the larger of
+       their two cut levels.
+     - Pending row ``attempcontours:study:comparison``.
+   * - R-P4
+     - The guide said three outliers among the first ten points neither make nor hide a plateau.
+       Outliers of ten times on points 1 and 2 and a tenth on point 10 turn a rise of 0.08 decade
+       a point into a median slope of -0.045, in 2 of 960 placements (computed).
+     - low
+     - The guide now gives the share. At 5% outliers it is about 2e-5 a sweep.
+     - None; the figure is the review's computation.
+   * - R-P5
+     - The guide's pending key (``KIT/CORNER/DEVICE/TC``) had no bin, so two bins of
+       ``pfet_01v8_hvt`` missing at 125 C would share one row (read from the guide).
+     - low
+     - The key has always carried the bin (``pfet_01v8_hvt_b32``); the guide now says so.
+     - ``tests/test_transistors.py::test_figure_names_name_the_device_and_its_bin``.
+   * - R-B2
+     - The architecture accepts a reference that moves less than 1% and starts the Liberty
+       push-out at 1%, while the guide's settings table gives 0.25% and 2% (read from both).
+     - low
+     - None. The settings table is the one figure of each: 2% was settled against ``signoff``
+       (R2), and 0.25% is tighter than the plan's 1%.
+     - ``signoff run`` on both configurations in CI (the 2% tables pass); the settings table.

@@ -376,7 +376,7 @@ any run starts. The error names the file, the setting and its range.
      - ``step``
      - 5e-12
      - 0.1e-12
-     - 50e-12
+     - 5e-12
      - maximum step in seconds
    * - ``options``
      - ``trtol``
@@ -412,8 +412,10 @@ The ends of most ranges only catch a value in the wrong unit. The others have th
   of a clock-to-Q transient of ``sg13g2_dfrbp_2`` (CI run of bd47c90 in ``benchmark.rst``).
 * ``reltol`` must be at least 1e-6, because below it ngspice's voltage tolerance ``vntol`` (1 uV)
   governs instead.
-* ``step`` may be at most 50 ps, half of the 0.1 ns that a run keeps after the latest passing
-  crossing, in which the judge must see Q settle.
+* ``step`` may be at most 5 ps, the step whose results were measured against a 1 ps step
+  (``step_study.rst``, and the tests that compare one clock-to-Q and one constraint entry). Steps of
+  6 to 10 ps moved table entries by 0.5 to 1 ps, and at 50 ps a contour point that passed lay 1%
+  below its limit at a 1 ps step, past the 0.5% of the contour check (finding R-B1).
 * ``trtol`` may be at most 7, ngspice's own default.
 
 Transistor fingerprints
@@ -440,9 +442,9 @@ applications" (abstract): a Z-score filter, then the simplified EKV model.
    the start of the sweep. Where the current above that floor starts on a plateau, the floor is
    raised over it, and the cut stays one range from the start. The current stops rising by more
    than the noise when the median of the pairwise slopes of log10 ID over the first ten points
-   above the floor is at most 0.02 decade a point (the filter's noise floor below); three outliers
-   among them neither make nor hide a plateau, and a plateau point that an outlier takes below the
-   floor is passed over. The plateau is the median current of the first five of them, and every
+   above the floor is at most 0.02 decade a point (the filter's noise floor below). Three outliers
+   of three or ten times among them make or hide a plateau in 2 of the 960 ways they can be placed
+   (computed in the review, finding R-P4), and a plateau point that an outlier takes below the floor is passed over. The plateau is the median current of the first five of them, and every
    point up to the last at or below 22.2 times it is cut. At 22.2 times, a constant leakage makes
    up at most 4.5% of a kept point's current, 0.02 decade of its log. A leaky device when hot, or a
    measured sweep whose off current lies above the floor, would otherwise keep its plateau, which
@@ -477,7 +479,7 @@ applications" (abstract): a Z-score filter, then the simplified EKV model.
    identified fixes nothing, and its 50 mV sweep is left unfitted.
 
 A fit with any parameter on its bound (VT0 at either end of the sweep, n at 1 or 3, ``lambda_c``
-at 0 or 2) is not identified, and so a bound value is never fixed in the 50 mV fit. So is a sweep
+at 0 or 2, each within a millionth of its range) is not identified, and so a bound value is never fixed in the 50 mV fit. So is a sweep
 with fewer than 20 points in strong inversion (VG above VT0 + 0.2 V) or above the cut, or with a
 least swing below ``UT ln 10``. A device has a fingerprint at a corner and temperature when its
 VDD fit is identified with a median error of ID in strong inversion of at most 5%, and its 50 mV
@@ -485,7 +487,8 @@ fit is identified too, since that fit gives VT0 at low drain bias. A device with
 check: ``atc fingerprint`` and ``atc run`` print it as a MISS with its error or the reason its fit
 is not identified, the JSON summary lists it (``misses`` and ``not_identified``), and it must stand
 on ``signoff/pending`` under ``attempcontours:fingerprint:KIT/CORNER/DEVICE/TC``, one row for
-either cause. ``atc pending`` fails when such a row is missing.
+either cause. DEVICE carries the model bin where the kit's cards are binned (``pfet_01v8_hvt_b32``),
+so two bins of one device type have rows of their own. ``atc pending`` fails when such a row is missing.
 
 The report (``build/fingerprints/KIT/CORNER.md``, with a CSV and a JSON summary) also recomputes the
 thesis's figures. The strong-inversion figure is the median error of every VDD sweep against 5%.
@@ -586,3 +589,9 @@ Contour flag limit
   baseline point's setup and hold times, not of the ray length. A contour is flagged when the
   median over its points of the shift divided by the point's limit is 1 or more. A Liberty table
   entry is flagged when it moves by more than the larger of 2 ps and 2% of the baseline entry.
+
+Fingerprint comparison
+  On a kit's own (PSP or BSIM) sweep the fitted VT0 depends on the first point kept: on
+  ``sg13_lv_nmos`` at 125 C, starting the fit at 0.27 V in place of 0 V moved it by 25 mV (finding
+  R-P3). Both runs of a comparison therefore fit their sweeps from the same current, the larger of
+  their two cut levels, so that a change of leakage alone does not cross the 2 mV flag.

@@ -9,8 +9,9 @@ import tomllib
 from pathlib import Path
 
 # Simulator settings to compare, (maximum step in ps, trtol); the first is the baseline. The study at
-# commit 5cbf989 found 20 and 40 ps, and trtol 0.3 at 20 ps, unusable as well
-SETTINGS = [(5, 0.15), (6, 0.15), (7, 0.15), (10, 0.15)]
+# commit 5cbf989 found 20 and 40 ps, and trtol 0.3 at 20 ps, unusable, and the study at 27bd5e9 found
+# 6, 7 and 10 ps unusable, so a bench now refuses a step above 5 ps and the study compares finer ones
+SETTINGS = [(5, 0.15), (2.5, 0.15), (1, 0.15)]
 
 # Largest move of any entry that a cheaper setting may cause
 ALLOWED_PS = 0.25

@@ -34,7 +34,7 @@ RANGES = [
     ("settings", "seconds_per_evaluation", 0.5, 600.0),
     ("settings", "seconds_per_load", 0.0, 600.0),
     ("options", "reltol", 1e-6, 1e-2),
-    ("options", "step", 0.1e-12, 50e-12),
+    ("options", "step", 0.1e-12, 5e-12),
     ("options", "trtol", 0.01, 7.0),
 ]
 

@@ -690,3 +690,30 @@ def test_knee_without_a_data_pulse_is_an_error(monkeypatch):
     with pytest.raises(ContourError, match="synthetic_dff D rise: the knee has no data pulse"):
         tracer.run_checks({edge: traced_edge(edge) for edge in contour.EDGES})
     print("a knee without a data pulse stops the checks")
+
+
+def test_pass_beyond_a_fail_on_a_ray_is_an_error_in_both_orders():
+    passing = search.Outcome(True, 1.0)
+    failing = search.Outcome(False, None)
+    history = [(10 * STEP, passing), (11 * STEP, failing), (12 * STEP, passing), (13 * STEP, failing)]
+    for order in (history, history[::-1]):
+        with pytest.raises(ContourError, match=r"a pass at 3.00 ps lies beyond a fail at 2.75 ps"):
+            contour.last_passing(order, STEP)
+    print("a pass beyond a fail is refused in both orders")
+
+
+def test_ray_that_crosses_the_contour_twice_names_the_ray():
+    # A second passing window 5 to 7 ps beyond the boundary of the setup axis ray
+    least = CORNER[0] + KNEE_PRODUCT / (ANCHOR[1] - CORNER[1])
+
+    def twice(setup, hold):
+        if hold == ANCHOR[1] and least - 7 * PS <= setup <= least - 5 * PS:
+            return measure.Capture(True, 1.09 * REFERENCE, "captured")
+        return synthetic_capture(setup, hold)
+
+    tracer = SyntheticTracer(twice)
+    part = edge_contour("rise")
+    part.rays = [ray for ray in part.rays if ray.name == "setup_axis"]
+    with pytest.raises(ContourError, match=r"synthetic_dff D rise ray setup_axis: a pass at .* lies beyond a fail"):
+        tracer.search_rays({"rise": part})
+    print("a ray that crosses the contour twice stops with the ray named")
