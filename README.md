@@ -49,7 +49,7 @@ paths against ngspice.
 | `python3 -m attempcontours remeasure RECORD.json` | reads a kept raw file again and measures it as the run did |
 | `python3 -m attempcontours map LIB` | maps the register design with a Liberty file |
 | `python3 -m attempcontours scan KIT CORNER CELL KIND EDGE CLOCK_PS DATA_PS SKEWS_PS` | prints clock-to-Q against a setup or hold skew, for studying the push-out criterion |
-| `python3 -m attempcontours pending` | prints `signoff/pending` and checks it against the last run |
+| `python3 -m attempcontours pending` | prints `signoff/pending` and checks it against the last run: every miss of the run needs its row, and a row of an accuracy gate (kit median, timed paths, unseen points, the own constraint check, the contour checks) fails it |
 
 `--jobs N` sets the number of ngspice workers (default: one for each core the command may run on,
 so `taskset -c 0,1` gives two). Every ngspice process runs on one thread.
