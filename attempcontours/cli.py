@@ -80,7 +80,7 @@ def run_characterise(bench, run, jobs, keep_raw):
     return reports
 
 
-def run_fingerprints(bench, run):
+def run_fingerprints(bench, run, jobs=1):
     """Fingerprint every device of the bench's cells at each corner and at -40 and 125 C; returns the
     rows that miss the strong-inversion figure or are not identified."""
     found = []
@@ -96,7 +96,7 @@ def run_fingerprints(bench, run):
                                                      f"`signoff extract signoff/{kit.signoff_kit}.toml {cell}` first")
         sizes, rows, studies = transistors.fingerprint_corner(
             kit, corner, job.cells, netlists, run.work("fingerprints", kit.name, corner.name),
-            log=lambda text: print(text, flush=True))
+            log=lambda text: print(text, flush=True), jobs=jobs)
         written = transistors.write_reports(run.staged(Path(run.out) / "fingerprints"), kit, corner, sizes, rows,
                                             studies, bench.name)
         print(f"wrote {written}", flush=True)
@@ -354,7 +354,7 @@ def dispatch(argv):
                 if arguments.command == "run":
                     run_mapping(reports, run)
                     run_paths(reports, run)
-                    fingerprint_misses = run_fingerprints(bench, run)
+                    fingerprint_misses = run_fingerprints(bench, run, arguments.jobs)
                     contour_misses = run_contours(bench, run, arguments.jobs)
                 run.publish()
                 print(f"published run {run.id} under {arguments.out}", flush=True)
@@ -372,7 +372,7 @@ def dispatch(argv):
             bench = benches.load_bench(arguments.bench)
             with runs.Run(arguments.out) as run:
                 print(f"run {run.id} in {run.folder}", flush=True)
-                found = run_fingerprints(bench, run)
+                found = run_fingerprints(bench, run, arguments.jobs)
                 run.publish(["fingerprints"])
                 print(f"published the fingerprints of run {run.id} under {arguments.out}", flush=True)
             for row in found:

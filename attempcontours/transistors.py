@@ -4,12 +4,15 @@ import csv
 import io
 import json
 import math
+import os
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import devices, fingerprint
+from .ngspice import start_worker
 
 # Largest median error in strong inversion at which a device is fingerprinted (the thesis's figure)
 STRONG_LIMIT_PCT = 5.0
@@ -124,25 +127,34 @@ def fit_sweeps(kit_name, sweeps):
     return rows
 
 
-def noise_studies(sweeps, rows):
+def one_noise_study(sweep, clean, noise):
+    return fingerprint.noise_study(fingerprint.Sweep(sweep.gate, sweep.current, sweep.drain, sweep.temperature),
+                                   clean, noise, FLOOR)
+
+
+def noise_studies(sweeps, rows, jobs=1):
     """The thesis's filter figure on every VDD sweep at the corner's own temperature whose clean fit
-    is identified: VT0 and n errors with and without the filter over the seeds of NOISE."""
+    is identified: VT0 and n errors with and without the filter over the seeds of NOISE. Each study
+    is seeded by itself, so the studies are the same on any number of worker processes."""
     fits = {(row.size, row.temperature, row.drain): row.fit for row in rows}
-    studies = []
+    tasks = []
     for sweep in sweeps:
         if sweep.drain <= devices.LINEAR_DRAIN:
             continue
         clean = fits[(sweep.size, sweep.temperature, sweep.drain)]
         if not clean.ok:
             continue
-        for noise in NOISE_MODELS:
-            study = fingerprint.noise_study(fingerprint.Sweep(sweep.gate, sweep.current, sweep.drain,
-                                                              sweep.temperature), clean, noise, FLOOR)
-            studies.append((sweep, study))
-    return studies
+        tasks += [(sweep, clean, noise) for noise in NOISE_MODELS]
+    if jobs <= 1 or len(tasks) <= 1:
+        return [(sweep, one_noise_study(sweep, clean, noise)) for sweep, clean, noise in tasks]
+
+    # Spread the studies over worker processes, which end with the run
+    with ProcessPoolExecutor(max_workers=jobs, initializer=start_worker, initargs=(os.getpid(),)) as pool:
+        found = list(pool.map(one_noise_study, *zip(*tasks)))
+    return [(task[0], study) for task, study in zip(tasks, found)]
 
 
-def fingerprint_corner(kit, corner, cells, netlists, folder, temperatures=None, log=print):
+def fingerprint_corner(kit, corner, cells, netlists, folder, temperatures=None, log=print, jobs=1):
     """Sweeps, fits and noise studies of every (device, bin) of the cells at one corner."""
     found = devices.characterised_devices(kit, {cell: netlists[cell] for cell in cells})
     sizes = devices.device_sizes([device for cell in cells for device in found[cell]], kit)
@@ -153,7 +165,8 @@ def fingerprint_corner(kit, corner, cells, netlists, folder, temperatures=None, 
         sweeps += devices.run_sweeps(kit, corner, sizes, temperature, Path(folder) / f"t{temperature:g}")
     rows = fit_sweeps(kit.name, sweeps)
     own = [sweep for sweep in sweeps if sweep.temperature == corner.temperature]
-    return sizes, rows, noise_studies(own, rows)
+    log(f"  fingerprint: noise studies on {jobs} worker{'s' if jobs > 1 else ''}")
+    return sizes, rows, noise_studies(own, rows, jobs)
 
 
 def misses(rows):

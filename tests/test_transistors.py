@@ -177,3 +177,20 @@ def test_filter_figure_just_inside_and_just_past_in_either_parameter():
     # Only the stated noise model judges the figure
     small = (sweeps_of(size())[0], FakeStudy(5.0, 5.0, transistors.NOISE_MODELS[0]))
     assert transistors.filter_misses("sky130A", "tt_025C_1v80", [small]) == []
+
+
+def test_noise_studies_are_the_same_on_one_and_two_workers(monkeypatch):
+    monkeypatch.setattr(transistors, "NOISE_MODELS", (fingerprint.NoiseModel(seeds=2),
+                                                      fingerprint.NoiseModel(seeds=2, outlier_factor=3.0)))
+    items = [size(), size("sky130_fd_pr__pfet_01v8_hvt", "phighvt_model.32")]
+    sweeps = [sweep for item in items for sweep in sweeps_of(item)]
+    rows = transistors.fit_sweeps("sky130A", sweeps)
+    alone = transistors.noise_studies(sweeps, rows, jobs=1)
+    spread = transistors.noise_studies(sweeps, rows, jobs=2)
+    assert len(alone) == 4 and [sweep for sweep, _ in alone] == [sweep for sweep, _ in spread]
+    for (_, first), (_, second) in zip(alone, spread):
+        assert first.noise == second.noise
+        for name in ("vt0", "n"):
+            assert first.filtered.worst(name) == second.filtered.worst(name)
+            assert first.unfiltered.median(name) == second.unfiltered.median(name)
+    print(f"{len(alone)} noise studies agree exactly on one and two workers")
