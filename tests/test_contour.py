@@ -348,30 +348,20 @@ def halving_tracer(delay, boundary=0.45 * STEP):
     return SyntheticTracer(capture), part, base
 
 
-def test_ray_point_short_of_the_limit_halves_its_step_until_within():
-    # One 0.25 ps step moves clock-to-Q by 1.2% of the limit; the boundary lies 0.45 steps past a lattice point
-    def delay(offset):
-        return LIMIT * (1 + 0.012 * (offset - 0.45 * STEP) / STEP)
+@pytest.mark.parametrize("slope, step, offset", [(0.012, STEP / 4, STEP / 4), (0.004, STEP, 0.0)])
+def test_ray_point_halves_its_step_only_while_short_of_the_limit(slope, step, offset):
+    # One 0.25 ps step moves clock-to-Q by `slope` of the limit; the boundary lies 0.45 steps past a lattice point
+    def delay(distance):
+        return LIMIT * (1 + slope * (distance - 0.45 * STEP) / STEP)
 
     tracer, part, base = halving_tracer(delay)
     tracer.search_rays({"rise": part})
     found = part.points["corner"]
     short = (LIMIT - found.clock_to_q) / LIMIT * 100
-    print(f"corner ray: step {found.step / PS:g} ps, clock-to-Q {short:.3f}% below the limit, "
+    print(f"{slope:.1%} of the limit a step: step {found.step / PS:g} ps, clock-to-Q {short:.3f}% below the limit, "
           f"{found.evaluations} evaluations")
-    assert found.step == STEP / 4 and 0 <= short <= contour.HALVING_TOLERANCE_PCT
-    assert found.length == pytest.approx(base + STEP / 4, abs=1e-18)
-
-
-def test_ray_point_within_the_limit_keeps_its_lattice_step():
-    def delay(offset):
-        return LIMIT * (1 + 0.004 * (offset - 0.45 * STEP) / STEP)
-
-    tracer, part, base = halving_tracer(delay)
-    tracer.search_rays({"rise": part})
-    found = part.points["corner"]
-    assert found.step == STEP and found.length == pytest.approx(base, abs=1e-18)
-    print(f"corner ray within the limit at the lattice: {found.evaluations} evaluations, no halving")
+    assert found.step == step and 0 <= short <= contour.HALVING_TOLERANCE_PCT
+    assert found.length == pytest.approx(base + offset, abs=1e-18)
 
 
 def test_ray_that_stays_short_at_the_least_step_is_an_error():

@@ -14,7 +14,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
-from attempcontours import characterise, decks, measure, raw, stimulus  # noqa: E402
+from attempcontours import characterise, decks, measure, raw, stimulus
 
 DECK = """\
 * rc raw cases

@@ -1,4 +1,4 @@
-Cases of the fingerprint tests, written by hand.
+Cases that the fingerprint tests use, written for them by the project.
 
 | File | Content |
 |------|---------|
