@@ -74,12 +74,14 @@ EARLIER = """\
 The last measurement before the changes of this run
 ---------------------------------------------------
 
-The CI run of commit b104300 in a clean clone (``CI=true taskset -c 0,1 bash .ci/run``, 2
-workers) took 4,749 transients and 3,960 worker seconds for ``sg13g2_dfrbp_2`` and 3,423
-transients and 1,199 worker seconds for ``sky130_fd_sc_hd__dfrtp_4``, 5,159 worker seconds in
-all, and the whole CI took 46 minutes 39 seconds. Every constraint run then started at time
-zero. The CI run of commit ce1ae7e before it took 5,892 worker seconds. Worker seconds of b104300
-by part:
+The CI run of commit bd47c90 in a clean clone (``CI=true taskset -c 2,3 bash .ci/run``, 2
+workers, beside another CI run on cores 0 and 1) ran the same 4,773 transients of
+``sg13g2_dfrbp_2`` and 3,479 of ``sky130_fd_sc_hd__dfrtp_4`` in 1,981 and 592 worker seconds,
+2,572 in all, and its contours took 618 transients and 178 worker seconds. Its child e8b3386 took
+28 minutes 40 seconds for the whole CI on cores 0 and 1 alone. A run whose transients are the
+same but take longer each ran on a slower machine, not a costlier bench. Before restarts from
+stored states, the CI run of commit b104300 took 5,159 worker seconds for the sample and 46
+minutes 39 seconds in all, with these worker seconds by part:
 
 .. list-table::
    :header-rows: 1
