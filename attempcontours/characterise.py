@@ -4,7 +4,6 @@ import json
 import math
 import shutil
 import time as clock
-from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,7 +16,7 @@ from .ngspice import SimulationError, WorkerError, Workers
 from .raw import RawError
 from .search import SearchError
 from .states import StateError
-from .stimulus import CellBench, CellSpec, CharacteriseError, SettleError, relaxed_skew
+from .stimulus import CellBench, CellSpec, CharacteriseError, SettleError, prefixed, relaxed_skew
 
 # Times the settling part of the clock-to-Q edge spacing may double after a settle error
 SETTLE_RETRIES = 2
@@ -27,13 +26,9 @@ CELL_ERRORS = (CharacteriseError, SearchError, measure.MeasureError, RawError, S
                decks.DeckError, StateError, tables.TableError)
 
 
-@contextmanager
 def naming(where):
     """Raise an error of CELL_ERRORS as a CharacteriseError that begins with `where`."""
-    try:
-        yield
-    except CELL_ERRORS as problem:
-        raise CharacteriseError(f"{where}: {problem}") from problem
+    return prefixed(where, CELL_ERRORS)
 
 
 @dataclass

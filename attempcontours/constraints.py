@@ -1,14 +1,13 @@
 """Constraint searches."""
 
 import math
-from contextlib import contextmanager
 
 import numpy as np
 
 from . import search, states, tables
 from .decks import DeckError
 from .measure import MeasureError
-from .stimulus import CharacteriseError, check_judgeable, relaxed_skew
+from .stimulus import CharacteriseError, check_judgeable, prefixed, relaxed_skew
 
 # Constraint arcs, in the order of the tables and the report
 ARCS = [(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
@@ -54,13 +53,9 @@ def named_failures(problem, words, what):
     return search.SearchError("\n".join(lines), failures=problem.failures, results=problem.results)
 
 
-@contextmanager
 def about(words):
     """Raise an error of one run as a CharacteriseError that begins with `words`."""
-    try:
-        yield
-    except (CharacteriseError, DeckError, MeasureError) as problem:
-        raise CharacteriseError(f"{words}: {problem}") from None
+    return prefixed(words, (CharacteriseError, DeckError, MeasureError))
 
 
 def split_points(failing):

@@ -193,8 +193,9 @@ def plateau_level(current, floor: float = CURRENT_FLOOR) -> float:
     2 WINDOW points above `floor` is at most PLATEAU_NOISE a point, so that the current there does
     not rise by more than the noise; its level is the median current of the first WINDOW of them.
     Three outliers among them leave most pairs between clean points or between outliers of the
-    same size, so they neither make nor hide a plateau, and an outlier that falls below the floor
-    is passed over rather than taken for the start.
+    same size, so they make or hide a plateau in only 2 of the 960 ways they can be placed (design
+    review R-P4), and an outlier that falls below the floor is passed over rather than taken for
+    the start.
     """
     current = np.asarray(current, dtype=float)
     index = np.flatnonzero(current > max(floor, 0.0))[:2 * WINDOW]

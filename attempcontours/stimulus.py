@@ -1,5 +1,6 @@
 """Cell stimulus and judging."""
 
+from contextlib import contextmanager
 from dataclasses import dataclass
 
 import numpy as np
@@ -16,6 +17,15 @@ SETTLE_PER_FARAD = 15e3
 
 class CharacteriseError(Exception):
     pass
+
+
+@contextmanager
+def prefixed(words, errors):
+    """Raise an error of the classes `errors` as a CharacteriseError that begins with `words`."""
+    try:
+        yield
+    except errors as problem:
+        raise CharacteriseError(f"{words}: {problem}") from None
 
 
 class SettleError(CharacteriseError):

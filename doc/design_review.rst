@@ -832,7 +832,7 @@ sweep's end an outlier on 24 sweeps of four devices at tt, ff and ss, -40 and 12
      - medium
      - A pass beyond a fail on a ray is an error that names the cell, edge and ray, and the step
        may be at most 5 ps (R-B1).
-     - ``tests/test_contour.py::test_pass_beyond_a_fail_on_a_ray_is_an_error_in_both_orders`` and
+     - ``tests/test_contour.py::test_last_passing_length_in_both_orders`` and
        ``test_ray_that_crosses_the_contour_twice_names_the_ray``.
    * - R-B1
      - The step range up to 50 ps and ``trtol`` up to 7 accepted benches whose contour point lay

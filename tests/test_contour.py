@@ -127,7 +127,13 @@ def test_last_passing_length_in_both_orders():
         contour.last_passing([(10 * STEP, passing), (12 * STEP, failing)], STEP)
     with pytest.raises(ContourError, match="no passing length"):
         contour.last_passing([(12 * STEP, failing)], STEP)
-    print("last passing length: greatest pass, confirmed one step further, in both orders")
+
+    # A pass beyond a fail makes the point depend on the search's path
+    twice = [(10 * STEP, passing), (11 * STEP, failing), (12 * STEP, passing), (13 * STEP, failing)]
+    for order in (twice, twice[::-1]):
+        with pytest.raises(ContourError, match=r"a pass at 3.00 ps lies beyond a fail at 2.75 ps"):
+            contour.last_passing(order, STEP)
+    print("last passing length: greatest pass, confirmed one step further, no pass beyond a fail, in both orders")
 
 
 def test_axis_check_just_inside_and_just_past_its_limit():
@@ -680,16 +686,6 @@ def test_knee_without_a_data_pulse_is_an_error(monkeypatch):
     with pytest.raises(ContourError, match="synthetic_dff D rise: the knee has no data pulse"):
         tracer.run_checks({edge: traced_edge(edge) for edge in contour.EDGES})
     print("a knee without a data pulse stops the checks")
-
-
-def test_pass_beyond_a_fail_on_a_ray_is_an_error_in_both_orders():
-    passing = search.Outcome(True, 1.0)
-    failing = search.Outcome(False, None)
-    history = [(10 * STEP, passing), (11 * STEP, failing), (12 * STEP, passing), (13 * STEP, failing)]
-    for order in (history, history[::-1]):
-        with pytest.raises(ContourError, match=r"a pass at 3.00 ps lies beyond a fail at 2.75 ps"):
-            contour.last_passing(order, STEP)
-    print("a pass beyond a fail is refused in both orders")
 
 
 def test_ray_that_crosses_the_contour_twice_names_the_ray():

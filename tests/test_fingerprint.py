@@ -477,3 +477,16 @@ def test_rival_minima_leave_vt0_not_identified(monkeypatch, costs, vt0s, identif
     print(f"costs {costs}, VT0 {vt0s}: {fit.reason or 'identified'}")
     assert fit.ok == identified
     assert fit.vt0 == pytest.approx(vt0s[int(np.argmin(costs))])
+
+
+@pytest.mark.parametrize("rise, plateau", [(0.0199, True), (0.0201, False)])
+def test_plateau_slope_just_inside_and_just_past_the_noise(rise, plateau):
+    # Every pairwise slope of a pure exponential equals its rise a point
+    from attempcontours.fingerprint import plateau_level
+
+    current = 2e-10 * 10 ** (rise * np.arange(30))
+    level = plateau_level(current, 1e-10)
+    print(f"rise {rise} decade a point: plateau {level}")
+    assert math.isnan(level) != plateau
+    if plateau:
+        assert level == pytest.approx(float(np.median(current[:5])))

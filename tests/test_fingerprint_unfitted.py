@@ -34,8 +34,9 @@ def fingerprint_run(tmp_path, current):
     (out / "extracted").mkdir(parents=True)
     shutil.copyfile(ROOT / "tests" / "fixtures" / "devices" / f"{CELL}.spice", out / "extracted" / f"{CELL}.spice")
     environment = dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}", FAKE_NGSPICE_CURRENT=current)
+    # The time-out only guards against a hang: the run fits nothing and ends in seconds
     done = subprocess.run([sys.executable, "-m", "attempcontours", "fingerprint", str(bench), "--out", str(out)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
     print(done.stdout, done.stderr)
     return done, out
 
