@@ -59,6 +59,7 @@ class ModelSubset:
     kept: list[Path]
     dropped: list[Path]
     written: list[Path]
+    replaced: list[Path] = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -89,6 +90,7 @@ class Kit:
     roles: dict = field(default_factory=dict)
     netlist_scale: float | None = None
     device_types: dict = field(default_factory=dict)
+    replacements: dict = field(default_factory=dict)
 
     def corner(self, name: str | Corner) -> Corner:
         if isinstance(name, Corner):
@@ -136,12 +138,23 @@ class Kit:
         corner = self.corner(corner)
         extra = [expand(line) for line in self.models.get("lines", [])]
         if "library" not in self.models:
-            return [line.replace("{process}", corner.process) for line in extra]
+            lines = [line.replace("{process}", corner.process) for line in extra]
+            if not subset or not self.replacements:
+                return lines
+            return self._stand_in_lines(lines, workdir)
         library = Path(expand(self.models["library"]))
         if not subset:
             return [f'.lib "{library}" {corner.process}'] + extra
-        deck = self.model_subset(corner, workdir).deck
-        return [f'.include "{deck}"'] + extra
+        model_subset = self.model_subset(corner, workdir)
+        if self.replacements:
+            reached = {path for path, _ in reached_files(f'.lib "{library}" {corner.process}', self.path.parent)}
+            self._check_loaded(reached, set(model_subset.replaced), f"section {corner.process} of {library}",
+                               "through a file that defines models")
+            for line in extra:
+                self._check_loaded({path for path, _ in reached_files(line, self.path.parent)}, set(),
+                                   f"model line {line!r}", "beside the subset")
+            self._check_used(set(model_subset.replaced))
+        return [f'.include "{model_subset.deck}"'] + extra
 
     def model_subset(self, corner: str | Corner, workdir) -> ModelSubset:
         corner = self.corner(corner)
@@ -149,7 +162,57 @@ class Kit:
             raise KitError(f"{self.path}: kit {self.name} loads its models by .lib lines, not by a subset")
         library = Path(expand(self.models["library"]))
         keep = [expand(pattern) for pattern in self.models.get("keep", [])]
-        return write_model_subset(library, corner.process, keep, Path(workdir))
+        if self.replacements and workdir is None:
+            raise KitError(f"{self.path}: kit {self.name} has stand-in model files, which need a work folder")
+        return write_model_subset(library, corner.process, keep, Path(workdir), self.replacements)
+
+    def _stand_in_lines(self, lines: list[str], workdir) -> list[str]:
+        if workdir is None:
+            raise KitError(f"{self.path}: kit {self.name} has stand-in model files, which need a work folder")
+        replaced = {Path(path).resolve(): Path(stand_in).absolute() for path, stand_in in self.replacements.items()}
+        result, applied, sections = [], set(), {}
+        for line in lines:
+            call, include = LIBRARY_SECTION.match(line), INCLUDE.match(line)
+            named = (self.path.parent / (call or include).group(1)).resolve() if call or include else None
+            reached = {path for path, _ in reached_files(line, self.path.parent)}
+
+            # Swap a replaced file that the line names itself
+            if named in replaced:
+                stand_in = replaced[named]
+                read_text(stand_in, f"stand-in for {named}")
+                result.append(f'.lib "{stand_in}" {call.group(2)}' if call else f'.include "{stand_in}"')
+                applied.add(named)
+                continue
+
+            # Write a section deck for a section that reaches a replaced file
+            if call and reached & set(replaced):
+                section = call.group(2)
+                if section in sections:
+                    raise KitError(f"{self.path}: sections {section} of {sections[section]} and {named} both "
+                                   f"reach a replaced model file, and their decks would share one folder")
+                sections[section] = named
+                model_subset = write_model_subset(named, section, ["*"], Path(workdir), replaced)
+                self._check_loaded(reached, set(model_subset.replaced), f"section {section} of {named}",
+                                   "through a file that defines models")
+                applied |= set(model_subset.replaced)
+                result.append(f'.include "{model_subset.deck}"')
+                continue
+            self._check_loaded(reached, set(), f"model line {line!r}", "through a file that it includes")
+            result.append(line)
+        self._check_used(applied)
+        return result
+
+    def _check_loaded(self, reached: set[Path], applied: set[Path], where: str, route: str) -> None:
+        missed = sorted((reached & {Path(path).resolve() for path in self.replacements}) - applied)
+        if missed:
+            raise KitError(f"{self.path}: {where} loads {', '.join(map(str, missed))} {route}, so its stand-in "
+                           f"cannot be put in its place")
+
+    def _check_used(self, applied: set[Path]) -> None:
+        unused = sorted({Path(path).resolve() for path in self.replacements} - applied)
+        if unused:
+            raise KitError(f"{self.path}: expected the kit's models to load {', '.join(map(str, unused))}, which "
+                           f"a stand-in replaces, found it loaded nowhere")
 
     def cell_ports(self, cell: str) -> list[str]:
         text = read_text(self.netlist, "netlist")
@@ -374,11 +437,12 @@ def _read_device_types(data: dict, where: str) -> tuple[float | None, dict[str, 
 
 INCLUDE = re.compile(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 LIBRARY_CALL = re.compile(r"^\s*\.lib\s+\S+\s+\S+", re.IGNORECASE)
+LIBRARY_SECTION = re.compile(r'^\s*\.lib\s+"?([^"\s]+)"?\s+(\S+)\s*$', re.IGNORECASE)
 DEFINITION = re.compile(r"^\s*\.(?:model|subckt)\s", re.IGNORECASE | re.MULTILINE)
 
 
-def write_model_subset(library: Path, section: str, keep: list[str], workdir: Path) -> ModelSubset:
-    lines = read_text(library, "model library").splitlines()
+def section_lines(lines: list[str], section: str, library: Path) -> list[str]:
+    """Lines between `.lib SECTION` and `.endl SECTION`."""
     start = end = None
     for number, line in enumerate(lines):
         words = line.split()
@@ -389,8 +453,44 @@ def write_model_subset(library: Path, section: str, keep: list[str], workdir: Pa
             break
     if start is None or end is None:
         raise KitError(f"{library}: no .lib {section} ... .endl {section} section")
+    return lines[start + 1:end]
 
-    folder = workdir / f"models_{section}"
+
+def reached_files(line: str, base: Path) -> list[tuple[Path, str | None]]:
+    """Every model file that an .include or .lib line loads, with the section read from it, in
+    the order of loading; other lines load none."""
+    found: list[tuple[Path, str | None]] = []
+
+    def follow(text_line: str, folder: Path) -> None:
+        call, include = LIBRARY_SECTION.match(text_line), INCLUDE.match(text_line)
+        if call:
+            key = ((folder / expand(call.group(1))).resolve(), call.group(2))
+        elif include:
+            key = ((folder / expand(include.group(1))).resolve(), None)
+        else:
+            return
+        if key in found:
+            return
+        found.append(key)
+        path, section = key
+        lines = read_text(path, "model file").splitlines()
+        for inner in lines if section is None else section_lines(lines, section, path):
+            follow(inner, path.parent)
+
+    follow(line, Path(base))
+    return found
+
+
+def write_model_subset(library: Path, section: str, keep: list[str], workdir: Path,
+                       replacements: dict | None = None) -> ModelSubset:
+    """The section's model files less those that define models and match no keep pattern. A file
+    of `replacements` is loaded from its stand-in wherever the section reaches it through
+    parameter files, and the deck then goes to its own folder."""
+    lines = read_text(library, "model library").splitlines()
+    body_lines = section_lines(lines, section, library)
+    replaced = {Path(path).resolve(): Path(stand_in).absolute() for path, stand_in in (replacements or {}).items()}
+
+    folder = workdir / (f"models_{section}_candidate" if replaced else f"models_{section}")
     folder.mkdir(parents=True, exist_ok=True)
     subset = ModelSubset(deck=folder / f"{section}.spice", kept=[], dropped=[], written=[])
     decided: dict[Path, Path | None] = {}
@@ -422,6 +522,12 @@ def write_model_subset(library: Path, section: str, keep: list[str], workdir: Pa
     def decide(path: Path) -> Path | None:
         if path in decided:
             return decided[path]
+        if path in replaced:
+            # Check the stand-in now, so that a missing one fails here rather than in ngspice
+            read_text(replaced[path], f"stand-in for {path}")
+            subset.replaced.append(path)
+            decided[path] = replaced[path]
+            return replaced[path]
         text = read_text(path, "model file")
         if DEFINITION.search(text):
             target = path if matches(path) else None
@@ -441,8 +547,10 @@ def write_model_subset(library: Path, section: str, keep: list[str], workdir: Pa
         decided[path] = target
         return target
 
-    body, _ = rewrite(lines[start + 1:end], library.parent.resolve(), library)
+    body, _ = rewrite(body_lines, library.parent.resolve(), library)
     title = f"* {library.name} section {section} without legacy discrete devices"
+    if replaced:
+        title = f"* {library.name} section {section} with stand-in model files"
     _write_atomic(subset.deck, "\n".join([title] + body) + "\n")
     return subset
 

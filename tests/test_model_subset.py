@@ -1,5 +1,6 @@
 """sky130 model subset tests."""
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -178,3 +179,119 @@ def test_subset_matches_full_section(kit, tmp_path):
     print(f"printed: {printed['subset']}")
     assert float(printed["subset"]["trise"]) > 0 and float(printed["subset"]["tfall"]) > 0
     assert printed["subset"] == printed["full"], f"subset {printed['subset']} != full {printed['full']}"
+
+
+# Stand-in model files
+
+CARD_CASES = Path(__file__).parent / "cases" / "cards"
+
+
+def kit_file(path: str) -> Path:
+    return Path(os.environ["PDK_ROOT"]) / path
+
+
+def folder_bytes(folder: Path) -> dict[str, bytes]:
+    return {path.name: path.read_bytes() for path in sorted(folder.iterdir())}
+
+
+def test_plain_subset_is_unchanged_beside_a_candidate(kit, tmp_path):
+    models_fet = kit_file("sky130A/libs.tech/combined/continuous/models_fet.spice")
+    stand_in = tmp_path / "stand_in.spice"
+    stand_in.write_text("* stand-in\n")
+    plain = kit.model_lines("tt_025C_1v80", tmp_path)
+    before = folder_bytes(tmp_path / "models_tt")
+    assert dataclasses.replace(kit, replacements={}).model_lines("tt_025C_1v80", tmp_path) == plain
+    assert folder_bytes(tmp_path / "models_tt") == before
+
+    # Write the candidate in the same work folder
+    candidate = dataclasses.replace(kit, replacements={models_fet: stand_in})
+    lines = candidate.model_lines("tt_025C_1v80", tmp_path)
+    print(f"candidate: {lines}")
+    assert lines == [f'.include "{tmp_path}/models_tt_candidate/tt.spice"', ".option seed=1"]
+    assert kit.model_lines("tt_025C_1v80", tmp_path) == plain
+    assert folder_bytes(tmp_path / "models_tt") == before
+    assert candidate.model_lines("tt_025C_1v80", tmp_path, subset=False) == \
+        kit.model_lines("tt_025C_1v80", tmp_path, subset=False)
+
+    # Compare the decks line by line
+    plain_deck = (tmp_path / "models_tt" / "tt.spice").read_text().splitlines()
+    candidate_deck = (tmp_path / "models_tt_candidate" / "tt.spice").read_text().splitlines()
+    assert candidate_deck[0] == "* sky130.lib.spice section tt with stand-in model files"
+    assert f'.include "{stand_in}"' in candidate_deck and f'.include "{models_fet}"' in plain_deck
+    assert [line.replace("models_tt_candidate", "models_tt").replace(str(stand_in), str(models_fet))
+            for line in candidate_deck[1:]] == plain_deck[1:]
+
+
+def test_stand_in_for_a_lines_kit(tmp_path):
+    kit = load_kit("ihp-sg13g2")
+    models = kit_file("ihp-sg13g2/libs.tech/ngspice/models")
+    stand_in = tmp_path / "stand_in.lib"
+    stand_in.write_text("* stand-in\n")
+    candidate = dataclasses.replace(kit, replacements={models / "sg13g2_moslv_mod.lib": stand_in})
+    plain = kit.model_lines("typ_1p20V_25C", tmp_path)
+    lines = candidate.model_lines("typ_1p20V_25C", tmp_path)
+    print(f"candidate: {lines[0]}")
+    assert lines[0] == f'.include "{tmp_path}/models_mos_tt_candidate/mos_tt.spice"'
+    assert plain[0] == f".lib {models}/cornerMOSlv.lib mos_tt" and lines[1:] == plain[1:]
+    assert candidate.model_lines("typ_1p20V_25C", tmp_path, subset=False) == plain
+
+    # The section deck holds the kit's section with the stand-in in place
+    section = (models / "cornerMOSlv.lib").read_text().split(".LIB mos_tt\n")[1].split(".ENDL mos_tt")[0]
+    expected = [f'.include "{stand_in}"' if line.strip() == ".include sg13g2_moslv_mod.lib" else line
+                for line in section.splitlines()]
+    deck = (tmp_path / "models_mos_tt_candidate" / "mos_tt.spice").read_text().splitlines()
+    assert deck[0] == "* cornerMOSlv.lib section mos_tt with stand-in model files" and deck[1:] == expected
+
+
+def test_stand_in_for_a_named_file(tmp_path):
+    kit = load_kit("ihp-sg13g2")
+    models = kit_file("ihp-sg13g2/libs.tech/ngspice/models")
+    stand_in = tmp_path / "stand_in.lib"
+    stand_in.write_text("* stand-in\n")
+    plain = kit.model_lines("typ_1p20V_25C", tmp_path)
+    for name, line in (("cornerRES.lib", f'.lib "{stand_in}" res_typ'),
+                       ("sg13g2_bondpad.lib", f'.include "{stand_in}"')):
+        lines = dataclasses.replace(kit, replacements={models / name: stand_in}).model_lines("typ_1p20V_25C", tmp_path)
+        changed = [(old, new) for old, new in zip(plain, lines) if old != new]
+        print(f"{name}: {changed}")
+        assert len(lines) == len(plain) and len(changed) == 1 and changed[0][1] == line
+
+
+def test_stand_in_failures(kit, tmp_path):
+    ihp = load_kit("ihp-sg13g2")
+    stand_in = tmp_path / "stand_in.spice"
+    stand_in.write_text("* stand-in\n")
+    models_fet = kit_file("sky130A/libs.tech/combined/continuous/models_fet.spice")
+    cases_kit = dataclasses.replace(ihp, models={"lines": [f".lib {CARD_CASES}/corner.lib typ",
+                                                           f".lib {CARD_CASES}/other.lib typ"]})
+    cases = [
+        (kit, {tmp_path / "unused.spice": stand_in}, tmp_path, "unused.spice, which a stand-in replaces, found it "
+                                                               "loaded nowhere"),
+        (kit, {models_fet: tmp_path / "missing.spice"}, tmp_path, "missing.spice: cannot read the stand-in for"),
+        (kit, {models_fet: stand_in}, None, "need a work folder"),
+        (ihp, {kit_file("ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"): stand_in}, tmp_path,
+         "sg13g2_moslv_parm.lib through a file that defines models"),
+        (ihp, {stand_in: stand_in}, None, "need a work folder"),
+        (cases_kit, {CARD_CASES / "devices.spice": stand_in}, tmp_path, "sections typ of"),
+        (dataclasses.replace(ihp, models={"lines": [f".include {CARD_CASES}/devices.spice"]}),
+         {CARD_CASES / "params.spice": stand_in}, tmp_path, "params.spice through a file that it includes"),
+    ]
+    for base, replacements, workdir, detail in cases:
+        with pytest.raises(KitError) as failure:
+            dataclasses.replace(base, replacements=replacements).model_lines(next(iter(base.corners)), workdir)
+        print(failure.value)
+        assert detail in str(failure.value)
+
+
+def test_section_that_reaches_no_stand_in_stays(tmp_path):
+    kit = dataclasses.replace(load_kit("ihp-sg13g2"), models={"lines": [f".lib {CARD_CASES}/corner.lib typ",
+                                                                        f".lib {CARD_CASES}/corner.lib slow"]})
+    stand_in = tmp_path / "stand_in.spice"
+    stand_in.write_text("* stand-in\n")
+    lines = dataclasses.replace(kit, replacements={CARD_CASES / "devices.spice": stand_in}).model_lines(
+        "typ_1p20V_25C", tmp_path)
+    print(lines)
+    assert lines == [f'.include "{tmp_path}/models_typ_candidate/typ.spice"', f".lib {CARD_CASES}/corner.lib slow"]
+    deck = (tmp_path / "models_typ_candidate" / "typ.spice").read_text().splitlines()
+    assert deck == ["* corner.lib section typ with stand-in model files", ".param case_corner = 1",
+                    f'.include "{stand_in}"']
