@@ -4,7 +4,7 @@ import json
 import math
 import shutil
 import time as clock
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +46,13 @@ class Settings:
     seconds_per_evaluation: float = 3.0
     seconds_per_load: float = 3.0
     options: decks.SimOptions = field(default_factory=decks.SimOptions)
+
+
+def settings_record(settings):
+    """Settings and simulator options of a run, as its report records them for a later comparison."""
+    record = {item.name: getattr(settings, item.name) for item in fields(Settings) if item.name != "options"}
+    record["options"] = asdict(settings.options)
+    return record
 
 
 class Characteriser:
@@ -305,7 +312,7 @@ def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw
     run.staged(report_path).parent.mkdir(parents=True, exist_ok=True)
     report = {"run": run_name, "run_id": run.id, "kit": kit.name, "corner": corner.name, "extrapolated": corner.extrapolated,
               "liberty": str(library_path), "liberty_pushout_pct": settings.liberty_pushout_pct,
-              "pushout_pct": settings.pushout_pct, "wall_seconds": round(clock.monotonic() - started, 1),
+              "pushout_pct": settings.pushout_pct, "settings": settings_record(settings), "wall_seconds": round(clock.monotonic() - started, 1),
               "jobs": jobs, "liberty_sha256": runs.file_digest(run.staged(library_path)), "cells": reports}
     run.staged(report_path).write_text(json.dumps(report, indent=1, default=float) + "\n")
     log(f"wrote {run.staged(library_path)}")

@@ -4,12 +4,14 @@ import argparse
 import json
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from . import bench as benches
-from . import characterise, contour, devices, fingerprint, kits, mapping, paths, runs, states, transistors
+from . import candidate, cards, characterise, compare, contour, devices, fingerprint, kits, mapping, paths, runs, states
+from . import transistors
 from .decks import DeckError
 from .measure import MeasureError
 from .ngspice import SimulationError, WorkerError
@@ -36,7 +38,7 @@ class Parser(argparse.ArgumentParser):
 EXPECTED = (UsageError, benches.BenchError, kits.KitError, CharacteriseError, DeckError,
             SimulationError, WorkerError, RawError, SearchError, states.StateError, mapping.MappingError,
             paths.PathError, runs.RunError, runs.Stopped, transistors.TransistorError, fingerprint.FingerprintError,
-            devices.DeviceError, MeasureError, OSError, ValueError)
+            devices.DeviceError, MeasureError, compare.CompareError, cards.CardError, OSError, ValueError)
 
 
 def extract(bench, out):
@@ -131,6 +133,25 @@ def run_contours(bench, run, jobs):
             totals["worker_seconds"] += cost["worker_seconds"]
     print(f"contours: {totals['transients']} transients, {totals['worker_seconds']:.1f} worker seconds", flush=True)
     return failed
+
+
+def run_compare(comparison, baseline, out, jobs):
+    """Run a comparison and publish its report under OUT/compare/NAME; returns its summary."""
+    with runs.Run(out) as run:
+        print(f"run {run.id} in {run.folder}: compare {comparison.name} against the baseline in {baseline}",
+              flush=True)
+        summary = candidate.run_comparison(comparison, baseline, run, jobs, log=lambda text: print(text, flush=True))
+        staged = run.folder / "compare" / comparison.name
+        written = compare.write_report(staged, summary)
+
+        # Replace the last report of this comparison
+        target = Path(out) / "compare" / comparison.name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if target.exists():
+            shutil.rmtree(target)
+        staged.rename(target)
+    print(f"wrote {target / written.name}", flush=True)
+    return summary
 
 
 def run_mapping(reports, run):
@@ -320,6 +341,12 @@ def dispatch(argv):
     scan_command.add_argument("--estimate-ps", type=float, default=400.0, help="clock-to-Q estimate for timing")
     scan_command.add_argument("--out", default="build")
     scan_command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    compare_command = commands.add_parser("compare", help="compare a candidate with a published baseline")
+    compare_command.add_argument("bench", help="comparison bench file")
+    compare_command.add_argument("--baseline", help="published baseline build folder (default: the bench's)")
+    compare_command.add_argument("--out", default="build")
+    compare_command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    compare_command.add_argument("--fail-on-flags", action="store_true", help="exit with 1 when anything is flagged")
     pending_command = commands.add_parser("pending", help="print the open items and check them against the runs")
     pending_command.add_argument("--list", default="signoff/pending")
     pending_command.add_argument("--out", default="build")
@@ -411,6 +438,38 @@ def dispatch(argv):
             reports = [read_report(path) for path in sorted(Path(arguments.out).glob("reports/*/*.json"))]
             runs.read_reports(arguments.out)
             check_pending(arguments.list, reports, read_fingerprint_misses(arguments.out))
+        elif arguments.command == "compare":
+            comparison = benches.load_comparison(arguments.bench)
+            baseline = Path(arguments.baseline) if arguments.baseline else comparison.baseline
+            summary = run_compare(comparison, baseline, arguments.out, arguments.jobs)
+            for flag in summary["contour_flags"]:
+                print(f"contour {flag['cell']} D {flag['edge']}: median abs(shift) over limit "
+                      f"{flag['median_ratio']:.3f}, median shift {flag['median_shift'] * 1e12:+.3f} ps, "
+                      f"{'flagged' if flag['flagged'] else 'not flagged'}")
+            for flag in summary["bin_flags"]:
+                print(f"fingerprint {flag['label']}: {flag['flagged_rows']} of {flag['rows']} sweeps flagged")
+            flagged = [row for row in summary["entries"] if row["flagged"]]
+            print(f"liberty: {len(flagged)} of {len(summary['entries'])} entries flagged")
+            for key, value in summary.get("noise_floor", {}).items():
+                print(f"noise floor {key}: {value:.4f}")
+            for row in summary["checks"]:
+                print(f"{'PASS' if row['passed'] else 'FAIL'} {row['cell']} {row['check']}")
+            for row in summary["misses"]:
+                print(f"MISS {row['cell']} candidate {row['kind']} {row['edge']} at clock {row['clock_slew'] * 1e12:.1f} "
+                      f"ps, data {row['data_slew'] * 1e12:.1f} ps: {row['error'] * 1e12:.2f} ps against "
+                      f"{row['allowed'] * 1e12:.2f} ps; left out of the candidate's library")
+            if summary["misses"]:
+                raise compare.CompareError(f"comparison {comparison.name}: {len(summary['misses'])} arcs of the "
+                                           f"candidate miss the own check between grid points")
+            failed = [row for row in summary["checks"] if not row["passed"]]
+            if failed:
+                raise compare.CompareError(f"comparison {comparison.name}: {len(failed)} second runs disagree with the "
+                                           f"candidate\n" + "\n".join(row["check"] for row in failed))
+            kinds = compare.flagged_kinds(summary)
+            print(f"comparison {comparison.name}: {'flagged ' + ', '.join(kinds) if kinds else 'nothing flagged'}")
+            if kinds and arguments.fail_on_flags:
+                raise compare.CompareError(f"comparison {comparison.name} flagged {', '.join(kinds)}\n"
+                                           + "\n".join(compare.flag_lines(summary)))
         elif arguments.command == "map":
             for library in arguments.libraries:
                 counts = mapping.check_mapping(library, Path(arguments.out) / "mapping" / Path(library).stem)

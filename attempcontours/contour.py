@@ -39,6 +39,9 @@ HALVING_TOLERANCE_PCT = CHECK_TOLERANCE_PCT / 2
 # Least lattice step of a ray whose point lies short of the limit, as a share of the lattice
 LEAST_STEP_SHARE = 1 / 64
 
+# Half width of a candidate's ray bracket around the baseline's point
+CANDIDATE_MARGIN = 8e-12
+
 FORMAT = "attempcontours contour 2"
 META_KEYS = ("format", "kit", "corner", "cell", "pushout_pct", "resolution_ps", "clock_slew_ps", "data_slew_ps",
              "load_ff", "estimate_ps", "rows")
@@ -318,7 +321,6 @@ class Tracer:
         """Last passing length of every ray on the lattice, confirmed by a fail one step further.
         The far ends run first, and one that passes is an error."""
         cell = self.bench.spec.name
-        resolution = self.settings.resolution
         rays = {(edge, ray.name): (contour, ray) for edge, contour in contours.items() for ray in contour.rays}
 
         def point(key, length):
@@ -339,6 +341,22 @@ class Tracer:
             known[key] = [(0.0, search.Outcome(True, contour.anchor_clock_to_q)),
                           (ray.far, search.Outcome(False, capture.clock_to_q))]
 
+        brackets = []
+        for key, (contour, ray) in rays.items():
+            reference = contour.reference
+            brackets.append(search.Bracket(key, ray.far, ray.near, reference, (1 + self.pushout / 100) * reference))
+        self.ray_searches(contours, brackets, known)
+
+    def ray_searches(self, contours, brackets, known):
+        """Search the rays from their brackets and known runs, then halve their steps."""
+        cell = self.bench.spec.name
+        resolution = self.settings.resolution
+        rays = {(edge, ray.name): (contour, ray) for edge, contour in contours.items() for ray in contour.rays}
+
+        def point(key, length):
+            contour, ray = rays[key]
+            return (key[0], *ray.point(contour.anchor, length))
+
         def evaluate(requests):
             captures = self.outcomes([point(key, length) for key, length in requests])
             return [search.Outcome(capture.passed, capture.clock_to_q) for capture in captures]
@@ -346,10 +364,7 @@ class Tracer:
         def progress(round_number, open_searches, count):
             self.log(f"  contours: ray round {round_number}, {open_searches} open searches, {count} evaluations")
 
-        brackets = []
-        for key, (contour, ray) in rays.items():
-            reference = contour.reference
-            brackets.append(search.Bracket(key, ray.far, ray.near, reference, (1 + self.pushout / 100) * reference))
+        self.workers.part = "rays"
         try:
             results = search.lockstep(brackets, evaluate, resolution=resolution,
                                       max_doublings=self.settings.max_doublings, slots=self.workers.jobs,
@@ -413,6 +428,40 @@ class Tracer:
                 else:
                     found = replace(found, evaluations=found.evaluations + 1, step=step)
                 contour.points[ray.name] = found
+
+    def trace_candidate(self, baseline, edges, names, margin=CANDIDATE_MARGIN):
+        """Points of a candidate on the baseline's rays, from the baseline's anchors. Each ray is
+        searched from a bracket of `margin` either side of the baseline's point, which the search
+        doubles outward where the candidate's point lies beyond it."""
+        cell = self.bench.spec.name
+        resolution = self.settings.resolution
+        self.searches.settle([key for edge in edges for key in self.keys(edge)])
+
+        # Run the baseline's anchors, which must still capture
+        self.workers.part = "anchors"
+        captures = self.outcomes([(edge, *baseline.edges[edge].anchor) for edge in edges])
+        contours, brackets, known = {}, [], {}
+        for edge, capture in zip(edges, captures):
+            base = baseline.edges[edge]
+            if not capture.passed:
+                raise ContourError(
+                    f"{cell} D {edge}: the baseline's anchor at setup {base.anchor[0] * 1e12:.2f} ps, hold "
+                    f"{base.anchor[1] * 1e12:.2f} ps does not capture in the candidate ({capture.reason}), so its "
+                    f"rays cannot be compared")
+            reference = self.reference(edge)
+            rays = [ray for ray in base.rays if ray.name in names]
+            contours[edge] = EdgeContour(edge, base.anchor, capture.clock_to_q, reference, base.asymptotes, rays)
+            for ray in rays:
+                length = base.points[ray.name].length
+                fail_end = math.ceil((length + margin) / resolution - 1e-9) * resolution
+                pass_end = max(0.0, math.floor((length - margin) / resolution + 1e-9) * resolution)
+                brackets.append(search.Bracket((edge, ray.name), fail_end, pass_end, reference,
+                                               (1 + self.pushout / 100) * reference))
+                known[(edge, ray.name)] = [(0.0, search.Outcome(True, capture.clock_to_q))]
+        self.log(f"  contours: baseline anchors capture at {', '.join(f'{c.clock_to_q * 1e12:.2f}' for c in captures)}"
+                 f" ps; {len(brackets)} rays")
+        self.ray_searches(contours, brackets, known)
+        return contours
 
     def run_checks(self, contours):
         """Axis rays against the asymptotes, and the knee of each data edge again at the fine step."""

@@ -165,8 +165,10 @@ class CellBench:
                 except measure.MeasureError as problem:
                     raise CharacteriseError(f"{where}clock {self.spec.clock} edge {number + 1} at "
                                             f"{edges[number]:.6g} s, output {pin}: {problem}") from None
+                # A slow corner can leave the edge unfinished at the next clock edge or the stop, which
+                # wider spacing mends as it does an unsettled output
                 if delay is None or slew is None:
-                    raise CharacteriseError(f"{where}{pin} shows no complete edge after clock edge {number + 1}")
+                    raise SettleError(f"{where}{pin} shows no complete edge after clock edge {number + 1}")
                 before_next = edges[number] + 2 * timing["settle"] - timing["ramp"]
                 settled = np.interp(before_next, time, wave)
                 target = self.vdd if rising else 0.0

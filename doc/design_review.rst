@@ -47,8 +47,8 @@ First review of the plan
      - Rays from a common anchor at fixed angles.
      - ``tests/test_contour.py::test_rays_aim_at_the_axes_the_corner_and_the_asymptote_points`` and
        ``test_contour_file_reads_back_with_the_same_rays`` (the anchor and rays are written with
-       the contour for a candidate to reuse; the candidate is not built, pending row
-       ``attempcontours:study:comparison``).
+       the contour for a candidate to reuse); ``tests/test_candidate.py`` runs candidates on the
+       baseline's rays, and a bracket around each baseline point doubles outward.
    * - R4
      - A three-parameter S-EKV fit of ``nfet_01v8`` missed the thesis's 5%
        strong-inversion figure by about 20%.
@@ -108,7 +108,9 @@ First review of the plan
      - high
      - A small comparison bench (one cell, one data edge, 5 rays,
        fingerprints) with its own budget line.
-     - Not built: pending row ``attempcontours:fault:raised_nmos_threshold``.
+     - The ``raised_nmos_threshold`` fault of ``signoff/sky130hd.toml`` and the two CI
+       comparisons in ``scripts/test`` (one cell, one data edge, 5 rays, fingerprints, about 60
+       transients each).
    * - R11
      - Twelve halvings of an 11 ns bracket left 2.7 ps, past the 2 ps bound.
      - high
@@ -150,7 +152,8 @@ These cases came from reading the plan and the specification.
      - high
      - The limit is 2% of the smaller magnitude of the baseline point's setup
        and hold times, or 2 ps (``method.rst``).
-     - Not built: pending row ``attempcontours:study:comparison``.
+     - ``tests/test_compare.py::test_point_limit_takes_the_smaller_magnitude_in_both_orders``
+       and ``test_contour_flag_just_past_its_limit_on_both_sides``.
    * - 2
      - ``edfxtp_1`` with ``DE`` inactive must leave Q unchanged, which the
        capture criterion counted as a fail at every skew.
@@ -734,15 +737,15 @@ by runs and argued two.
      - high
      - None in this change. The guide states the limit for the comparison, which must report a
        shift even where the 5% figure misses.
-     - Pending row ``attempcontours:study:comparison``.
+     - ``tests/test_compare.py::test_shift_is_given_and_flagged_where_neither_run_meets_the_strong_inversion_figure``.
    * - R-F3
      - A vth0 edit of 30 mV moves the fitted VT0 by 27 to 29 mV, and the guide gave no flag limit
        or tolerance for a fingerprint shift (shown by a run).
      - medium
      - The guide states the response. The flag limit (2 mV of VT0 or 1% of n per bin) and the
        hand check belong to the comparison.
-     - Pending rows ``attempcontours:study:comparison`` and
-       ``attempcontours:fault:raised_nmos_threshold``.
+     - ``tests/test_candidate.py::test_raised_threshold_moves_the_nmos_vt0_by_thirty_mv`` (24 to
+       36 mV) and the ``raised_nmos_threshold`` fault.
    * - R-F4
      - Read as a least-squares slope, the filter's local slope is tilted by an outlier inside its
        window, and the filter then removed 26 real points a sweep and hit its 10% limit on every
@@ -855,7 +858,8 @@ sweep's end an outlier on 24 sweeps of four devices at tt, ff and ss, -40 and 12
        the bound as within a millionth of the range. The comparison must report a device that is
        identified in one run only.
      - ``tests/test_fingerprint.py::test_lambda_on_its_bound_leaves_the_fit_not_identified``; the
-       pending rows of ``sg13_lv_nmos`` at -40 C and ``attempcontours:study:comparison``.
+       pending row of ``sg13_lv_nmos`` at -40 C;
+       ``tests/test_compare.py::test_fingerprint_of_one_run_only_is_flagged_and_of_neither_is_not``.
    * - R-P2
      - A constant leakage of 1 to 5 times a hot device's own current at VG = 0 (``sg13_lv_nmos``,
        125 C, 0.55 nA) leaves a leading slope of 0.065 to 0.031 decade a point, above the 0.02 of
@@ -873,7 +877,11 @@ sweep's end an outlier on 24 sweeps of four devices at tt, ff and ss, -40 and 12
      - medium
      - The guide's rules for the comparison now fit both runs from the same current, the larger of
        their two cut levels.
-     - Pending row ``attempcontours:study:comparison``.
+     - ``tests/test_candidate.py::test_common_cut_level_keeps_a_leakage_change_below_the_flag``, a
+       listed miss: on a sweep computed from the S-EKV model, a leakage plateau of 0.2 to 5 nA
+       still moves VT0 of the VDD sweep by 2.4 to 4.8 mV and n by 0.9 to 3.0% when both runs are
+       fitted from the common level (pending row
+       ``attempcontours:listed_miss:leakage_only_shift``).
    * - R-P4
      - The guide said three outliers among the first ten points neither make nor hide a plateau.
        Outliers of ten times on points 1 and 2 and a tenth on point 10 turn a rise of 0.08 decade
@@ -894,3 +902,121 @@ sweep's end an outlier on 24 sweeps of four devices at tt, ff and ss, -40 and 12
      - None. The settings table is the one figure of each: 2% was settled against ``signoff``
        (R2), and 0.25% is tighter than the plan's 1%.
      - ``signoff run`` on both configurations in CI (the 2% tables pass); the settings table.
+
+Review of the comparison
+------------------------
+
+The comparison of a baseline and a candidate was reviewed before it was run on the sample. A
+reviewer who had no part in it read the specification, the architecture and the draft of the
+guide's comparison section, and ran its own ngspice decks of the kit's schematic ``dfrtp_4`` at
+``tt_025C_1v80`` (0.5 ns slews, 10% push-out, the plan's five rays) and of single devices, with its
+own bracket search to 0.02 ps. The project's code was not run in the review. The raised threshold
+was flagged on both the contour (median ratio 8.54) and the fingerprint (dVT0 +29.9 mV), and the
+option changes stayed far below the flags (reltol: every ray within 0.02 ps; ``method = gear``:
+median ratio 0.08). Finding R20 of the earlier review is listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - A contour whose asymptotes both move 8 ps earlier gives a median signed shift over limit of
+       -5.41, so a one-sided flag never fires on a faster candidate.
+     - medium
+     - The flag takes the median of abs(shift) over limit, and the histograms keep the sign.
+     - ``tests/test_compare.py::test_faster_candidate_is_flagged_and_keeps_its_sign`` and
+       ``test_contour_flag_just_past_its_limit_on_both_sides`` (slower and faster).
+   * - R-CMP1
+     - A slow shipped corner moves the points along the baseline's rays by up to 375 ps
+       (``ss_n40C_1v28``), past the 128 ps that four doublings of an 8 ps bracket reach, so the
+       comparison would stop (shown by a run).
+     - high
+     - A candidate's brackets may double eight times, which reaches beyond the anchor on a ray
+       and 1.3 ns at a table entry.
+     - The corner change to ``slow_1p08V_125C`` (``benches/compare_ihp_corner.toml``), whose points
+       moved by up to 130 ps, and to ``ss_n40C_1v28`` (``benches/compare_slow_corner.toml``), both
+       in ``doc/comparisons.rst``.
+   * - R-CMP2
+     - The draft called a positive shift a slower candidate. At a 10 ps data slew the raised
+       threshold moves the setup axis by -12.8 ps and the hold axis by +12.2 ps: the window moves
+       later and keeps its width (shown by a run).
+     - medium
+     - The guide defines the sign by the skews alone, and the report gives the shift of each
+       asymptote and their sum, the change of the window's width.
+     - ``tests/test_compare.py::test_shift_is_positive_where_the_candidate_needs_larger_skews``;
+       the contour table of every report.
+   * - R-CMP3
+     - At the contour's 0.5 ns data slew the inner points have setup plus hold of 138 to 146 ps
+       against an 833 ps ramp, so their data pulses peak at 58% of the supply, and the median of
+       five rays is taken from such points (shown by a run).
+     - medium
+     - None in this change. The contour is traced at the middle slews of the kit's index by the
+       plan, and the asymptote shifts are now reported beside the median.
+     - Pending row ``attempcontours:finding:contour_runt_pulses``.
+   * - R-CMP4
+     - A card change to a bin that no compared cell uses (``vth0`` of ``nfet_01v8`` bin 32) leaves
+       every run equal, so it cannot be told from the zero-offset test (shown by a run).
+     - medium
+     - A card change whose device or listed bins no device of the compared cells uses is refused.
+     - ``tests/test_candidate.py::test_card_change_to_a_bin_no_cell_uses_is_refused``.
+   * - R-CMP5
+     - In the reviewer's deck ngspice put a ``pfet_01v8_hvt`` of W = 1.0 um into bin 40, while the
+       bench's bin rule gives bin 32 (shown by a run).
+     - medium
+     - None: not reproduced. In the bench's own sweep deck a ``vth0`` edit of bin 32 moves the
+       current of W = 1.000 um by a factor of 15 and an edit of bin 40 leaves it, and W = 0.999 um
+       behaves the other way, as the bin rule says.
+     - ``tests/test_candidate.py::test_bin_of_a_size_on_a_bin_edge_is_the_one_ngspice_takes``.
+   * - R-CMP6
+     - The ihp-sg13g2 cards have no ``vth0``, so an offset of ``vth0`` on ``sg13_lv_nmos`` would
+       change nothing (read from the kit's model files).
+     - medium
+     - A parameter that the device's definition does not assign is refused. On ihp-sg13g2 the
+       threshold is offset through the PSP instance parameter ``delvto``.
+     - ``tests/test_cards.py::test_sky130_errors`` and ``test_ihp_delvto``;
+       ``benches/compare_ihp_card.toml``.
+   * - R-CMP7
+     - The draft wrote the candidate's tables as Liberty without a Yosys mapping or a check
+       between grid points (read from the documents).
+     - medium
+     - Both runs' Liberty are read by OpenSTA and mapped by Yosys, and a candidate table with more
+       than one grid point is checked at every grid-cell centre and edge middle. An arc that misses
+       is left out of the candidate's library and stops the comparison.
+     - ``tests/test_candidate.py::test_comparison_liberty_reads_in_opensta_without_warnings_and_maps_in_yosys``
+       and ``test_own_check_leaves_out_the_arc_that_misses_and_names_its_worst_point``;
+       ``benches/compare_two_by_two.toml``.
+   * - R-CMP8
+     - A candidate at -55 C is fingerprinted without the thesis's figures at that temperature, and
+       the draft gave no source for the Liberty header of a corner that the kit does not ship
+       (read, and shown by a run).
+     - medium
+     - The strong-inversion figure is taken on every fitted sweep, and the filter figure is
+       recomputed at a temperature that the baseline does not sweep. Such a corner keeps the
+       baseline corner's Liberty header.
+     - ``benches/compare_cold_extrapolated.toml`` in ``doc/comparisons.rst``.
+   * - R-CMP9
+     - The draft stopped on an anchor that does not capture, the architecture on one that no
+       longer passes (read).
+     - low
+     - None needed: the anchor is judged by the push-out criterion against the candidate's own
+       reference, which is settled as the baseline's is.
+     - ``tests/test_candidate.py::test_candidate_whose_anchor_fails_names_the_cell``.
+   * - R-CMP10
+     - The limits of negative entries and the three boundary rules (1 or more, more than, at
+       least) differ (read).
+     - low
+     - Every limit takes magnitudes. The boundary rules are the plan's, and each is tested just
+       past both sides.
+     - ``tests/test_compare.py::test_entry_flag_just_past_its_limit_on_both_sides`` and
+       ``test_fingerprint_flag_just_past_each_limit_on_both_sides``.
+   * - R-CMP11
+     - The noise floor prints the 0.25 ps lattice, not the simulator's noise (below 0.02 ps for
+       ``reltol``).
+     - low
+     - The report states the lattice beside the floor.
+     - The noise floor section of ``build/compare/reltol-1e-4/report.md``.

@@ -504,8 +504,8 @@ any of them fails sign-off (finding R-F6).
 
 Two limits stay. VT0 is not specific to the threshold: a mobility edit (``ua`` times 1.5 in one
 sky130A bin) moved the fitted VT0 by 20 mV (finding R-F2). And a threshold edit of 30 mV moves
-the fitted VT0 by 27 to 29 mV on sky130A (finding R-F3). Both are recorded for the comparison,
-which is not built yet.
+the fitted VT0 by 27 to 29 mV on sky130A (finding R-F3). The comparison gives a shift even where
+the strong-inversion figure misses, and holds the shift to its 2 mV and 1% flags.
 
 In the sample run (``taskset -c 2,3 python3 -m attempcontours fingerprint benches/ci_sample.toml``
 at commit 1871021), no sweep has a leakage plateau above the 100 pA floor and the filter removes
@@ -574,6 +574,172 @@ cells (run of ``atc contours`` on the CI sample at the commit that wrote this pa
 the step was halved, the knee of ``dfrtp_4`` with a falling ``D`` lay 0.77% below the limit,
 because one 0.25 ps lattice step along that ray moves clock-to-Q by about 1.2% of the limit.
 
+Comparison of a baseline and a candidate
+----------------------------------------
+
+``atc compare BENCH`` compares a candidate with a baseline that differs from it in exactly one
+way: a model card, a simulator option or a corner. The baseline is a published run of ``atc run``
+(``build/`` by default, or ``--baseline DIR``). Its report, contour files and extracted netlists are
+read, and its transients are never run again. The candidate is run with the baseline's settings
+and options (recorded in its report), on the baseline's netlists, grids, thresholds, anchors and
+rays, with the one change applied. A baseline that is missing, not one whole published run, or
+whose report, tables, settings or contour cannot be read stops the comparison, and so does a
+netlist that differs from the one the baseline was run from.
+
+A comparison bench names the baseline's kit, corner and cells, what to compare, the flag limits
+and the change. This is ``benches/compare_raised_nmos.toml``:
+
+.. code-block:: toml
+
+   name = "raised-nmos-vth0"
+   baseline = "build"
+
+   [[run]]
+   kit = "sky130A"
+   corner = "tt_025C_1v80"
+   cells = ["sky130_fd_sc_hd__dfrtp_4"]
+
+   [scope]
+   edges = ["rise"]
+   rays = ["setup_axis", "setup_0.2", "corner", "hold_0.2", "hold_axis"]
+   clock_slews_ps = [500.0]
+   data_slews_ps = [500.0]
+
+   [candidate]
+   card = {device = "sky130_fd_pr__nfet_01v8", offsets = {vth0 = 0.030}}
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Key
+     - Default
+     - Meaning
+   * - ``[scope]``
+     - ``edges``
+     - both
+     - data edges whose contours are compared
+   * - ``[scope]``
+     - ``rays``
+     - all 13
+     - rays of those contours
+   * - ``[scope]``
+     - ``clock_slews_ps``, ``data_slews_ps``
+     - every entry
+     - a sub-grid of the baseline's setup and hold tables; each slew must be on the baseline's grid
+   * - ``[flags]``
+     - ``contour_ps``, ``contour_pct``
+     - 2, 2
+     - limit of a contour point
+   * - ``[flags]``
+     - ``liberty_ps``, ``liberty_pct``
+     - 2, 2
+     - limit of a table entry
+   * - ``[flags]``
+     - ``vt0_mv``, ``n_pct``
+     - 2, 1
+     - limits of a fingerprint
+
+Each flag limit lies between 0.01 and 100. The ``[candidate]`` table holds exactly one of these
+keys, and a bench with none or more than one is refused:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Key
+     - Candidate
+   * - card
+     - ``card = {device, offsets, bins}``
+     - a derived card, written at run time from the kit file that defines the device, with each
+       named parameter raised by its offset (in SPICE units) wherever the device's definition
+       assigns it, or in the listed bins (``.model NAME.N``) only
+   * - card
+     - ``card = {device, file}``
+     - a card file that stands in for the kit file defining the device
+   * - option
+     - ``option = {reltol = ...}`` or ``option = {method = ...}``
+     - one simulator option, which must differ from the baseline's
+   * - corner
+     - ``corner = "NAME"``
+     - another shipped corner of the kit
+   * - corner
+     - ``corner = {name, process, vdd, temperature}``
+     - a corner that the kit does not ship, with one of its process sections
+
+A derived card is refused when the device, a listed bin or a parameter is not found in the
+definition, when a parameter is set in some of the changed bins and not in others, and when an
+offset is too small to survive the card's digits. A card change is also refused when no device of
+the compared cells uses the device or the listed bins (finding R-CMP4), because it would compare
+equal to no change at all. On ihp-sg13g2 the PSP cards have no ``vth0``, and the threshold is
+offset through the instance parameter ``delvto`` (``benches/compare_ihp_card.toml``). A stand-in file is included wherever the kit's
+model library reaches the file it replaces. An offset of zero is allowed, because it tests the
+comparison itself: nothing may be flagged. A simulator option is also set in the device sweeps.
+A corner that the kit does not ship keeps the baseline corner's Liberty header for thresholds and
+units.
+
+Contours
+  The candidate runs the baseline's anchor of each compared data edge first. An anchor that does
+  not capture stops the comparison with an error naming the cell and edge. The candidate's own
+  reference and clock-to-Q estimate come from its own runs at the contour's clock slew, data slew
+  and load. Each compared ray is searched from a bracket 8 ps either side of the baseline's point,
+  which the search doubles outward, up to eight times, where the candidate's point lies beyond it
+  (a slow corner moves points by some hundreds of ps, finding R-CMP1), and its step is halved as
+  in the baseline. The shift of a point is the baseline's ray length less the candidate's. It is
+  positive when the candidate needs larger skews, which a slower candidate does not always do:
+  the two sides of a contour can move opposite ways (finding R-CMP2), so the report also gives the
+  shift of each asymptote and their sum, the change of the window's width. The limit of a point is the
+  larger of 2 ps and 2% of the smaller magnitude of the baseline point's setup and hold times. A
+  contour is flagged when the median over its points of abs(shift) over limit is 1 or more, so a
+  faster candidate is flagged as well as a slower one (finding R20), while the histograms keep
+  the sign.
+
+Tables
+  The candidate searches each compared setup and hold entry at the Liberty push-out with its own
+  references, from a bracket around the baseline's entry (the larger of 5 ps and 5% either side).
+  An entry is flagged when it moves by more than the larger of 2 ps and 2% of the baseline entry.
+  Arcs that the baseline left out of its library are not compared. Both runs' compared entries
+  are written as Liberty beside the report (setup and hold arcs only, thresholds and units from
+  the kit's header), which OpenSTA reads without a warning and Yosys maps. A candidate table with
+  more than one grid point is checked like the baseline's at every grid-cell centre and edge
+  middle, without refinement. An arc that misses is left out of the candidate's library and stops
+  the comparison.
+
+Second runs
+  Each candidate cell is checked by runs from time zero, without stored states. The knee of each
+  compared data edge (or its first compared ray) is run at a 1 ps step and its clock-to-Q must lie
+  within 0.5% of the candidate's limit. One setup entry, of a compared data edge where there is
+  one, must pass at its value and fail one entry flag limit short of it, so that an entry wrong by
+  its flag limit or in its sense cannot pass both. A second run that disagrees stops the
+  comparison.
+
+Fingerprints
+  The device sweeps of both runs are run in the comparison, at each run's own temperature and at
+  -40 and 125 C, and each pair of sweeps is fitted from the same current, the larger of the two
+  runs' cut levels, so that a change of leakage alone does not cross the flag (finding R-P3). Sweeps
+  are paired by device, bin, drain voltage (VDD or 50 mV) and temperature, and the run's own
+  temperature pairs with the other run's own. A shift is given wherever both fits are identified,
+  also where a run misses the strong-inversion figure (finding R-F2). A bin is flagged when
+  abs(dVT0) is at least 2 mV or abs(dn)/n at least 1% in any of its sweeps, or when the device
+  has a fingerprint at a temperature in one run only. The strong-inversion figure is taken on
+  every fitted sweep. Where the candidate sweeps a temperature that the baseline does not, the
+  thesis's filter figure is recomputed there on the same seeded noise and reported (finding
+  R-CMP8).
+
+Extrapolated corners
+  A corner whose temperature lies outside -40 to 125 C is marked ``extrapolated`` in every report
+  row and CSV row and in the ``comment`` of its Liberty library. It is never compared with a kit
+  table.
+
+The report (``build/compare/NAME/report.md``) gives the change, the verdict, the criterion, the
+flag limits and the bench settings, a histogram of the signed contour shifts for each cell and data
+edge (PNG), the contour, table and fingerprint shifts (also as CSV files), the flags and the cost.
+For an option change it prints the numerical noise floor: the largest abs(shift) of the contour
+points and table entries, and the largest abs(dVT0) and abs(dn)/n. ``atc compare`` prints every
+flag. With ``--fail-on-flags`` it exits with 1 when anything is flagged, and its error names the
+flagged kinds (``flagged contour, fingerprint``), which the ``raised_nmos_threshold`` fault of
+``signoff/sky130hd.toml`` relies on.
+
 Rules for parts not built yet
 -----------------------------
 
@@ -584,14 +750,4 @@ Enable arcs
   is ``Q`` staying within 10% of its stored rail until the stop time. Both ``DE`` cases are
   tested.
 
-Contour flag limit
-  The limit of a contour point is the larger of 2 ps and 2% of the smaller magnitude of the
-  baseline point's setup and hold times, not of the ray length. A contour is flagged when the
-  median over its points of the shift divided by the point's limit is 1 or more. A Liberty table
-  entry is flagged when it moves by more than the larger of 2 ps and 2% of the baseline entry.
 
-Fingerprint comparison
-  On a kit's own (PSP or BSIM) sweep the fitted VT0 depends on the first point kept: on
-  ``sg13_lv_nmos`` at 125 C, starting the fit at 0.27 V in place of 0 V moved it by 25 mV (finding
-  R-P3). Both runs of a comparison therefore fit their sweeps from the same current, the larger of
-  their two cut levels, so that a change of leakage alone does not cross the 2 mV flag.

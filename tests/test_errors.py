@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from attempcontours import characterise, cli, constraints, kits, measure, search, stimulus
-from attempcontours.stimulus import CharacteriseError
+from attempcontours.raw import read_raw
+from attempcontours.stimulus import CellBench, CellSpec, CharacteriseError, SettleError
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "errors"
@@ -194,6 +195,16 @@ def test_remeasure_of_a_bad_kept_run_is_one_error(case, words, capsys):
     error = one_error(capsys)
     assert status == 1
     assert str(record) in error and all(word in error for word in words), error
+
+
+def test_missing_output_edge_is_a_settle_error_that_widens_the_spacing():
+    print("a clock-to-Q run whose Q edge never completes asks for wider edge spacing")
+    record, raw_path = characterise.read_record(RAW_CASES / "no_q_edge.json")
+    raw = read_raw(raw_path, record["plot"], record["names"], record["stop_time"])
+    bench = CellBench(CellSpec.from_kit(record["cell"], record["roles"]), record["vdd"],
+                      measure.Thresholds(**record["thresholds"]), characterise.Settings(), 0.0)
+    with pytest.raises(SettleError, match="no complete edge after clock edge 3"):
+        bench.measure_clock_to_q(raw, record["timing"])
 
 
 @pytest.mark.parametrize("change, read", [

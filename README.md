@@ -6,19 +6,25 @@ reads the binary raw files with NumPy, and writes Liberty whose clock-to-Q, setu
 capacitance figures come from its own runs. It also fingerprints the cells' transistors: S-EKV
 VT0, slope factor, Ispec and velocity saturation fitted to ID-VG sweeps after a Z-score filter,
 at each corner and at -40 and 125 C, and traces the interdependent setup-hold contour of each cell
-and data edge along 13 rays from a common anchor. The baseline and candidate comparisons follow in
-a later release; `signoff/pending` lists every part that is not built yet.
+and data edge along 13 rays from a common anchor. Its main job is the comparison of a baseline run
+with a candidate that differs in one way (a model card, a simulator option or a corner): it reports
+the contour shifts as histograms per cell, the fingerprint shifts and both runs' setup and hold
+tables as Liberty, and flags what moved past its limit. `signoff/pending` lists every part that is
+not built yet.
 
 ## Quick start
 
-Two commands do all set-up. The first runs the main job on the built-in default bench
-(`benches/ci_sample.toml`: `sky130_fd_sc_hd__dfrtp_4` at `tt_025C_1v80` and `sg13g2_dfrbp_2` at
-`typ_1p20V_25C`) and writes the Liberty under `build/liberty/`:
+Two commands do all set-up. The first runs the main job on the built-in default benches. It
+characterises the baseline (`benches/ci_sample.toml`: `sky130_fd_sc_hd__dfrtp_4` at `tt_025C_1v80`
+and `sg13g2_dfrbp_2` at `typ_1p20V_25C`), writes its Liberty under `build/liberty/`, then compares a
+candidate whose `sky130_fd_pr__nfet_01v8` threshold is raised by 30 mV
+(`benches/compare_raised_nmos.toml`) and writes the report under `build/compare/raised-nmos-vth0/`:
 
     bash scripts/run
 
-The second characterises the sample afresh, runs the tests, signs off both kits and prints the
-open items. CI runs exactly this:
+The second characterises the sample afresh, runs the two CI comparisons (the raised threshold and
+`reltol` tightened to 1e-4, whose shifts are the numerical noise floor), runs the tests, signs off
+both kits and prints the open items. CI runs exactly this:
 
     bash scripts/test
 
@@ -45,6 +51,7 @@ paths against ngspice.
 | `python3 -m attempcontours characterise [BENCH]` | characterises from netlists already extracted under `build/extracted/` |
 | `python3 -m attempcontours fingerprint [BENCH]` | fingerprints the devices of the bench's cells from the extracted netlists and writes `build/fingerprints/KIT/CORNER.{md,csv,json}` |
 | `python3 -m attempcontours contours [BENCH]` | traces the setup-hold contours of the bench's cells and writes `build/contours/KIT/CORNER/CELL.{csv,png,md,json}` |
+| `python3 -m attempcontours compare BENCH` | runs the candidate of a comparison bench against the published baseline (`build/`, or `--baseline DIR`) and writes `build/compare/NAME/` (report, CSV files, histograms, both runs' Liberty); `--fail-on-flags` exits with 1 when anything is flagged |
 | `python3 -m attempcontours fingerprint-bench KIT` | prints fingerprint figures for `signoff` at the corner and temperature it sets |
 | `python3 -m attempcontours remeasure RECORD.json` | reads a kept raw file again and measures it as the run did |
 | `python3 -m attempcontours map LIB` | maps the register design with a Liberty file |
@@ -78,7 +85,7 @@ last run.
 | `attempcontours/` | the package, one module per stage |
 | `attempcontours/templates/` | SPICE deck templates and the OpenSTA script |
 | `kits/` | kit descriptions: corners, model loading, ports, pin roles |
-| `benches/` | bench files |
+| `benches/` | bench files: the CI sample and the comparison benches (`compare_*.toml`) |
 | `liberty/` | committed Liberty samples, compared with a fresh build by `signoff` |
 | `signoff/` | `signoff` configurations and the pending list |
 | `tests/` | tests; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere (the kits' extracted cells), `tests/faults/` the planted faults |
