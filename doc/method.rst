@@ -740,6 +740,19 @@ flag. With ``--fail-on-flags`` it exits with 1 when anything is flagged, and its
 flagged kinds (``flagged contour, fingerprint``), which the ``raised_nmos_threshold`` fault of
 ``signoff/sky130hd.toml`` relies on.
 
+CI runs two comparisons against the sample it has just characterised, both on the rising ``D`` of
+``dfrtp_4`` with five rays and the four table entries at the contour's 500 ps slews, and the fault
+runs a third. ``doc/comparisons.rst`` gives these and the other benches under ``benches/``, with the
+run that made them. With ``vth0`` of ``nfet_01v8`` raised by 30 mV, VT0 of both ``nfet_01v8`` bins
+rises by 27 to 31 mV, the contour moves by a median of 17.5 ps (8.75 times its limit) and the hold
+asymptote by 13.25 ps, and the candidate takes 61 transients. The setup asymptote of the rising
+``D`` stays at 104.25 ps, because the reference clock-to-Q slows by 4.8% and the pushed-out
+clock-to-Q by the same share, so the hand check that a slower NMOS moves it to a larger setup is a
+listed miss on ``dfrtp_4`` (``signoff/pending``). On ``dfrbp_2`` a ``delvto`` of 30 mV on
+``sg13_lv_nmos`` moves it by 10 ps. Tightening ``reltol`` from 1e-3 to 1e-4 moves no contour point
+or table entry by more than one 0.25 ps lattice step and no VT0 by more than 0.08 mV, so the
+numerical noise floor lies well below every flag limit.
+
 Rules for parts not built yet
 -----------------------------
 

@@ -1,6 +1,7 @@
 """Comparison report writer."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -27,14 +28,14 @@ def row_cells(summary):
     shifts = ", ".join(f"{flag['edge']} {flag['median_shift'] * 1e12:+.2f} ({flag['median_ratio']:.2f})"
                        for flag in contours)
     flagged_bins = [flag["label"] for flag in summary["bin_flags"] if flag["flagged"]]
-    prints = [row for row in summary["prints"] if row["sweep"] == "VDD" and row["state"] == "both"
-              and row["baseline_temperature"] == row["candidate_temperature"]]
-    largest = max((row["dvt0"] for row in prints), key=abs, default=None)
+    prints = [row for row in summary["prints"] if row["sweep"] == "VDD" and math.isfinite(row["dvt0"])]
+    largest = max(prints, key=lambda row: abs(row["dvt0"]), default=None)
     entries = summary["entries"]
     kinds = compare.flagged_kinds(summary)
     return [f"``{Path(summary['bench']).name}``", summary["change"],
             "yes" if summary["extrapolated"] else "no", shifts or "-",
-            f"{largest * 1e3:+.2f}" if largest is not None else "-",
+            (f"{largest['dvt0'] * 1e3:+.2f} ({largest['label']}, {largest['baseline_temperature']:g} to "
+             f"{largest['candidate_temperature']:g} C)") if largest is not None else "-",
             ", ".join(flagged_bins) or "none",
             f"{sum(row['flagged'] for row in entries)} of {len(entries)}",
             ", ".join(kinds) or "nothing", str(summary["cost"]["transients"]),
@@ -53,8 +54,8 @@ def main():
         sys.exit(f"no comparison summary under {arguments.build}/compare")
     summaries = [compare.read_summary(path) for path in paths]
     print(f"read {len(summaries)} comparison summaries")
-    header = ["Bench", "Change", "Extrapolated", "Median contour shift ps (over limit)", "Largest VDD-sweep dVT0 "
-              "at a shared temperature, mV", "Flagged bins", "Flagged entries", "Verdict", "Transients",
+    header = ["Bench", "Change", "Extrapolated", "Median contour shift ps (over limit)", "Largest VDD-sweep dVT0 mV "
+              "(bin, temperatures)", "Flagged bins", "Flagged entries", "Verdict", "Transients",
               "Worker seconds"]
     lines = [HEADER, f"Runs: {arguments.run}.", "", ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + [row_cells(summary) for summary in summaries]:
