@@ -23,8 +23,8 @@ ENTRY_MARGIN = 5e-12
 ENTRY_MARGIN_SHARE = 0.05
 
 # Doublings a candidate's bracket may take. A slow corner moves contour points and entries by some
-# hundreds of ps (375 ps at ss_n40C_1v28, design review C1), past the 128 ps that the default four
-# doublings of an 8 ps bracket reach, and eight reach 4 ns, beyond the anchor.
+# hundreds of ps (465 ps at ss_n40C_1v28, finding R-CMP1), past what four doublings of an 8 ps
+# bracket reach; eight widen it 256 times, to 4 ns on a ray.
 CANDIDATE_DOUBLINGS = 8
 
 SWEEPS = {True: "VDD", False: "50 mV"}
@@ -74,7 +74,7 @@ def read_baseline(folder, kit, corner, cells):
         # Read the tables the baseline wrote
         try:
             missed = {tuple(miss["arc"].split()) for miss in record["misses"]}
-            tables = {}
+            written = {}
             for arc in ARCS:
                 table = record["tables"][" ".join(arc)]
                 values = np.array(table["values"], dtype=float)
@@ -82,8 +82,8 @@ def read_baseline(folder, kit, corner, cells):
                 if values.shape != (len(index_1), len(index_2)) or not np.all(np.isfinite(values)):
                     raise ValueError(f"table {' '.join(arc)} is not a finite {len(index_1)} by {len(index_2)} table")
                 if arc not in missed:
-                    tables[arc] = {(float(c), float(d)): float(values[i, j]) for i, c in enumerate(index_1)
-                                   for j, d in enumerate(index_2)}
+                    written[arc] = {(float(c), float(d)): float(values[i, j]) for i, c in enumerate(index_1)
+                                    for j, d in enumerate(index_2)}
         except (KeyError, TypeError, ValueError, AttributeError) as problem:
             raise CompareError(f"{where}: tables cannot be read ({problem})") from None
 
@@ -99,14 +99,14 @@ def read_baseline(folder, kit, corner, cells):
             raise CompareError(f"baseline contour of {cell} was traced at {traced.pushout_pct:g}% and a "
                                f"{traced.resolution * 1e12:g} ps lattice, but its report gives "
                                f"{settings.pushout_pct:g}% and {settings.resolution * 1e12:g} ps")
-        found[cell] = {"tables": tables, "contour": traced, "extracted": extracted, "missed": sorted(missed)}
+        found[cell] = {"tables": written, "contour": traced, "extracted": extracted, "missed": sorted(missed)}
     return {"path": path, "run_id": report.get("run_id", ""), "settings": settings, "cells": found}
 
 
 # Change
 
 def apply_change(change, kit, corner, settings, folder):
-    """Kit, corner, settings and extra sweep lines of the candidate, and the words that name the change."""
+    """Kit, corner, settings and extra device sweep lines of the candidate, and the summary of its card."""
     if change.kind == "card":
         if change.card.device not in kit.devices:
             raise CompareError(f"the card change names {change.card.device}, which is not a device of kit {kit.name} "
@@ -139,7 +139,7 @@ def apply_change(change, kit, corner, settings, folder):
 
 
 def exercised(kit, card, netlists):
-    """Refuse a card change that no device of the compared cells instantiates (design review C4),
+    """Refuse a card change that no device of the compared cells instantiates (finding R-CMP4),
     since it would compare equal to a change of nothing."""
     found = devices.characterised_devices(kit, netlists)
     sizes = devices.device_sizes([device for cell in netlists for device in found[cell]], kit)
@@ -208,6 +208,7 @@ def run_cell(kit, corner, base_corner, cell, settings, base, scope, flags, run, 
                             f"AtTempContours candidate of {cell} at {corner.name}, run {run.id}",
                             source=base["extracted"], state=state)
     entries = compared_entries(base["tables"], scope)
+
     # Estimate clock-to-Q at every clock slew of the entries and of their own check
     slews = {traced.clock_slew}
     for arc in ARCS:
@@ -305,6 +306,8 @@ def second_runs(bench, workers, searches, tracer, edges, entries, found, setting
         name = "corner" if "corner" in traced.points else traced.rays[0].name
         point = traced.points[name]
         stimulus = tracer.stimulus(edge, point.setup, point.hold, fine)
+        if stimulus is None:
+            raise CompareError(f"{bench.spec.name} D {edge}: the point of ray {name} has no data pulse")
         run_name = searches.name("fine")
         evaluations.append(fine.evaluation(run_name, stimulus.waves, stimulus.loads, stimulus.stop))
         order.append(("ray", (edge, name, point), run_name, stimulus.timing))

@@ -84,7 +84,7 @@ def contour_flag(rows):
     median = float(np.median(ratios))
     shifts = [row["shift"] for row in rows]
     largest = max(shifts, key=abs)
-    # Move the asymptotes apart, since the two sides of a contour can move opposite ways (review C2)
+    # Give each asymptote its own shift, since the two sides of a contour can move opposite ways (R-CMP2)
     by_ray = {row["ray"]: row for row in rows}
     setup = by_ray.get("setup_axis")
     hold = by_ray.get("hold_axis")

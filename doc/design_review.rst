@@ -936,11 +936,13 @@ median ratio 0.08). Finding R20 of the earlier review is listed first.
        (``ss_n40C_1v28``), past the 128 ps that four doublings of an 8 ps bracket reach, so the
        comparison would stop (shown by a run).
      - high
-     - A candidate's brackets may double eight times, which reaches beyond the anchor on a ray
-       and 1.3 ns at a table entry.
-     - The corner change to ``slow_1p08V_125C`` (``benches/compare_ihp_corner.toml``), whose points
-       moved by up to 130 ps, and to ``ss_n40C_1v28`` (``benches/compare_slow_corner.toml``), both
-       in ``doc/comparisons.rst``.
+     - A candidate's brackets may double eight times, which widens them 256 times (to 4 ns on a
+       ray), and a clock-to-Q run whose output edge is unfinished spaces its edges wider, as an
+       unsettled one does.
+     - The corner changes to ``slow_1p08V_125C`` (``benches/compare_ihp_corner.toml``, a median
+       shift of 122 ps) and to ``ss_n40C_1v28`` (``benches/compare_slow_corner.toml``, 465 ps), in
+       ``doc/comparisons.rst``;
+       ``tests/test_errors.py::test_missing_output_edge_is_a_settle_error_that_widens_the_spacing``.
    * - R-CMP2
      - The draft called a positive shift a slower candidate. At a 10 ps data slew the raised
        threshold moves the setup axis by -12.8 ps and the hold axis by +12.2 ps: the window moves

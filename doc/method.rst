@@ -684,7 +684,7 @@ Contours
   reference and clock-to-Q estimate come from its own runs at the contour's clock slew, data slew
   and load. Each compared ray is searched from a bracket 8 ps either side of the baseline's point,
   which the search doubles outward, up to eight times, where the candidate's point lies beyond it
-  (a slow corner moves points by some hundreds of ps, finding R-CMP1), and its step is halved as
+  (at ``ss_n40C_1v28`` the points move by 465 ps, finding R-CMP1), and its step is halved as
   in the baseline. The shift of a point is the baseline's ray length less the candidate's. It is
   positive when the candidate needs larger skews, which a slower candidate does not always do:
   the two sides of a contour can move opposite ways (finding R-CMP2), so the report also gives the
