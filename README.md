@@ -76,7 +76,8 @@ the kits' grids at several maximum steps and `trtol` values and writes `doc/step
 each commit and writes `doc/stimulus_study.rst`; with `--title "Restart study" --out build/study/restart
 --report doc/restart_study.rst` it compared the runs that start from stored states with those before.
 `python3 scripts/benchmark_report.py --run TEXT` writes `doc/benchmark.rst` from the reports of the
-last run.
+last run, and `python3 scripts/comparison_report.py --run TEXT` writes `doc/comparisons.rst` from the
+summaries under `build/compare/`.
 
 ## Layout
 
