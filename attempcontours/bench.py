@@ -72,7 +72,11 @@ def checked_value(key, value, where):
         if value not in METHODS:
             raise BenchError(f"{where}: method = {value!r} is not one of {', '.join(METHODS)}")
         return value
-    kind, least, greatest = LIMITS[key]
+    return ranged(key, value, *LIMITS[key], where)
+
+
+def ranged(key, value, kind, least, greatest, where):
+    """A number of the given kind between its least and greatest value, ends included."""
     if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
         raise BenchError(f"{where}: {key} = {value!r} is not a whole number")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -120,39 +124,47 @@ def settings_from_record(record, where):
     return settings
 
 
-def load_bench(path):
-    path = Path(path)
+def read_toml(path, what):
+    """The tables of a bench file, refused when it is missing or not TOML."""
     if not path.is_file():
-        raise BenchError(f"bench file {path} does not exist")
+        raise BenchError(f"{what} {path} does not exist")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
-        raise BenchError(f"bench file {path} is not valid TOML: {problem}") from None
+        raise BenchError(f"{what} {path} is not valid TOML: {problem}") from None
 
-    unknown = set(data) - {"name", "run", "settings", "options", "keep"}
-    if unknown:
-        raise BenchError(f"bench file {path}: unknown keys {', '.join(sorted(unknown))}")
-    runs = data.get("run")
+
+def read_jobs(runs, where):
+    """The kit, corner and cells of every [[run]] table."""
     if not isinstance(runs, list) or not runs:
-        raise BenchError(f"bench file {path} has no [[run]] table")
-
+        raise BenchError(f"{where} has no [[run]] table")
     jobs = []
     for number, run in enumerate(runs, 1):
         if not isinstance(run, dict):
-            raise BenchError(f"bench file {path}: run {number} is not a table")
+            raise BenchError(f"{where}: run {number} is not a table")
         try:
             kit, corner, cells = run["kit"], run["corner"], run["cells"]
         except KeyError as missing:
-            raise BenchError(f"bench file {path}: run {number} has no {missing.args[0]}") from None
-        if not (isinstance(cells, list) and cells and all(isinstance(cell, str) for cell in cells)):
-            raise BenchError(f"bench file {path}: run {number} must list its cells by name")
+            raise BenchError(f"{where}: run {number} has no {missing.args[0]}") from None
+        if not (isinstance(cells, list) and cells and all(isinstance(cell, str) and cell for cell in cells)):
+            raise BenchError(f"{where}: run {number} must list its cells by name")
         extra = set(run) - {"kit", "corner", "cells"}
         if extra:
-            raise BenchError(f"bench file {path}: run {number} has unknown keys {', '.join(sorted(extra))}")
+            raise BenchError(f"{where}: run {number} has unknown keys {', '.join(sorted(extra))}")
         for key, value in (("kit", kit), ("corner", corner)):
             if not isinstance(value, str) or not value:
-                raise BenchError(f"bench file {path}: run {number} {key} = {value!r} is not a name")
+                raise BenchError(f"{where}: run {number} {key} = {value!r} is not a name")
         jobs.append(Job(kit, corner, list(cells)))
+    return jobs
+
+
+def load_bench(path):
+    path = Path(path)
+    data = read_toml(path, "bench file")
+    unknown = set(data) - {"name", "run", "settings", "options", "keep"}
+    if unknown:
+        raise BenchError(f"bench file {path}: unknown keys {', '.join(sorted(unknown))}")
+    jobs = read_jobs(data.get("run"), f"bench file {path}")
 
     # Check the settings and simulator options
     settings_table = data.get("settings", {})
@@ -276,16 +288,8 @@ def read_flags(table, where):
     unknown = set(table) - set(FLAG_RANGES)
     if unknown:
         raise BenchError(f"{where}: unknown flag limits {', '.join(sorted(unknown))}")
-    values = {}
-    for key, value in table.items():
-        least, greatest = FLAG_RANGES[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"{where}: flag limit {key} = {value!r} is not a finite number")
-        if not least <= value <= greatest:
-            raise BenchError(f"{where}: flag limit {key} = {value!r} lies outside its range of {least:g} to "
-                             f"{greatest:g}")
-        values[key] = float(value)
-    return FlagLimits(**values)
+    return FlagLimits(**{key: ranged(key, value, float, *FLAG_RANGES[key], f"{where} flags")
+                         for key, value in table.items()})
 
 
 def read_card(table, where):
@@ -356,24 +360,14 @@ def read_change(table, where):
                 raise BenchError(f"{where}: corner {key} = {item!r} is not a name")
             corner[key] = item
             continue
-        if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
-            raise BenchError(f"{where}: corner {key} = {item!r} is not a finite number")
-        least, greatest = CORNER_RANGES[key]
-        if not least <= item <= greatest:
-            raise BenchError(f"{where}: corner {key} = {item!r} lies outside {least:g} to {greatest:g}")
-        corner[key] = float(item)
+        corner[key] = ranged(key, item, float, *CORNER_RANGES[key], f"{where} corner")
     return Change("corner", corner=corner)
 
 
 def load_comparison(path):
     """A comparison bench, refused unless it names a baseline and exactly one change."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"comparison bench {path} does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
-        raise BenchError(f"comparison bench {path} is not valid TOML: {problem}") from None
+    data = read_toml(path, "comparison bench")
     where = f"comparison bench {path}"
 
     unknown = set(data) - {"name", "baseline", "run", "scope", "flags", "candidate"}
@@ -389,21 +383,6 @@ def load_comparison(path):
     if not isinstance(name, str) or not name or name != re.sub(r"[^A-Za-z0-9_.-]", "", name):
         raise BenchError(f"{where}: name = {name!r} must be letters, digits, dots, dashes and underscores")
 
-    # Read the runs as a plain bench reads them
-    runs = data.get("run")
-    if not isinstance(runs, list) or not runs:
-        raise BenchError(f"{where} has no [[run]] table")
-    jobs = []
-    for number, run in enumerate(runs, 1):
-        if not isinstance(run, dict) or set(run) != {"kit", "corner", "cells"}:
-            raise BenchError(f"{where}: run {number} must give exactly kit, corner and cells")
-        cells = run["cells"]
-        if not (isinstance(cells, list) and cells and all(isinstance(cell, str) and cell for cell in cells)):
-            raise BenchError(f"{where}: run {number} must list its cells by name")
-        for key in ("kit", "corner"):
-            if not isinstance(run[key], str) or not run[key]:
-                raise BenchError(f"{where}: run {number} {key} = {run[key]!r} is not a name")
-        jobs.append(Job(run["kit"], run["corner"], list(cells)))
-    return Comparison(name=name, path=path, baseline=Path(baseline), jobs=jobs,
+    return Comparison(name=name, path=path, baseline=Path(baseline), jobs=read_jobs(data.get("run"), where),
                       scope=read_scope(data.get("scope", {}), where), flags=read_flags(data.get("flags", {}), where),
                       change=read_change(data["candidate"], where))

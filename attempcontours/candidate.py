@@ -138,11 +138,15 @@ def apply_change(change, kit, corner, settings, folder):
     return replace(kit, corners={**kit.corners, added.name: added}), added, settings, [], {}
 
 
-def exercised(kit, card, netlists):
+def cell_sizes(kit, netlists):
+    """Device sizes and bins of the compared cells."""
+    found = devices.characterised_devices(kit, netlists)
+    return devices.device_sizes([device for cell in netlists for device in found[cell]], kit)
+
+
+def exercised(card, sizes, netlists):
     """Refuse a card change that no device of the compared cells instantiates (finding R-CMP4),
     since it would compare equal to a change of nothing."""
-    found = devices.characterised_devices(kit, netlists)
-    sizes = devices.device_sizes([device for cell in netlists for device in found[cell]], kit)
     used = {size.bin for size in sizes if size.device_type == card.device}
     if not used:
         raise CompareError(f"the card change of {card.device} touches no device of {', '.join(netlists)}")
@@ -181,8 +185,9 @@ def compared_entries(tables, scope):
     return entries
 
 
-def run_cell(kit, corner, base_corner, cell, settings, base, scope, flags, run, jobs, log):
-    """The candidate's contour points and table entries of one cell."""
+def run_cell(kit, corner, base_corner, header, cell, settings, base, scope, flags, run, jobs, log):
+    """The candidate's contour points and table entries of one cell, on the baseline corner's grids
+    and its Liberty `header`."""
     spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
     traced = base["contour"]
     netlist = run.folder / "netlists" / kit.name / f"{cell}.spice"
@@ -190,7 +195,6 @@ def run_cell(kit, corner, base_corner, cell, settings, base, scope, flags, run, 
     shutil.copyfile(base["extracted"], netlist)
 
     # Build the bench on the baseline corner's grids and thresholds
-    header = kits.read_liberty_header(base_corner.liberty)
     grids = kits.read_kit_grids(base_corner.liberty, cell)
     if grids["constraint_variables"][0] == "constrained_pin_transition":
         grids["constraint"] = grids["constraint"][::-1]
@@ -336,7 +340,8 @@ def second_runs(bench, workers, searches, tracer, edges, entries, found, setting
             capture = fine.judge(raws[run_name], timing, None, None)
             passed, distance = contour.limit_check(capture.clock_to_q, limit)
             shown = f"{capture.clock_to_q * 1e12:.2f} ps" if capture.clock_to_q else "none"
-            checks.append({"cell": bench.spec.name, "check": f"D {edge} ray {name} at a {contour.CHECK_STEP * 1e12:g} ps "
+            checks.append({"cell": bench.spec.name,
+                           "check": f"D {edge} ray {name} at a {contour.CHECK_STEP * 1e12:g} ps "
                            f"step from time zero: clock-to-Q {shown} against the candidate's limit "
                            f"{limit * 1e12:.2f} ps", "value": distance, "limit": contour.CHECK_TOLERANCE_PCT,
                            "unit": "%", "passed": passed})
@@ -404,10 +409,8 @@ def paired_prints(kit_name, sizes, runs_of, flags):
     return rows, unpaired
 
 
-def run_prints(kit, corner, candidate_kit, candidate_corner, extra_lines, netlists, folder, jobs, flags, log):
+def run_prints(kit, corner, candidate_kit, candidate_corner, extra_lines, sizes, folder, jobs, flags, log):
     """Device sweeps of both runs at each run's temperatures, and their paired fingerprint rows."""
-    found = devices.characterised_devices(kit, netlists)
-    sizes = devices.device_sizes([device for cell in netlists for device in found[cell]], kit)
     plans = {"baseline": (kit, corner, kit.model_lines(corner, Path(folder) / "baseline")),
              "candidate": (candidate_kit, candidate_corner,
                            candidate_kit.model_lines(candidate_corner, Path(folder) / "candidate") + extra_lines)}
@@ -498,8 +501,10 @@ def run_comparison(comparison, baseline, run, jobs, log=print):
         folder = run.work("candidate", kit.name, corner.name)
         candidate_kit, candidate_corner, settings, extra_lines, card = apply_change(change, kit, corner,
                                                                                   base["settings"], folder)
+        netlists = {cell: base["cells"][cell]["extracted"] for cell in job.cells}
+        sizes = cell_sizes(kit, netlists)
         if change.kind == "card":
-            exercised(kit, change.card, {cell: base["cells"][cell]["extracted"] for cell in job.cells})
+            exercised(change.card, sizes, netlists)
         extrapolated = candidate_corner.extrapolated or corner.extrapolated
         summary["extrapolated"] = summary["extrapolated"] or extrapolated
         summary["settings"] = {**{key: value for key, value in vars(base["settings"]).items() if key != "options"},
@@ -514,8 +519,9 @@ def run_comparison(comparison, baseline, run, jobs, log=print):
         header = kits.read_liberty_header(corner.liberty)
         for cell in job.cells:
             cell_base = base["cells"][cell]
-            edges, entries, found, checks, (own_rows, missed), cell_cost = run_cell(candidate_kit, candidate_corner, corner, cell, settings,
-                                                        cell_base, scope, flags, run, jobs, log)
+            edges, entries, found, checks, (own_rows, missed), cell_cost = run_cell(
+                candidate_kit, candidate_corner, corner, header, cell, settings, cell_base, scope, flags, run, jobs,
+                log)
             summary["checks"] += [dict(row, **where) for row in checks]
             summary["own_check"] += [dict(row, **where) for row in own_rows]
             summary["misses"] += [dict(row, **where) for row in missed]
@@ -557,9 +563,9 @@ def run_comparison(comparison, baseline, run, jobs, log=print):
             summary["libraries"].append(name)
 
         # Sweep and pair both runs' devices
-        netlists = {cell: base["cells"][cell]["extracted"] for cell in job.cells}
-        rows, unpaired, sweeps, figures = run_prints(kit, corner, candidate_kit, candidate_corner, extra_lines, netlists,
-                                            run.work("candidate_sweeps", kit.name, corner.name), jobs, flags, log)
+        rows, unpaired, sweeps, figures = run_prints(kit, corner, candidate_kit, candidate_corner, extra_lines, sizes,
+                                                     run.work("candidate_sweeps", kit.name, corner.name), jobs,
+                                                     flags, log)
         for row in rows:
             row.update(kit=kit.name, corner=candidate_corner.name,
                        extrapolated=extrapolated or any(not kits.EXTRAPOLATION_LIMITS[0] <= temperature

@@ -312,7 +312,8 @@ def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw
     run.staged(report_path).parent.mkdir(parents=True, exist_ok=True)
     report = {"run": run_name, "run_id": run.id, "kit": kit.name, "corner": corner.name, "extrapolated": corner.extrapolated,
               "liberty": str(library_path), "liberty_pushout_pct": settings.liberty_pushout_pct,
-              "pushout_pct": settings.pushout_pct, "settings": settings_record(settings), "wall_seconds": round(clock.monotonic() - started, 1),
+              "pushout_pct": settings.pushout_pct, "settings": settings_record(settings),
+              "wall_seconds": round(clock.monotonic() - started, 1),
               "jobs": jobs, "liberty_sha256": runs.file_digest(run.staged(library_path)), "cells": reports}
     run.staged(report_path).write_text(json.dumps(report, indent=1, default=float) + "\n")
     log(f"wrote {run.staged(library_path)}")

@@ -455,7 +455,8 @@ def dispatch(argv):
             for row in summary["checks"]:
                 print(f"{'PASS' if row['passed'] else 'FAIL'} {row['cell']} {row['check']}")
             for row in summary["misses"]:
-                print(f"MISS {row['cell']} candidate {row['kind']} {row['edge']} at clock {row['clock_slew'] * 1e12:.1f} "
+                print(f"MISS {row['cell']} candidate {row['kind']} {row['edge']} at clock "
+                      f"{row['clock_slew'] * 1e12:.1f} "
                       f"ps, data {row['data_slew'] * 1e12:.1f} ps: {row['error'] * 1e12:.2f} ps against "
                       f"{row['allowed'] * 1e12:.2f} ps; left out of the candidate's library")
             if summary["misses"]:

@@ -254,45 +254,39 @@ def yes(value):
     return "yes" if value else "no"
 
 
-def contour_csv(rows):
+def csv_text(columns, records):
     buffer = io.StringIO()
     writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(CONTOUR_COLUMNS)
-    for row in rows:
-        writer.writerow([row["kit"], row["corner"], yes(row["extrapolated"]), row["cell"], row["edge"], row["ray"],
-                         *(text(row[key] * 1e12, ".4f") for key in ("baseline_setup", "baseline_hold",
-                                                                   "candidate_setup", "candidate_hold",
-                                                                   "baseline_clock_to_q", "candidate_clock_to_q",
-                                                                   "shift", "limit")),
-                         text(row["ratio"], ".4f")])
+    writer.writerow(columns)
+    writer.writerows(records)
     return buffer.getvalue()
+
+
+def contour_csv(rows):
+    return csv_text(CONTOUR_COLUMNS, (
+        [row["kit"], row["corner"], yes(row["extrapolated"]), row["cell"], row["edge"], row["ray"],
+         *(text(row[key] * 1e12, ".4f") for key in ("baseline_setup", "baseline_hold", "candidate_setup",
+                                                   "candidate_hold", "baseline_clock_to_q", "candidate_clock_to_q",
+                                                   "shift", "limit")),
+         text(row["ratio"], ".4f")] for row in rows))
 
 
 def entry_csv(rows):
-    buffer = io.StringIO()
-    writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(ENTRY_COLUMNS)
-    for row in rows:
-        writer.writerow([row["kit"], row["corner"], yes(row["extrapolated"]), row["cell"], row["kind"], row["edge"],
-                         *(text(row[key] * 1e12, ".4f") for key in ("clock_slew", "data_slew", "baseline",
-                                                                   "candidate", "shift", "limit")),
-                         yes(row["flagged"])])
-    return buffer.getvalue()
+    return csv_text(ENTRY_COLUMNS, (
+        [row["kit"], row["corner"], yes(row["extrapolated"]), row["cell"], row["kind"], row["edge"],
+         *(text(row[key] * 1e12, ".4f") for key in ("clock_slew", "data_slew", "baseline", "candidate", "shift",
+                                                   "limit")),
+         yes(row["flagged"])] for row in rows))
 
 
 def print_csv(rows):
-    buffer = io.StringIO()
-    writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(PRINT_COLUMNS)
-    for row in rows:
-        writer.writerow([row["kit"], row["corner"], yes(row["extrapolated"]), row["device"], row["label"],
-                         row["sweep"], f"{row['baseline_temperature']:g}", f"{row['candidate_temperature']:g}",
-                         text(row["baseline_vt0"], ".5f"), text(row["candidate_vt0"], ".5f"),
-                         text(row["dvt0"] * 1e3, ".3f"), text(row["baseline_n"], ".5f"),
-                         text(row["candidate_n"], ".5f"), text(row["dn"], ".5f"), text(row["dn_pct"], ".3f"),
-                         text(row["baseline_ispec"], ".5e"), text(row["candidate_ispec"], ".5e"),
-                         text(row["dispec_pct"], ".3f"), row["state"], yes(row["flagged"]), row["note"]])
-    return buffer.getvalue()
+    return csv_text(PRINT_COLUMNS, (
+        [row["kit"], row["corner"], yes(row["extrapolated"]), row["device"], row["label"], row["sweep"],
+         f"{row['baseline_temperature']:g}", f"{row['candidate_temperature']:g}",
+         text(row["baseline_vt0"], ".5f"), text(row["candidate_vt0"], ".5f"), text(row["dvt0"] * 1e3, ".3f"),
+         text(row["baseline_n"], ".5f"), text(row["candidate_n"], ".5f"), text(row["dn"], ".5f"),
+         text(row["dn_pct"], ".3f"), text(row["baseline_ispec"], ".5e"), text(row["candidate_ispec"], ".5e"),
+         text(row["dispec_pct"], ".3f"), row["state"], yes(row["flagged"]), row["note"]] for row in rows))
 
 
 def draw_histogram(rows, flag, path):
@@ -331,7 +325,8 @@ def markdown(summary):
                   "no table is compared with the kit's.", ""]
     lines += ["## Criterion and flag limits", "",
               f"Contour points are found at a clock-to-Q push-out of {summary['settings']['pushout_pct']:g}% over "
-              f"the reference with both skews relaxed, table entries at {summary['settings']['liberty_pushout_pct']:g}%."
+              f"the reference with both skews relaxed, table entries at "
+              f"{summary['settings']['liberty_pushout_pct']:g}%."
               f" The shift of a contour point is the baseline's ray length less the candidate's, so it is positive "
               f"where the candidate needs larger skews. A table entry's shift is the candidate's entry less the "
               f"baseline's.", "",
@@ -344,8 +339,8 @@ def markdown(summary):
               f"| fingerprint bin | abs(dVT0) is at least {flags['vt0_mv']:g} mV or abs(dn)/n at least "
               f"{flags['n_pct']:g}% in any of its sweeps whose fits are identified in both runs, or a sweep is "
               f"fingerprinted in one run only |", "",
-              "Bench settings of the baseline, which the candidate shares but for its change: " + ", ".join(f"{key} = {value}" for key, value in
-                                                          summary["settings"].items()) + ".", ""]
+              "Bench settings of the baseline, which the candidate shares but for its change: "
+              + ", ".join(f"{key} = {value}" for key, value in summary["settings"].items()) + ".", ""]
     if summary.get("noise_floor"):
         floor = summary["noise_floor"]
         lines += ["## Numerical noise floor", "",
@@ -372,7 +367,11 @@ def markdown(summary):
                      f"{row['unit']} | {'pass' if row['passed'] else 'FAIL'} |")
     lines += [""]
 
-    if summary["own_check"]:
+    if not summary["own_check"]:
+        lines += ["## Own check of the candidate's tables", "",
+                  "Every compared table holds a single entry, so nothing is interpolated and there is no point "
+                  "between grid points to check.", ""]
+    else:
         lines += ["## Own check of the candidate's tables", "",
                   "The candidate's tables are checked at every grid-cell centre and edge middle, without refinement. "
                   "An arc that misses is left out of the candidate's library and stops the comparison.", "",
@@ -381,7 +380,8 @@ def markdown(summary):
         for row in summary["own_check"]:
             measured = row["simulated"] is not None
             lines.append(f"| {row['cell']} | {row['kind']} | {row['edge']} | {row['point']} | "
-                         f"{row['clock_slew'] * 1e12:.1f} | {row['data_slew'] * 1e12:.1f} | {row['table'] * 1e12:.3f} | "
+                         f"{row['clock_slew'] * 1e12:.1f} | {row['data_slew'] * 1e12:.1f} | "
+                         f"{row['table'] * 1e12:.3f} | "
                          f"{text(row['simulated'] * 1e12, '.3f') if measured else '-'} | "
                          f"{text(row['error'] * 1e12, '.3f') if measured else '-'} | "
                          f"{text(row['allowed'] * 1e12, '.3f') if measured else '-'} | "

@@ -906,9 +906,9 @@ sweep's end an outlier on 24 sweeps of four devices at tt, ff and ss, -40 and 12
 Review of the comparison
 ------------------------
 
-The comparison of a baseline and a candidate was reviewed before it was run on the sample. A
-reviewer who had no part in it read the specification, the architecture and the draft of the
-guide's comparison section, and ran its own ngspice decks of the kit's schematic ``dfrtp_4`` at
+The draft of the guide's comparison section went to a design review while the comparison was
+being built. A reviewer who had no part in it read the specification, the architecture and that
+draft, and ran its own ngspice decks of the kit's schematic ``dfrtp_4`` at
 ``tt_025C_1v80`` (0.5 ns slews, 10% push-out, the plan's five rays) and of single devices, with its
 own bracket search to 0.02 ps. The project's code was not run in the review. The raised threshold
 was flagged on both the contour (median ratio 8.54) and the fingerprint (dVT0 +29.9 mV), and the
@@ -970,9 +970,10 @@ median ratio 0.08). Finding R20 of the earlier review is listed first.
      - In the reviewer's deck ngspice put a ``pfet_01v8_hvt`` of W = 1.0 um into bin 40, while the
        bench's bin rule gives bin 32 (shown by a run).
      - medium
-     - None: not reproduced. In the bench's own sweep deck a ``vth0`` edit of bin 32 moves the
-       current of W = 1.000 um by a factor of 15 and an edit of bin 40 leaves it, and W = 0.999 um
-       behaves the other way, as the bin rule says.
+     - None: not reproduced. In the bench's own sweep deck a ``vth0`` edit of -0.1 V in bin 32
+       moves the current of W = 1.000 um at 0.4 V by a factor of 15 and an edit of bin 40 leaves
+       it, and W = 0.999 um behaves the other way, as the bin rule says (the test below, which
+       prints the currents, in the CI of f387e85).
      - ``tests/test_candidate.py::test_bin_of_a_size_on_a_bin_edge_is_the_one_ngspice_takes``.
    * - R-CMP6
      - The ihp-sg13g2 cards have no ``vth0``, so an offset of ``vth0`` on ``sg13_lv_nmos`` would

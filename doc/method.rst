@@ -684,7 +684,8 @@ Contours
   reference and clock-to-Q estimate come from its own runs at the contour's clock slew, data slew
   and load. Each compared ray is searched from a bracket 8 ps either side of the baseline's point,
   which the search doubles outward, up to eight times, where the candidate's point lies beyond it
-  (at ``ss_n40C_1v28`` the points move by 465 ps, finding R-CMP1), and its step is halved as
+  (at ``ss_n40C_1v28`` the points move by a median of 465 ps in ``doc/comparisons.rst``, finding
+  R-CMP1), and its step is halved as
   in the baseline. The shift of a point is the baseline's ray length less the candidate's. It is
   positive when the candidate needs larger skews, which a slower candidate does not always do:
   the two sides of a contour can move opposite ways (finding R-CMP2), so the report also gives the
@@ -743,10 +744,12 @@ flagged kinds (``flagged contour, fingerprint``), which the ``raised_nmos_thresh
 CI runs two comparisons against the sample it has just characterised, both on the rising ``D`` of
 ``dfrtp_4`` with five rays and the four table entries at the contour's 500 ps slews, and the fault
 runs a third. ``doc/comparisons.rst`` gives these and the other benches under ``benches/``, with the
-run that made them. With ``vth0`` of ``nfet_01v8`` raised by 30 mV, VT0 of both ``nfet_01v8`` bins
-rises by 27 to 31 mV, the contour moves by a median of 17.5 ps (8.75 times its limit) and the hold
-asymptote by 13.25 ps, and the candidate takes 61 transients. The setup asymptote of the rising
-``D`` stays at 104.25 ps, because the reference clock-to-Q slows by 4.8% and the pushed-out
+run that made them, and the figures below come from those runs at commit 39c0db3. With ``vth0``
+of ``nfet_01v8`` raised by 30 mV, VT0 of both ``nfet_01v8`` bins rises by 27 to 31 mV, the contour
+moves by a median of 17.5 ps (8.75 times its limit) and the hold asymptote by 13.25 ps, and the
+candidate takes 61 transients. The setup asymptote of the rising ``D`` stays at 104.25 ps, because
+the reference clock-to-Q slows by 4.8% (499.8 ps in the baseline's contour file, 523.7 ps behind
+the candidate's limit in its second-run check) and the pushed-out
 clock-to-Q by the same share, so the hand check that a slower NMOS moves it to a larger setup is a
 listed miss on ``dfrtp_4`` (``signoff/pending``). On ``dfrbp_2`` a ``delvto`` of 30 mV on
 ``sg13_lv_nmos`` moves it by 10 ps. Tightening ``reltol`` from 1e-3 to 1e-4 moves no contour point

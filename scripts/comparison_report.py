@@ -71,7 +71,7 @@ def main():
         for summary in floors:
             floor = summary["noise_floor"]
             lines.append(f"   * - ``{Path(summary['bench']).name}``")
-            lines += [f"     - {floor.get(key, float('nan')):.4f}" for key in
+            lines += [f"     - {floor[key]:.4f}" if key in floor else "     - -" for key in
                       ("contour_largest_ps", "contour_median_ps", "entry_largest_ps", "vt0_largest_mv",
                        "n_largest_pct")]
     Path(arguments.out).write_text("\n".join(lines) + "\n")

@@ -167,9 +167,9 @@ def test_card_change_to_a_less_common_bin_flags_that_bin_only(tmp_path):
     corner = kit.corner(CORNER)
     change = cards.CardChange("sky130_fd_pr__nfet_01v8", (("vth0", 0.03),), (40,))
     changed, _ = cards.candidate_kit(kit, corner, change, tmp_path / "cards")
-    rows, unpaired, _, _ = candidate.run_prints(kit, corner, changed, corner, [], {CELL: BUILD / "extracted" /
-                                                                               f"{CELL}.spice"},
-                                             tmp_path / "sweeps", 2, compare.FlagLimits(), print)
+    sizes = candidate.cell_sizes(kit, {CELL: BUILD / "extracted" / f"{CELL}.spice"})
+    rows, unpaired, _, _ = candidate.run_prints(kit, corner, changed, corner, [], sizes, tmp_path / "sweeps", 2,
+                                                compare.FlagLimits(), print)
     flags = {flag["label"]: flag["flagged"] for flag in compare.bin_flags(rows)}
     print(f"  flags: {flags}")
     assert not unpaired
@@ -289,7 +289,8 @@ def test_card_change_to_a_bin_no_cell_uses_is_refused():
     kit = kits.load_kit(KIT)
     change = cards.CardChange("sky130_fd_pr__nfet_01v8", (("vth0", 0.03),), (32,))
     with pytest.raises(compare.CompareError, match="touches bins 32, which no device"):
-        candidate.exercised(kit, change, {CELL: BUILD / "extracted" / f"{CELL}.spice"})
+        netlists = {CELL: BUILD / "extracted" / f"{CELL}.spice"}
+        candidate.exercised(change, candidate.cell_sizes(kit, netlists), netlists)
 
 
 @pytest.mark.parametrize("width, expected", [(0.999e-6, 40), (1.0e-6, 32)])

@@ -43,23 +43,9 @@ def ihp_candidate(kits, tmp_path_factory):
     return candidate_kit(kits["ihp-sg13g2"], IHP_CORNER, CardChange("sg13_lv_nmos", (("delvto", SHIFT),)), folder)
 
 
-def card_values(path, device):
-    """Parameters of every .model card inside .subckt DEVICE, as written."""
-    values, inside = {}, False
-    for line in decks.logical_lines(Path(path).read_text()):
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = words[1] == device
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].lower() == ".model":
-            values[words[1]] = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
-    return values
-
-
-def assignments(path, device, parameter):
-    """Values of `parameter` on the lines of .subckt DEVICE."""
-    found, inside = [], False
+def subckt_lines(path, device):
+    """Logical lines inside .subckt DEVICE."""
+    inside = False
     for line in decks.logical_lines(Path(path).read_text()):
         words = line.split()
         if words[0].lower() == ".subckt":
@@ -67,8 +53,19 @@ def assignments(path, device, parameter):
         elif words[0].lower() == ".ends":
             inside = False
         elif inside:
-            found += re.findall(rf"(?<!\w){parameter}\s*=\s*(\S+)", line)
-    return found
+            yield line
+
+
+def card_values(path, device):
+    """Parameters of every .model card inside .subckt DEVICE, as written."""
+    return {line.split()[1]: {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+            for line in subckt_lines(path, device) if line.split()[0].lower() == ".model"}
+
+
+def assignments(path, device, parameter):
+    """Values of `parameter` on the lines of .subckt DEVICE."""
+    return [value for line in subckt_lines(path, device)
+            for value in re.findall(rf"(?<!\w){parameter}\s*=\s*(\S+)", line)]
 
 
 def shifted(before, after, changed_bins, offset):

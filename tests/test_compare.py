@@ -235,7 +235,8 @@ def test_bench_with_one_change_of_each_kind_is_read(tmp_path):
     ('[candidate]\ncard = {device = "d", offsets = {vth0 = "high"}}\n', "not a finite number"),
     ('[candidate]\ncard = {device = "d", offsets = {vth0 = 0.03}, bins = [4, 4]}\n', "distinct bin numbers"),
     ('[candidate]\ncorner = {name = "c", process = "tt", vdd = 1.8}\n', "table of name, process, vdd"),
-    ('[candidate]\ncorner = {name = "c", process = "tt", vdd = 9.0, temperature = 25}\n', "outside 0.3 to 5"),
+    ('[candidate]\ncorner = {name = "c", process = "tt", vdd = 9.0, temperature = 25}\n',
+     "outside its range of 0.3 to 5"),
 ], ids=["no_candidate", "empty_candidate", "two_changes", "two_options", "trtol", "reltol_range", "no_offsets",
         "offsets_and_file", "garbled_offset", "repeated_bin", "corner_keys", "corner_vdd"])
 def test_bench_without_exactly_one_sound_change_is_refused(tmp_path, text, words):
