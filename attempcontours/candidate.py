@@ -71,12 +71,13 @@ def read_baseline(folder, kit, corner, cells):
         if record.get("netlist_sha256") != runs.file_digest(extracted):
             raise CompareError(f"{where}: the baseline was run from another netlist than {extracted}")
 
-        # Read the tables the baseline wrote
+        # Read the tables the baseline wrote of the first data pin, which is the one compared
+        data = CellSpec.from_kit(cell, kit.cell_roles(cell)).data
         try:
-            missed = {tuple(miss["arc"].split()) for miss in record["misses"]}
+            missed = {tuple(miss["arc"].split()[1:]) for miss in record["misses"] if miss["arc"].split()[0] == data}
             written = {}
             for arc in ARCS:
-                table = record["tables"][" ".join(arc)]
+                table = record["tables"][" ".join((data, *arc))]
                 values = np.array(table["values"], dtype=float)
                 index_1, index_2 = np.array(table["index_1"], dtype=float), np.array(table["index_2"], dtype=float)
                 if values.shape != (len(index_1), len(index_2)) or not np.all(np.isfinite(values)):

@@ -197,7 +197,9 @@ class Characteriser:
             for state in range(2 ** len(others)):
                 levels = {other: (state >> bit) & 1 for bit, other in enumerate(others)}
                 # Hold asynchronous pins inactive so that the pin under test sees a working cell
-                for other, level in spec.inactive.items():
+                held = {name: spec.roles.inactive_level(name) for name in spec.roles.asynchronous} \
+                    if spec.roles else spec.inactive
+                for other, level in held.items():
                     if other != pin:
                         levels[other] = level
                 rise_at = 1e-9 + ramp
@@ -230,6 +232,53 @@ class Characteriser:
             fall = float(np.mean(values["fall"]))
             result[pin] = {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
         return result
+
+
+def data_pin_grids(liberty_path, spec):
+    """Constraint grid of each data pin from the kit's tables, clock slews first."""
+    from . import kits
+
+    found = {}
+    for pin in spec.roles.data_pins:
+        grids = kits.read_kit_grids(liberty_path, spec.name, data=pin)
+        grid = grids["constraint"]
+        if grids["constraint_variables"][0] == "constrained_pin_transition":
+            grid = grid[::-1]
+        found[pin] = grid
+    return found
+
+
+def view_bench(bench, view, grid):
+    """The bench of one data pin's side state, with the pin's own data slews."""
+    return CellBench(view, bench.vdd, bench.thresholds, bench.settings, bench.data_slew, float(grid[1][0]),
+                     grid[1], bench.state)
+
+
+def constraint_builder(spec, bench, pin_grids, characteriser, delays, pins=None):
+    """The searches of every side state of the data pins, and the builder of their written arcs,
+    keyed (pin, kind, edge); a select pin's arcs take the larger of its stored levels."""
+    from .constraints import ARCS, TableBuilder
+
+    searches, arcs, grids = [], {}, {}
+    for pin in pins or spec.roles.data_pins:
+        members = []
+        for view in spec.views(pin):
+            search = ConstraintSearch(view_bench(bench, view, pin_grids[pin]), characteriser.workers, delays,
+                                      float(characteriser.delay_grid[1][0]), characteriser.log, characteriser.name)
+            searches.append(search)
+            members.append(search)
+        for arc in ARCS:
+            arcs[(pin, *arc)] = [(search, arc) for search in members]
+            grids[(pin, *arc)] = pin_grids[pin]
+    return searches, TableBuilder(arcs, grids, characteriser.log)
+
+
+def merged_evaluations(searches):
+    found = {}
+    for search in searches:
+        for part, counts in search.evaluations.items():
+            found.setdefault(part, []).extend(counts)
+    return found
 
 
 def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw=False, log=print):
@@ -275,6 +324,7 @@ def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw
                                 list(spec.outputs), settings.options,
                                 f"AtTempContours {spec.name} at {corner.name}, run {run.id}",
                                 source=out / "extracted" / f"{spec.name}.spice", state=state)
+        pin_grids = data_pin_grids(corner.liberty, spec)
         with naming(f"cell {spec.name}"), Workers(folder, jobs, circuit, kit.spiceinit(), settings, log) as workers:
             characteriser = Characteriser(bench, workers, grids["delay"], log)
             cell_started = clock.monotonic()
@@ -284,8 +334,8 @@ def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw
             if keep_raw:
                 kept = characteriser.keep_sample(folder, run.staged(keep_path))
                 keep_name = str(keep_path / Path(kept).name)
-            searches = characteriser.constraint_search(delays)
-            constraints = searches.constraint_tables(grids["constraint"])
+            searches, builder = constraint_builder(spec, bench, pin_grids, characteriser, delays)
+            constraints = builder.build()
 
         # Fill the cell's result
         pg_pins = [liberty.PgPin(port, role, port) for port, role in kit.pg_pins().items()] if header.voltage_maps else []
@@ -293,9 +343,12 @@ def characterise_job(kit, corner, cells, settings, run, jobs, run_name, keep_raw
         result = CellResult(
             spec=spec, netlist_sha256=runs.file_digest(netlists[spec.name]), area=kits.cell_area(kit, spec.name),
             pg_pins=pg_pins, related=related, capacitances=capacitances, delays=delays, constraints=constraints,
-            checks=characteriser.checks + searches.checks, references=searches.references, misses=searches.misses,
-            transients=workers.transients, restarts=searches.restarts, state_nodes=state, batches=workers.batches,
-            parts=workers.parts, evaluations=searches.evaluations, refinements=searches.refinements,
+            checks=characteriser.checks + builder.checks,
+            references={(search.bench.spec.label, *key): reference for search in searches
+                        for key, reference in search.references.items()},
+            misses=builder.misses, transients=workers.transients, restarts=sum(search.restarts for search in searches),
+            state_nodes=state, batches=workers.batches, parts=workers.parts,
+            evaluations=merged_evaluations(searches), refinements=builder.refinements,
             simulation_seconds=workers.seconds, worker_seconds=workers.worker_seconds,
             wall_seconds=clock.monotonic() - cell_started, kept_raw=keep_name)
         models.append(result.model())
@@ -381,7 +434,7 @@ def remeasure(record_path):
     except RawError as problem:
         raise CharacteriseError(f"kept record {record_path}: {problem}") from None
     try:
-        spec = CellSpec.from_kit(record["cell"], record["roles"])
+        spec = CellSpec.from_record(record["cell"], record["roles"])
         thresholds = measure.Thresholds(**record["thresholds"])
     except TypeError as problem:
         raise CharacteriseError(f"kept record {record_path}: thresholds do not fit ({problem})") from None
@@ -402,23 +455,27 @@ def remeasure(record_path):
     return measured
 
 
-def scan(kit, corner, cell, kind, edge, clock_slew, data_slew, skews, run, jobs, settings, estimate):
-    """Clock-to-Q against one skew at fixed slews, with the other skew relaxed."""
+def scan(kit, corner, cell, kind, edge, clock_slew, data_slew, skews, run, jobs, settings, estimate, view=None):
+    """Clock-to-Q against one skew at fixed slews, with the other skew relaxed, in the side state
+    named by `view` (a data pin, or a select's stored level such as SCE@D1_SCD0)."""
     from . import kits
 
     header = kits.read_liberty_header(corner.liberty)
     thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
     spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
+    if view is not None:
+        views = {found.label: found for pin in spec.roles.data_pins for found in spec.views(pin)}
+        if view not in views:
+            raise CharacteriseError(f"cell {cell} has no side state {view!r}; it has {', '.join(views)}")
+        spec = views[view]
     netlist = run.out / "extracted" / f"{cell}.spice"
     folder = run.work("scan", kit.name, corner.name, cell)
     circuit = decks.circuit(kit, corner, cell, netlist, folder, spec.inputs, list(spec.outputs),
                             settings.options, f"AtTempContours scan of {cell} at {corner.name}")
     grids = kits.read_kit_grids(corner.liberty, cell)
     load = float(grids["delay"][1][0])
-    if grids["constraint_variables"][0] == "constrained_pin_transition":
-        grids["constraint"] = grids["constraint"][::-1]
-    bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]),
-                      float(grids["constraint"][1][0]), grids["constraint"][1])
+    grid = data_pin_grids(corner.liberty, spec)[spec.data]
+    bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]), float(grid[1][0]), grid[1])
     slew = data_slew if kind == "setup" else bench.hold_slew(data_slew)
     relaxed = relaxed_skew(estimate, bench.ramp(clock_slew), bench.ramp(slew))
     evaluations, order = [], []

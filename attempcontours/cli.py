@@ -10,14 +10,15 @@ import sys
 from pathlib import Path
 
 from . import bench as benches
-from . import candidate, cards, characterise, compare, contour, devices, fingerprint, kits, mapping, paths, runs, states
+from . import candidate, cards, characterise, compare, contour, devices, digest, fingerprint, kits, mapping, paths, runs
+from . import spot, states
 from . import transistors
 from .decks import DeckError
 from .measure import MeasureError
 from .ngspice import SimulationError, WorkerError
 from .raw import RawError
 from .search import SearchError
-from .stimulus import CharacteriseError
+from .stimulus import CellSpec, CharacteriseError
 
 DEFAULT_BENCH = "benches/ci_sample.toml"
 
@@ -38,7 +39,8 @@ class Parser(argparse.ArgumentParser):
 EXPECTED = (UsageError, benches.BenchError, kits.KitError, CharacteriseError, DeckError,
             SimulationError, WorkerError, RawError, SearchError, states.StateError, mapping.MappingError,
             paths.PathError, runs.RunError, runs.Stopped, transistors.TransistorError, fingerprint.FingerprintError,
-            devices.DeviceError, MeasureError, compare.CompareError, cards.CardError, OSError, ValueError)
+            devices.DeviceError, MeasureError, compare.CompareError, cards.CardError, digest.DigestError, OSError,
+            ValueError)
 
 
 def extract(bench, out):
@@ -107,30 +109,33 @@ def run_fingerprints(bench, run, jobs=1):
 
 
 def run_contours(bench, run, jobs):
-    """Trace the contours of every bench cell and both data edges; returns the failed checks."""
+    """Trace the contours of every data pin of every bench cell, both edges; returns the failed checks."""
     failed, totals = [], {"transients": 0, "worker_seconds": 0.0}
     for job in bench.jobs:
         kit = kits.load_kit(job.kit)
         corner = kit.corner(job.corner)
         for cell in job.cells:
-            print(f"{kit.name} {corner.name} {cell}: contours", flush=True)
-            with characterise.naming(f"{bench_job(bench, kit, corner)}, cell {cell}, contours"):
-                traced, checks, cost = contour.trace_cell(kit, corner, cell, bench.settings, run, jobs,
-                                                          log=lambda text: print(text, flush=True))
-            written = contour.write_contour(run.staged(Path(run.out) / "contours"), traced, checks, cost, bench.name)
-            for edge, part in traced.edges.items():
-                print(f"  D {edge}: setup asymptote {part.asymptotes[0] * 1e12:.2f} ps, hold asymptote "
-                      f"{part.asymptotes[1] * 1e12:.2f} ps (D leaves {contour.hold_edge(edge)}), knee "
-                      f"{part.knee_distance * 1e12:.2f} ps from the corner", flush=True)
-            for row in checks:
-                print(f"  {'PASS' if row['passed'] else 'FAIL'} D {row['edge']} {row['check']}: {row['value']:.3f} "
-                      f"{row['unit']} against {row['limit']:g} {row['unit']}", flush=True)
-                if not row["passed"]:
-                    failed.append((contour.miss_key(traced, row), row))
-            print(f"  {cost['transients']} transients, {cost['worker_seconds']:.1f} worker seconds on "
-                  f"{cost['jobs']} workers; wrote {written}", flush=True)
-            totals["transients"] += cost["transients"]
-            totals["worker_seconds"] += cost["worker_seconds"]
+            spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
+            for pin in spec.roles.data_pins:
+                print(f"{kit.name} {corner.name} {cell}: contours of {pin}", flush=True)
+                with characterise.naming(f"{bench_job(bench, kit, corner)}, cell {cell}, contours of {pin}"):
+                    traced, checks, cost = contour.trace_cell(kit, corner, cell, bench.settings, run, jobs,
+                                                              log=lambda text: print(text, flush=True), pin=pin)
+                written = contour.write_contour(run.staged(Path(run.out) / "contours"), traced, checks, cost,
+                                                bench.name, cell if pin == spec.data else f"{cell}.{pin}")
+                for edge, part in traced.edges.items():
+                    print(f"  {pin} {edge}: setup asymptote {part.asymptotes[0] * 1e12:.2f} ps, hold asymptote "
+                          f"{part.asymptotes[1] * 1e12:.2f} ps ({pin} leaves {contour.hold_edge(edge)}), knee "
+                          f"{part.knee_distance * 1e12:.2f} ps from the corner", flush=True)
+                for row in checks:
+                    print(f"  {'PASS' if row['passed'] else 'FAIL'} {pin} {row['edge']} {row['check']}: "
+                          f"{row['value']:.3f} {row['unit']} against {row['limit']:g} {row['unit']}", flush=True)
+                    if not row["passed"]:
+                        failed.append((contour.miss_key(traced, row), row))
+                print(f"  {cost['transients']} transients, {cost['worker_seconds']:.1f} worker seconds on "
+                      f"{cost['jobs']} workers; wrote {written}", flush=True)
+                totals["transients"] += cost["transients"]
+                totals["worker_seconds"] += cost["worker_seconds"]
     print(f"contours: {totals['transients']} transients, {totals['worker_seconds']:.1f} worker seconds", flush=True)
     return failed
 
@@ -339,6 +344,7 @@ def dispatch(argv):
     scan_command.add_argument("data_slew_ps", type=float)
     scan_command.add_argument("skews_ps", help="comma-separated skews in ps")
     scan_command.add_argument("--estimate-ps", type=float, default=400.0, help="clock-to-Q estimate for timing")
+    scan_command.add_argument("--view", help="data pin or stored level under test, such as SCE@D1_SCD0")
     scan_command.add_argument("--out", default="build")
     scan_command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     compare_command = commands.add_parser("compare", help="compare a candidate with a published baseline")
@@ -347,6 +353,18 @@ def dispatch(argv):
     compare_command.add_argument("--out", default="build")
     compare_command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     compare_command.add_argument("--fail-on-flags", action="store_true", help="exit with 1 when anything is flagged")
+    spot_command = commands.add_parser("spot", help="characterise spot entries afresh and compare them with the "
+                                                    "committed cells libraries")
+    spot_command.add_argument("entries", help="spot entry file")
+    spot_command.add_argument("--out", default="build")
+    spot_command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    digest_command = commands.add_parser("digest", help="check the build digest of committed cells libraries")
+    digest_command.add_argument("libraries", nargs="+")
+    publish_command = commands.add_parser("publish-cells", help="commit the Liberty of a cells bench's run with its "
+                                                                "build digest")
+    publish_command.add_argument("bench")
+    publish_command.add_argument("--from", dest="source", default="build/cells", help="published run folder")
+    publish_command.add_argument("--to", default="liberty/cells")
     pending_command = commands.add_parser("pending", help="print the open items and check them against the runs")
     pending_command.add_argument("--list", default="signoff/pending")
     pending_command.add_argument("--out", default="build")
@@ -427,11 +445,46 @@ def dispatch(argv):
                 rows = characterise.scan(kit, corner, arguments.cell, arguments.kind, arguments.edge,
                                          arguments.clock_slew_ps * 1e-12, arguments.data_slew_ps * 1e-12, skews,
                                          run, arguments.jobs, characterise.Settings(),
-                                         arguments.estimate_ps * 1e-12)
+                                         arguments.estimate_ps * 1e-12, arguments.view)
             print(f"{'skew ps':>9}  {'outcome':<12} {'clock-to-Q ps':>13}")
             for skew, reason, delay in rows:
                 shown = f"{delay * 1e12:13.2f}" if delay is not None else f"{'-':>13}"
                 print(f"{skew * 1e12:9.1f}  {reason:<12} {shown}")
+        elif arguments.command == "spot":
+            settings_bench, entries = spot.load_entries(arguments.entries)
+            extract(benches.Bench("spot", Path(arguments.entries),
+                                  [benches.Job(entry.kit, entry.corner, [entry.cell]) for entry in entries]),
+                    arguments.out)
+            failed = []
+            with runs.Run(arguments.out) as run:
+                for entry in entries:
+                    clock_slew, data_slew, committed = spot.committed_value(entry)
+                    found, transients, seconds = spot.characterise_entry(
+                        entry, settings_bench.settings, arguments.out, run, arguments.jobs,
+                        log=lambda text: print(text, flush=True))
+                    fresh = max(found.values())
+                    ok, allowed = spot.agrees(committed, fresh)
+                    levels = ", ".join(f"{view} {value * 1e12:.2f} ps" for view, value in found.items())
+                    print(f"{'PASS' if ok else 'FAIL'} {entry.words()} (clock {clock_slew * 1e12:.1f} ps, data "
+                          f"{data_slew * 1e12:.1f} ps): fresh {fresh * 1e12:.2f} ps ({levels}), committed "
+                          f"{committed * 1e12:.2f} ps, allowed {allowed * 1e12:.2f} ps; {transients} transients, "
+                          f"{seconds:.1f} worker seconds", flush=True)
+                    if not ok:
+                        failed.append(entry.words())
+            if failed:
+                raise CharacteriseError(f"{len(failed)} spot entries differ from the committed libraries: "
+                                        f"{'; '.join(failed)}")
+        elif arguments.command == "digest":
+            for library in arguments.libraries:
+                print(f"{library}: build digest {digest.check(library)} is the checkout's")
+        elif arguments.command == "publish-cells":
+            bench = benches.load_bench(arguments.bench)
+            for job in bench.jobs:
+                report = read_report(Path(arguments.source) / "reports" / job.kit / f"{job.corner}.json")
+                built = Path(arguments.source) / "liberty" / job.kit / f"{job.corner}.lib"
+                written = digest.publish(built, Path(arguments.to) / f"{job.kit}__{job.corner}.lib", job.kit,
+                                         bench.path, report["run"] + " " + report["run_id"])
+                print(f"wrote {written} from run {report['run_id']}")
         elif arguments.command == "pending":
             # Read the list and each report, then check that the reports are one whole run
             check_gates(arguments.list, read_pending(arguments.list))

@@ -527,92 +527,181 @@ class ConstraintSearch:
         return value - margin, value + margin
 
     def constraint_tables(self, grid):
-        """Setup and hold tables from a (clock slews, data slews) grid; each arc keeps its own grid
-        and gains points where a cell centre or edge middle falls outside the bound of the
-        interpolated table."""
-        settings = self.bench.settings
-        grid = [np.asarray(axis, dtype=float) for axis in grid]
-        grids = {arc: tuple(np.array(axis) for axis in grid) for arc in ARCS}
-        found, verdicts, seeds = {}, {}, {}
-        open_arcs = list(ARCS)
-        built = {}
+        """Setup and hold tables of the four arcs from one (clock slews, data slews) grid."""
+        builder = TableBuilder({arc: [(self, arc)] for arc in ARCS}, {arc: grid for arc in ARCS}, self.log)
+        built = builder.build()
+        self.checks.extend(builder.checks)
+        self.misses.extend(builder.misses)
+        for arc, count in builder.refinements.items():
+            self.refinements[arc] = self.refinements.get(arc, 0) + count
+        return built
+
+    def assemble_constraint(self, arc, grid, found):
+        clock_slews, data_slews = grid
+        values = np.array([[found[(*arc, c, d)] for d in data_slews] for c in clock_slews])
+        return tables.Table(np.array(clock_slews), np.array(data_slews), values)
+
+
+def merged_verdict(verdicts):
+    """Verdict of an entry that is the largest of its members: optimistic where any member's
+    boundary lies above the upper side, inside where any lies between, else pessimistic."""
+    for verdict in ("table optimistic", "inside"):
+        if verdict in verdicts:
+            return verdict
+    if not verdicts or set(verdicts) != {"table pessimistic"}:
+        raise CharacteriseError(f"an own check has no verdict to merge ({sorted(set(verdicts))})")
+    return "table pessimistic"
+
+
+class TableBuilder:
+    """Constraint tables of written arcs, each the largest of its members' entries, on grids that
+    gain points where a cell centre or edge middle falls outside the bound of the written table.
+
+    `arcs` maps each written arc to its members, (search, (kind, edge)), which share the arc's
+    grid. A select pin's arc has one member for each stored level; every other arc has one."""
+
+    def __init__(self, arcs, grids, log=print):
+        self.arcs = {arc: list(members) for arc, members in arcs.items()}
+        self.grids = {arc: tuple(np.asarray(axis, dtype=float) for axis in grids[arc]) for arc in self.arcs}
+        self.log = log
+        self.searches = []
+        for members in self.arcs.values():
+            for search, _ in members:
+                if search not in self.searches:
+                    self.searches.append(search)
+        self.settings = self.searches[0].bench.settings
+        self.checks, self.misses, self.refinements = [], [], {}
+
+    def words(self, arc):
+        return " ".join(arc)
+
+    def member_values(self, arc, found, c, d):
+        return [found[search][(*sub, c, d)] for search, sub in self.arcs[arc]]
+
+    def assemble(self, arc, found):
+        clock_slews, data_slews = self.grids[arc]
+        members = []
+        for search, sub in self.arcs[arc]:
+            values = np.array([[found[search][(*sub, c, d)] for d in data_slews] for c in clock_slews])
+            members.append(tables.Table(np.array(clock_slews), np.array(data_slews), values))
+        written = tables.Table(np.array(clock_slews), np.array(data_slews),
+                               np.maximum.reduce([member.values for member in members]))
+        return written, members
+
+    def judge(self, points):
+        """Merged verdict of each (arc, clock slew, data slew) at its written value, each member's
+        runs in its own search."""
+        pushout = self.settings.liberty_pushout_pct
+        found = {}
+        for search in self.searches:
+            centres, owners = {}, {}
+            for (arc, c, d), value in points.items():
+                for member, sub in self.arcs[arc]:
+                    if member is search:
+                        centres[(*sub, c, d)] = value
+                        owners[(*sub, c, d)] = (arc, c, d)
+            if centres:
+                for key, verdict in search.bound_checks(centres, pushout).items():
+                    found.setdefault(owners[key], []).append(verdict)
+        return {point: merged_verdict(found.get(point, [])) for point in points}
+
+    def build(self):
+        settings = self.settings
+        pushout = settings.liberty_pushout_pct
+        found = {search: {} for search in self.searches}
+        verdicts, seeds, built, members = {}, {search: {} for search in self.searches}, {}, {}
+        open_arcs = list(self.arcs)
         for refinement in range(settings.max_refinements + 1):
-            entries = [(*arc, c, d) for arc in open_arcs for c in grids[arc][0] for d in grids[arc][1]
-                       if (*arc, c, d) not in found]
-            self.log(f"  constraints: {len(entries)} table entries")
-            part = "grid" if refinement == 0 else "refinement"
-            found.update(self.constraint_points(entries, settings.liberty_pushout_pct, seeds, part))
+            wanted = {search: [] for search in self.searches}
             for arc in open_arcs:
-                built[arc] = self.assemble_constraint(arc, grids[arc], found)
+                for search, sub in self.arcs[arc]:
+                    wanted[search] += [(*sub, c, d) for c in self.grids[arc][0] for d in self.grids[arc][1]
+                                       if (*sub, c, d) not in found[search]]
+            self.log(f"  constraints: {sum(len(keys) for keys in wanted.values())} table entries")
+            part = "grid" if refinement == 0 else "refinement"
+            for search, keys in wanted.items():
+                if keys:
+                    found[search].update(search.constraint_points(keys, pushout, seeds[search], part))
+            for arc in open_arcs:
+                built[arc], members[arc] = self.assemble(arc, found)
 
             # Check points whose interpolated value did not change keep their verdict
             points = {}
             for arc in open_arcs:
-                for c, d, role in check_points(grids[arc]):
+                for c, d, role in check_points(self.grids[arc]):
                     value = tables.interpolate(built[arc], c, d)
-                    if verdicts.get((*arc, c, d), (None, None))[0] != value:
-                        points[(*arc, c, d)] = value
+                    if verdicts.get((arc, c, d), (None, None))[0] != value:
+                        points[(arc, c, d)] = value
             self.log(f"  constraints: own check at {len(points)} points between the grid points")
-            for key, verdict in self.bound_checks(points, settings.liberty_pushout_pct).items():
-                verdicts[key] = (points[key], verdict)
+            for point, verdict in self.judge(points).items():
+                verdicts[point] = (points[point], verdict)
 
             # Plan the splits of every open arc from all its check points
-            still_open, seeds = [], {}
+            still_open, seeds = [], {search: {} for search in self.searches}
             for arc in open_arcs:
                 failing = []
-                for c, d, role in check_points(grids[arc]):
-                    verdict = verdicts[(*arc, c, d)][1]
+                for c, d, role in check_points(self.grids[arc]):
+                    verdict = verdicts[(arc, c, d)][1]
                     if verdict != "inside":
-                        self.log(f"  constraints: {arc[0]} {arc[1]} {role} at clock {c * 1e12:.1f} ps, data "
+                        self.log(f"  constraints: {self.words(arc)} {role} at clock {c * 1e12:.1f} ps, data "
                                  f"{d * 1e12:.1f} ps: {verdict}")
                         failing.append((c, d, role))
                 if not failing or refinement == settings.max_refinements:
                     continue
-                failing_clock, failing_data = measured_splits(failing, grids[arc])
-                self.log(f"  constraints: {arc[0]} {arc[1]} gains {len(failing_clock)} clock and "
+                failing_clock, failing_data = measured_splits(failing, self.grids[arc])
+                self.log(f"  constraints: {self.words(arc)} gains {len(failing_clock)} clock and "
                          f"{len(failing_data)} data slews")
                 self.refinements[arc] = self.refinements.get(arc, 0) + 1
-                clock_slews = np.array(sorted(set(grids[arc][0]) |
-                                              {split_value(grids[arc][0], c) for c in failing_clock}))
-                data_slews = np.array(sorted(set(grids[arc][1]) |
-                                             {split_value(grids[arc][1], d) for d in failing_data}))
-                grids[arc] = (clock_slews, data_slews)
-                for c in clock_slews:
-                    for d in data_slews:
-                        if (*arc, c, d) not in found:
-                            value = tables.interpolate(built[arc], c, d)
-                            seeds[(*arc, c, d)] = self.seed_from_probes((*arc, c, d), value,
-                                                                        max(5e-12, 0.05 * abs(value)))
+                grid = self.grids[arc]
+                clock_slews = np.array(sorted(set(grid[0]) | {split_value(grid[0], c) for c in failing_clock}))
+                data_slews = np.array(sorted(set(grid[1]) | {split_value(grid[1], d) for d in failing_data}))
+                self.grids[arc] = (clock_slews, data_slews)
+                for (search, sub), table in zip(self.arcs[arc], members[arc]):
+                    for c in clock_slews:
+                        for d in data_slews:
+                            if (*sub, c, d) not in found[search]:
+                                value = tables.interpolate(table, c, d)
+                                seeds[search][(*sub, c, d)] = search.seed_from_probes(
+                                    (*sub, c, d), value, max(5e-12, 0.05 * abs(value)))
                 still_open.append(arc)
             open_arcs = still_open
             if not open_arcs:
                 break
 
         # Measure the error of every check point still outside the bound
-        outside = {(*arc, c, d): tables.interpolate(built[arc], c, d) for arc in ARCS
-                   for c, d, _ in check_points(grids[arc]) if verdicts[(*arc, c, d)][1] != "inside"}
         measured = {}
+        outside = [(arc, c, d) for arc in self.arcs for c, d, _ in check_points(self.grids[arc])
+                   if verdicts[(arc, c, d)][1] != "inside"]
         if outside:
             self.log(f"  constraints: measuring {len(outside)} points outside the bound")
-            measured = self.constraint_points(
-                list(outside), settings.liberty_pushout_pct,
-                {key: self.seed_from_probes(key, value, max(20e-12, 0.2 * abs(value)))
-                 for key, value in outside.items()}, "missed_points")
+            for search in self.searches:
+                wanted = {}
+                for arc, c, d in outside:
+                    for (member, sub), table in zip(self.arcs[arc], members[arc]):
+                        if member is search:
+                            value = tables.interpolate(table, c, d)
+                            wanted[(*sub, c, d)] = search.seed_from_probes((*sub, c, d), value,
+                                                                            max(20e-12, 0.2 * abs(value)))
+                if wanted:
+                    found[search].update(search.constraint_points(list(wanted), pushout, wanted, "missed_points"))
+            measured = {(arc, c, d): max(self.member_values(arc, found, c, d)) for arc, c, d in outside
+                        if all((*sub, c, d) in found[search] for search, sub in self.arcs[arc])}
 
-        for arc in ARCS:
+        for arc in self.arcs:
             rows = []
-            for c, d, role in check_points(grids[arc]):
-                key = (*arc, c, d)
+            for c, d, role in check_points(self.grids[arc]):
                 table_value = tables.interpolate(built[arc], c, d)
-                row = {"arc": f"{arc[0]} {arc[1]}", "point": role, "clock_slew": c, "data_slew": d,
-                       "table": table_value, "verdict": verdicts[key][1], "gates": True}
-                if verdicts[key][1] != "inside":
-                    if key not in measured:
+                verdict = verdicts[(arc, c, d)][1]
+                row = {"arc": self.words(arc), "point": role, "clock_slew": c, "data_slew": d,
+                       "table": table_value, "verdict": verdict, "gates": True}
+                if verdict != "inside":
+                    if (arc, c, d) not in measured:
                         raise CharacteriseError(
-                            f"{self.bench.spec.name}: the own check of the {arc[0]} arc, D {arc[1]}, {role} at clock "
-                            f"{c * 1e12:.1f} ps, data {d * 1e12:.1f} ps lies outside the bound and was not measured")
-                    ok, allowed = within_bound(table_value, measured[key], settings)
-                    row.update(simulated=measured[key], error=abs(table_value - measured[key]),
+                            f"{self.searches[0].bench.spec.name}: the own check of {self.words(arc)}, {role} at "
+                            f"clock {c * 1e12:.1f} ps, data {d * 1e12:.1f} ps lies outside the bound and was not "
+                            f"measured")
+                    ok, allowed = within_bound(table_value, measured[(arc, c, d)], settings)
+                    row.update(simulated=measured[(arc, c, d)], error=abs(table_value - measured[(arc, c, d)]),
                                allowed=allowed, passed=ok)
                 else:
                     allowed = max(settings.bound_abs, settings.bound_pct / 100 * abs(table_value)
@@ -625,8 +714,3 @@ class ConstraintSearch:
             if not worst["passed"]:
                 self.misses.append((arc, worst["error"], worst["allowed"]))
         return built
-
-    def assemble_constraint(self, arc, grid, found):
-        clock_slews, data_slews = grid
-        values = np.array([[found[(*arc, c, d)] for d in data_slews] for c in clock_slews])
-        return tables.Table(np.array(clock_slews), np.array(data_slews), values)

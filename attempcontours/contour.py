@@ -42,8 +42,8 @@ LEAST_STEP_SHARE = 1 / 64
 # Half width of a candidate's ray bracket around the baseline's point
 CANDIDATE_MARGIN = 8e-12
 
-FORMAT = "attempcontours contour 2"
-META_KEYS = ("format", "kit", "corner", "cell", "pushout_pct", "resolution_ps", "clock_slew_ps", "data_slew_ps",
+FORMAT = "attempcontours contour 3"
+META_KEYS = ("format", "kit", "corner", "cell", "pin", "pushout_pct", "resolution_ps", "clock_slew_ps", "data_slew_ps",
              "load_ff", "estimate_ps", "rows")
 COLUMNS = ("edge", "ray", "setup_direction", "hold_direction", "near_ps", "far_ps", "length_ps", "step_ps",
            "setup_ps", "hold_ps", "clock_to_q_ps", "reference_ps", "evaluations")
@@ -118,6 +118,7 @@ class Contour:
     load: float
     estimate: float
     edges: dict = field(default_factory=dict)
+    pin: str = "D"
 
 
 def crossing_length(anchor, direction, lines):
@@ -200,7 +201,8 @@ def limit_check(fine, limit, tolerance_pct=CHECK_TOLERANCE_PCT):
 
 
 def miss_key(contour, row):
-    return f"attempcontours:contour:{contour.kit}/{contour.corner}/{contour.cell}/{row['edge']}/{row['key']}"
+    return (f"attempcontours:contour:{contour.kit}/{contour.corner}/{contour.cell}/{contour.pin}/{row['edge']}/"
+            f"{row['key']}")
 
 
 class ContourSearch(ConstraintSearch):
@@ -232,6 +234,10 @@ class Tracer:
         self.estimate = searches.clock_to_q_estimate(clock_slew)
         self.checks = []
 
+    @property
+    def pin(self):
+        return self.bench.spec.data
+
     def keys(self, edge):
         return (("setup", edge, self.clock_slew, self.data_slew),
                 ("hold", hold_edge(edge), self.clock_slew, self.data_slew))
@@ -250,6 +256,11 @@ class Tracer:
     def outcomes(self, requests):
         """Outcome and capture of each (edge, setup, hold), all in one round. Every run has both
         skews and the low phase of a hold test, and starts from a stored state where one fits."""
+        evaluations, finish = self.prepare(requests)
+        return finish(self.workers.run(evaluations))
+
+    def prepare(self, requests):
+        """The evaluations of `requests`, and the function that judges their raw files."""
         searches = self.searches
         evaluations, order, found = [], [], {}
         for position, (edge, setup, hold) in enumerate(requests):
@@ -260,17 +271,19 @@ class Tracer:
             if evaluation is None:
                 found[position] = measure.Capture(False, None, "no pulse")
                 continue
-            words = (f"{self.bench.spec.name} D {edge} contour run at setup {setup * 1e12:.3f} ps, hold "
-                     f"{hold * 1e12:.3f} ps")
+            words = (f"{self.bench.spec.name} {self.bench.spec.label or self.pin} {edge} contour run at setup "
+                     f"{setup * 1e12:.3f} ps, hold {hold * 1e12:.3f} ps")
             with about(words):
                 check_judgeable(stimulus.timing, self.reference(edge), self.pushout)
             evaluations.append(evaluation)
             order.append((position, evaluation.name, stimulus.timing, edge, words))
-        raws = self.workers.run(evaluations)
-        for position, name, timing, edge, words in order:
-            with about(words):
-                found[position] = self.bench.judge(raws[name], timing, self.reference(edge), self.pushout)
-        return [found[position] for position in range(len(requests))]
+
+        def finish(raws):
+            for position, name, timing, edge, words in order:
+                with about(words):
+                    found[position] = self.bench.judge(raws[name], timing, self.reference(edge), self.pushout)
+            return [found[position] for position in range(len(requests))]
+        return evaluations, finish
 
     def trace(self, edges=EDGES):
         cell = self.bench.spec.name
@@ -292,7 +305,7 @@ class Tracer:
         for edge, capture in zip(edges, captures):
             if not capture.passed:
                 raise ContourError(
-                    f"{cell} D {edge}: the anchor at setup {anchors[edge][0] * 1e12:.2f} ps, hold "
+                    f"{cell} {self.pin} {edge}: the anchor at setup {anchors[edge][0] * 1e12:.2f} ps, hold "
                     f"{anchors[edge][1] * 1e12:.2f} ps does not capture ({capture.reason}); no contour without it")
         self.log(f"  contours: anchors capture at {', '.join(f'{c.clock_to_q * 1e12:.2f}' for c in captures)} ps")
 
@@ -311,7 +324,7 @@ class Tracer:
             contours[edge] = EdgeContour(edge, anchors[edge], capture.clock_to_q, self.reference(edge), asymptotes,
                                          rays, asymptote_evaluations=(found[setup_key].evaluations,
                                                                       found[hold_key].evaluations))
-            self.log(f"  contours: D {edge} asymptotes setup {asymptotes[0] * 1e12:.2f} ps, hold "
+            self.log(f"  contours: {self.pin} {edge} asymptotes setup {asymptotes[0] * 1e12:.2f} ps, hold "
                      f"{asymptotes[1] * 1e12:.2f} ps, reference {self.reference(edge) * 1e12:.2f} ps")
         self.search_rays(contours)
         self.run_checks(contours)
@@ -336,7 +349,7 @@ class Tracer:
             contour, ray = rays[key]
             if capture.passed:
                 setup, hold = ray.point(contour.anchor, ray.far)
-                raise ContourError(f"{cell} D {key[0]} ray {ray.name}: its far end at setup {setup * 1e12:.2f} ps, "
+                raise ContourError(f"{cell} {self.pin} {key[0]} ray {ray.name}: its far end at setup {setup * 1e12:.2f} ps, "
                                    f"hold {hold * 1e12:.2f} ps still passes, so the ray does not cross the contour")
             known[key] = [(0.0, search.Outcome(True, contour.anchor_clock_to_q)),
                           (ray.far, search.Outcome(False, capture.clock_to_q))]
@@ -370,7 +383,7 @@ class Tracer:
                                       max_doublings=self.settings.max_doublings, slots=self.workers.jobs,
                                       known=known, progress=progress)
         except search.SearchError as problem:
-            named = named_failures(problem, lambda key: f"D {key[0]} ray {key[1]}", "ray searches")
+            named = named_failures(problem, lambda key: f"{self.pin} {key[0]} ray {key[1]}", "ray searches")
             raise ContourError(f"{cell}: ray searches failed\n{named}") from None
 
         for key, result in results.items():
@@ -379,7 +392,7 @@ class Tracer:
             try:
                 length = last_passing(history, resolution)
             except ContourError as problem:
-                raise ContourError(f"{cell} D {key[0]} ray {ray.name}: {problem}") from None
+                raise ContourError(f"{cell} {self.pin} {key[0]} ray {ray.name}: {problem}") from None
             setup, hold = ray.point(contour.anchor, length)
             delay = next(outcome.clock_to_q for skew, outcome in history if skew == length and outcome.passed)
             contour.points[ray.name] = Point(length, setup, hold, delay, result.evaluations + 1, resolution)
@@ -406,7 +419,7 @@ class Tracer:
                         if contours[edge].points[ray.name].step / 2 < least * (1 - 1e-9)]
             if too_fine:
                 shown = "; ".join(
-                    f"D {edge} ray {ray.name} at {contours[edge].points[ray.name].length * 1e12:.4f} ps, clock-to-Q "
+                    f"{self.pin} {edge} ray {ray.name} at {contours[edge].points[ray.name].length * 1e12:.4f} ps, clock-to-Q "
                     f"{limit_check(contours[edge].points[ray.name].clock_to_q, limits[edge])[1]:.3f}% from the limit"
                     for edge, ray in too_fine)
                 raise ContourError(f"{cell}: no lattice step down to {least * 1e12:g} ps brings the point within "
@@ -445,7 +458,7 @@ class Tracer:
             base = baseline.edges[edge]
             if not capture.passed:
                 raise ContourError(
-                    f"{cell} D {edge}: the baseline's anchor at setup {base.anchor[0] * 1e12:.2f} ps, hold "
+                    f"{cell} {self.pin} {edge}: the baseline's anchor at setup {base.anchor[0] * 1e12:.2f} ps, hold "
                     f"{base.anchor[1] * 1e12:.2f} ps does not capture in the candidate ({capture.reason}), so its "
                     f"rays cannot be compared")
             reference = self.reference(edge)
@@ -474,22 +487,9 @@ class Tracer:
                                     "passed": passed})
 
         # Run each knee from time zero at the fine step
-        fine = CellBench(self.bench.spec, self.bench.vdd, self.bench.thresholds,
-                         replace(self.settings, options=replace(self.settings.options, step=CHECK_STEP)),
-                         self.bench.data_slew, self.bench.relaxed_slew, self.bench.hold_slews, self.bench.state)
-        evaluations, order = [], []
-        for edge, contour in contours.items():
-            stimulus = self.stimulus(edge, contour.knee.setup, contour.knee.hold, fine)
-            if stimulus is None:
-                raise ContourError(f"{self.bench.spec.name} D {edge}: the knee has no data pulse")
-            name = self.searches.name("fine")
-            evaluations.append(fine.evaluation(name, stimulus.waves, stimulus.loads, stimulus.stop))
-            order.append((edge, name, stimulus.timing))
-        self.workers.part = "checks"
-        raws = self.workers.run(evaluations)
-        for edge, name, timing in order:
+        knees = self.fine_knees(contours)
+        for edge, capture in knees.items():
             contour = contours[edge]
-            capture = fine.judge(raws[name], timing, None, None)
             limit = (1 + self.pushout / 100) * contour.reference
             passed, difference = step_check(capture.clock_to_q, contour.knee.clock_to_q, limit)
             fine_text = f"{capture.clock_to_q * 1e12:.2f} ps" if capture.clock_to_q else "none"
@@ -507,18 +507,140 @@ class Tracer:
                                 f"the limit ({limit * 1e12:.2f} ps)",
                                 "value": distance, "limit": CHECK_TOLERANCE_PCT, "unit": "%", "passed": passed})
 
+    def fine_bench(self):
+        return CellBench(self.bench.spec, self.bench.vdd, self.bench.thresholds,
+                         replace(self.settings, options=replace(self.settings.options, step=CHECK_STEP)),
+                         self.bench.data_slew, self.bench.relaxed_slew, self.bench.hold_slews, self.bench.state)
+
+    def fine_runs(self, contours):
+        """Evaluations of each knee from time zero at the fine step, and the judge of their raws."""
+        fine = self.fine_bench()
+        evaluations, order = [], []
+        for edge, contour in contours.items():
+            stimulus = self.stimulus(edge, contour.knee.setup, contour.knee.hold, fine)
+            if stimulus is None:
+                raise ContourError(f"{self.bench.spec.name} {self.pin} {edge}: the knee has no data pulse")
+            name = self.searches.name("fine")
+            evaluations.append(fine.evaluation(name, stimulus.waves, stimulus.loads, stimulus.stop))
+            order.append((edge, name, stimulus.timing))
+
+        def finish(raws):
+            return {edge: fine.judge(raws[name], timing, None, None) for edge, name, timing in order}
+        return evaluations, finish
+
+    def fine_knees(self, contours):
+        """Capture of each knee at the fine step, without a push-out judgement."""
+        evaluations, finish = self.fine_runs(contours)
+        self.workers.part = "checks"
+        return finish(self.workers.run(evaluations))
+
+
+class SelectTracer(Tracer):
+    """Contours of a pin with several stored levels, such as a scan select. A run passes when the
+    run of every stored level passes against that level's own reference, as a table entry takes
+    the larger of the levels. Its clock-to-Q is the contour's reference, the largest of the levels'
+    references, times the largest ratio of a level's clock-to-Q to its reference, so that the
+    push-out limit keeps its meaning."""
+
+    def __init__(self, members, log=print):
+        first = members[0]
+        super().__init__(first.bench, first.workers, first.searches, first.clock_slew, first.data_slew, log)
+        self.members = members
+
+    def reference(self, edge):
+        return max(member.reference(edge) for member in self.members)
+
+    def combined(self, edge, captures, references=None):
+        references = references or [member.reference(edge) for member in self.members]
+        failed = [(member, capture) for member, capture in zip(self.members, captures) if not capture.passed]
+        delays = [capture.clock_to_q / reference for capture, reference in zip(captures, references)]\
+            if all(capture.clock_to_q is not None for capture in captures) else None
+        clock_to_q = max(references) * max(delays) if delays else None
+        if failed:
+            member, capture = failed[0]
+            return measure.Capture(False, clock_to_q, f"{member.bench.spec.label}: {capture.reason}")
+        return measure.Capture(True, clock_to_q, captures[0].reason)
+
+    def outcomes(self, requests):
+        prepared = [member.prepare(requests) for member in self.members]
+        raws = self.workers.run([evaluation for evaluations, _ in prepared for evaluation in evaluations])
+        found = [finish(raws) for _, finish in prepared]
+        return [self.combined(edge, [captures[position] for captures in found])
+                for position, (edge, _, _) in enumerate(requests)]
+
+    def trace(self, edges=EDGES):
+        cell = self.bench.spec.name
+        for member in self.members:
+            member.searches.settle([key for edge in edges for key in member.keys(edge)])
+
+        # Take the anchor of every level that lies furthest out, which all levels must capture
+        step = self.settings.resolution
+        anchors = {}
+        for edge in edges:
+            anchors[edge] = tuple(max(math.ceil(member.searches.entry_info(key)["relaxed"] / step - 1e-9) * step
+                                      for member in self.members for key in [member.keys(edge)[axis]])
+                                  for axis in (0, 1))
+        self.workers.part = "anchors"
+        captures = self.outcomes([(edge, *anchors[edge]) for edge in edges])
+        for edge, capture in zip(edges, captures):
+            if not capture.passed:
+                raise ContourError(
+                    f"{cell} {self.pin} {edge}: the anchor at setup {anchors[edge][0] * 1e12:.2f} ps, hold "
+                    f"{anchors[edge][1] * 1e12:.2f} ps does not capture ({capture.reason}); no contour without it")
+
+        # Search each level's asymptotes and keep the larger
+        self.log("  contours: asymptotes of every stored level")
+        found = []
+        for member in self.members:
+            brackets = []
+            for key in [key for edge in edges for key in member.keys(edge)]:
+                relaxed = member.searches.entry_info(key)["relaxed"]
+                brackets.append(search.Bracket(key, -relaxed, relaxed, *member.searches.limit(key, self.pushout)))
+            found.append(member.searches.run_searches(brackets, self.pushout, "asymptotes"))
+        contours = {}
+        for edge, capture in zip(edges, captures):
+            keys = [member.keys(edge) for member in self.members]
+            asymptotes = tuple(max(results[member_keys[axis]].skew for results, member_keys in zip(found, keys))
+                               for axis in (0, 1))
+            counts = tuple(sum(results[member_keys[axis]].evaluations for results, member_keys in zip(found, keys))
+                           for axis in (0, 1))
+            rays = plan_rays(anchors[edge], asymptotes, self.reference(edge), self.settings.resolution)
+            contours[edge] = EdgeContour(edge, anchors[edge], capture.clock_to_q, self.reference(edge), asymptotes,
+                                         rays, asymptote_evaluations=counts)
+            self.log(f"  contours: {self.pin} {edge} asymptotes setup {asymptotes[0] * 1e12:.2f} ps, hold "
+                     f"{asymptotes[1] * 1e12:.2f} ps, reference {self.reference(edge) * 1e12:.2f} ps")
+        self.search_rays(contours)
+        self.run_checks(contours)
+        return contours
+
+    def fine_knees(self, contours):
+        """Each level's knee run at the fine step, combined as the search's runs are."""
+        prepared = [member.fine_runs(contours) for member in self.members]
+        self.workers.part = "checks"
+        raws = self.workers.run([evaluation for evaluations, _ in prepared for evaluation in evaluations])
+        found = [finish(raws) for _, finish in prepared]
+        return {edge: self.combined(edge, [captures[edge] for captures in found]) for edge in contours}
+
+    def trace_candidate(self, baseline, edges, names, margin=CANDIDATE_MARGIN):
+        raise ContourError(f"{self.bench.spec.name} {self.pin}: a comparison of a pin with several stored levels "
+                           f"is not built")
+
 
 def middle(index):
     """Middle of an index; the lower of the two middles of an even one."""
     return float(index[(len(index) - 1) // 2])
 
 
-def trace_cell(kit, corner, cell, settings, run, jobs, log=print):
-    """Contours of both data edges of one cell, with their checks and cost."""
+def trace_cell(kit, corner, cell, settings, run, jobs, log=print, pin=None):
+    """Contours of both edges of one data pin of a cell (its first by default), with their checks
+    and cost."""
+    from .characterise import data_pin_grids, view_bench
+
     header = kits.read_liberty_header(corner.liberty)
     if cell not in kit.cells:
         raise ContourError(f"{kit.path}: kit {kit.name} has no bench cell {cell!r}")
     spec = CellSpec.from_kit(cell, kit.cell_roles(cell))
+    pin = pin or spec.data
     extracted = run.out / "extracted" / f"{cell}.spice"
     if not extracted.is_file():
         raise ContourError(f"extracted netlist {extracted} is missing; "
@@ -530,17 +652,16 @@ def trace_cell(kit, corner, cell, settings, run, jobs, log=print):
 
     # Build the bench as the tables do
     grids = kits.read_kit_grids(corner.liberty, cell)
-    if grids["constraint_variables"][0] == "constrained_pin_transition":
-        grids["constraint"] = grids["constraint"][::-1]
+    grid = data_pin_grids(corner.liberty, spec)[pin]
     thresholds = measure.Thresholds.from_header(header.thresholds, header.slew_derate)
     state = decks.state_nodes(netlist, cell, list(spec.outputs))
     bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]),
-                      float(grids["constraint"][1][0]), grids["constraint"][1], state)
-    folder = run.work("contours", kit.name, corner.name, cell)
+                      float(grid[1][0]), grid[1], state)
+    folder = run.work("contours", kit.name, corner.name, cell if pin == spec.data else f"{cell}.{pin}")
     circuit = decks.circuit(kit, corner, cell, netlist, folder, spec.inputs, list(spec.outputs), settings.options,
                             f"AtTempContours contours of {cell} at {corner.name}, run {run.id}",
                             source=extracted, state=state)
-    clock_slew, data_slew = middle(grids["constraint"][0]), middle(grids["constraint"][1])
+    clock_slew, data_slew = middle(grid[0]), middle(grid[1])
     load = float(grids["delay"][1][0])
 
     started = clock.monotonic()
@@ -549,14 +670,19 @@ def trace_cell(kit, corner, cell, settings, run, jobs, log=print):
         characteriser = Characteriser(bench, workers, grids["delay"], log)
         workers.part = "estimate"
         delays = characteriser.simulate_delay_points([(clock_slew, load)])[(clock_slew, load)]
-        estimate = max(value for (pin, name), value in delays.items() if name.startswith("cell_"))
-        searches = ContourSearch(bench, workers, {clock_slew: estimate}, load, log, characteriser.name)
-        tracer = Tracer(bench, workers, searches, clock_slew, data_slew, log)
+        estimate = max(value for (output, name), value in delays.items() if name.startswith("cell_"))
+        tracers = []
+        for view in spec.views(pin):
+            searches = ContourSearch(view_bench(bench, view, grid), workers, {clock_slew: estimate}, load, log,
+                                     characteriser.name)
+            tracers.append(Tracer(searches.bench, workers, searches, clock_slew, data_slew, log))
+        tracer = tracers[0] if len(tracers) == 1 else SelectTracer(tracers, log)
         edges = tracer.trace()
     contour = Contour(kit.name, corner.name, cell, settings.pushout_pct, settings.resolution, clock_slew, data_slew,
-                      load, estimate, edges)
+                      load, estimate, edges, pin)
     cost = {"transients": workers.transients, "worker_seconds": workers.worker_seconds, "jobs": workers.jobs,
-            "wall_seconds": clock.monotonic() - started, "restarts": searches.restarts, "parts": workers.parts}
+            "wall_seconds": clock.monotonic() - started,
+            "restarts": sum(member.searches.restarts for member in tracers), "parts": workers.parts}
     return contour, tracer.checks, cost
 
 
@@ -583,7 +709,7 @@ def contour_csv(contour):
                          fixed(ray.far * 1e12), fixed(found.length * 1e12, 8), fixed(found.step * 1e12, 8),
                          fixed(found.setup * 1e12), fixed(found.hold * 1e12), fixed(found.clock_to_q * 1e12),
                          reference, str(found.evaluations)])
-    meta = {"format": FORMAT, "kit": contour.kit, "corner": contour.corner, "cell": contour.cell,
+    meta = {"format": FORMAT, "kit": contour.kit, "corner": contour.corner, "cell": contour.cell, "pin": contour.pin,
             "pushout_pct": f"{contour.pushout_pct:g}", "resolution_ps": f"{contour.resolution * 1e12:g}",
             "clock_slew_ps": fixed(contour.clock_slew * 1e12), "data_slew_ps": fixed(contour.data_slew * 1e12),
             "load_ff": fixed(contour.load * 1e15), "estimate_ps": fixed(contour.estimate * 1e12),
@@ -623,7 +749,7 @@ def read_contour(path):
         raise ContourError(f"{path}:{start + 1}: expected a blank row and the columns {','.join(COLUMNS)}")
     try:
         count = int(meta["rows"])
-        values = {key: float(meta[key]) for key in META_KEYS[4:10]}
+        values = {key: float(meta[key]) for key in META_KEYS[5:11]}
     except ValueError as problem:
         raise ContourError(f"{path}: header value is not a number ({problem})") from None
 
@@ -633,7 +759,8 @@ def read_contour(path):
         raise ContourError(f"{path}: {len(rows)} rows, expected {count}; the file is truncated or has extra rows")
     contour = Contour(meta["kit"], meta["corner"], meta["cell"], values["pushout_pct"], values["resolution_ps"] * 1e-12,
                       values["clock_slew_ps"] * 1e-12, values["data_slew_ps"] * 1e-12, values["load_ff"] * 1e-15,
-                      values["estimate_ps"] * 1e-12)
+                      values["estimate_ps"] * 1e-12, pin=meta["pin"])
+    pin = meta["pin"]
     by_edge = {}
     for line_number, row in enumerate(rows, start + 3):
         if len(row) != len(COLUMNS):
@@ -649,14 +776,14 @@ def read_contour(path):
         if any(math.isnan(value) for value in fields) or evaluations < 0:
             raise ContourError(f"{path}:{line_number}: a value is not a number or a count is negative")
         if name in by_edge.setdefault(edge, {}):
-            raise ContourError(f"{path}:{line_number}: ray {name} of D {edge} is given twice")
+            raise ContourError(f"{path}:{line_number}: ray {name} of {pin} {edge} is given twice")
         by_edge[edge][name] = (fields, evaluations)
 
     # Check that both data edges are whole
     for edge in EDGES:
         missing = [name for name in (*SPECIAL_ROWS, *ray_names()) if name not in by_edge.get(edge, {})]
         if missing:
-            raise ContourError(f"{path}: D {edge} has no {', '.join(missing)}")
+            raise ContourError(f"{path}: {pin} {edge} has no {', '.join(missing)}")
         rows_of = by_edge[edge]
         anchor = (rows_of["anchor"][0][6] * 1e-12, rows_of["anchor"][0][7] * 1e-12)
         part = EdgeContour(edge, anchor, rows_of["anchor"][0][8] * 1e-12, rows_of["anchor"][0][9] * 1e-12,
@@ -666,13 +793,13 @@ def read_contour(path):
             (setup_direction, hold_direction, near, far, length, step, setup, hold, delay, _), evaluations = \
                 rows_of[name]
             if not math.isclose(math.hypot(setup_direction, hold_direction), 1.0, rel_tol=1e-9):
-                raise ContourError(f"{path}: ray {name} of D {edge} has direction ({setup_direction}, "
+                raise ContourError(f"{path}: ray {name} of {pin} {edge} has direction ({setup_direction}, "
                                    f"{hold_direction}), expected a unit vector")
             if not 0 <= length < far:
-                raise ContourError(f"{path}: ray {name} of D {edge} has length {length} ps, expected 0 up to its "
+                raise ContourError(f"{path}: ray {name} of {pin} {edge} has length {length} ps, expected 0 up to its "
                                    f"far end {far} ps")
             if not 0 < step <= values["resolution_ps"]:
-                raise ContourError(f"{path}: ray {name} of D {edge} has step {step} ps, expected above 0 and at "
+                raise ContourError(f"{path}: ray {name} of {pin} {edge} has step {step} ps, expected above 0 and at "
                                    f"most the lattice of {values['resolution_ps']:g} ps")
             part.rays.append(Ray(name, (setup_direction, hold_direction), near * 1e-12, far * 1e-12))
             part.points[name] = Point(length * 1e-12, setup * 1e-12, hold * 1e-12, delay * 1e-12, evaluations,
@@ -698,18 +825,19 @@ def draw(contour, path):
         colour = colours[edge]
         setups = [part.points[name].setup * 1e12 for name in ray_names()]
         holds = [part.points[name].hold * 1e12 for name in ray_names()]
-        axes.plot(setups, holds, "o-", color=colour, markersize=3, label=f"D {edge} contour")
+        pin = contour.pin
+        axes.plot(setups, holds, "o-", color=colour, markersize=3, label=f"{pin} {edge} contour")
         axes.axvline(part.asymptotes[0] * 1e12, color=colour, linestyle="--", linewidth=0.8,
-                     label=f"D {edge} asymptotes (hold: D {hold_edge(edge)}s after the clock)")
+                     label=f"{pin} {edge} asymptotes (hold: {pin} {hold_edge(edge)}s after the clock)")
         axes.axhline(part.asymptotes[1] * 1e12, color=colour, linestyle="--", linewidth=0.8)
         axes.plot([part.knee.setup * 1e12], [part.knee.hold * 1e12], "*", color=colour, markersize=12,
-                  label=f"D {edge} knee, {part.knee_distance * 1e12:.1f} ps from the corner")
+                  label=f"{contour.pin} {edge} knee, {part.knee_distance * 1e12:.1f} ps from the corner")
     axes.set_xlim(low_setup * 1e12, high_setup * 1e12)
     axes.set_ylim(low_hold * 1e12, high_hold * 1e12)
     axes.set_xlabel("setup skew (ps)")
     axes.set_ylabel("hold skew (ps)")
-    references = ", ".join(f"D {edge} {part.reference * 1e12:.1f} ps" for edge, part in contour.edges.items())
-    axes.set_title(f"{contour.cell} at {contour.corner}\n{contour.pushout_pct:g}% clock-to-Q push-out over the "
+    references = ", ".join(f"{contour.pin} {edge} {part.reference * 1e12:.1f} ps" for edge, part in contour.edges.items())
+    axes.set_title(f"{contour.cell} {contour.pin} at {contour.corner}\n{contour.pushout_pct:g}% clock-to-Q push-out over the "
                    f"reference ({references})\nclock {contour.clock_slew * 1e12:.1f} ps, data "
                    f"{contour.data_slew * 1e12:.1f} ps, load {contour.load * 1e15:.2f} fF", fontsize=9)
     axes.grid(True, linewidth=0.3)
@@ -726,16 +854,17 @@ def constraint_names(edge):
 
 
 def markdown(contour, checks, cost, run_name):
-    lines = [f"# Contours of {contour.cell} at {contour.corner}", ""]
+    pin = contour.pin
+    lines = [f"# Contours of {contour.cell} {pin} at {contour.corner}", ""]
     lines.append(f"Run {run_name}. Criterion: clock-to-Q pushed out {contour.pushout_pct:g}% over the reference. "
                  f"Clock slew {contour.clock_slew * 1e12:.1f} ps, data slew {contour.data_slew * 1e12:.1f} ps, load "
                  f"{contour.load * 1e15:.2f} fF, clock-to-Q estimate {contour.estimate * 1e12:.2f} ps, search lattice "
                  f"{contour.resolution * 1e12:g} ps, halved along a ray until its point lies within "
                  f"{HALVING_TOLERANCE_PCT:g}% of the limit.")
-    lines += ["", "A contour is named by the data edge that arrives before the clock. Its setup side is the setup "
-                  "of that edge, and its hold side is the hold of the opposite edge, with which the data leaves "
+    lines += ["", f"A contour is named by the {pin} edge that arrives before the clock. Its setup side is the setup "
+                  "of that edge, and its hold side is the hold of the opposite edge, with which the pin leaves "
                   "after the clock.", "",
-              "| D arrives | setup table | D leaves | hold table | reference ps | anchor setup ps | anchor hold ps "
+              f"| {pin} arrives | setup table | {pin} leaves | hold table | reference ps | anchor setup ps | anchor hold ps "
               "| setup asymptote ps | hold asymptote ps | knee setup ps | knee hold ps | knee distance ps | "
               "evaluations |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -747,7 +876,7 @@ def markdown(contour, checks, cost, run_name):
                      f"{part.asymptotes[1] * 1e12:.2f} | {part.knee.setup * 1e12:.2f} | {part.knee.hold * 1e12:.2f} | "
                      f"{part.knee_distance * 1e12:.2f} | {evaluations} |")
     lines += ["", "## Points", "",
-              "| D arrives | ray | length ps | step ps | setup ps | hold ps (D leaves) | clock-to-Q ps | below the "
+              f"| {pin} arrives | ray | length ps | step ps | setup ps | hold ps ({pin} leaves) | clock-to-Q ps | below the "
               "limit % | evaluations |",
               "|---|---|---|---|---|---|---|---|---|"]
     for edge, part in contour.edges.items():
@@ -758,7 +887,7 @@ def markdown(contour, checks, cost, run_name):
                          f"{point.setup * 1e12:.3f} | {point.hold * 1e12:.3f} ({hold_edge(edge)}) | "
                          f"{point.clock_to_q * 1e12:.2f} | {(limit - point.clock_to_q) / limit * 100:.3f} | "
                          f"{point.evaluations} |")
-    lines += ["", "## Checks", "", "| D arrives | check | value | limit | verdict |", "|---|---|---|---|---|"]
+    lines += ["", "## Checks", "", f"| {pin} arrives | check | value | limit | verdict |", "|---|---|---|---|---|"]
     for row in checks:
         lines.append(f"| {row['edge']} | {row['check']} | {row['value']:.3f} {row['unit']} | {row['limit']:g} "
                      f"{row['unit']} | {'pass' if row['passed'] else 'FAIL'} |")
@@ -772,20 +901,21 @@ def markdown(contour, checks, cost, run_name):
     return "\n".join(lines) + "\n"
 
 
-def write_contour(folder, contour, checks, cost, run_name):
+def write_contour(folder, contour, checks, cost, run_name, stem=None):
     folder = Path(folder) / contour.kit / contour.corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{contour.cell}.csv").write_text(contour_csv(contour))
-    draw(contour, folder / f"{contour.cell}.png")
-    (folder / f"{contour.cell}.md").write_text(markdown(contour, checks, cost, run_name))
+    stem = stem or contour.cell
+    (folder / f"{stem}.csv").write_text(contour_csv(contour))
+    draw(contour, folder / f"{stem}.png")
+    (folder / f"{stem}.md").write_text(markdown(contour, checks, cost, run_name))
     summary = {"misses": [{"key": miss_key(contour, row), "value": row["value"], "limit": row["limit"],
                            "unit": row["unit"]} for row in checks if not row["passed"]],
                "cost": {key: value for key, value in cost.items() if key != "parts"},
                "parts": cost["parts"]}
-    (folder / f"{contour.cell}.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
+    (folder / f"{stem}.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
 
     # Read the written file back, so that what was written is what a candidate will read
-    again = read_contour(folder / f"{contour.cell}.csv")
+    again = read_contour(folder / f"{stem}.csv")
     if contour_csv(again) != contour_csv(contour):
-        raise ContourError(f"{folder / contour.cell}.csv does not read back as written")
-    return folder / f"{contour.cell}.md"
+        raise ContourError(f"{folder / stem}.csv does not read back as written")
+    return folder / f"{stem}.md"

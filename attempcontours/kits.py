@@ -252,30 +252,13 @@ def _shown(path: Path) -> Path:
     return path.relative_to(REPOSITORY) if path.is_relative_to(REPOSITORY) else path
 
 
-def _check_roles(table: dict, where: str) -> None:
-    unknown = sorted(set(table) - ROLE_KEYS)
-    if unknown:
-        raise KitError(f"{where}: unknown keys {', '.join(unknown)}")
-    for key in ("clock", "data"):
-        if not _field(table, key, str, where):
-            raise KitError(f"{where}: key {key!r} names no pin")
+def _check_roles(cell: str, table: dict, where: str) -> None:
+    from .roles import RoleError, Roles
 
-    # Check the pin tables
-    outputs = _field(table, "outputs", dict, where)
-    if not outputs:
-        raise KitError(f"{where}: key 'outputs' lists no pin")
-    for pin, inverted in outputs.items():
-        if not isinstance(inverted, bool):
-            raise KitError(f"{where}: key 'outputs' gives {pin} = {inverted!r}, expected true or false")
-    inactive = table.get("inactive", {})
-    if not isinstance(inactive, dict):
-        raise KitError(f"{where}: key 'inactive' is not a table")
-    for pin, level in inactive.items():
-        if type(level) is not int or level not in (0, 1):
-            raise KitError(f"{where}: key 'inactive' gives {pin} = {level!r}, expected 0 or 1")
-    for name, value in _field(table, "ff", dict, where).items():
-        if not isinstance(value, str) or not value:
-            raise KitError(f"{where}: key 'ff' gives {name} = {value!r}, expected text")
+    try:
+        Roles.from_table(cell, table)
+    except (RoleError, TypeError, ValueError) as problem:
+        raise KitError(f"{where}: {problem}") from None
 
 
 KIT_KEYS = {"name", "signoff_kit", "cells", "devices", "netlist", "lef", "spiceinit", "ports", "pg_types", "models",
@@ -285,7 +268,6 @@ POLARITIES = ("n", "p")
 PG_TYPES = {"primary_power", "primary_ground", "nwell", "pwell"}
 CORNER_KEYS = {"process", "vdd", "temperature", "liberty"}
 MODEL_KEYS = {"library", "keep", "lines"}
-ROLE_KEYS = {"clock", "data", "outputs", "inactive", "ff"}
 ABSOLUTE_ZERO = -273.15
 
 
@@ -361,7 +343,7 @@ def load_kit(name: str, kits_dir="kits") -> Kit:
     if strays:
         raise KitError(f"{where} [cell_roles]: {', '.join(strays)} not among the kit's cells")
     for cell, table in roles.items():
-        _check_roles(table, f"{where} [cell_roles.{cell}]")
+        _check_roles(cell, table, f"{where} [cell_roles.{cell}]")
 
     # Check how the models load
     models = _field(data, "models", dict, where)
@@ -678,9 +660,9 @@ class _Parser:
                 else:
                     if token not in (";", None):
                         self.push(token)
-                    # Skip table values
+                    group.calls.append((name, inner))
+                    # Keep table values out of the statements that a header copies
                     if name != "values":
-                        group.calls.append((name, inner))
                         group.statements.append((name, raw))
             else:
                 raise KitError(f"{self.path}: expected ':' or '(' after {name} in {context}, found {token!r}")
@@ -904,6 +886,29 @@ def _grid(timing: Group, tables: tuple[str, ...], header: LibertyHeader, context
         variables.append(variable)
         indices.append(values)
     return tuple(indices), tuple(variables)
+
+
+def read_table(path, cell: str, pin: str, timing_type: str, table: str) -> dict:
+    """One table of a Liberty file: its indices and values in seconds and farads, and variables."""
+    path = Path(path)
+    header = read_liberty_header(path)
+    timing = _timing(_pin(_find_cell(path, cell), pin, path), timing_type, cell, path)
+    context = f"cell {cell} {pin} {timing_type}"
+    indices, variables = _grid(timing, (table,), header, context, path)
+    group = next(group for group in timing.groups if group.kind == table)
+    rows = group.call("values")
+    if rows is None:
+        raise KitError(f"{path}: {context} {table} has no values")
+    values = np.array([[_number(word, f"values of {context} {table}", path) for word in row.replace(",", " ").split()]
+                       for row in rows], dtype=object)
+    try:
+        values = np.array(values.tolist(), dtype=float) * header.time_unit
+    except ValueError:
+        raise KitError(f"{path}: {context} {table} has rows of unequal length") from None
+    if values.shape != (len(indices[0]), len(indices[1])):
+        raise KitError(f"{path}: {context} {table} has {values.shape} values for a {len(indices[0])} by "
+                       f"{len(indices[1])} grid")
+    return {"index_1": indices[0], "index_2": indices[1], "variables": variables, "values": values}
 
 
 def read_kit_grids(path, cell: str, output: str = "Q", data: str = "D") -> dict:

@@ -70,6 +70,8 @@ class Arc:
     timing_type: str
     timing_sense: str | None
     tables: dict[str, Table]
+    when: str | None = None
+    sdf_cond: str | None = None
 
 
 @dataclass
@@ -388,6 +390,10 @@ def pin_lines(pin: Pin, templates: Templates, header) -> list[str]:
                   f"        timing_type : {arc.timing_type};"]
         if arc.timing_sense is not None:
             lines.append(f"        timing_sense : {arc.timing_sense};")
+        if arc.when is not None:
+            lines.append(f'        when : "{arc.when}";')
+        if arc.sdf_cond is not None:
+            lines.append(f'        sdf_cond : "{arc.sdf_cond}";')
         for key in TABLE_NAMES:
             if key in arc.tables:
                 lines += table_lines(key, arc.tables[key], templates, header)

@@ -7,7 +7,6 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import liberty
-from .constraints import ARCS
 from .stimulus import CellSpec
 
 
@@ -22,7 +21,7 @@ class CellResult:
     related: dict            # related_power_pin and related_ground_pin, empty without voltage maps
     capacitances: dict       # input pin -> rise, fall and mean capacitance
     delays: dict             # (pin, table name) -> clock-to-Q table
-    constraints: dict        # (kind, edge) -> constraint table, misses included
+    constraints: dict        # (pin, kind, edge) -> constraint table, misses included
     checks: list
     references: dict         # reference key -> accepted clock-to-Q reference
     misses: list             # (arc, error, allowed) of each arc outside its bound
@@ -47,8 +46,8 @@ class CellResult:
             "netlist_sha256": self.netlist_sha256,
             "capacitance_f": self.capacitances,
             "own_checks": self.checks,
-            "references": [{"captured": int(key[0]), "clock_slew": key[1],
-                            "data_slew": key[2] if len(key) == 3 else None, "kind": "hold" if len(key) == 3 else "setup",
+            "references": [{"view": key[0], "captured": int(key[1]), "clock_slew": key[2],
+                            "data_slew": key[3] if len(key) == 4 else None, "kind": "hold" if len(key) == 4 else "setup",
                             "skew": reference.skew, "clock_to_q": reference.value, "runs": reference.evaluations}
                            for key, reference in sorted(self.references.items())],
             "misses": [{"arc": " ".join(key), "error_s": error, "allowed_s": allowed}
@@ -59,7 +58,7 @@ class CellResult:
             "batches": self.batches,
             "parts": {part: dict(figures, evaluations_per_entry=entry_figures(self.evaluations.get(part)))
                       for part, figures in self.parts.items()},
-            "refinements": {" ".join(arc): self.refinements.get(arc, 0) for arc in ARCS},
+            "refinements": {" ".join(arc): self.refinements.get(arc, 0) for arc in constraints},
             "simulation_seconds": round(self.simulation_seconds, 1),
             "worker_seconds": round(self.worker_seconds, 1),
             "wall_seconds": round(self.wall_seconds, 1),
@@ -91,23 +90,25 @@ def entry_figures(evaluations):
 
 
 def cell_model(spec, area, pg_pins, related, capacitances, delays, constraints):
-    """Liberty view of one characterised cell."""
+    """Liberty view of one characterised cell, with the constraints keyed (pin, kind, edge)."""
     delay_variables = ("input_net_transition", "total_output_net_capacitance")
     constraint_variables = ("related_pin_transition", "constrained_pin_transition")
 
     def table(source, variables):
         return liberty.Table(source.index_1, source.index_2, source.values, *variables)
 
+    written = {(arc.pin, arc.timing_type): arc for arc in spec.roles.arcs()} if spec.roles else {}
     pins = []
-    for pin in spec.inputs:
+    for pin in spec.inputs if spec.roles is None else spec.roles.inputs:
         cap = capacitances[pin]
         arcs = []
-        if pin == spec.data:
-            for kind in ("setup", "hold"):
-                found = {f"{edge}_constraint": table(constraints[(kind, edge)], constraint_variables)
-                         for edge in ("rise", "fall") if (kind, edge) in constraints}
-                if found:
-                    arcs.append(liberty.Arc(spec.clock, f"{kind}_rising", None, found))
+        for kind in ("setup", "hold"):
+            found = {f"{edge}_constraint": table(constraints[(pin, kind, edge)], constraint_variables)
+                     for edge in ("rise", "fall") if (pin, kind, edge) in constraints}
+            if found:
+                role = written.get((pin, f"{kind}_rising"))
+                arcs.append(liberty.Arc(spec.clock, f"{kind}_rising", None, found,
+                                        role.when if role else None, role.sdf_cond if role else None))
         pins.append(liberty.Pin(name=pin, direction="input", capacitance=cap["mean"],
                                 rise_capacitance=cap["rise"], fall_capacitance=cap["fall"],
                                 clock=pin == spec.clock, arcs=arcs, **related))

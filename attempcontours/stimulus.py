@@ -7,6 +7,7 @@ import numpy as np
 
 from . import decks, measure
 from .ngspice import Evaluation
+from .roles import RoleError, Roles
 
 TRANSIENT = "Transient Analysis"
 
@@ -34,14 +35,17 @@ class SettleError(CharacteriseError):
 
 @dataclass
 class CellSpec:
-    """Pin roles of one flip-flop, from the kit description."""
+    """Pin roles of one flip-flop as one data pin is tested: the other inputs held at fixed levels."""
 
     name: str
     clock: str
     data: str
     outputs: dict            # pin -> True when it carries the inverted state
-    inactive: dict           # other inputs -> logic level that keeps them inactive
+    inactive: dict           # other inputs -> logic level that they are held at
     ff: dict                 # Liberty ff attributes
+    inverting: bool = False  # the captured state is the opposite of the data pin's level
+    roles: object = None     # the cell's roles.Roles, where the spec comes from the kit
+    label: str = ""          # the view's name, such as SCE@D0_SCD1
 
     @property
     def inputs(self):
@@ -49,6 +53,36 @@ class CellSpec:
 
     @classmethod
     def from_kit(cls, name, table):
+        """The spec of the cell's first data pin in its first side state."""
+        return cls.from_roles(cls.roles_of(name, table))
+
+    @staticmethod
+    def roles_of(name, table):
+        try:
+            return Roles.from_table(name, table)
+        except (RoleError, TypeError, ValueError, AttributeError) as problem:
+            raise CharacteriseError(f"cell {name}: incomplete pin roles in the kit description ({problem})") from None
+
+    @classmethod
+    def from_roles(cls, roles, view=None):
+        try:
+            view = view or roles.views(roles.data_pins[0])[0]
+        except RoleError as problem:
+            raise CharacteriseError(str(problem)) from None
+        return cls(name=roles.cell, clock=roles.clock, data=view.pin, outputs=dict(roles.outputs),
+                   inactive=dict(view.levels), ff=dict(roles.ff), inverting=view.inverting, roles=roles,
+                   label=view.label)
+
+    def views(self, pin):
+        """Specs of every side state that `pin` is tested in."""
+        try:
+            return [CellSpec.from_roles(self.roles, view) for view in self.roles.views(pin)]
+        except RoleError as problem:
+            raise CharacteriseError(str(problem)) from None
+
+    @classmethod
+    def from_record(cls, name, table):
+        """The spec that a kept record holds."""
         try:
             return cls(
                 name=name,
@@ -58,7 +92,7 @@ class CellSpec:
                 inactive={pin: int(level) for pin, level in table.get("inactive", {}).items()},
                 ff=dict(table["ff"]),
             )
-        except (KeyError, TypeError, ValueError) as problem:
+        except (KeyError, TypeError, ValueError, AttributeError) as problem:
             raise CharacteriseError(f"cell {name}: incomplete pin roles in the kit description ({problem})") from None
 
 
@@ -156,7 +190,7 @@ class CellBench:
         for pin, inverted in self.spec.outputs.items():
             wave = raw["v(" + decks.node(pin) + ")"]
             for number, stored in ((1, 1), (2, 0)):
-                rising = bool(stored) != inverted
+                rising = (bool(stored) != self.spec.inverting) != inverted
                 start = edges[number] - self.ramp(timing["slew"])
                 try:
                     t_clock, delay = measure.delay(time, clock_wave, wave, self.vdd, self.thresholds, True, rising,
@@ -287,7 +321,7 @@ class CellBench:
         if t_clock is None:
             raise CharacteriseError("the test clock edge has no threshold crossing")
         pin, inverted = next(iter(self.spec.outputs.items()))
-        rising = timing["captured"] != inverted
+        rising = (timing["captured"] != self.spec.inverting) != inverted
         return measure.judge_capture(time, raw["v(" + decks.node(pin) + ")"], t_clock, self.vdd,
                                      self.thresholds, rising, reference, pushout_pct)
 
