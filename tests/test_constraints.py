@@ -164,13 +164,13 @@ def test_missing_verdict_fails():
             return found
 
     searches = Silent(VERDICTS, OFFSETS)
-    with pytest.raises(KeyError):
+    with pytest.raises(CharacteriseError, match="no verdict"):
         searches.constraint_tables((CLOCK_SLEWS, DATA_SLEWS))
     print("a check point without a verdict stops the tables")
 
 
 def test_point_outside_the_bound_without_a_measured_value_fails():
-    with pytest.raises(CharacteriseError, match=r"synthetic_dff: the own check of the setup arc, D rise, data edge .* outside the bound and was not "
+    with pytest.raises(CharacteriseError, match=r"synthetic_dff: the own check of setup rise, data edge .* outside the bound and was not "
                                                 r"measured"):
         traced(drop={(("setup", "rise"), DATA_EDGE)})
     print("a point outside the bound whose search gives no value stops the tables")
