@@ -10,7 +10,7 @@ from attempcontours.constraints import ConstraintSearch
 from attempcontours.stimulus import CellBench, CellSpec
 
 CAPCELL = "tests/cases/cells/capcell.spice"
-ROLES = {"clock": "CLK", "data": "D", "outputs": {"Q": False}, "inactive": {"RESET_B": 1},
+ROLES = {"clock": "CLK", "data": {"D": "1"}, "asynchronous": {"RESET_B": "clear"}, "outputs": {"Q": False},
          "ff": {"state": "IQ", "state_inverted": "IQ_N", "clocked_on": "CLK", "next_state": "D",
                 "clear": "!RESET_B"}}
 

@@ -76,7 +76,10 @@ def test_contour_failure_names_the_bench_and_cell(tmp_path, monkeypatch):
                           'cells = ["sky130_fd_sc_hd__dfrtp_4"]\n')
     bench = cli.benches.load_bench(bench_file)
 
-    def trace_cell(kit, corner, cell, settings, run, jobs, log=print):
+    traced = []
+
+    def trace_cell(kit, corner, cell, settings, run, jobs, log=print, pin=None):
+        traced.append(pin)
         raise cli.contour.ContourError(f"{cell}: ray searches failed\n  search ('rise', 'knee'): no boundary")
 
     monkeypatch.setattr(cli.contour, "trace_cell", trace_cell)
@@ -86,5 +89,7 @@ def test_contour_failure_names_the_bench_and_cell(tmp_path, monkeypatch):
     first, *detail = str(failed.value).splitlines()
     print(first)
     assert first == (f"bench contour-failure ({bench_file}), kit sky130A, corner tt_025C_1v80, "
-                     "cell sky130_fd_sc_hd__dfrtp_4, contours: sky130_fd_sc_hd__dfrtp_4: ray searches failed"), first
+                     "cell sky130_fd_sc_hd__dfrtp_4, contours of D: "
+                     "sky130_fd_sc_hd__dfrtp_4: ray searches failed"), first
     assert detail == ["  search ('rise', 'knee'): no boundary"]
+    assert traced == ["D"]

@@ -56,7 +56,7 @@ class FakeSearches:
 
 class SyntheticTracer(Tracer):
     def __init__(self, capture=synthetic_capture):
-        bench = SimpleNamespace(settings=Settings(), spec=SimpleNamespace(name="synthetic_dff"))
+        bench = SimpleNamespace(settings=Settings(), spec=SimpleNamespace(name="synthetic_dff", data="D", label="D"))
         workers = SimpleNamespace(jobs=4, part="other")
         super().__init__(bench, workers, FakeSearches(), 500 * PS, 500 * PS, log=lambda text: None)
         self.capture = capture
@@ -497,7 +497,7 @@ class RecordingSearches:
 class JudgingBench:
     def __init__(self):
         self.settings = Settings()
-        self.spec = SimpleNamespace(name="synthetic_dff")
+        self.spec = SimpleNamespace(name="synthetic_dff", data="D", label="D")
         self.judged = []
 
     def judge(self, raw, timing, reference, pushout_pct):
@@ -627,8 +627,9 @@ def checking_tracer(monkeypatch, no_pulse=False):
     FineBench.made = []
     FineBench.no_pulse = no_pulse
     monkeypatch.setattr(contour, "CellBench", FineBench)
-    bench = SimpleNamespace(settings=Settings(), spec=SimpleNamespace(name="synthetic_dff"), vdd=1.8,
-                            thresholds=None, data_slew=10 * PS, relaxed_slew=10 * PS, hold_slews=[], state=[])
+    spec = SimpleNamespace(name="synthetic_dff", data="D", label="D")
+    bench = SimpleNamespace(settings=Settings(), spec=spec, vdd=1.8, thresholds=None, data_slew=10 * PS,
+                            relaxed_slew=10 * PS, hold_slews=[], state=[])
     return Tracer(bench, FineWorkers(), FakeSearches(), CLOCK_SLEW, DATA_SLEW, log=lambda text: None)
 
 

@@ -201,7 +201,7 @@ def test_missing_output_edge_is_a_settle_error_that_widens_the_spacing():
     print("a clock-to-Q run whose Q edge never completes asks for wider edge spacing")
     record, raw_path = characterise.read_record(RAW_CASES / "no_q_edge.json")
     raw = read_raw(raw_path, record["plot"], record["names"], record["stop_time"])
-    bench = CellBench(CellSpec.from_kit(record["cell"], record["roles"]), record["vdd"],
+    bench = CellBench(CellSpec.from_record(record["cell"], record["roles"]), record["vdd"],
                       measure.Thresholds(**record["thresholds"]), characterise.Settings(), 0.0)
     with pytest.raises(SettleError, match="no complete edge after clock edge 3"):
         bench.measure_clock_to_q(raw, record["timing"])

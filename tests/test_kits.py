@@ -10,6 +10,7 @@ import pytest
 
 from attempcontours.kits import (Corner, KitError, cell_area, load_kit, read_kit_grids,
                                  read_liberty_header)
+from attempcontours.stimulus import CellSpec
 
 CASES = Path(__file__).parent / "cases" / "kits"
 PDK = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
@@ -253,7 +254,8 @@ def test_bad_kit_descriptions_fail(name, detail):
 
 @pytest.mark.parametrize("name, detail", [("zero_supply", "key 'vdd' has 0.0 V"),
                                           ("cold", "key 'temperature' has -273.2 C"),
-                                          ("bad_level", "key 'inactive' gives RESET_B = 2")])
+                                          ("bad_level", "ff clear 'RESET_B | !RESET_B' is not asserted at "
+                                                        "exactly one level of RESET_B")])
 def test_kit_values_out_of_range_fail(name, detail):
     print(f"reading kit case {name}")
     with pytest.raises(KitError) as failure:
@@ -264,7 +266,12 @@ def test_kit_values_out_of_range_fail(name, detail):
 def test_kit_pin_roles_in_range_are_read():
     print("reading kit case good_roles")
     kit = load_kit("good_roles", kits_dir=CASES)
-    assert kit.cell_roles("case_dff")["inactive"] == {"RESET_B": 1}
+    assert kit.cell_roles("case_dff")["asynchronous"] == {"RESET_B": "clear"}
+    spec = CellSpec.from_kit("case_dff", kit.cell_roles("case_dff"))
+    print(f"case_dff tests {spec.data} with {spec.inactive}")
+    assert (spec.data, spec.inactive, spec.inverting) == ("D", {"RESET_B": 1}, False)
+    with pytest.raises(KitError, match=r"good_roles\.toml.*\[cell_roles\.case_other\] is not written yet"):
+        kit.cell_roles("case_other")
 
 
 def test_missing_pdk_root_fails(monkeypatch):
@@ -318,8 +325,7 @@ def test_pin_roles_and_supply_kinds():
     assert kit.pg_pins() == {"VPWR": "primary_power", "VPB": "nwell", "VGND": "primary_ground", "VNB": "pwell"}
     assert kit.related_pins() == {"related_power_pin": "VPWR", "related_ground_pin": "VGND"}
     assert kit.cell_roles("sky130_fd_sc_hd__dfrtp_4")["clock"] == "CLK"
-    with pytest.raises(KitError, match="not written yet"):
-        kit.cell_roles("sky130_fd_sc_hd__sdfxtp_1")
+    assert kit.cell_roles("sky130_fd_sc_hd__sdfxtp_1")["data"] == {"D": "!SCE", "SCD": "SCE", "SCE": "D ^ SCD"}
     with pytest.raises(KitError, match="no bench cell"):
         kit.cell_roles("nocell")
 

@@ -1,4 +1,4 @@
-# Kit reader case: an inactive level of 2
+# Kit reader case: a clear asserted at both levels of its pin
 name = "bad_level"
 signoff_kit = "bad_level"
 cells = ["case_dff"]
@@ -26,7 +26,7 @@ liberty = "units.lib"
 
 [cell_roles.case_dff]
 clock = "CLK"
-data = "D"
+data = {D = "1"}
+asynchronous = {RESET_B = "clear"}
 outputs = {Q = false}
-inactive = {RESET_B = 2}
-ff = {state = "IQ", state_inverted = "IQ_N", clocked_on = "CLK", next_state = "D"}
+ff = {state = "IQ", state_inverted = "IQ_N", clocked_on = "CLK", next_state = "D", clear = "RESET_B | !RESET_B"}

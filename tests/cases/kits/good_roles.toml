@@ -1,7 +1,7 @@
 # Kit reader case: pin roles that are read
 name = "good_roles"
 signoff_kit = "good_roles"
-cells = ["case_dff"]
+cells = ["case_dff", "case_other"]
 devices = ["case_nmos"]
 netlist = "cells.spice"
 lef = "no_macro.lef"
@@ -26,7 +26,7 @@ liberty = "units.lib"
 
 [cell_roles.case_dff]
 clock = "CLK"
-data = "D"
+data = {D = "1"}
+asynchronous = {RESET_B = "clear"}
 outputs = {Q = false}
-inactive = {RESET_B = 1}
-ff = {state = "IQ", state_inverted = "IQ_N", clocked_on = "CLK", next_state = "D"}
+ff = {state = "IQ", state_inverted = "IQ_N", clocked_on = "CLK", next_state = "D", clear = "!RESET_B"}

@@ -120,7 +120,7 @@ def write_kept_cases(target: Path) -> None:
              "ff": {"state": "IQ", "state_inverted": "IQ_N", "clocked_on": "CLK", "next_state": "D",
                     "clear": "!RESET_B"}}
     thresholds = measure.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
-    bench = stimulus.CellBench(stimulus.CellSpec.from_kit(cell, roles), 1.8, thresholds, characterise.Settings(),
+    bench = stimulus.CellBench(stimulus.CellSpec.from_record(cell, roles), 1.8, thresholds, characterise.Settings(),
                                10e-12)
     evaluation, timing = bench.clock_to_q("kept_clock_to_q", 10e-12, 0.5e-15)
     names = ["time", *evaluation.vectors]

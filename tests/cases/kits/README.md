@@ -17,5 +17,6 @@ None of them describes a real kit or cell.
 | bad_port.toml | A supply port at an unknown level, which is refused |
 | zero_supply.toml | A corner with a supply of 0 V, which is refused |
 | cold.toml | A corner at -273.2 C, just below absolute zero, which is refused |
-| bad_level.toml | Pin roles that hold an inactive pin at level 2, which is refused |
-| good_roles.toml | Pin roles with every value in range, which are read |
+| bad_level.toml | Pin roles whose clear is asserted at both levels of RESET_B, so no level holds it inactive, which is refused |
+| bad_role.toml | Pin roles with an asynchronous pin that is a `reset`, neither clear nor preset, which is refused |
+| good_roles.toml | Pin roles with every value in range, which are read; `case_other` has no pin roles |
