@@ -160,10 +160,19 @@ def run_compare(comparison, baseline, out, jobs):
 
 
 def run_mapping(reports, run):
+    """Map a register design with every written library. A library that Yosys cannot map is
+    recorded in its report as a miss, which must stand on the pending list."""
     for report in reports:
         library = run.staged(report["liberty"])
-        counts = mapping.check_mapping(library, run.work("mapping", report["kit"], report["corner"]))
-        print(f"mapped with {library}: {counts}", flush=True)
+        try:
+            counts = mapping.check_mapping(library, run.work("mapping", report["kit"], report["corner"]))
+            report["mapping"] = {"counts": counts}
+            print(f"mapped with {library}: {counts}", flush=True)
+        except mapping.MappingError as problem:
+            report["mapping"] = {"miss": str(problem).splitlines()[-1]}
+            print(f"MISS mapping with {library}: {report['mapping']['miss']}", flush=True)
+        path = run.staged(Path(run.out) / "reports" / report["kit"] / f"{report['corner']}.json")
+        path.write_text(json.dumps(report, indent=1, default=float) + "\n")
 
 
 # Checks of the pending list's keys that are accuracy gates, which may never stand open: the kit
@@ -262,6 +271,14 @@ def check_pending(path, reports, fingerprint_misses=()):
                         f"{cell['cell']} at {report['corner']} misses {miss['arc']} by "
                         f"{miss['error_s'] * 1e12:.2f} ps (allowed {miss['allowed_s'] * 1e12:.2f} ps); "
                         f"it is left out of the library and needs the row {key} on {path}")
+    for report in reports:
+        miss = report.get("mapping", {}).get("miss")
+        if miss is None:
+            continue
+        key = f"attempcontours:mapping:{report.get('run')}/{report['kit']}/{report['corner']}"
+        if key not in keys:
+            raise CharacteriseError(f"Yosys maps no register design with the library of {report['kit']} at "
+                                    f"{report['corner']} ({miss}); it needs the row {key} on {path}")
     for key, error in fingerprint_misses:
         if key not in keys:
             if ":contour:" in key:

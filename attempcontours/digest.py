@@ -7,8 +7,8 @@ from pathlib import Path
 
 from .kits import REPOSITORY
 
-# Modules that build decks, run, measure, search and write a library
-MODULES = ("characterise.py", "constraints.py", "decks.py", "kits.py", "liberty.py", "measure.py", "model.py",
+# Modules that read the bench, build decks, run, measure, search and write a library
+MODULES = ("bench.py", "characterise.py", "constraints.py", "decks.py", "kits.py", "liberty.py", "measure.py", "model.py",
            "ngspice.py", "raw.py", "roles.py", "runs.py", "search.py", "states.py", "stimulus.py", "tables.py")
 
 LINE = re.compile(r"/\* Build digest ([0-9a-f]{64}) of (\S+) \(see (\S+)\) \*/")

@@ -15,7 +15,7 @@ class NotBuilt(RoleError):
 
 # Logic expressions
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(\S))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([0-9][A-Za-z0-9_]*)|(\S))")
 
 
 def tokens(text):
@@ -29,6 +29,8 @@ def tokens(text):
         name, constant, symbol = match.groups()
         if symbol is not None and symbol not in "!'&*|+^()":
             raise RoleError(f"expression {text!r}: unknown symbol {symbol!r}")
+        if constant is not None and constant not in ("0", "1"):
+            raise RoleError(f"expression {text!r}: {constant!r} is neither 0 nor 1 nor a pin name")
         found.append(("name", name) if name else ("constant", int(constant)) if constant else ("symbol", symbol))
         position = match.end()
     return found
@@ -205,11 +207,15 @@ class Roles:
                                                                              "next_state"} <= set(self.ff):
             raise RoleError(f"{where}: ff needs state, state_inverted, clocked_on and next_state, and only "
                             f"{', '.join(sorted(FF_KEYS))}")
+        strays = sorted(name for name, value in self.ff.items() if not isinstance(value, str) or not value.strip())
+        if strays:
+            raise RoleError(f"{where}: ff {', '.join(strays)} must be text")
         if self.ff["clocked_on"] != self.clock:
             raise RoleError(f"{where}: ff clocked_on {self.ff['clocked_on']!r} is not the clock {self.clock!r}")
-        inputs = [self.clock, *self.data, *self.asynchronous]
-        if len(set(inputs)) != len(inputs) or set(inputs) & set(self.outputs):
-            raise RoleError(f"{where}: a pin has two roles")
+        pins = [self.clock, *self.data, *self.asynchronous, *self.outputs]
+        twice = sorted({pin for pin in pins if pins.count(pin) > 1})
+        if twice:
+            raise RoleError(f"{where}: {', '.join(twice)} has two roles")
         states = {self.ff["state"], self.ff["state_inverted"]}
 
         # Check the next state: data pins and the stored state only
@@ -249,8 +255,10 @@ class Roles:
             raise RoleError(f"cell {cell}: pin roles must be a table")
         unknown = sorted(set(table) - ROLE_KEYS)
         missing = sorted({"clock", "data", "outputs", "ff"} - set(table))
-        if unknown or missing:
-            raise RoleError(f"cell {cell}: pin roles have unknown keys {unknown} or lack {missing}")
+        if unknown:
+            raise RoleError(f"cell {cell}: pin roles have unknown keys {', '.join(unknown)}")
+        if missing:
+            raise RoleError(f"cell {cell}: pin roles lack {', '.join(missing)}")
         return cls(cell, table["clock"], dict(table["data"]) if isinstance(table["data"], dict) else table["data"],
                    dict(table.get("asynchronous", {})), dict(table["outputs"]), dict(table["ff"]))
 

@@ -1,5 +1,6 @@
 """Spot entries of the committed cells libraries, characterised afresh."""
 
+import math
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +17,7 @@ SPOT_SHARE = 0.01
 SPOT_ABS = 0.5e-12
 
 ENTRY_KEYS = {"library": str, "kit": str, "corner": str, "cell": str, "pin": str, "kind": str, "edge": str,
-              "clock_index": int, "data_index": int}
+              "clock_slew_ps": (int, float), "data_slew_ps": (int, float)}
 
 
 @dataclass(frozen=True)
@@ -28,12 +29,12 @@ class Entry:
     pin: str
     kind: str
     edge: str
-    clock_index: int
-    data_index: int
+    clock_slew_ps: float
+    data_slew_ps: float
 
     def words(self):
-        return (f"{self.cell} {self.pin} {self.kind} {self.edge} at grid point ({self.clock_index}, "
-                f"{self.data_index}) of {self.library}")
+        return (f"{self.cell} {self.pin} {self.kind} {self.edge} at clock {self.clock_slew_ps:g} ps, data "
+                f"{self.data_slew_ps:g} ps of {self.library}")
 
 
 def load_entries(path):
@@ -53,6 +54,9 @@ def load_entries(path):
         for key, kind in ENTRY_KEYS.items():
             if isinstance(table[key], bool) or not isinstance(table[key], kind):
                 raise benches.BenchError(f"{where}: entry {number} {key} = {table[key]!r}")
+        for key in ("clock_slew_ps", "data_slew_ps"):
+            if not (math.isfinite(table[key]) and table[key] > 0):
+                raise benches.BenchError(f"{where}: entry {number} {key} = {table[key]!r}, expected a slew in ps")
         if table["kind"] not in ("setup", "hold") or table["edge"] not in ("rise", "fall"):
             raise benches.BenchError(f"{where}: entry {number} needs a setup or hold kind and a rise or fall edge")
         entries.append(Entry(**table))
@@ -69,10 +73,13 @@ def committed_value(entry):
     clock_first = table["variables"][0] == "related_pin_transition"
     clocks, datas = (table["index_1"], table["index_2"]) if clock_first else (table["index_2"], table["index_1"])
     values = table["values"] if clock_first else table["values"].T
-    if not (0 <= entry.clock_index < len(clocks) and 0 <= entry.data_index < len(datas)):
-        raise CharacteriseError(f"spot entry {entry.words()}: the table is {len(clocks)} by {len(datas)}")
-    return (float(clocks[entry.clock_index]), float(datas[entry.data_index]),
-            float(values[entry.clock_index, entry.data_index]))
+    row = [i for i, slew in enumerate(clocks) if math.isclose(slew, entry.clock_slew_ps * 1e-12, rel_tol=1e-6)]
+    column = [j for j, slew in enumerate(datas) if math.isclose(slew, entry.data_slew_ps * 1e-12, rel_tol=1e-6)]
+    if not row or not column:
+        raise CharacteriseError(f"spot entry {entry.words()}: not a grid point of the committed table (clock "
+                                f"slews {', '.join(f'{slew * 1e12:g}' for slew in clocks)} ps, data slews "
+                                f"{', '.join(f'{slew * 1e12:g}' for slew in datas)} ps)")
+    return float(clocks[row[0]]), float(datas[column[0]]), float(values[row[0], column[0]])
 
 
 def agrees(committed, fresh):

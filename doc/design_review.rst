@@ -1023,3 +1023,39 @@ median ratio 0.08). Finding R20 of the earlier review is listed first.
      - low
      - The report states the lattice beside the floor.
      - The noise floor section of ``build/compare/reltol-1e-4/report.md``.
+
+Review of the plan for the remaining cells
+------------------------------------------
+
+A reviewer who had no part in the plan read the specification and the whole plan with its sections
+on cells and pin roles, the full run and scale-out, ran its own ngspice decks of ``sg13g2_sdfbbp_1``
+and ``dfrbp_2``, and recomputed the budgets from the benchmark report. It showed five faults
+(R21 to R25). Each joins this table with the issue that builds its part; R22 came with the scan
+cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The CI sample cells have no SCE, SCD, DE or SET_B. A landing that breaks the select's
+       two-level merge, or changes ``liberty_pushout_pct``, rebuilds only the sample, and the
+       committed ``sdfxtp_1`` tables keep the old method while ``signoff`` checks each constraint at
+       one grid point only, so CI passes.
+     - high
+     - Each committed cells library names a digest of the modules that build decks, run, measure,
+       search and write, the templates, the kit description and the bench, and CI fails when the
+       checkout's differs (``atc digest``, first step of ``scripts/test``). CI also characterises
+       one SCE setup entry at one grid point afresh at both stored levels and compares the larger
+       with the committed entry within 1% or 0.5 ps (``atc spot benches/spot.toml``).
+     - ``tests/test_digest.py::test_changed_file_fails_the_check_and_is_named`` (a module, a
+       template, the kit description and the bench) and
+       ``test_committed_libraries_match_the_checkout``;
+       ``tests/test_spot.py::test_committed_entry_moved_by_two_picoseconds_fails`` and
+       ``test_agreement_is_the_larger_of_one_percent_and_half_a_picosecond``; the spot step of
+       every CI run.

@@ -266,6 +266,65 @@ measure its error, which is judged against 5% or 2 ps of the simulated value. An
 point beyond that is left out of the written library and stands on the pending list with its
 error (finding O5).
 
+Data pins, conditions and stored levels
+---------------------------------------
+
+The kit description gives each cell's pin roles, written from the kit's functional model (its
+``ff`` group and Verilog model): the clock, every data pin with the condition of the other data
+pins under which it is tested, the asynchronous pins, the outputs and the next-state function.
+``attempcontours/roles.py`` reads them and derives every arc of the cell.
+
+.. code-block:: toml
+
+   [cell_roles.sky130_fd_sc_hd__sdfxtp_1]
+   clock = "CLK"
+   data = {D = "!SCE", SCD = "SCE", SCE = "D ^ SCD"}
+   outputs = {Q = false}
+   ff = {state = "IQ", state_inverted = "IQ_N", clocked_on = "CLK", next_state = "(D & !SCE) | (SCD & SCE)"}
+
+A condition is a Liberty logic expression ("1" for none). Each assignment of the pins it reads
+that makes it true is a side state, in which those pins are held while the data pin is tested.
+Pins that it does not read are held low, and asynchronous pins are held where their ``clear`` or
+``preset`` expression is false. The next state must depend on the data pin in every side state,
+so that the conditioning clock edge stores the value opposite to the one under test. Where the
+captured value is the opposite of the pin's level (SCE rising with D high and SCD low captures a
+0), the judge expects the opposite ``Q`` edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin of ``sdfxtp_1``
+     - Side states
+     - Arcs written with
+   * - D
+     - SCE low (SCD low)
+     - ``when : "!SCE"``, ``sdf_cond : "SCE == 1'b0"``
+   * - SCD
+     - SCE high (D low)
+     - ``when : "SCE"``, ``sdf_cond : "SCE == 1'b1"``
+   * - SCE
+     - D low and SCD high, D high and SCD low (two stored levels)
+     - no condition, each entry the larger of the levels
+
+A condition that holds in one side state gives the arcs' ``when`` and ``sdf_cond`` (``!SCE`` and
+``SCE == 1'b0`` on D). A condition that holds in several, such as SCE's, makes each of them a
+stored level: SCE is tested with D high and SCD low, and with D low and SCD high. Each entry of
+its table is the larger of the two levels, because the cell must work at the written value
+whichever level it stores, and its arcs carry no condition. The levels are searched as two
+searches that share the table's grid. The own check of a point runs both levels at the
+interpolated value plus and minus the bound: the table is optimistic there where either level
+fails above it, inside where either fails below it and both pass above, and pessimistic where both
+pass below it. A point outside the bound is measured at both levels, and the larger is its value.
+
+A condition on the stored state (DE of ``edfxtp_1``, ``D ^ IQ``) needs a criterion for an unchanged
+``Q``, which is not built, so such a pin cannot be characterised yet.
+
+The clock-to-Q tables and the capacitance runs use the first data pin in its first side state. The
+contour of a pin with stored levels passes a run where every level passes against its own
+reference. Its clock-to-Q is the contour's reference, the larger of the levels' references, times
+the largest ratio of a level's clock-to-Q to its reference, so that the 10% limit keeps its
+meaning along every ray. Its asymptotes are the larger of the levels' asymptotes.
+
 Simulation step and stimulus
 ----------------------------
 
@@ -755,6 +814,26 @@ listed miss on ``dfrtp_4`` (``signoff/pending``). On ``dfrbp_2`` a ``delvto`` of
 ``sg13_lv_nmos`` moves it by 10 ps. Tightening ``reltol`` from 1e-3 to 1e-4 moves no contour point
 or table entry by more than one 0.25 ps lattice step and no VT0 by more than 0.08 mV, so the
 numerical noise floor lies well below every flag limit.
+
+Committed cells libraries
+-------------------------
+
+CI rebuilds the CI sample on every landing, but not the cells outside it. ``benches/cells.toml``
+characterises them at their kit's typical corner, and ``atc publish-cells`` copies the Liberty of
+that run to ``liberty/cells/KIT__CORNER.lib`` with a second comment line that names a build digest.
+The digest is the SHA-256 of the digests of the modules that build decks, run, measure, search and
+write a library, every template, the kit description and the bench, and
+``liberty/cells/KIT__CORNER.digest.json`` lists each file's own digest with the run. CI signs the
+library off with its own ``signoff`` configuration (``signoff/sky130hd-cells.toml``), which
+simulates its delays and slews and one entry of each constraint table again.
+
+Two checks tie the library to the code (finding R22). ``atc digest`` fails when the checkout's
+digest differs from the library's, and names the files that changed, so a change to the method
+must come with a rebuilt library. ``atc spot benches/spot.toml`` characterises, from scratch, one
+entry of each arc kind that only these cells have, and compares it with the committed entry within
+the larger of 1% and 0.5 ps, the tolerance of ``signoff``'s check of rebuilt views. For the select
+SCE both stored levels are searched and the larger is compared. A spot entry takes its clock-to-Q
+estimate from one clock-to-Q run at its clock slew and the first load, as a contour does.
 
 Rules for parts not built yet
 -----------------------------

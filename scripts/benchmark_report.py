@@ -126,18 +126,77 @@ def table(header, body):
     return lines + [""]
 
 
+def part_tables(reports):
+    """A table of the work by part for every cell of the reports."""
+    lines = []
+    for report, cell in rows(reports):
+        parts = figure(cell, "parts", report)
+        unknown = set(parts) - {key for key, _ in PARTS}
+        if unknown:
+            raise SystemExit(f"{cell['cell']}: unknown parts {', '.join(sorted(unknown))}")
+        transients = sum(part["transients"] for part in parts.values())
+        body = []
+        for key, name in PARTS:
+            if key not in parts:
+                continue
+            part = parts[key]
+            entries = part["evaluations_per_entry"]
+            per_entry = f"{entries['mean']:.1f} (largest {entries['largest']})" if entries else "-"
+            use = part["worker_seconds"] / (part["wall_seconds"] * report["jobs"]) if part["wall_seconds"] else 0.0
+            body.append([name, part["transients"], f"{part['transients'] / transients:.1%}",
+                         f"{part['worker_seconds']:.0f}", per_entry, part["rounds"], f"{use:.0%}"])
+        lines.append(f"``{cell['cell']}`` at ``{report['corner']}``:\n")
+        lines += table(["Part", "Transients", "Share", "Worker s", "Evaluations an entry", "Rounds",
+                        "Worker use"], body)
+    return lines
+
+
+def contour_tables(out):
+    """Tables of the contours' cost under a build folder, and their worker seconds; None where
+    a summary is missing or cannot be read."""
+    summaries = sorted(Path(out).glob("contours/*/*/*.json"))
+    if not summaries:
+        print(f"benchmark report: no contour summaries under {out}/contours", file=sys.stderr)
+        return None
+    body, part_body, contour_seconds = [], [], 0.0
+    for path in summaries:
+        try:
+            summary = json.loads(path.read_text())
+            cost = summary["cost"]
+            figures = [int(cost["transients"]), int(cost["restarts"]), int(cost["jobs"]),
+                       float(cost["wall_seconds"]), float(cost["worker_seconds"])]
+            parts = [(name, int(part["transients"]), float(part["worker_seconds"]))
+                     for name, part in summary["parts"].items()]
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as problem:
+            print(f"benchmark report: contour summary {path} cannot be read ({problem})", file=sys.stderr)
+            return None
+        contour_seconds += figures[4]
+        body.append([path.parent.parent.name, path.stem, *figures[:3], f"{figures[3]:.0f}", f"{figures[4]:.0f}"])
+        part_body += [[path.stem, name, count, f"{seconds:.0f}"] for name, count, seconds in parts]
+    lines = table(["Kit", "Contour", "Transients", "Started from a stored state", "Workers", "Wall s", "Worker s"],
+                  body)
+    return lines, table(["Contour", "Part", "Transients", "Worker s"], part_body), contour_seconds
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build", help="build folder of the run")
     parser.add_argument("--target", default="doc/benchmark.rst")
     parser.add_argument("--run", required=True, help="command and commit of the run, as printed")
     parser.add_argument("--ci", help="measured whole .ci/run, as printed")
+    parser.add_argument("--cells", default="build/cells", help="build folder of the cells bench's run")
+    parser.add_argument("--cells-run", required=True, help="command and commit of the cells bench's run")
     arguments = parser.parse_args(argv)
 
     try:
         reports = runs.read_reports(arguments.out)
     except runs.RunError as problem:
         print(f"benchmark report: {problem}", file=sys.stderr)
+        return 1
+    try:
+        cells_reports = runs.read_reports(arguments.cells)
+    except runs.RunError as problem:
+        print(f"benchmark report: cells run: {problem}", file=sys.stderr)
         return 1
     lines = [HEADER, f"Run: {arguments.run}.\n"]
 
@@ -160,25 +219,7 @@ def main(argv):
     lines.append("Parts\n-----\n")
     lines.append("Evaluations per entry count every transient of a search, including the two ends and the\n"
                  "confirming pass and fail; entries settled by runs already made count zero.\n")
-    for report, cell in rows(reports):
-        parts = figure(cell, "parts", report)
-        unknown = set(parts) - {key for key, _ in PARTS}
-        if unknown:
-            raise SystemExit(f"{cell['cell']}: unknown parts {', '.join(sorted(unknown))}")
-        transients = sum(part["transients"] for part in parts.values())
-        body = []
-        for key, name in PARTS:
-            if key not in parts:
-                continue
-            part = parts[key]
-            entries = part["evaluations_per_entry"]
-            per_entry = f"{entries['mean']:.1f} (largest {entries['largest']})" if entries else "-"
-            use = part["worker_seconds"] / (part["wall_seconds"] * report["jobs"]) if part["wall_seconds"] else 0.0
-            body.append([name, part["transients"], f"{part['transients'] / transients:.1%}",
-                         f"{part['worker_seconds']:.0f}", per_entry, part["rounds"], f"{use:.0%}"])
-        lines.append(f"``{cell['cell']}`` at ``{report['corner']}``:\n")
-        lines += table(["Part", "Transients", "Share", "Worker s", "Evaluations an entry", "Rounds",
-                        "Worker use"], body)
+    lines += part_tables(reports)
 
     # Grids and refinement rounds
     lines.append("Grids\n-----\n")
@@ -194,50 +235,67 @@ def main(argv):
         body.append([cell["cell"], f"{len(delay[0])} x {len(delay[1])}", constraint])
     lines += table(["Cell", "Delay grid (slews x loads)", "Constraint grid (clock x data, rounds)"], body)
 
-    # Estimate the full run from the sample
+    # Estimate the full run from the cells' own costs
     lines.append("Full run estimate\n-----------------\n")
-    body, full = [], 0.0
+    costs, sample = {}, {}
+    for report, cell in [*rows(reports), *rows(cells_reports)]:
+        costs[(report["kit"], cell["cell"])] = cell["worker_seconds"]
     for report, cell in rows(reports):
-        kit = kits.load_kit(report["kit"])
-        count = len(kit.cells) * len(kit.corners)
-        seconds = cell["worker_seconds"] * count
-        full += seconds
-        body.append([report["kit"], len(kit.cells), len(kit.corners), count, f"{cell['worker_seconds']:.0f}",
-                     f"{seconds / 3600:.1f}"])
+        sample[report["kit"]] = (cell["cell"], cell["worker_seconds"])
+    body, full = [], 0.0
+    for kit_name in sorted({report["kit"] for report in reports}):
+        kit = kits.load_kit(kit_name)
+        for name in kit.cells:
+            seconds = costs.get((kit_name, name))
+            source = "its own run" if seconds is not None else f"as {sample[kit_name][0]}"
+            seconds = sample[kit_name][1] if seconds is None else seconds
+            full += seconds * len(kit.corners)
+            body.append([kit_name, name, source, f"{seconds:.0f}", len(kit.corners),
+                         f"{seconds * len(kit.corners) / 3600:.1f}"])
     lines.append("The five cells at every shipped corner of their kits, if every cell-corner cost what the\n"
-                 "sample's cell of that kit cost at its typical corner. Slow corners run longer transients,\n"
+                 "cell cost at its kit's typical corner in the runs named here; a cell that is not built yet\n"
+                 "is taken to cost what the sample's cell of its kit cost. Slow corners run longer transients,\n"
                  "so this is a lower estimate.\n")
-    lines += table(["Kit", "Cells", "Corners", "Cell-corners", "Worker s each", "Worker hours"], body)
+    lines += table(["Kit", "Cell", "Cost taken from", "Worker s each", "Corners", "Worker hours"], body)
     lines.append(f"In all about {full / 3600:.1f} worker hours, {full / 8 / 3600:.1f} hours on 8 cores.\n")
 
     # Contours of the same run
-    summaries = sorted(Path(arguments.out).glob("contours/*/*/*.json"))
-    if not summaries:
-        print(f"benchmark report: no contour summaries under {arguments.out}/contours", file=sys.stderr)
+    found = contour_tables(arguments.out)
+    if found is None:
         return 1
+    contour_lines, part_lines, contour_seconds = found
     lines.append("Contours\n--------\n")
     lines.append("The same run traced the setup-hold contours of both cells and both data edges. Their budget is\n"
                  "5 minutes on 2 cores.\n")
-    body, part_body, contour_seconds = [], [], 0.0
-    for path in summaries:
-        try:
-            summary = json.loads(path.read_text())
-            cost = summary["cost"]
-            figures = [int(cost["transients"]), int(cost["restarts"]), int(cost["jobs"]),
-                       float(cost["wall_seconds"]), float(cost["worker_seconds"])]
-            parts = [(name, int(part["transients"]), float(part["worker_seconds"]))
-                     for name, part in summary["parts"].items()]
-        except (OSError, ValueError, KeyError, TypeError, AttributeError) as problem:
-            print(f"benchmark report: contour summary {path} cannot be read ({problem})", file=sys.stderr)
-            return 1
-        contour_seconds += figures[4]
-        body.append([path.parent.parent.name, path.stem, *figures[:3], f"{figures[3]:.0f}", f"{figures[4]:.0f}"])
-        part_body += [[path.stem, name, count, f"{seconds:.0f}"] for name, count, seconds in parts]
-    lines += table(["Kit", "Cell", "Transients", "Started from a stored state", "Workers", "Wall s", "Worker s"], body)
+    lines += contour_lines
     lines.append(f"The contours took {contour_seconds:.0f} worker seconds in all, about "
                  f"{contour_seconds / 2 / 60:.1f} minutes on 2 cores. By part of the work (``ray_halving`` is\n"
                  f"the halving of the lattice step along rays whose point lay short of the limit):\n")
-    lines += table(["Cell", "Part", "Transients", "Worker s"], part_body)
+    lines += part_lines
+
+    # Cells outside the CI sample
+    found = contour_tables(arguments.cells)
+    if found is None:
+        return 1
+    lines.append("Cells outside the CI sample\n---------------------------\n")
+    lines.append(f"Run: {arguments.cells_run}. CI does not rebuild these cells; their Liberty is committed.\n")
+    body = []
+    for report, cell in rows(cells_reports):
+        body.append([report["kit"], cell["cell"], report["jobs"], cell["transients"], cell["restarted_runs"],
+                     f"{cell['wall_seconds']:.0f}", f"{cell['worker_seconds']:.0f}"])
+    lines += table(["Kit", "Cell", "Workers", "Transients", "Started from a stored state", "Wall s", "Worker s"],
+                   body)
+    lines += part_tables(cells_reports)
+    body = []
+    for report, cell in rows(cells_reports):
+        refinements = figure(cell, "refinements", report)
+        body += [[cell["cell"], arc, f"{len(grid[0])} x {len(grid[1])}", refinements[arc]]
+                 for arc, grid in cell["constraint_grids"].items()]
+    lines += table(["Cell", "Arc", "Constraint grid (clock x data)", "Refinement rounds"], body)
+    contour_lines, part_lines, contour_seconds = found
+    lines.append("Their contours, one file for each data pin:\n")
+    lines += contour_lines
+    lines.append(f"The contours took {contour_seconds:.0f} worker seconds in all.\n")
 
     lines.append(EARLIER)
     lines.append(BEFORE)

@@ -63,6 +63,19 @@ def test_a_miss_must_stand_on_the_pending_list(tmp_path):
     assert cli.check_pending(pending, [report([miss])])
 
 
+def test_a_library_that_yosys_cannot_map_must_stand_on_the_pending_list(tmp_path):
+    mapped = dict(report([]), kit="sky130A", run="cells", mapping={"counts": {"flops": 3}})
+    unmapped = dict(mapped, mapping={"miss": "D flip-flops are not supported"})
+    pending = tmp_path / "pending"
+    pending.write_text("attempcontours:cell:other  not built yet\n")
+    assert cli.check_pending(pending, [mapped])
+    with pytest.raises(cli.CharacteriseError, match="attempcontours:mapping:cells/sky130A/tt_025C_1v80"):
+        cli.check_pending(pending, [unmapped])
+    pending.write_text("attempcontours:mapping:cells/sky130A/tt_025C_1v80  Yosys maps no flip-flop of it\n")
+    assert cli.check_pending(pending, [unmapped])
+    print("a library that Yosys cannot map needs its pending row")
+
+
 def test_garbled_pending_row_fails(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("attempcontours:cell:flop\n")

@@ -69,8 +69,6 @@ def test_garbled_expression_fails(text):
     print(f"{text!r}: {failure.value}")
 
 
-@pytest.mark.xfail(strict=True, reason="the tokenizer reads digits one at a time, so 10 is read as 1 AND 0 and "
-                                       "0x1 as 0 AND x1 instead of failing")
 @pytest.mark.parametrize("text", ["10", "0x1"])
 def test_run_together_constant_fails(text):
     print(f"reading {text!r}")
@@ -280,15 +278,17 @@ def changed(*changes):
     (changed((("data", "D"), "0")), "condition '0' never holds"),
     (changed((("data", "D"), 1)), "data pin D has condition 1, expected an expression"),
     (changed((("ff", "clocked_on"), "SCE")), "ff clocked_on 'SCE' is not the clock 'CLK'"),
-    (changed((("asynchronous", "D"), "preset")), "a pin has two roles"),
-    (changed((("outputs", "SCE"), False)), "a pin has two roles"),
+    (changed((("asynchronous", "D"), "preset")), "D has two roles"),
+    (changed((("outputs", "SCE"), False)), "SCE has two roles"),
     (changed((("asynchronous", "RESET_B"), "reset")), "asynchronous pin RESET_B is 'reset', expected clear or preset"),
     (changed((("ff", "clear"), "!SET_B")), "asynchronous pin RESET_B is a clear but ff clear does not read it alone"),
     (changed((("ff", "clear"), "RESET_B | !RESET_B")), "is not asserted at exactly one level of RESET_B"),
     (changed((("ff", "preset"), "!SET_B")), "ff has a preset but no asynchronous pin is one"),
     (changed((("ff", "next"), "D")), "ff needs state, state_inverted, clocked_on and next_state"),
     (changed((("outputs", "Q"), 0)), "output Q = 0, expected true or false"),
-    (changed((("inactive",), {"RESET_B": 1})), r"unknown keys \['inactive'\]"),
+    (changed((("ff", "state"), 1)), "ff state must be text"),
+    (changed((("ff", "clear_preset_var1"), "")), "ff clear_preset_var1 must be text"),
+    (changed((("inactive",), {"RESET_B": 1})), "unknown keys inactive"),
 ])
 def test_wrong_roles_fail(table, message):
     with pytest.raises(RoleError, match=message) as failure:
