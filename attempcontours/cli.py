@@ -479,7 +479,7 @@ def dispatch(argv):
                     found, transients, seconds = spot.characterise_entry(
                         entry, settings_bench.settings, arguments.out, run, arguments.jobs,
                         log=lambda text: print(text, flush=True))
-                    fresh = max(found.values())
+                    fresh, _ = spot.fresh_entry(found)
                     ok, allowed = spot.agrees(committed, fresh)
                     levels = ", ".join(f"{view} {value * 1e12:.2f} ps" for view, value in found.items())
                     print(f"{'PASS' if ok else 'FAIL'} {entry.words()} (clock {clock_slew * 1e12:.1f} ps, data "

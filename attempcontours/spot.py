@@ -89,6 +89,14 @@ def agrees(committed, fresh):
     return abs(fresh - committed) <= allowed * (1 + 1e-9), allowed
 
 
+def fresh_entry(found):
+    """The entry that a select's levels give, the larger of them, and the level it comes from."""
+    if not found:
+        raise CharacteriseError("a spot entry has no stored level")
+    view = max(found, key=lambda name: found[name])
+    return found[view], view
+
+
 def characterise_entry(entry, settings, out, run, jobs, log=print):
     """The entry of every stored level of its pin, searched from scratch; returns {view: skew}."""
     kit = kits.load_kit(entry.kit)

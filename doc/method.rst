@@ -582,10 +582,12 @@ only. Every device without a fingerprint and every filter miss is listed in ``si
 Setup-hold contours
 -------------------
 
-For each cell and data edge, ``atc contours`` (part of ``atc run``) traces the set of setup and
-hold skew pairs at which clock-to-Q is pushed out by exactly 10% over the reference
-(``pushout_pct``), at the middle clock and data slews of the kit's constraint index (the lower of
-the two middle ones for an even count) and the first load. The clock-to-Q estimate comes from one
+For each data pin of a cell and each of its edges, ``atc contours`` (part of ``atc run``) traces
+the set of setup and hold skew pairs at which clock-to-Q is pushed out by exactly 10% over the
+reference (``pushout_pct``), at the middle clock and data slews of the pin's constraint index in
+the kit (the lower of the two middle ones for an even count) and the first load. The other data
+pins are held in the pin's side state, and a select is traced at both stored levels as described
+under "Data pins, conditions and stored levels". The clock-to-Q estimate comes from one
 clock-to-Q run at that clock slew and load.
 
 1. The setup asymptote (hold relaxed) and the hold asymptote (setup relaxed) are the tables'
@@ -618,9 +620,10 @@ compared with the kit's setup ``rise_constraint`` and hold ``fall_constraint``, 
 names the leaving edge in its hold columns.
 
 The knee is the crossing of the ray toward the corner, and the report gives its distance from the
-corner. ``build/contours/KIT/CORNER/CELL`` holds a CSV (the anchor, ray directions, reference and
-every point, which a candidate reads back to use the same rays), a PNG of both data edges with
-their asymptotes and knees, and a report with the checks and the cost.
+corner. ``build/contours/KIT/CORNER/CELL`` (``CELL.PIN`` for a data pin other than the first)
+holds a CSV (the anchor, ray directions, reference and every point, which a candidate reads back
+to use the same rays), a PNG of both edges with their asymptotes and knees, and a report with the
+checks and the cost.
 
 Two checks use a second simulation. The axis rays must meet the asymptote searches within 0.5 ps.
 The knee of each data edge is run again from time zero at a 1 ps step, and its clock-to-Q must lie

@@ -490,3 +490,45 @@ def test_one_point_index_is_written_and_an_empty_one_is_refused(tmp_path, index_
     setattr(table, index_name, getattr(table, index_name)[:0])
     table.values = table.values[:0, :] if index_name == "index_1" else table.values[:, :0]
     assert_refused(empty, f"rise_constraint: {index_name} is not a non-empty list", cells=[cell])
+
+
+def test_scan_cell_arcs_carry_the_conditions_of_their_roles(tmp_path):
+    from attempcontours import kits, model
+    from attempcontours.stimulus import CellSpec
+
+    cell = "sky130_fd_sc_hd__sdfxtp_1"
+    spec = CellSpec.from_kit(cell, kits.load_kit("sky130A").cell_roles(cell))
+    caps = {pin: {"rise": 1 * FF, "fall": 1 * FF, "mean": 1 * FF} for pin in ("CLK", "D", "SCD", "SCE")}
+    delays = {("Q", name): delay_table(300 * PS) for name in ("cell_rise", "rise_transition", "cell_fall",
+                                                              "fall_transition")}
+    constraints = {(pin, kind, edge): constraint_table((60 if kind == "setup" else -30) * PS)
+                   for pin in ("D", "SCD", "SCE") for kind in ("setup", "hold") for edge in ("rise", "fall")}
+    view = model.cell_model(spec, 26.3, [], {}, caps, delays, constraints)
+    library = parse(write(tmp_path, header=make_header(), cells=[view]))
+    expected = {"D": ("!SCE", "SCE == 1'b0"), "SCD": ("SCE", "SCE == 1'b1"), "SCE": (None, None)}
+    for pin, (when, sdf_cond) in expected.items():
+        for timing_type in ("setup_rising", "hold_rising"):
+            group = timing(library, cell, pin, "CLK", timing_type)
+            found = tuple(attribute(group, name) if name in group else None for name in ("when", "sdf_cond"))
+            print(f"{pin} {timing_type}: when {found[0]}, sdf_cond {found[1]}")
+            assert found == (when, sdf_cond)
+
+
+def test_read_table_refuses_garbled_values(tmp_path):
+    from attempcontours import kits
+
+    path = write(tmp_path)
+    found = kits.read_table(path, "test_dfrtp", "D", "setup_rising", "rise_constraint")
+    assert np.allclose(found["values"], constraint_table(60 * PS).values, rtol=1e-7)
+    print("a written table reads back")
+    text = path.read_text()
+    start = text.index("rise_constraint", text.index('pin ("D")'))
+    row = text.index('"', text.index("values (", start))
+    cases = {"unequal rows": text[:row + 1] + "1.5, " + text[row + 1:],
+             "no values": text[:text.index("values (", start)] + "values_gone (" +
+             text[text.index("values (", start) + len("values ("):]}
+    for name, garbled in cases.items():
+        path.write_text(garbled)
+        with pytest.raises(kits.KitError):
+            kits.read_table(path, "test_dfrtp", "D", "setup_rising", "rise_constraint")
+        print(f"a table with {name} fails")

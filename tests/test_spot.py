@@ -24,6 +24,20 @@ def test_agreement_is_the_larger_of_one_percent_and_half_a_picosecond(committed,
     assert allowed == pytest.approx(max(0.01 * abs(committed), 0.5 * PS))
 
 
+@pytest.mark.parametrize("found", [{"SCE@D0_SCD1": 87.75 * PS, "SCE@D1_SCD0": 140.75 * PS},
+                                   {"SCE@D1_SCD0": 140.75 * PS, "SCE@D0_SCD1": 87.75 * PS}])
+def test_fresh_entry_is_the_larger_level_in_either_order(found):
+    value, view = spot.fresh_entry(found)
+    print(f"{list(found)}: {view} {value / PS:.2f} ps")
+    assert (value, view) == (140.75 * PS, "SCE@D1_SCD0")
+
+
+def test_spot_entry_without_a_level_fails():
+    with pytest.raises(CharacteriseError, match="no stored level"):
+        spot.fresh_entry({})
+    print("a spot entry without a level fails")
+
+
 def moved_library(entry, source, target, shift):
     """A copy of a library whose entry lies `shift` away from the committed one."""
     text = source.read_text()
