@@ -319,6 +319,14 @@ pass below it. A point outside the bound is measured at both levels, and the lar
 A condition on the stored state (DE of ``edfxtp_1``, ``D ^ IQ``) needs a criterion for an unchanged
 ``Q``, which is not built, so such a pin cannot be characterised yet.
 
+The levels of a select can differ widely. In ``liberty/cells/sky130A__tt_025C_1v80.lib`` (run
+20261221-083744-y5prfd2q of ``atc run benches/cells.toml`` at commit 37f373c, 8 workers) the setup
+of a rising SCE at a 1500 ps clock slew and a 10 ps data slew is 140.75 ps with D high and SCD low
+and 87.75 ps with D low and SCD high, as the spot step of CI prints. That run took 9,694 transients
+and 4,129 worker seconds for ``sdfxtp_1``. The kit's 3 by 3 constraint grids grew to between 6 by 3
+and 8 by 8 points in two to four refinement rounds, after which all 1,214 check points of the 12
+arcs lay inside the bound.
+
 The clock-to-Q tables and the capacitance runs use the first data pin in its first side state. The
 contour of a pin with stored levels passes a run where every level passes against its own
 reference. Its clock-to-Q is the contour's reference, the larger of the levels' references, times
@@ -518,7 +526,7 @@ applications" (abstract): a Z-score filter, then the simplified EKV model.
    of its adjacent slopes, so that one outlier does not tilt it), and takes the residual from the
    window's running median. The z-score is centred on the median residual
    and scaled by 1.4826 times the median absolute deviation, with a floor of 0.02 decade under
-   the scale. Points with |z| above 3 are removed in one pass. The three points at each end are
+   the scale. Points with ``|z|`` above 3 are removed in one pass. The three points at each end are
    judged against a line through the four points inside them (median slope and level): the third
    shares each of its windows with the two end points, so outliers on all three would be the
    window's majority. A filter that would remove more than 10% of a sweep is an error, since above

@@ -67,7 +67,7 @@ def test_garbled_baseline_fails(tmp_path, damage, words):
     elif damage == "setting_range":
         report["settings"]["pushout_pct"] = 400.0
     elif damage == "table":
-        report["cells"][0]["tables"]["setup rise"]["values"][0] = ["x"]
+        report["cells"][0]["tables"]["D setup rise"]["values"][0] = ["x"]
     elif damage == "contour":
         (folder / "contours" / KIT / CORNER / f"{CELL}.csv").write_text("garbled\n")
     elif damage == "netlist":
