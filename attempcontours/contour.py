@@ -550,12 +550,14 @@ class SelectTracer(Tracer):
     def reference(self, edge):
         return max(member.reference(edge) for member in self.members)
 
-    def combined(self, edge, captures, references=None):
-        references = references or [member.reference(edge) for member in self.members]
+    def combined(self, edge, captures):
+        """One capture from the captures of every level in the order of the members."""
+        references = [member.reference(edge) for member in self.members]
         failed = [(member, capture) for member, capture in zip(self.members, captures) if not capture.passed]
-        delays = [capture.clock_to_q / reference for capture, reference in zip(captures, references)]\
-            if all(capture.clock_to_q is not None for capture in captures) else None
-        clock_to_q = max(references) * max(delays) if delays else None
+        clock_to_q = None
+        if all(capture.clock_to_q is not None for capture in captures):
+            ratios = [capture.clock_to_q / reference for capture, reference in zip(captures, references)]
+            clock_to_q = max(references) * max(ratios)
         if failed:
             member, capture = failed[0]
             return measure.Capture(False, clock_to_q, f"{member.bench.spec.label}: {capture.reason}")
