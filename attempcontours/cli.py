@@ -77,11 +77,29 @@ def run_characterise(bench, run, jobs, keep_raw):
     for job in bench.jobs:
         kit = kits.load_kit(job.kit)
         corner = kit.corner(job.corner)
+        # Take the build digest before the run, so that an edit made while it runs is not stamped on its library
+        try:
+            recorded = {"files": digest.file_digests(job.kit, shown_path(bench.path))}
+        except digest.DigestError as problem:
+            recorded = {"error": str(problem)}
         with characterise.naming(bench_job(bench, kit, corner)):
-            reports.append(characterise.characterise_job(kit, corner, job.cells, bench.settings, run, jobs,
-                                                         bench.name, keep_raw=keep_raw,
-                                                         log=lambda text: print(text, flush=True)))
+            report = characterise.characterise_job(kit, corner, job.cells, bench.settings, run, jobs, bench.name,
+                                                   keep_raw=keep_raw, log=lambda text: print(text, flush=True))
+        report["build_digest"] = recorded
+        write_report(run, report)
+        reports.append(report)
     return reports
+
+
+def shown_path(path):
+    """A path inside the repository relative to it, as the digest records it."""
+    path = Path(path).resolve()
+    return path.relative_to(kits.REPOSITORY) if path.is_relative_to(kits.REPOSITORY) else path
+
+
+def write_report(run, report):
+    path = run.staged(Path(run.out) / "reports" / report["kit"] / f"{report['corner']}.json")
+    path.write_text(json.dumps(report, indent=1, default=float) + "\n")
 
 
 def run_fingerprints(bench, run, jobs=1):
@@ -171,8 +189,7 @@ def run_mapping(reports, run):
         except mapping.MappingError as problem:
             report["mapping"] = {"miss": str(problem).splitlines()[-1]}
             print(f"MISS mapping with {library}: {report['mapping']['miss']}", flush=True)
-        path = run.staged(Path(run.out) / "reports" / report["kit"] / f"{report['corner']}.json")
-        path.write_text(json.dumps(report, indent=1, default=float) + "\n")
+        write_report(run, report)
 
 
 # Checks of the pending list's keys that are accuracy gates, which may never stand open: the kit
@@ -497,10 +514,12 @@ def dispatch(argv):
         elif arguments.command == "publish-cells":
             bench = benches.load_bench(arguments.bench)
             for job in bench.jobs:
-                report = read_report(Path(arguments.source) / "reports" / job.kit / f"{job.corner}.json")
+                path = Path(arguments.source) / "reports" / job.kit / f"{job.corner}.json"
+                report = read_report(path)
                 built = Path(arguments.source) / "liberty" / job.kit / f"{job.corner}.lib"
                 written = digest.publish(built, Path(arguments.to) / f"{job.kit}__{job.corner}.lib", job.kit,
-                                         bench.path, report["run"] + " " + report["run_id"])
+                                         shown_path(bench.path), report["run"] + " " + report["run_id"],
+                                         digest.recorded_digests(report, f"report {path}"))
                 print(f"wrote {written} from run {report['run_id']}")
         elif arguments.command == "pending":
             # Read the list and each report, then check that the reports are one whole run

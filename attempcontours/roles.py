@@ -279,26 +279,27 @@ class Roles:
         return list(self.data)
 
     def views(self, pin):
-        """The side states a data pin is tested in: one where its condition holds for one
-        assignment of the pins it reads, and one for each stored level where it holds for
-        several. Pins that the condition does not read are held low, asynchronous pins inactive."""
+        """The side states a data pin is tested in: every assignment of the other data pins under
+        which its condition holds, each a stored level whose entries the written table takes the
+        larger of. A data pin that the condition does not read still loads the cell's input stage,
+        so it is not held at one level. Asynchronous pins are held inactive."""
         where = f"cell {self.cell}, data pin {pin}"
         condition = Expression(self.data[pin])
         states = {self.ff["state"], self.ff["state_inverted"]}
-        read = sorted(condition.names)
-        if states & set(read):
+        if states & condition.names:
             raise NotBuilt(f"{where}: a condition on the stored state needs the unchanged-Q criterion, which is "
                            f"not built")
+        others = sorted(other for other in self.data if other != pin)
+        assignments = condition.assignments(others)
         found = []
-        for assignment in condition.assignments(read):
-            levels = {other: 0 for other in self.data if other != pin}
-            levels.update(assignment)
+        for assignment in assignments:
+            levels = dict(assignment)
             levels.update({other: self.inactive_level(other) for other in self.asynchronous})
             captured = [self.captured(levels, pin, level) for level in (0, 1)]
             if captured[0] == captured[1]:
                 raise RoleError(f"{where}: with {liberty_condition(assignment) or 'no condition'} the next state "
                                 f"does not depend on {pin}")
-            label = pin if len(condition.assignments(read)) == 1 else \
+            label = pin if len(assignments) == 1 else \
                 f"{pin}@{'_'.join(f'{name}{level}' for name, level in sorted(assignment.items()))}"
             found.append(View(pin, tuple(levels.items()), captured[1] is False, label))
         if not found:

@@ -66,6 +66,17 @@ def test_select_table_takes_the_larger_level_at_every_grid_point(order):
     assert {row["arc"] for row in builder.checks} == {"SCE setup rise"} and not builder.misses
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_negative_hold_entries_take_the_larger_signed_level(order):
+    # The larger of -80 ps and -30 ps is -30 ps, whose magnitude is the smaller
+    levels = [Level(-80 * PS, 0.0), Level(-30 * PS, 0.0)]
+    levels = [levels[index] for index in order]
+    arc = ("SCE", "hold", "rise")
+    built = TableBuilder({arc: [(level, ("hold", "rise")) for level in levels]}, {arc: GRID}).build()[arc]
+    print(f"order {order}: {built.values / PS}")
+    assert np.allclose(built.values, -30 * PS, rtol=0, atol=1e-6 * PS)
+
+
 def member(label, reference):
     return SimpleNamespace(bench=SimpleNamespace(spec=SimpleNamespace(label=label)),
                            reference=lambda edge, value=reference: value)

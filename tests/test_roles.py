@@ -209,13 +209,17 @@ def levels_of(view):
     return view.pin, dict(view.levels), view.inverting, view.label
 
 
-def test_scan_flop_views_hold_the_select_and_the_other_data_pin(roles):
+def test_scan_flop_views_hold_the_select_and_store_both_levels_of_the_other_data_pin(roles):
     cell = roles["sky130_fd_sc_hd__sdfxtp_1"]
     found = {pin: [levels_of(view) for view in cell.views(pin)] for pin in cell.data_pins}
     for pin, views in found.items():
         print(f"sdfxtp_1 {pin}: {views}")
-    assert found["D"] == [("D", {"SCE": 0, "SCD": 0}, False, "D")]
-    assert found["SCD"] == [("SCD", {"SCE": 1, "D": 0}, False, "SCD")]
+
+    # Check that a data pin the condition does not read is a stored level of its own
+    assert found["D"] == [("D", {"SCD": 0, "SCE": 0}, False, "D@SCD0_SCE0"),
+                          ("D", {"SCD": 1, "SCE": 0}, False, "D@SCD1_SCE0")]
+    assert found["SCD"] == [("SCD", {"D": 0, "SCE": 1}, False, "SCD@D0_SCE1"),
+                            ("SCD", {"D": 1, "SCE": 1}, False, "SCD@D1_SCE1")]
 
     # Check that SCE has one view per stored level, inverting where D is high
     assert found["SCE"] == [("SCE", {"D": 0, "SCD": 1}, False, "SCE@D0_SCD1"),
@@ -240,7 +244,8 @@ def test_views_of_the_set_reset_scan_flop_hold_reset_and_set_high(roles):
             print(f"sdfbbp_1 {view.label}: {levels}")
             assert levels["RESET_B"] == 1 and levels["SET_B"] == 1
     assert [levels_of(view) for view in cell.views("D")] == [
-        ("D", {"SCE": 0, "SCD": 0, "RESET_B": 1, "SET_B": 1}, False, "D")]
+        ("D", {"SCD": 0, "SCE": 0, "RESET_B": 1, "SET_B": 1}, False, "D@SCD0_SCE0"),
+        ("D", {"SCD": 1, "SCE": 0, "RESET_B": 1, "SET_B": 1}, False, "D@SCD1_SCE0")]
 
 
 def test_reset_flops_hold_reset_high(roles):
@@ -274,7 +279,7 @@ def changed(*changes):
     (changed((("ff", "next_state"), "(D & !SCE) | (SCD & SCE) | !RESET_B")),
      "reads RESET_B, which is not a data pin"),
     (changed((("data", "D"), "!SCE & D")), r"condition '!SCE & D' of D must read other data pins"),
-    (changed((("data", "D"), "SCE")), "with SCE the next state does not depend on D"),
+    (changed((("data", "D"), "SCE")), "with !SCD & SCE the next state does not depend on D"),
     (changed((("data", "D"), "0")), "condition '0' never holds"),
     (changed((("data", "D"), 1)), "data pin D has condition 1, expected an expression"),
     (changed((("ff", "clocked_on"), "SCE")), "ff clocked_on 'SCE' is not the clock 'CLK'"),
