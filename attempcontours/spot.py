@@ -118,7 +118,8 @@ def characterise_entry(entry, settings, out, run, jobs, log=print):
     state = decks.state_nodes(netlist, entry.cell, list(spec.outputs))
     bench = CellBench(spec, corner.vdd, thresholds, settings, float(grids["delay"][0][0]), float(grid[1][0]),
                       grid[1], state)
-    folder = run.work("spot", kit.name, corner.name, f"{entry.cell}.{entry.pin}")
+    folder = run.work("spot", kit.name, corner.name, f"{entry.cell}.{entry.pin}.{entry.kind}_{entry.edge}."
+                                                      f"{entry.clock_slew_ps:g}_{entry.data_slew_ps:g}")
     circuit = decks.circuit(kit, corner, entry.cell, netlist, folder, spec.inputs, list(spec.outputs),
                             settings.options, f"AtTempContours spot entry of {entry.cell} at {corner.name}, run {run.id}",
                             source=extracted, state=state)

@@ -1059,3 +1059,89 @@ cell.
        ``tests/test_spot.py::test_committed_entry_moved_by_two_picoseconds_fails`` and
        ``test_agreement_is_the_larger_of_one_percent_and_half_a_picosecond``; the spot step of
        every CI run.
+
+Review of the scan cell as built
+--------------------------------
+
+A reviewer who had no part in the scan cell read the specification, the architecture and the
+guide's new sections (data pins and stored levels, contours of a select, committed cells
+libraries, the mapping miss and the CI order), but not the code. It ran its own ngspice decks of
+the kit's schematic ``sdfxtp_1`` (5 ps step, 1% push-out against each level's own reference) and a
+Yosys run. It found no fault in the merged verdicts of the own check, in the combination of a
+select's levels along a contour (a combined clock-to-Q within 10% of the larger reference is
+exactly every level within 10% of its own), or in the side states of asynchronous pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-S16-1
+     - The one spot entry (rising SCE, 1500 ps clock, 10 ps data) lies where the level with D high
+       and SCD low is the larger, so a merge that always returned that level would match it,
+       while the falling SCE's larger level is the other one in the review's runs; a merge by
+       magnitude would be optimistic on the negative holds and is never spot-checked (run and
+       read).
+     - medium
+     - The merge takes the larger signed value and is tested in both orders and on negative
+       holds; the spot entries add the falling SCE setup and an SCE hold. Both levels of each
+       entry are not yet in the run report.
+     - ``tests/test_merge.py::test_select_table_takes_the_larger_level_at_every_grid_point`` and
+       ``test_negative_hold_entries_take_the_larger_signed_level``; ``benches/spot.toml`` in every
+       CI run.
+   * - R-S16-2
+     - The digest covers the package's modules, templates, kit description and bench, but not the
+       kit's model files or Liberty header, the extracted netlist, the ``signoff`` configuration
+       or the tool versions, so a change there leaves it unchanged (read).
+     - medium
+     - None in this change beyond the issue's list. The spot entries re-run the extraction and
+       the models, and ``signoff`` re-simulates the library's delays.
+     - Pending row ``attempcontours:finding:digest_scope``.
+   * - R-S16-3
+     - ``atc publish-cells`` took the digest of the checkout at publishing, so an edit made after
+       the run would be stamped on the library that older files built (read).
+     - low
+     - ``atc run`` records the file digests in its report before it starts, and
+       ``publish-cells`` refuses a checkout that differs from them.
+     - ``tests/test_digest.py::test_file_changed_after_the_run_refuses_the_publish`` and
+       ``test_run_without_a_recorded_digest_cannot_be_published``.
+   * - R-S16-4
+     - SCD was tested with D held low only, but its ``when : "SCE"`` covers both levels of D; with
+       D high the falling SCD setup was 5.2 ps (2.6%) and 16.6 ps (2.7%) larger at 10 and 1500 ps
+       data slews, which the own check never saw (run).
+     - medium
+     - Every assignment of the other data pins that the condition allows is a stored level, so D
+       and SCD are each tested at both levels of the data pin that their condition does not read.
+     - ``tests/test_roles.py::test_scan_flop_views_hold_the_select_and_store_both_levels_of_the_other_data_pin``;
+       the cells run named in ``method.rst``.
+   * - R-S16-5
+     - The ``sdf_cond`` written on D and SCD has no matching conditional ``$setuphold`` in either
+       kit's Verilog model, so an SDF written from it would not annotate there (read).
+     - low
+     - None in this change: the bench writes no SDF yet, and OpenSTA takes the ``when``.
+     - ``tests/test_conditions.py``; pending row ``attempcontours:format:sdf``.
+   * - R-S16-6
+     - Yosys's ``dfflibmap`` cannot map onto a library of scan cells only, but a techmap made from
+       the roles (SCE and SCD tied low) maps a register onto ``sdfxtp_1``; the pending row is kept
+       for the whole library, and CI does not map the committed library (run).
+     - medium
+     - None in this change.
+     - Pending row ``attempcontours:mapping:cells/sky130A/tt_025C_1v80``.
+   * - R-S16-7
+     - The budget lines do not hold the pytest run, the second comparison, the spot step or the
+       install, and 3,600 worker seconds at 95% use is 31.6 minutes on 2 cores (read).
+     - medium
+     - The whole CI is measured on 2 cores instead, and the tests run beside the sign-off.
+     - ``doc/benchmark.rst`` (52 minutes 16 seconds at f326fbe); pending row
+       ``attempcontours:budget:ci_two_cores``.
+   * - R-S16-8
+     - Where the larger level switches inside a grid cell, the interpolated larger table can
+       exceed the true larger entry by up to half the largest corner difference away from the
+       centre and edge middles, which the own check may not see (worked construction and run).
+     - low
+     - None in this change.
+     - Pending row ``attempcontours:finding:select_switch_inside_cell``.

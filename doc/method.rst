@@ -282,11 +282,14 @@ pins under which it is tested, the asynchronous pins, the outputs and the next-s
    outputs = {Q = false}
    ff = {state = "IQ", state_inverted = "IQ_N", clocked_on = "CLK", next_state = "(D & !SCE) | (SCD & SCE)"}
 
-A condition is a Liberty logic expression ("1" for none). Each assignment of the pins it reads
-that makes it true is a side state, in which those pins are held while the data pin is tested.
-Pins that it does not read are held low, and asynchronous pins are held where their ``clear`` or
-``preset`` expression is false. The next state must depend on the data pin in every side state,
-so that the conditioning clock edge stores the value opposite to the one under test. Where the
+A condition is a Liberty logic expression ("1" for none). Each assignment of the other data pins
+that makes it true is a side state, in which those pins are held while the data pin is tested, and
+asynchronous pins are held where their ``clear`` or ``preset`` expression is false. A data pin that
+the condition does not read is not held at one level, because it still loads the input stage: with
+SCE high the setup of a falling SCD was 2.6 to 2.7% larger with D high than with D low in a
+review's runs on the kit's schematic netlist (finding R-S16-4). The next state must depend on the
+data pin in every side state, so that the conditioning clock edge stores the value opposite to the
+one under test. Where the
 captured value is the opposite of the pin's level (SCE rising with D high and SCD low captures a
 0), the judge expects the opposite ``Q`` edge.
 
@@ -297,21 +300,21 @@ captured value is the opposite of the pin's level (SCE rising with D high and SC
      - Side states
      - Arcs written with
    * - D
-     - SCE low (SCD low)
+     - SCE low, with SCD low and with SCD high
      - ``when : "!SCE"``, ``sdf_cond : "SCE == 1'b0"``
    * - SCD
-     - SCE high (D low)
+     - SCE high, with D low and with D high
      - ``when : "SCE"``, ``sdf_cond : "SCE == 1'b1"``
    * - SCE
      - D low and SCD high, D high and SCD low (two stored levels)
      - no condition, each entry the larger of the levels
 
-A condition that holds in one side state gives the arcs' ``when`` and ``sdf_cond`` (``!SCE`` and
-``SCE == 1'b0`` on D). A condition that holds in several, such as SCE's, makes each of them a
-stored level: SCE is tested with D high and SCD low, and with D low and SCD high. Each entry of
-its table is the larger of the two levels, because the cell must work at the written value
-whichever level it stores, and its arcs carry no condition. The levels are searched as two
-searches that share the table's grid. The own check of a point runs both levels at the
+A condition that holds for one assignment of the pins it reads gives the arcs' ``when`` and
+``sdf_cond`` (``!SCE`` and ``SCE == 1'b0`` on D). Every side state of a pin is a stored level, and
+each entry of the pin's table is the larger of its levels, because the cell must work at the
+written value in every side state that the arc's ``when`` allows. SCE is tested with D high and
+SCD low, and with D low and SCD high, and its arcs carry no condition. The levels are searched as
+separate searches that share the table's grid. The own check of a point runs both levels at the
 interpolated value plus and minus the bound: the table is optimistic there where either level
 fails above it, inside where either fails below it and both pass above, and pessimistic where both
 pass below it. A point outside the bound is measured at both levels, and the larger is its value.
@@ -320,15 +323,19 @@ A condition on the stored state (DE of ``edfxtp_1``, ``D ^ IQ``) needs a criteri
 ``Q``, which is not built, so such a pin cannot be characterised yet.
 
 The levels of a select can differ widely. In ``liberty/cells/sky130A__tt_025C_1v80.lib`` (run
-20261221-083744-y5prfd2q of ``atc run benches/cells.toml`` at commit 37f373c, 8 workers) the setup
-of a rising SCE at a 1500 ps clock slew and a 10 ps data slew is 140.75 ps with D high and SCD low
-and 87.75 ps with D low and SCD high, as the spot step of CI prints. That run took 9,694 transients
-and 4,129 worker seconds for ``sdfxtp_1``. The kit's 3 by 3 constraint grids grew to between 6 by 3
-and 8 by 8 points in two to four refinement rounds, after which all 1,214 check points of the 12
+20261221-111241-rcagbhxu of ``atc run benches/cells.toml`` at commit 640120b, 8 workers) the setup of a rising SCE
+at a 1500 ps clock slew and a 10 ps data slew is 140.75 ps with D high and SCD low and 87.75 ps
+with D low and SCD high, and the setup of a falling SCE at the same slews is 174.5 ps with D low
+and SCD high and 148.75 ps with D high and SCD low, as the spot step of CI prints. Testing SCD at
+both levels of D raised its falling setup by up to 14 ps (0.7675 to 0.7815 ns at a 10 ps clock
+slew and 1500 ps data slew) against run 20261221-083744-y5prfd2q at commit 37f373c, which held D
+low. That run took 13,956 transients and
+6,329 worker seconds for ``sdfxtp_1``. The kit's 3 by 3 constraint grids grew to between 6 by 3
+and 8 by 8 points in two to four refinement rounds, after which all 1,230 check points of the 12
 arcs lay inside the bound.
 
 The clock-to-Q tables and the capacitance runs use the first data pin in its first side state. The
-contour of a pin with stored levels passes a run where every level passes against its own
+contour of a pin with several stored levels passes a run where every level passes against its own
 reference. Its clock-to-Q is the contour's reference, the larger of the levels' references, times
 the largest ratio of a level's clock-to-Q to its reference, so that the 10% limit keeps its
 meaning along every ray. Its asymptotes are the larger of the levels' asymptotes.
@@ -594,8 +601,8 @@ For each data pin of a cell and each of its edges, ``atc contours`` (part of ``a
 the set of setup and hold skew pairs at which clock-to-Q is pushed out by exactly 10% over the
 reference (``pushout_pct``), at the middle clock and data slews of the pin's constraint index in
 the kit (the lower of the two middle ones for an even count) and the first load. The other data
-pins are held in the pin's side state, and a select is traced at both stored levels as described
-under "Data pins, conditions and stored levels". The clock-to-Q estimate comes from one
+pins are held in the pin's side states, and a pin with several stored levels is traced at all of
+them as described under "Data pins, conditions and stored levels". The clock-to-Q estimate comes from one
 clock-to-Q run at that clock slew and load.
 
 1. The setup asymptote (hold relaxed) and the hold asymptote (setup relaxed) are the tables'

@@ -16,7 +16,8 @@ Each cell's pin roles (clock, data pins with the condition of the other pins und
 tested, asynchronous pins, outputs and the next-state function) are written in its kit description,
 and every arc is derived from them. A scan cell such as `sky130_fd_sc_hd__sdfxtp_1` has setup and
 hold tables on D, SCD and the select SCE. D's and SCD's arcs carry `when` and `sdf_cond` for SCE,
-and each SCE entry is the larger of the two stored levels.
+and every entry is the larger over the side states that its condition allows: the select's two
+stored levels, and both levels of the data pin that D's or SCD's condition does not read.
 
 ## Quick start
 
