@@ -286,27 +286,14 @@ class Tracer:
         return evaluations, finish
 
     def trace(self, edges=EDGES):
-        cell = self.bench.spec.name
         searches = self.searches
 
         # Settle the references
         keys = [key for edge in edges for key in self.keys(edge)]
         searches.settle(keys)
 
-        # Run the anchors, which must capture. Each sits on the skew lattice, so that an axis ray
-        # meets the lattice points of its asymptote's search
-        anchors = {}
-        step = self.settings.resolution
-        for edge in edges:
-            anchors[edge] = tuple(math.ceil(searches.entry_info(key)["relaxed"] / step - 1e-9) * step
-                                  for key in self.keys(edge))
-        self.workers.part = "anchors"
-        captures = self.outcomes([(edge, *anchors[edge]) for edge in edges])
-        for edge, capture in zip(edges, captures):
-            if not capture.passed:
-                raise ContourError(
-                    f"{cell} {self.pin} {edge}: the anchor at setup {anchors[edge][0] * 1e12:.2f} ps, hold "
-                    f"{anchors[edge][1] * 1e12:.2f} ps does not capture ({capture.reason}); no contour without it")
+        # Run the anchors
+        anchors, captures = self.run_anchors(edges)
         self.log(f"  contours: anchors capture at {', '.join(f'{c.clock_to_q * 1e12:.2f}' for c in captures)} ps")
 
         # Search the asymptotes as table entries from a wide bracket, with the other skew relaxed away
@@ -329,6 +316,26 @@ class Tracer:
         self.search_rays(contours)
         self.run_checks(contours)
         return contours
+
+    def anchor(self, edge):
+        """Both skews relaxed, on the skew lattice, so that an axis ray meets the lattice points of
+        its asymptote's search."""
+        step = self.settings.resolution
+        return tuple(math.ceil(self.searches.entry_info(key)["relaxed"] / step - 1e-9) * step
+                     for key in self.keys(edge))
+
+    def run_anchors(self, edges):
+        """The anchor of each edge and its capture, which must pass."""
+        anchors = {edge: self.anchor(edge) for edge in edges}
+        self.workers.part = "anchors"
+        captures = self.outcomes([(edge, *anchors[edge]) for edge in edges])
+        for edge, capture in zip(edges, captures):
+            if not capture.passed:
+                raise ContourError(
+                    f"{self.bench.spec.name} {self.pin} {edge}: the anchor at setup {anchors[edge][0] * 1e12:.2f} "
+                    f"ps, hold {anchors[edge][1] * 1e12:.2f} ps does not capture ({capture.reason}); no contour "
+                    f"without it")
+        return anchors, captures
 
     def search_rays(self, contours):
         """Last passing length of every ray on the lattice, confirmed by a fail one step further.
@@ -550,6 +557,11 @@ class SelectTracer(Tracer):
     def reference(self, edge):
         return max(member.reference(edge) for member in self.members)
 
+    def anchor(self, edge):
+        """The anchor of every level that lies furthest out, which all levels must capture."""
+        found = [member.anchor(edge) for member in self.members]
+        return tuple(max(anchor[axis] for anchor in found) for axis in (0, 1))
+
     def combined(self, edge, captures):
         """One capture from the captures of every level in the order of the members."""
         references = [member.reference(edge) for member in self.members]
@@ -571,24 +583,11 @@ class SelectTracer(Tracer):
                 for position, (edge, _, _) in enumerate(requests)]
 
     def trace(self, edges=EDGES):
-        cell = self.bench.spec.name
         for member in self.members:
             member.searches.settle([key for edge in edges for key in member.keys(edge)])
 
-        # Take the anchor of every level that lies furthest out, which all levels must capture
-        step = self.settings.resolution
-        anchors = {}
-        for edge in edges:
-            anchors[edge] = tuple(max(math.ceil(member.searches.entry_info(key)["relaxed"] / step - 1e-9) * step
-                                      for member in self.members for key in [member.keys(edge)[axis]])
-                                  for axis in (0, 1))
-        self.workers.part = "anchors"
-        captures = self.outcomes([(edge, *anchors[edge]) for edge in edges])
-        for edge, capture in zip(edges, captures):
-            if not capture.passed:
-                raise ContourError(
-                    f"{cell} {self.pin} {edge}: the anchor at setup {anchors[edge][0] * 1e12:.2f} ps, hold "
-                    f"{anchors[edge][1] * 1e12:.2f} ps does not capture ({capture.reason}); no contour without it")
+        # Run the anchors
+        anchors, captures = self.run_anchors(edges)
 
         # Search each level's asymptotes and keep the larger
         self.log("  contours: asymptotes of every stored level")
